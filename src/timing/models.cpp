@@ -64,7 +64,7 @@ double Models::pinCapacitance(const std::string& cell, const std::string& pin, b
     return value;
 }
 
-const characterise::ReceiverTable& Models::receiver(const std::string& cell, const std::string& pin,
+const model::ReceiverTable& Models::receiver(const std::string& cell, const std::string& pin,
                                                     bool rising) const {
     auto found = pins_.find(cell);
     if (found == pins_.end()) throw Error("load: cell '" + cell + "' is not in the Liberty of corner " + corner_);

@@ -31,7 +31,7 @@ public:
     double pinCapacitance(const std::string& cell, const std::string& pin, bool rising) const;
 
     // Receiver capacitance of a load pin for the edge it sees; a pin without both tables of that edge is an error
-    const characterise::ReceiverTable& receiver(const std::string& cell, const std::string& pin, bool rising) const;
+    const model::ReceiverTable& receiver(const std::string& cell, const std::string& pin, bool rising) const;
 
     // The output's max_capacitance (F)
     double maxCapacitance(const std::string& cell) const;

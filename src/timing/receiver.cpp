@@ -18,18 +18,12 @@ size_t intervalOf(const std::vector<double>& axis, double value) {
     return k;
 }
 
-bool rising(const std::vector<double>& axis) {
-    for (size_t i = 1; i < axis.size(); ++i)
-        if (!(axis[i] > axis[i - 1])) return false;
-    return axis.empty() || axis.front() > 0.0;
-}
-
 ReceiverValue bilinear(const ReceiverTable& table, double slew, double load) {
     size_t i = intervalOf(table.slews, slew);
     size_t j = intervalOf(table.loads, load);
     double u = std::clamp((slew - table.slews[i]) / (table.slews[i + 1] - table.slews[i]), 0.0, 1.0);
     double v = std::clamp((load - table.loads[j]) / (table.loads[j + 1] - table.loads[j]), 0.0, 1.0);
-    auto blend = [&](const characterise::Grid& grid) {
+    auto blend = [&](const model::Grid& grid) {
         return (1 - u) * (1 - v) * grid[i][j] + (1 - u) * v * grid[i][j + 1] + u * (1 - v) * grid[i + 1][j] +
                u * v * grid[i + 1][j + 1];
     };
@@ -37,26 +31,6 @@ ReceiverValue bilinear(const ReceiverTable& table, double slew, double load) {
 }
 
 }  // namespace
-
-void checkReceiver(const ReceiverTable& table, const std::string& what) {
-    if (table.slews.size() < 2 || table.loads.size() < 2)
-        throw Error(what + ": receiver capacitance needs two or more slews and two or more output loads");
-    if (!rising(table.slews)) throw Error(what + ": receiver capacitance slews must be positive and rising");
-    if (!rising(table.loads)) throw Error(what + ": receiver capacitance output loads must be positive and rising");
-    for (const auto* grid : {&table.first, &table.second}) {
-        if (grid->size() != table.slews.size())
-            throw Error(what + ": receiver capacitance has " + std::to_string(grid->size()) + " rows for " +
-                        std::to_string(table.slews.size()) + " slews");
-        for (const auto& row : *grid) {
-            if (row.size() != table.loads.size())
-                throw Error(what + ": a receiver capacitance row has " + std::to_string(row.size()) + " values for " +
-                            std::to_string(table.loads.size()) + " output loads");
-            for (double value : row)
-                if (!(value > 0.0) || !std::isfinite(value))
-                    throw Error(what + ": receiver capacitance values must be positive");
-        }
-    }
-}
 
 ReceiverValue receiverAt(const ReceiverTable& table, double slew, double load, const std::string& what) {
     checkReceiver(table, what);

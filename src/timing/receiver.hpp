@@ -4,21 +4,18 @@
 #include <functional>
 #include <string>
 
-#include "char/model.hpp"
+#include "model/cell.hpp"
 
 namespace dewl::timing {
 
-using characterise::ReceiverTable;
+using model::checkReceiver;
+using model::ReceiverTable;
 
 // Both windows of a receiver table at one slew and output load (F)
 struct ReceiverValue {
     double first = 0.0;    // before the delay threshold
     double second = 0.0;   // after it
 };
-
-// A table needs two or more slews and loads, both rising, and a positive value of each window at every point; a
-// garbled table is an error naming `what`
-void checkReceiver(const ReceiverTable& table, const std::string& what);
 
 // Bilinear between the table's slews and output loads, never extrapolated; a point off either axis is an error naming
 // `what` and the axis

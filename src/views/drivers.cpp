@@ -40,7 +40,7 @@ void writeDrivers(const std::string& path, const DriverFile& file) {
     std::vector<std::string> order;
     std::map<std::string, json> cells;
     for (const DriverEntry& entry : file.entries) {
-        const timing::DriverTable& table = entry.table;
+        const model::DriverTable& table = entry.table;
         json arc;
         arc["related_pin"] = table.relatedPin;
         arc["pin"] = table.pin;
@@ -59,7 +59,7 @@ void writeDrivers(const std::string& path, const DriverFile& file) {
         json sources = json::array();
         for (const auto& row : table.sources) {
             json line = json::array();
-            for (const timing::Source& source : row)
+            for (const model::Source& source : row)
                 line.push_back({{"times_ns", scaled(source.t, 1e9)}, {"values", source.v}});
             sources.push_back(line);
         }
@@ -99,7 +99,7 @@ DriverFile readDrivers(const std::string& path) {
         for (const json& cell : document.at("cells")) {
             for (const json& arc : cell.at("arcs")) {
                 DriverEntry entry;
-                timing::DriverTable& table = entry.table;
+                model::DriverTable& table = entry.table;
                 table.cell = cell.at("cell").get<std::string>();
                 table.relatedPin = arc.at("related_pin").get<std::string>();
                 table.pin = arc.at("pin").get<std::string>();
@@ -114,9 +114,9 @@ DriverFile readDrivers(const std::string& path) {
                 table.matchLevel = arc.at("ceff_match_level").get<double>();
 
                 for (const json& row : arc.at("sources")) {
-                    std::vector<timing::Source> line;
+                    std::vector<model::Source> line;
                     for (const json& point : row) {
-                        timing::Source source;
+                        model::Source source;
                         source.t = scaled(point.at("times_ns").get<std::vector<double>>(), 1e-9);
                         source.v = point.at("values").get<std::vector<double>>();
                         line.push_back(source);
@@ -131,8 +131,8 @@ DriverFile readDrivers(const std::string& path) {
                     table.matchLevels = arc.at("ceff_match_levels").get<std::vector<std::vector<double>>>();
                     table.wireLimit = arc.at("wire_limit_kohm").get<double>() * 1e3;
                 }
-                timing::checkTable(table, what);
-                timing::recoverWaveforms(table);
+                model::checkTable(table, what);
+                model::recoverWaveforms(table);
                 file.entries.push_back(entry);
             }
         }

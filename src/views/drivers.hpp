@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "timing/driver_model.hpp"
+#include "model/driver.hpp"
 
 namespace dewl::views {
 
@@ -24,7 +24,7 @@ struct FitSlew {
 
 // One arc and input edge of a cell, with how its fit went
 struct DriverEntry {
-    timing::DriverTable table;
+    model::DriverTable table;
     std::vector<FitSlew> fit;
 };
 

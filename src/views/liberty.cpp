@@ -9,16 +9,15 @@
 #include <vector>
 
 #include "kit/cells.hpp"
-#include "timing/receiver.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
 
 namespace dewl::views {
 
-using characterise::CellModel;
-using characterise::EdgeTables;
-using characterise::Grid;
-using characterise::LibraryModel;
+using model::CellModel;
+using model::EdgeTables;
+using model::Grid;
+using model::LibraryModel;
 
 namespace {
 
@@ -57,7 +56,7 @@ void writeTable(std::ostringstream& out, const std::string& indent, const std::s
 }
 
 void writeReceiver(std::ostringstream& out, const std::string& indent, const std::string& name,
-                   const characterise::ReceiverTable& table, const characterise::Grid& values, double timeScale,
+                   const model::ReceiverTable& table, const model::Grid& values, double timeScale,
                    double capScale) {
     out << indent << name << " (\"" << sizeName("receiver", table.slews.size(), table.loads.size()) << "\") {\n"
         << indent << "  index_1 (\"" << list(table.slews, timeScale) << "\");\n"
@@ -157,7 +156,7 @@ std::string libertyText(const LibraryModel& library, const std::string& command)
     for (const auto& cell : library.cells)
         for (const auto& [name, pin] : cell.pins)
             for (const auto* table : {&pin.receiverRise, &pin.receiverFall}) {
-                timing::checkReceiver(*table, cell.name + " pin " + name);
+                model::checkReceiver(*table, cell.name + " pin " + name);
                 receiverSizes.insert({table->slews.size(), table->loads.size()});
             }
     for (auto [rows, columns] : receiverSizes) {
@@ -459,7 +458,7 @@ std::vector<double> numbersOf(const Group& group, const std::string& key, double
 }
 
 // One receiver table: slews along index_1, the cell's own output load along index_2, a row of values per slew
-characterise::ReceiverTable receiverTable(const Group& receiver, const std::string& name, double timeScale,
+model::ReceiverTable receiverTable(const Group& receiver, const std::string& name, double timeScale,
                                           double capScale, const std::string& where) {
     const Group* table = nullptr;
     for (const auto& child : receiver.groups)
@@ -470,7 +469,7 @@ characterise::ReceiverTable receiverTable(const Group& receiver, const std::stri
     if (!table) throw Error(where + ": receiver_capacitance has no " + name);
     if (!table->complex.count("index_2"))
         throw Error(where + ": " + name + " has no index_2 over the cell's own output load; characterise again");
-    characterise::ReceiverTable result;
+    model::ReceiverTable result;
     result.slews = numbersOf(*table, "index_1", timeScale, where);
     result.loads = numbersOf(*table, "index_2", capScale, where);
     std::vector<double> values = numbersOf(*table, "values", capScale, where);
@@ -481,12 +480,12 @@ characterise::ReceiverTable receiverTable(const Group& receiver, const std::stri
     for (size_t i = 0; i < result.slews.size(); ++i)
         result.first.emplace_back(values.begin() + i * result.loads.size(), values.begin() + (i + 1) * result.loads.size());
     result.second = result.first;
-    timing::checkReceiver(result, where + ": " + name);
+    model::checkReceiver(result, where + ": " + name);
     return result;
 }
 
 // Both windows of one edge, which must share their axes
-characterise::ReceiverTable receiverEdge(const Group& receiver, const std::string& edge, double timeScale,
+model::ReceiverTable receiverEdge(const Group& receiver, const std::string& edge, double timeScale,
                                           double capScale, const std::string& where) {
     auto first = receiverTable(receiver, "receiver_capacitance1_" + edge, timeScale, capScale, where);
     auto second = receiverTable(receiver, "receiver_capacitance2_" + edge, timeScale, capScale, where);

@@ -4,15 +4,15 @@
 #include <map>
 #include <string>
 
-#include "char/model.hpp"
+#include "model/cell.hpp"
 
 namespace dewl::views {
 
 // Library text; 'command' goes into the first comment as the command that made it
-std::string libertyText(const characterise::LibraryModel& library, const std::string& command);
+std::string libertyText(const model::LibraryModel& library, const std::string& command);
 
 // Write atomically; nothing is left behind on an error
-void writeLiberty(const std::string& path, const characterise::LibraryModel& library, const std::string& command);
+void writeLiberty(const std::string& path, const model::LibraryModel& library, const std::string& command);
 
 // Pin capacitances in farads; a value the pin does not carry is 0
 struct LibertyPin {
@@ -21,8 +21,8 @@ struct LibertyPin {
     double riseCapacitance = 0.0;
     double fallCapacitance = 0.0;
     double maxCapacitance = 0.0;
-    characterise::ReceiverTable receiverRise;   // empty when the pin has no receiver_capacitance group
-    characterise::ReceiverTable receiverFall;
+    model::ReceiverTable receiverRise;   // empty when the pin has no receiver_capacitance group
+    model::ReceiverTable receiverFall;
 };
 
 // cell -> pin -> capacitances; a missing or garbled file, or a receiver_capacitance group without all four

@@ -1,0 +1,75 @@
+// Cell models
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "kit/cells.hpp"
+#include "kit/libheader.hpp"
+
+namespace dewl::model {
+
+using Grid = std::vector<std::vector<double>>;  // [slew][load]
+
+// One arc and one input edge, all in SI units
+struct EdgeTables {
+    std::string relatedPin;
+    std::string pin;
+    bool inputRising = true;
+    bool outputRising = true;
+    std::vector<double> slews;
+    std::vector<double> loads;
+    Grid delay;
+    Grid transition;
+    Grid energy;        // internal energy, joules
+    Grid inputCharge;   // charge delivered by the input source, coulombs
+    std::vector<std::vector<std::vector<double>>> crossings;  // [slew][load][level], from the input's threshold
+};
+
+struct LeakageState {
+    std::map<std::string, int> inputs;
+    double power = 0.0;  // watts
+};
+
+// Receiver capacitance of one pin and edge over its input transition and the cell's own output load: charge from the
+// slew threshold crossed first to the delay threshold (first) and from there to the other slew threshold (second),
+// each over its own part of the swing
+struct ReceiverTable {
+    std::vector<double> slews;   // s
+    std::vector<double> loads;   // F on the cell's own output
+    Grid first;                  // [slew][load], F
+    Grid second;                 // [slew][load], F
+};
+
+// A table needs two or more slews and loads, both rising, and a positive value of each window at every point; a
+// garbled table is an error naming `what`
+void checkReceiver(const ReceiverTable& table, const std::string& what);
+
+struct PinCapacitance {
+    double rise = 0.0;
+    double fall = 0.0;
+    ReceiverTable receiverRise;
+    ReceiverTable receiverFall;
+};
+
+struct CellModel {
+    std::string name;
+    double area = 0.0;             // um^2
+    double maxCapacitance = 0.0;   // farads
+    double maxTransition = 0.0;    // seconds
+    std::map<std::string, PinCapacitance> pins;
+    std::vector<LeakageState> leakage;
+    std::vector<EdgeTables> edges;
+};
+
+struct LibraryModel {
+    std::string name;
+    std::string corner;
+    double vdd = 0.0;
+    double temperature = 0.0;
+    kit::LibertyHeader header;
+    std::vector<CellModel> cells;
+};
+
+}  // namespace dewl::model

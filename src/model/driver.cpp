@@ -1,0 +1,150 @@
+// Driver model tables
+#include "model/driver.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+#include "util/error.hpp"
+
+namespace dewl::model {
+
+namespace {
+
+// Exact response of a first-order lag over one linear piece of its source
+double advance(double v, double sourceStart, double slope, double tau, double dt) {
+    double decay = std::exp(-dt / tau);
+    double target = sourceStart + slope * dt - slope * tau;
+    return target + (v - sourceStart + slope * tau) * decay;
+}
+
+}  // namespace
+
+double sourceValue(const Source& source, double t) {
+    if (source.t.empty()) return 0.0;
+    if (t <= source.t.front()) return source.v.front();
+    if (t >= source.t.back()) return source.v.back();
+    size_t k = std::upper_bound(source.t.begin(), source.t.end(), t) - source.t.begin();
+    double share = (t - source.t[k - 1]) / (source.t[k] - source.t[k - 1]);
+    return source.v[k - 1] + share * (source.v[k] - source.v[k - 1]);
+}
+
+double lumpedResponse(const Source& source, double tau, double t) {
+    if (source.t.empty() || t <= source.t.front()) return source.v.empty() ? 0.0 : source.v.front();
+    double v = source.v.front();
+    for (size_t k = 0; k + 1 < source.t.size(); ++k) {
+        double dt = source.t[k + 1] - source.t[k];
+        double slope = (source.v[k + 1] - source.v[k]) / dt;
+        if (t <= source.t[k + 1]) return advance(v, source.v[k], slope, tau, t - source.t[k]);
+        v = advance(v, source.v[k], slope, tau, dt);
+    }
+    return advance(v, source.v.back(), 0.0, tau, t - source.t.back());
+}
+
+double lumpedCrossing(const Source& source, double tau, double level) {
+    if (source.t.empty()) throw Error("lumped response: empty source");
+    double v = source.v.front();
+    if (v >= level) return source.t.front();
+    for (size_t k = 0; k + 1 <= source.t.size(); ++k) {
+        bool last = k + 1 == source.t.size();
+        double slope = last ? 0.0 : (source.v[k + 1] - source.v[k]) / (source.t[k + 1] - source.t[k]);
+        double span = last ? 0.0 : source.t[k + 1] - source.t[k];
+        double end = last ? source.v.back() : advance(v, source.v[k], slope, tau, span);
+
+        // Settle toward the last value in closed form
+        if (last) {
+            if (end <= level) break;
+            return source.t[k] + tau * std::log((end - v) / (end - level));
+        }
+
+        // Bisect within the piece that crosses
+        if (end >= level) {
+            double low = 0.0;
+            double high = span;
+            for (int i = 0; i < 200 && high - low > 1e-9 * span; ++i) {
+                double mid = 0.5 * (low + high);
+                if (advance(v, source.v[k], slope, tau, mid) >= level) high = mid;
+                else low = mid;
+            }
+            return source.t[k] + 0.5 * (low + high);
+        }
+        v = end;
+    }
+    std::ostringstream text;
+    text << "lumped response: never reaches " << level << " of the swing";
+    throw Error(text.str());
+}
+
+const std::vector<double>& waveformLevels() {
+    static const std::vector<double> levels = {0.01, 0.025, 0.05, 0.075, 0.10, 0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45,
+                                               0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.925, 0.95,
+                                               0.975, 0.99};
+    return levels;
+}
+
+void recoverWaveforms(DriverTable& table) {
+    table.waveforms.assign(table.slews.size(), std::vector<Waveform>(table.loads.size()));
+    for (size_t i = 0; i < table.slews.size(); ++i) {
+        for (size_t j = 0; j < table.loads.size(); ++j) {
+            Waveform& waveform = table.waveforms[i][j];
+            waveform.levels = waveformLevels();
+            double tau = table.resistance.at(i) * table.loads[j];
+            for (double level : waveform.levels)
+                waveform.times.push_back(lumpedCrossing(table.sources.at(i).at(j), tau, level));
+        }
+    }
+}
+
+void checkTable(const DriverTable& table, const std::string& what) {
+    if (!(table.wireLimit >= 0.0)) throw Error(what + ": the wire limit must not be negative");
+    auto ascending = [](const std::vector<double>& axis) {
+        for (size_t k = 0; k < axis.size(); ++k)
+            if (!std::isfinite(axis[k]) || (k > 0 && !(axis[k] > axis[k - 1]))) return false;
+        return !axis.empty();
+    };
+    if (!ascending(table.slews)) throw Error(what + ": slew axis is empty or not ascending");
+    if (!ascending(table.loads) || !(table.loads.front() > 0.0))
+        throw Error(what + ": load axis is empty, not positive or not ascending");
+    if (table.resistance.size() != table.slews.size()) throw Error(what + ": one R_T per slew is needed");
+    for (double resistance : table.resistance)
+        if (!(resistance > 0.0) || !std::isfinite(resistance)) throw Error(what + ": R_T must be positive");
+    if (!(table.matchLevel > 0.0 && table.matchLevel < 1.0))
+        throw Error(what + ": the Ceff match level must lie between 0 and 1");
+    if (!table.wireResistances.empty()) {
+        if (!ascending(table.wireResistances) || !(table.wireResistances.front() > 0.0))
+            throw Error(what + ": wire resistance knots are not positive or not ascending");
+        if (table.resistanceScale.size() != table.slews.size() || table.matchLevels.size() != table.slews.size())
+            throw Error(what + ": R_T and match levels along the wire need one row per slew");
+        for (size_t i = 0; i < table.slews.size(); ++i) {
+            if (table.resistanceScale[i].size() != table.wireResistances.size() ||
+                table.matchLevels[i].size() != table.wireResistances.size())
+                throw Error(what + ": R_T and match levels along the wire need one value per knot");
+            for (double scale : table.resistanceScale[i])
+                if (!(scale > 0.0) || !std::isfinite(scale)) throw Error(what + ": R_T along the wire must be positive");
+            for (double level : table.matchLevels[i])
+                if (!(level > 0.0 && level < 1.0))
+                    throw Error(what + ": the Ceff match level must lie between 0 and 1");
+        }
+    } else if (!table.resistanceScale.empty() || !table.matchLevels.empty()) {
+        throw Error(what + ": R_T and match levels along the wire are given without wire knots");
+    }
+    if (table.sources.size() != table.slews.size()) throw Error(what + ": source grid does not match the slew axis");
+    for (const auto& row : table.sources) {
+        if (row.size() != table.loads.size()) throw Error(what + ": source grid does not match the load axis");
+        for (const Source& source : row) {
+            if (source.t.size() < 2 || source.t.size() != source.v.size())
+                throw Error(what + ": a source needs matching times and values");
+            for (size_t k = 1; k < source.t.size(); ++k)
+                if (!(source.t[k] > source.t[k - 1]) || !std::isfinite(source.v[k]))
+                    throw Error(what + ": source times must rise");
+        }
+    }
+    if (!table.waveforms.empty()) {
+        if (table.waveforms.size() != table.slews.size())
+            throw Error(what + ": waveform grid does not match the slews");
+        for (const auto& row : table.waveforms)
+            if (row.size() != table.loads.size()) throw Error(what + ": waveform grid does not match the loads");
+    }
+}
+
+}  // namespace dewl::model
