@@ -15,6 +15,7 @@
 #include "spice/ngspice.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
+#include "util/units.hpp"
 
 namespace dewl::characterise {
 
@@ -31,14 +32,6 @@ std::string node(const std::string& pin) { return lower(pin); }
 
 double seconds(std::chrono::steady_clock::time_point since) {
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - since).count();
-}
-
-std::string fixed(double value, int digits) {
-    std::ostringstream text;
-    text.setf(std::ios::fixed);
-    text.precision(digits);
-    text << value;
-    return text.str();
 }
 
 std::string edgeWord(bool rising) { return rising ? "rise" : "fall"; }

@@ -18,6 +18,7 @@
 #include "spice/ngspice.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
+#include "util/units.hpp"
 #include "views/liberty.hpp"
 
 namespace dewl::characterise {
@@ -34,14 +35,6 @@ std::string edgeName(bool rising) { return rising ? "rise" : "fall"; }
 std::string arcName(const LumpedArc& arc) {
     return arc.cell + " " + arc.relatedPin + " " + edgeName(arc.inputRising) + " -> " + arc.pin + " " +
            edgeName(arc.outputRising);
-}
-
-std::string fixed(double value, int digits) {
-    std::ostringstream text;
-    text.setf(std::ios::fixed);
-    text.precision(digits);
-    text << value;
-    return text.str();
 }
 
 bool edgeOf(const json& value, const std::string& what) {

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "cli/commands.hpp"
+#include "cli/timing_options.hpp"
 #include "kit/cells.hpp"
 #include "kit/corner.hpp"
 #include "timing/models.hpp"
@@ -16,7 +17,7 @@ namespace dewl::cli {
 
 namespace {
 
-struct NetOptions {
+struct NetOptions : TimingOptions {
     std::string driver;
     std::string pin = "A";
     std::string layer;
@@ -25,16 +26,7 @@ struct NetOptions {
     std::string loadPin = "A";
     int loads = 1;
     std::string slew = "100ps";
-    std::string loadOutput;
-    std::string corner = "tt";
-    std::string library;
 };
-
-std::string number(double value, int digits) {
-    char text[64];
-    std::snprintf(text, sizeof text, "%.*f", digits, value);
-    return text;
-}
 
 void runNet(const NetOptions& options) {
     const kit::Corner& corner = kit::corner(options.corner);
@@ -43,13 +35,8 @@ void runNet(const NetOptions& options) {
     double length = parseLengthUm(options.length);
     double slew = parseTime(options.slew);
     if (options.loads < 1) throw Error("loads: the count must be at least 1");
-    double loadOutput = 0.0;
-    if (!options.loadOutput.empty()) {
-        loadOutput = parseCapacitance(options.loadOutput);
-        if (!(loadOutput > 0.0)) throw Error("load-output: '" + options.loadOutput + "' must be a positive capacitance");
-    }
-    std::string library = options.library.empty() ? "build/lib/" + corner.name : options.library;
-    timing::Models models = timing::Models::load(library, corner.name);
+    double loadOutput = loadOutputOf(options);
+    timing::Models models = loadModels(options, corner);
 
     timing::NetSpec spec;
     spec.name = driver.name + " " + options.layer + " " + options.length;
@@ -125,10 +112,8 @@ void addNet(CLI::App& app) {
     command->add_option("--loads", options->loads, "number of load pins");
     command->add_option("--load-pin", options->loadPin, "the load cell's input pin");
     command->add_option("--slew", options->slew, "driver input 20-80 % transition (100ps)");
-    command->add_option("--load-output", options->loadOutput,
-                        "capacitance on each load cell's own output (2fF; the smallest grid load by default)");
-    command->add_option("--corner", options->corner, "corner");
-    command->add_option("--lib", options->library, "folder of dewl's Liberty and drivers.json (build/lib/CORNER)");
+    addTimingOptions(command, *options,
+                     "capacitance on each load cell's own output (2fF; the smallest grid load by default)");
     command->callback([options]() { runNet(*options); });
 }
 

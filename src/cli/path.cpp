@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "cli/commands.hpp"
+#include "cli/timing_options.hpp"
 #include "kit/cells.hpp"
 #include "kit/corner.hpp"
 #include "timing/models.hpp"
@@ -17,15 +18,12 @@ namespace dewl::cli {
 
 namespace {
 
-struct PathOptions {
+struct PathOptions : TimingOptions {
     std::string cells;
     std::string wires;
     std::string pins;
     std::string slew = "100ps";
     std::string edge;
-    std::string loadOutput;
-    std::string corner = "tt";
-    std::string library;
 };
 
 std::vector<std::string> splitList(const std::string& text, const std::string& what) {
@@ -38,12 +36,6 @@ std::vector<std::string> splitList(const std::string& text, const std::string& w
     }
     if (items.empty()) throw Error(what + ": no entries");
     return items;
-}
-
-std::string number(double value, int digits) {
-    char text[64];
-    std::snprintf(text, sizeof text, "%.*f", digits, value);
-    return text;
 }
 
 void runPath(const PathOptions& options) {
@@ -63,8 +55,7 @@ void runPath(const PathOptions& options) {
     if (options.edge == "rise") edges = {true};
     else if (options.edge == "fall") edges = {false};
     else if (!options.edge.empty()) throw Error("edge: '" + options.edge + "' is neither rise nor fall");
-    std::string library = options.library.empty() ? "build/lib/" + corner.name : options.library;
-    timing::Models models = timing::Models::load(library, corner.name);
+    timing::Models models = loadModels(options, corner);
 
     // One net per wire, each cell driving the next
     std::vector<timing::NetSpec> stages;
@@ -83,11 +74,7 @@ void runPath(const PathOptions& options) {
     }
 
     // Put the option's load on the last cell's own output
-    if (!options.loadOutput.empty()) {
-        stages.back().loadOutput = parseCapacitance(options.loadOutput);
-        if (!(stages.back().loadOutput > 0.0))
-            throw Error("load-output: '" + options.loadOutput + "' must be a positive capacitance");
-    }
+    stages.back().loadOutput = loadOutputOf(options);
 
     std::cout << "corner " << corner.name << ", input slew " << number(slew * 1e12, 1) << " ps\n";
     for (bool rising : edges) {
@@ -126,10 +113,8 @@ void addPath(CLI::App& app) {
     command->add_option("--pins", options->pins, "input pin of each cell (A,A,A)");
     command->add_option("--slew", options->slew, "first input's 20-80 % transition (100ps)");
     command->add_option("--edge", options->edge, "first input edge, rise or fall (both by default)");
-    command->add_option("--load-output", options->loadOutput,
-                        "capacitance on the last cell's own output (the smallest grid load by default)");
-    command->add_option("--corner", options->corner, "corner");
-    command->add_option("--lib", options->library, "folder of dewl's Liberty and drivers.json (build/lib/CORNER)");
+    addTimingOptions(command, *options,
+                     "capacitance on the last cell's own output (the smallest grid load by default)");
     command->callback([options]() { runPath(*options); });
 }
 

@@ -6,17 +6,11 @@
 #include <sstream>
 
 #include "util/error.hpp"
+#include "util/units.hpp"
 
 namespace dewl::timing {
 
 namespace {
-
-std::string femto(double farad) {
-    std::ostringstream text;
-    text.precision(4);
-    text << farad * 1e15 << " fF";
-    return text.str();
-}
 
 // Source on the line's time scale (units of RC), starting at zero
 Source normalise(const Source& source, double timeUnit) {

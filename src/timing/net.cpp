@@ -10,17 +10,11 @@
 #include "timing/models.hpp"
 #include "timing/receiver.hpp"
 #include "util/error.hpp"
+#include "util/units.hpp"
 
 namespace dewl::timing {
 
 namespace {
-
-std::string femto(double farad) {
-    std::ostringstream text;
-    text.precision(4);
-    text << farad * 1e15 << " fF";
-    return text.str();
-}
 
 // Time a net. A guess, inside the path iteration, has its input slew and receiver loads moved onto the tables and
 // checks no axis, so that an early value never refuses the net.

@@ -1,10 +1,11 @@
-// Unit parsing
+// Unit parsing and printing
 #include "util/units.hpp"
 
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
 #include <map>
+#include <sstream>
 
 #include "util/error.hpp"
 
@@ -88,6 +89,21 @@ double parseFraction(const std::string& text) {
     else throw Error("tolerance: '" + text + "' must be written 3% or 0.03");
     if (!(value > 0.0) || value >= 1.0) throw Error("tolerance: '" + text + "' must lie between 0 and 100%");
     return value;
+}
+
+std::string femto(double farad) {
+    std::ostringstream text;
+    text.precision(4);
+    text << farad * 1e15 << " fF";
+    return text.str();
+}
+
+std::string fixed(double value, int digits) {
+    std::ostringstream text;
+    text.setf(std::ios::fixed);
+    text.precision(digits);
+    text << value;
+    return text.str();
 }
 
 }  // namespace dewl

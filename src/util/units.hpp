@@ -1,4 +1,4 @@
-// Unit parsing
+// Unit parsing and printing
 #pragma once
 
 #include <string>
@@ -22,5 +22,11 @@ double parseFraction(const std::string& text);
 
 // A plain number; the whole text must be used
 double parseNumber(const std::string& text, const std::string& what);
+
+// A capacitance in fF to four significant figures, for messages
+std::string femto(double farad);
+
+// A value with a fixed number of decimals
+std::string fixed(double value, int digits);
 
 }  // namespace dewl

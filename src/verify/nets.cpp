@@ -50,6 +50,8 @@ std::string format(const char* pattern, double value) {
 std::string femto(double farad) { return format("%.2f fF", farad * 1e15); }
 std::string pico(double second) { return format("%.1f ps", second * 1e12); }
 
+}  // namespace
+
 std::string edgeName(bool inputRising) { return inputRising ? "rise" : "fall"; }
 
 double positive(const std::string& text, const std::string& what) {
@@ -57,8 +59,6 @@ double positive(const std::string& text, const std::string& what) {
     if (!(value > 0.0) || !std::isfinite(value)) throw Error(what + ": '" + text + "' must be a positive number");
     return value;
 }
-
-}  // namespace
 
 std::vector<CsvRow> readCsv(const std::string& path, const std::vector<std::string>& header) {
     std::ifstream in(path);

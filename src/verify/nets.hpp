@@ -41,6 +41,12 @@ struct CsvRow {
 };
 std::vector<CsvRow> readCsv(const std::string& path, const std::vector<std::string>& header);
 
+// A positive number in a case file's field; anything else is an error naming `what`
+double positive(const std::string& text, const std::string& what);
+
+// "rise" or "fall"
+std::string edgeName(bool inputRising);
+
 // Read a case file. A missing file, a wrong header, a short row or a bad value is an error naming the line.
 std::vector<HeldOutNet> readNetCases(const std::string& path);
 std::vector<FitNet> readFitNets(const std::string& path);

@@ -15,18 +15,6 @@
 
 namespace dewl::verify {
 
-namespace {
-
-std::string edgeName(bool inputRising) { return inputRising ? "rise" : "fall"; }
-
-double positive(const std::string& text, const std::string& what) {
-    double value = parseNumber(text, what);
-    if (!(value > 0.0) || !std::isfinite(value)) throw Error(what + ": '" + text + "' must be a positive number");
-    return value;
-}
-
-}  // namespace
-
 std::vector<PathCase> readPathCases(const std::string& file) {
     std::vector<PathCase> paths;
     std::set<std::string> names;

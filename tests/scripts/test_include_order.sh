@@ -26,60 +26,49 @@ fresh() {
   cp -r "$root/src" "$root/CMakeLists.txt" "$work/tree/"
 }
 
-# Add a line after the first line of a file
-plant() {
-  sed -i "1a $2" "$work/tree/$1"
+# Plant a line after the first line of one file of a fresh tree, then check the tree
+planted() {
+  local want=$1 name=$2 file=$3 line=$4 text=${5:-}
+  fresh
+  sed -i "1a\\$line" "$work/tree/$file"
+  expect "$want" "$name" "$work/tree" "$text"
+}
+
+# Edit the build file of a fresh tree with a sed script, then check the tree
+reordered() {
+  local want=$1 name=$2 script=$3 text=${4:-}
+  fresh
+  sed -i "$script" "$work/tree/CMakeLists.txt"
+  expect "$want" "$name" "$work/tree" "$text"
 }
 
 # Check the committed tree itself
 expect pass "committed tree" "$root"
 
 # Refuse an include one folder up, and one from the top
-fresh
-plant src/views/drivers.hpp '#include "timing/driver_model.hpp"'
-expect fail "views including timing" "$work/tree" "src/views/drivers.hpp:2: views includes timing/driver_model.hpp"
-fresh
-plant src/model/cell.hpp '#include "cli/commands.hpp"'
-expect fail "model including cli" "$work/tree" "src/model/cell.hpp:2:"
+planted fail "views including timing" src/views/drivers.hpp '#include "timing/driver_model.hpp"' \
+  "src/views/drivers.hpp:2: views includes timing/driver_model.hpp"
+planted fail "model including cli" src/model/cell.hpp '#include "cli/commands.hpp"' "src/model/cell.hpp:2:"
+planted fail "indented upward include" src/timing/net.cpp '  #  include "char/driver.hpp"' \
+  "src/timing/net.cpp:2: timing includes char/driver.hpp"
 
-# Keep an include one folder down and one within the folder
-fresh
-plant src/timing/engine.cpp '#include "views/drivers.hpp"'
-expect pass "timing including views" "$work/tree"
-fresh
-plant src/model/cell.hpp '#include "model/driver.hpp"'
-expect pass "model including its own folder" "$work/tree"
-fresh
-plant src/util/units.cpp '#include "util/files.hpp"  // files'
-expect pass "include with a trailing comment" "$work/tree"
+# Keep an include one folder down, one within the folder and one with a trailing comment
+planted pass "timing including views" src/timing/engine.cpp '#include "views/drivers.hpp"'
+planted pass "model including its own folder" src/model/cell.hpp '#include "model/driver.hpp"'
+planted pass "include with a trailing comment" src/util/units.cpp '#include "util/files.hpp"  // files'
 
 # Refuse garbled include lines
-fresh
-plant src/timing/net.cpp '#include "timing/engine.hpp'
-expect fail "unclosed quote" "$work/tree" "src/timing/net.cpp:2: garbled include"
-fresh
-plant src/timing/net.cpp '#include "engine.hpp"'
-expect fail "include without a folder" "$work/tree" "src/timing/net.cpp:2: garbled include"
-fresh
-plant src/timing/net.cpp '#include DEWL_HEADER'
-expect fail "include of a macro" "$work/tree" "src/timing/net.cpp:2: garbled include"
-fresh
-plant src/timing/net.cpp '#include "timing/../char/driver.hpp"'
-expect fail "include through a parent folder" "$work/tree" "src/timing/net.cpp:2: garbled include"
-fresh
-plant src/timing/net.cpp '#include "util/."'
-expect fail "include of a folder" "$work/tree" "src/timing/net.cpp:2: garbled include"
-fresh
-plant src/timing/net.cpp '  #  include "char/driver.hpp"'
-expect fail "indented upward include" "$work/tree" "src/timing/net.cpp:2: timing includes char/driver.hpp"
+planted fail "unclosed quote" src/timing/net.cpp '#include "timing/engine.hpp' "src/timing/net.cpp:2: garbled include"
+planted fail "include without a folder" src/timing/net.cpp '#include "engine.hpp"' \
+  "src/timing/net.cpp:2: garbled include"
+planted fail "include of a macro" src/timing/net.cpp '#include DEWL_HEADER' "src/timing/net.cpp:2: garbled include"
+planted fail "include through a parent folder" src/timing/net.cpp '#include "timing/../char/driver.hpp"' \
+  "src/timing/net.cpp:2: garbled include"
+planted fail "include of a folder" src/timing/net.cpp '#include "util/."' "src/timing/net.cpp:2: garbled include"
 
 # Refuse includes of an unknown folder or a missing file
-fresh
-plant src/line/line.cpp '#include "nowhere/thing.hpp"'
-expect fail "folder outside the order" "$work/tree" "nowhere/thing.hpp"
-fresh
-plant src/line/line.cpp '#include "util/absent.hpp"'
-expect fail "missing header" "$work/tree" "util/absent.hpp"
+planted fail "folder outside the order" src/line/line.cpp '#include "nowhere/thing.hpp"' "nowhere/thing.hpp"
+planted fail "missing header" src/line/line.cpp '#include "util/absent.hpp"' "util/absent.hpp"
 
 # Refuse sources outside the folders of the order
 fresh
@@ -91,24 +80,14 @@ printf '// Stray\n' > "$work/tree/src/stray.cpp"
 expect fail "file directly in src" "$work/tree" "src/stray.cpp"
 
 # Refuse a missing, garbled, doubled or repeating order
+reordered fail "no order line" '/^set(DEWL_LAYERS/d'
+reordered fail "garbled order line" 's/^set(DEWL_LAYERS .*/set(DEWL_LAYERS util, line)/'
+reordered fail "empty order" 's/^set(DEWL_LAYERS .*/set(DEWL_LAYERS)/'
+reordered fail "two order lines" '/^set(DEWL_LAYERS/p'
+reordered fail "folder named twice" 's/^set(DEWL_LAYERS util /set(DEWL_LAYERS util line /' "line stands twice"
 fresh
 rm "$work/tree/CMakeLists.txt"
 expect fail "missing CMakeLists.txt" "$work/tree"
-fresh
-sed -i '/^set(DEWL_LAYERS/d' "$work/tree/CMakeLists.txt"
-expect fail "no order line" "$work/tree"
-fresh
-sed -i 's/^set(DEWL_LAYERS .*/set(DEWL_LAYERS util, line)/' "$work/tree/CMakeLists.txt"
-expect fail "garbled order line" "$work/tree"
-fresh
-sed -i 's/^set(DEWL_LAYERS .*/set(DEWL_LAYERS)/' "$work/tree/CMakeLists.txt"
-expect fail "empty order" "$work/tree"
-fresh
-grep '^set(DEWL_LAYERS' "$root/CMakeLists.txt" >> "$work/tree/CMakeLists.txt"
-expect fail "two order lines" "$work/tree"
-fresh
-sed -i 's/^set(DEWL_LAYERS util /set(DEWL_LAYERS util line /' "$work/tree/CMakeLists.txt"
-expect fail "folder named twice" "$work/tree" "line stands twice"
 
 # Refuse a missing or empty source folder
 fresh

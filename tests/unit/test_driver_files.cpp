@@ -1,11 +1,11 @@
 // drivers.json, Liberty pins and fit tests
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
-#include <cmath>
 #include <filesystem>
 #include <iostream>
 
 #include "char/driver.hpp"
+#include "shared.hpp"
 #include "timing/engine.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
@@ -19,40 +19,22 @@ namespace {
 
 const std::string folder = "build-test/driver_files";
 
-double rampThroughLag(double t, double rise, double tau) {
-    if (t <= 0.0) return 0.0;
-    if (t <= rise) return (t - tau * (1.0 - std::exp(-t / tau))) / rise;
-    return 1.0 - tau / rise * (std::exp(rise / tau) - 1.0) * std::exp(-t / tau);
-}
+using dewl::test::exactReference;
+using dewl::test::linearArc;
 
-timing::Waveform linearCell(double slew, double resistance, double load) {
-    double rise = slew / 0.6;
-    double tau = resistance * load;
-    timing::Waveform waveform;
-    waveform.levels = timing::waveformLevels();
-    for (double level : waveform.levels) {
-        double low = 0.0, high = rise + 60.0 * tau;
-        for (int i = 0; i < 200; ++i) {
-            double middle = 0.5 * (low + high);
-            (rampThroughLag(middle, rise, tau) >= level ? high : low) = middle;
-        }
-        waveform.times.push_back(0.5 * (low + high) - rise / 2 + 20e-12);
-    }
-    return waveform;
-}
+// The linear cell's slews and loads
+const std::vector<double> arcSlews = {20e-12, 300e-12};
+const std::vector<double> arcLoads = {1e-15, 30e-15, 100e-15, 250e-15};
 
-characterise::LumpedArc linearArc(double resistance, std::vector<double> loads = {1e-15, 30e-15, 100e-15, 250e-15}) {
-    characterise::LumpedArc arc;
-    arc.cell = "driver";
-    arc.relatedPin = "A";
-    arc.pin = "X";
-    arc.slews = {20e-12, 300e-12};
-    arc.loads = loads;
-    for (double slew : arc.slews) {
-        arc.waveforms.emplace_back();
-        for (double load : arc.loads) arc.waveforms.back().push_back(linearCell(slew, resistance, load));
-    }
-    return arc;
+// R_T fitted at the slower slew against three exact wires behind 3 kohm
+double fittedResistance(const characterise::LumpedArc& arc) {
+    std::vector<characterise::FitReference> references;
+    const std::pair<double, double> wires[] = {{1.8e3, 170e-15}, {300.0, 25e-15}, {800.0, 90e-15}};
+    for (auto [resistance, capacitance] : wires)
+        references.push_back(exactReference(3e3, arc.slews[1], {resistance, capacitance, 2e-15}));
+    double fitted = characterise::fitResistance(arc, 1, references, timing::Thresholds{}).resistance;
+    std::cout << "fitted R_T " << fitted << " ohm against 3000 ohm\n";
+    return fitted;
 }
 
 views::DriverFile oneArcFile(double resistance) {
@@ -60,7 +42,7 @@ views::DriverFile oneArcFile(double resistance) {
     file.corner = "tt";
     file.vdd = 1.8;
     views::DriverEntry entry;
-    entry.table = characterise::buildTable(linearArc(resistance), {resistance, resistance});
+    entry.table = characterise::buildTable(linearArc(resistance, arcSlews, arcLoads), {resistance, resistance});
     file.entries.push_back(entry);
     return file;
 }
@@ -145,42 +127,12 @@ TEST_CASE("the fit recovers the resistance of a linear driver", "[fit]") {
     // References from the exact linear driver: a ramp behind 3 kohm, with loads every 10 fF up to 200 fF
     std::vector<double> loads = {1e-15};
     for (int k = 1; k <= 20; ++k) loads.push_back(k * 10e-15);
-    characterise::LumpedArc arc = linearArc(3e3, loads);
-    std::vector<characterise::FitReference> references;
-    const std::pair<double, double> wires[] = {{1.8e3, 170e-15}, {300.0, 25e-15}, {800.0, 90e-15}};
-    for (auto [resistance, capacitance] : wires) {
-        characterise::FitReference reference;
-        reference.wire = {resistance, capacitance, 2e-15};
-        double rise = arc.slews[1] / 0.6;
-        timing::Source ramp{{20e-12 - rise / 2, 20e-12 + rise / 2}, {0.0, 1.0}};
-        timing::EdgeResult exact = timing::driveLine(3e3, ramp, reference.wire, timing::Thresholds{});
-        reference.delay = exact.delay;
-        reference.slew = exact.slew;
-        references.push_back(reference);
-    }
-    double fitted = characterise::fitResistance(arc, 1, references, timing::Thresholds{}).resistance;
-    std::cout << "fitted R_T " << fitted << " ohm against 3000 ohm\n";
-    CHECK_THAT(fitted, WithinRel(3e3, 0.02));
+    CHECK_THAT(fittedResistance(linearArc(3e3, arcSlews, loads)), WithinRel(3e3, 0.02));
 }
 
 TEST_CASE("the fit recovers the resistance of a linear driver on a coarse load grid", "[fit][!mayfail]") {
     // References from the exact linear driver: a ramp behind 3 kohm, with loads up to 3.3 times apart
-    characterise::LumpedArc arc = linearArc(3e3);
-    std::vector<characterise::FitReference> references;
-    const std::pair<double, double> wires[] = {{1.8e3, 170e-15}, {300.0, 25e-15}, {800.0, 90e-15}};
-    for (auto [resistance, capacitance] : wires) {
-        characterise::FitReference reference;
-        reference.wire = {resistance, capacitance, 2e-15};
-        double rise = arc.slews[1] / 0.6;
-        timing::Source ramp{{20e-12 - rise / 2, 20e-12 + rise / 2}, {0.0, 1.0}};
-        timing::EdgeResult exact = timing::driveLine(3e3, ramp, reference.wire, timing::Thresholds{});
-        reference.delay = exact.delay;
-        reference.slew = exact.slew;
-        references.push_back(reference);
-    }
-    double fitted = characterise::fitResistance(arc, 1, references, timing::Thresholds{}).resistance;
-    std::cout << "fitted R_T " << fitted << " ohm against 3000 ohm\n";
-    CHECK_THAT(fitted, WithinRel(3e3, 0.02));
+    CHECK_THAT(fittedResistance(linearArc(3e3, arcSlews, arcLoads)), WithinRel(3e3, 0.02));
 }
 
 TEST_CASE("fit nets and lumped waveforms that are garbled fail", "[fit]") {

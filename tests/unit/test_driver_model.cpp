@@ -4,6 +4,7 @@
 #include <cmath>
 #include <iostream>
 
+#include "shared.hpp"
 #include "timing/driver_model.hpp"
 #include "util/error.hpp"
 
@@ -13,26 +14,12 @@ using namespace dewl::timing;
 
 namespace {
 
-// Unit ramp of duration `rise` through a first-order lag tau, in closed form
-double rampThroughLag(double t, double rise, double tau) {
-    if (t <= 0.0) return 0.0;
-    if (t <= rise) return (t - tau * (1.0 - std::exp(-t / tau))) / rise;
-    return 1.0 - tau / rise * (std::exp(rise / tau) - 1.0) * std::exp(-t / tau);
-}
-
-double crossing(double level, double rise, double tau) {
-    double low = 0.0, high = rise + 50.0 * tau;
-    for (int i = 0; i < 200; ++i) {
-        double middle = 0.5 * (low + high);
-        (rampThroughLag(middle, rise, tau) >= level ? high : low) = middle;
-    }
-    return 0.5 * (low + high);
-}
+using dewl::test::lagCrossing;
 
 Waveform rampWaveform(double rise, double tau, double shift = 0.0) {
     Waveform waveform;
     waveform.levels = waveformLevels();
-    for (double level : waveform.levels) waveform.times.push_back(shift + crossing(level, rise, tau));
+    for (double level : waveform.levels) waveform.times.push_back(shift + lagCrossing(level, rise, tau));
     return waveform;
 }
 
@@ -46,7 +33,7 @@ TEST_CASE("the source reproduces its lumped waveform whatever R_T is", "[driver]
         std::cout << "source at R_T " << modelResistance << " ohm\n";
         Source source = buildSource(waveform, modelResistance, load, "ramp");
         for (double level : {0.2, 0.5, 0.8}) {
-            double expected = crossing(level, rise, cellResistance * load);
+            double expected = lagCrossing(level, rise, cellResistance * load);
             CHECK_THAT(lumpedCrossing(source, modelResistance * load, level), WithinAbs(expected, 0.3e-12));
         }
     }

@@ -1,10 +1,10 @@
 // Driver model along the wire
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
-#include <cmath>
 #include <iostream>
 
 #include "char/driver.hpp"
+#include "shared.hpp"
 #include "timing/engine.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
@@ -18,43 +18,8 @@ namespace {
 
 const std::string folder = "build-test/driver_wire";
 
-double rampThroughLag(double t, double rise, double tau) {
-    if (t <= 0.0) return 0.0;
-    if (t <= rise) return (t - tau * (1.0 - std::exp(-t / tau))) / rise;
-    return 1.0 - tau / rise * (std::exp((rise - t) / tau) - std::exp(-t / tau));
-}
-
-// A linear cell: a ramp of the input's full duration, 20 ps late, behind `resistance`
-timing::Waveform linearCell(double slew, double resistance, double load) {
-    double rise = slew / 0.6;
-    double tau = resistance * load;
-    timing::Waveform waveform;
-    waveform.levels = timing::waveformLevels();
-    for (double level : waveform.levels) {
-        double low = 0.0, high = rise + 60.0 * tau;
-        for (int i = 0; i < 200; ++i) {
-            double middle = 0.5 * (low + high);
-            (rampThroughLag(middle, rise, tau) >= level ? high : low) = middle;
-        }
-        waveform.times.push_back(0.5 * (low + high) - rise / 2 + 20e-12);
-    }
-    return waveform;
-}
-
-characterise::LumpedArc linearArc(double resistance, const std::vector<double>& slews,
-                                  const std::vector<double>& loads) {
-    characterise::LumpedArc arc;
-    arc.cell = "driver";
-    arc.relatedPin = "A";
-    arc.pin = "X";
-    arc.slews = slews;
-    arc.loads = loads;
-    for (double slew : arc.slews) {
-        arc.waveforms.emplace_back();
-        for (double load : arc.loads) arc.waveforms.back().push_back(linearCell(slew, resistance, load));
-    }
-    return arc;
-}
+using dewl::test::exactReference;
+using dewl::test::linearArc;
 
 // Three slews by three wire knots, every entry its own value
 timing::DriverTable kneeTable() {
@@ -72,15 +37,13 @@ double alongWire(const std::vector<double>& row, double wireResistance) {
     return row[1] + (wireResistance - 1000.0) / 2000.0 * (row[2] - row[1]);
 }
 
-characterise::FitReference exactReference(double driverResistance, double slew, const timing::Wire& wire) {
-    characterise::FitReference reference;
-    reference.wire = wire;
-    double rise = slew / 0.6;
-    timing::Source ramp{{20e-12 - rise / 2, 20e-12 + rise / 2}, {0.0, 1.0}};
-    timing::EdgeResult exact = timing::driveLine(driverResistance, ramp, wire, timing::Thresholds{});
-    reference.delay = exact.delay;
-    reference.slew = exact.slew;
-    return reference;
+// Two wire knots, at 500 and 2000 ohm, on the linear cell behind 3 kohm
+timing::DriverTable twoKnotTable(const characterise::LumpedArc& arc) {
+    timing::DriverTable table = characterise::buildTable(arc, {3e3, 3e3}, 0.6);
+    table.wireResistances = {500.0, 2000.0};
+    table.resistanceScale = {{1.2, 0.8}, {1.3, 0.7}};
+    table.matchLevels = {{0.55, 0.75}, {0.60, 0.80}};
+    return table;
 }
 
 }  // namespace
@@ -239,10 +202,7 @@ TEST_CASE("a knot fit recovers the resistance of a linear driver", "[fit]") {
 
 TEST_CASE("a net is timed at R_T and match level of its own wire", "[net]") {
     characterise::LumpedArc arc = linearArc(3e3, {20e-12, 300e-12}, {1e-15, 30e-15, 100e-15, 250e-15});
-    timing::DriverTable table = characterise::buildTable(arc, {3e3, 3e3}, 0.6);
-    table.wireResistances = {500.0, 2000.0};
-    table.resistanceScale = {{1.2, 0.8}, {1.3, 0.7}};
-    table.matchLevels = {{0.55, 0.75}, {0.60, 0.80}};
+    timing::DriverTable table = twoKnotTable(arc);
     timing::checkTable(table, "knots");
 
     // Halfway between the knots at the first slew: R_T 3 kohm times 1.0, match 0.65
@@ -266,10 +226,7 @@ TEST_CASE("a net is timed at R_T and match level of its own wire", "[net]") {
 
 TEST_CASE("a wire past the most resistive fit net is refused", "[net]") {
     characterise::LumpedArc arc = linearArc(3e3, {20e-12, 300e-12}, {1e-15, 30e-15, 100e-15, 250e-15});
-    timing::DriverTable table = characterise::buildTable(arc, {3e3, 3e3}, 0.6);
-    table.wireResistances = {500.0, 2000.0};
-    table.resistanceScale = {{1.2, 0.8}, {1.3, 0.7}};
-    table.matchLevels = {{0.55, 0.75}, {0.60, 0.80}};
+    timing::DriverTable table = twoKnotTable(arc);
     table.wireLimit = 2000.0;
 
     // Just inside the most resistive fit net is timed, just past it names the limit

@@ -1,6 +1,5 @@
 // Kit reader tests
 #include <cstdlib>
-#include <filesystem>
 #include <iostream>
 
 #include <catch2/catch_test_macros.hpp>
@@ -11,6 +10,7 @@
 #include "kit/libheader.hpp"
 #include "kit/netlist.hpp"
 #include "kit/techlef.hpp"
+#include "shared.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
 
@@ -19,11 +19,7 @@ using Catch::Matchers::WithinRel;
 namespace {
 
 std::string scratch(const std::string& name, const std::string& text) {
-    std::string folder = (std::filesystem::temp_directory_path() / "dewl_test_kit").string();
-    dewl::makeFolders(folder);
-    std::string path = folder + "/" + name;
-    dewl::writeFileAtomic(path, text);
-    return path;
+    return dewl::test::scratch("dewl_test_kit", name, text);
 }
 
 const char* smallLef = R"(VERSION 5.7 ;

@@ -1,5 +1,4 @@
 // Liberty writer and reader tests
-#include <filesystem>
 #include <iostream>
 
 #include <catch2/catch_test_macros.hpp>
@@ -7,6 +6,7 @@
 
 #include "char/lumped.hpp"
 #include "char/model.hpp"
+#include "shared.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
 #include "views/liberty.hpp"
@@ -17,69 +17,18 @@ namespace ch = dewl::characterise;
 namespace {
 
 std::string scratch(const std::string& name, const std::string& text) {
-    std::string folder = (std::filesystem::temp_directory_path() / "dewl_test_liberty").string();
-    dewl::makeFolders(folder);
-    std::string path = folder + "/" + name;
-    dewl::writeFileAtomic(path, text);
-    return path;
-}
-
-ch::EdgeTables edge(bool inputRising) {
-    ch::EdgeTables tables;
-    tables.relatedPin = "A";
-    tables.pin = "Y";
-    tables.inputRising = inputRising;
-    tables.outputRising = !inputRising;
-    tables.slews = {10e-12, 100e-12};
-    tables.loads = {1e-15, 10e-15};
-    double sign = inputRising ? 1.0 : 2.0;
-    tables.delay = {{sign * 10e-12, sign * 20e-12}, {sign * 15e-12, sign * 31e-12}};
-    tables.transition = {{12e-12, 40e-12}, {18e-12, 47e-12}};
-    tables.energy = {{1e-15, 1.1e-15}, {1.2e-15, 1.4e-15}};
-    tables.inputCharge = {{1e-15, 1e-15}, {1e-15, 1e-15}};
-    tables.crossings.assign(2, std::vector<std::vector<double>>(2, std::vector<double>(25, 1e-11)));
-    return tables;
+    return dewl::test::scratch("dewl_test_liberty", name, text);
 }
 
 ch::LibraryModel library() {
-    ch::LibraryModel model;
-    model.name = "dewl_lpflow_tt";
-    model.corner = "tt";
-    model.vdd = 1.8;
-    model.temperature = 25;
-    auto& header = model.header;
-    header.libraryName = "kit";
-    header.timeUnit = "1ns";
-    header.voltageUnit = "1V";
-    header.currentUnit = "1mA";
-    header.leakagePowerUnit = "1nW";
-    header.pullingResistanceUnit = "1kohm";
-    header.capacitiveLoadScale = 1.0;
-    header.capacitiveLoadUnit = "pf";
-    header.nomProcess = 1.0;
-    header.operatingConditions = "tt_025C_1v80";
-    header.inputRise = header.inputFall = header.outputRise = header.outputFall = 50;
-    header.slewLowerRise = header.slewLowerFall = 20;
-    header.slewUpperRise = header.slewUpperFall = 80;
-    ch::CellModel cell;
-    cell.name = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
-    cell.area = 5.0048;
-    cell.maxCapacitance = 400e-15;
-    cell.maxTransition = 1.5e-9;
-    cell.pins["A"].rise = 4.5e-15;
-    cell.pins["A"].fall = 4.7e-15;
-    cell.pins["A"].receiverRise = {{5e-12, 100e-12, 1.5e-9},
-                                   {0.5e-15, 100e-15},
-                                   {{3.9e-15, 3.6e-15}, {4.1e-15, 3.8e-15}, {4.2e-15, 3.7e-15}},
-                                   {{5.1e-15, 4.6e-15}, {5.3e-15, 4.5e-15}, {5.6e-15, 4.9e-15}}};
-    cell.pins["A"].receiverFall = {{5e-12, 100e-12, 1.5e-9},
-                                   {0.5e-15, 100e-15},
-                                   {{4.0e-15, 3.5e-15}, {4.4e-15, 3.9e-15}, {4.3e-15, 3.4e-15}},
-                                   {{5.0e-15, 4.4e-15}, {5.2e-15, 4.7e-15}, {5.7e-15, 4.8e-15}}};
-    cell.leakage = {{{{"A", 0}}, 6e-12}, {{{"A", 1}}, 18e-12}};
-    cell.edges = {edge(true), edge(false)};
-    model.cells.push_back(cell);
-    return model;
+    return dewl::test::inverterLibrary({{5e-12, 100e-12, 1.5e-9},
+                                        {0.5e-15, 100e-15},
+                                        {{3.9e-15, 3.6e-15}, {4.1e-15, 3.8e-15}, {4.2e-15, 3.7e-15}},
+                                        {{5.1e-15, 4.6e-15}, {5.3e-15, 4.5e-15}, {5.6e-15, 4.9e-15}}},
+                                       {{5e-12, 100e-12, 1.5e-9},
+                                        {0.5e-15, 100e-15},
+                                        {{4.0e-15, 3.5e-15}, {4.4e-15, 3.9e-15}, {4.3e-15, 3.4e-15}},
+                                        {{5.0e-15, 4.4e-15}, {5.2e-15, 4.7e-15}, {5.7e-15, 4.8e-15}}});
 }
 
 }  // namespace

@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <iostream>
 
+#include "shared.hpp"
 #include "timing/engine.hpp"
 #include "timing/models.hpp"
 #include "timing/net.hpp"
@@ -20,39 +21,13 @@ using namespace dewl::timing;
 
 namespace {
 
-double rampThroughLag(double t, double rise, double tau) {
-    if (t <= 0.0) return 0.0;
-    if (t <= rise) return (t - tau * (1.0 - std::exp(-t / tau))) / rise;
-    return 1.0 - tau / rise * (std::exp(rise / tau) - 1.0) * std::exp(-t / tau);
-}
-
-// A linear cell: a ramp of the input's full duration, 20 ps late, behind `resistance`
-Waveform linearCell(double slew, double resistance, double load) {
-    double rise = slew / 0.6;
-    double tau = resistance * load;
-    Waveform waveform;
-    waveform.levels = waveformLevels();
-    for (double level : waveform.levels) {
-        double low = 0.0, high = rise + 60.0 * tau;
-        for (int i = 0; i < 200; ++i) {
-            double middle = 0.5 * (low + high);
-            (rampThroughLag(middle, rise, tau) >= level ? high : low) = middle;
-        }
-        waveform.times.push_back(0.5 * (low + high) - rise / 2 + 20e-12);
-    }
-    return waveform;
-}
+using dewl::test::linearCell;
 
 const std::vector<double> coarseLoads = {1e-15, 20e-15, 60e-15, 120e-15, 200e-15};
 const std::vector<double> fineLoads = {1e-15, 20e-15, 40e-15, 60e-15, 80e-15, 100e-15, 120e-15, 200e-15};
 
 DriverTable linearTable(double resistance, bool outputRising, const std::vector<double>& loads = coarseLoads) {
-    DriverTable table;
-    table.cell = "driver";
-    table.relatedPin = "A";
-    table.pin = "X";
-    table.inputRising = outputRising;
-    table.outputRising = outputRising;
+    DriverTable table = dewl::test::bufferTable(outputRising);
     table.slews = {20e-12, 200e-12, 600e-12};
     table.loads = loads;
     table.resistance.assign(table.slews.size(), resistance);
@@ -68,29 +43,29 @@ DriverTable linearTable(double resistance, bool outputRising, const std::vector<
 }
 
 Models syntheticModels() {
-    Models models;
-    models.setCorner("tt", 1.8);
-    models.setThresholds({0.5, 0.2, 0.8}, {0.5, 0.2, 0.8});
-    models.addDriver(linearTable(3e3, true));
-    models.addDriver(linearTable(3e3, false));
-    dewl::views::LibertyPin input;
-    input.direction = "input";
-    input.riseCapacitance = 2e-15;
-    input.fallCapacitance = 2.5e-15;
-    input.receiverRise = {{5e-12, 2e-9}, {0.5e-15, 150e-15}, {{2e-15, 2e-15}, {2e-15, 2e-15}}, {{2e-15, 2e-15}, {2e-15, 2e-15}}};
-    input.receiverFall = {{5e-12, 2e-9},
-                          {0.5e-15, 150e-15},
-                          {{2.5e-15, 2.5e-15}, {2.5e-15, 2.5e-15}},
-                          {{2.5e-15, 2.5e-15}, {2.5e-15, 2.5e-15}}};
-    dewl::views::LibertyPin output;
-    output.direction = "output";
-    output.maxCapacitance = 150e-15;
-    models.setPins({{"driver", {{"A", input}, {"X", output}}}});
-    dewl::kit::WireRC rc;
-    rc.ohmPerUm = 1.0;
-    rc.faradPerUm = 0.1e-15;
-    models.setLayer("met1", rc);
-    return models;
+    dewl::model::ReceiverTable rise = {{5e-12, 2e-9},
+                                       {0.5e-15, 150e-15},
+                                       {{2e-15, 2e-15}, {2e-15, 2e-15}},
+                                       {{2e-15, 2e-15}, {2e-15, 2e-15}}};
+    dewl::model::ReceiverTable fall = {{5e-12, 2e-9},
+                                       {0.5e-15, 150e-15},
+                                       {{2.5e-15, 2.5e-15}, {2.5e-15, 2.5e-15}},
+                                       {{2.5e-15, 2.5e-15}, {2.5e-15, 2.5e-15}}};
+    auto input = dewl::test::inputPin(2e-15, 2.5e-15, rise, fall);
+    return dewl::test::selfLoadModels(linearTable(3e3, true), linearTable(3e3, false), input, 150e-15, {1.0, 0.1e-15});
+}
+
+// Time the linear driver on a load grid and hold it to the same ramp driven straight through 3 kohm
+void checkLinearDriver(const std::vector<double>& loads) {
+    DriverTable table = linearTable(3e3, true, loads);
+    Wire wire{1.2e3, 100e-15, 5e-15};
+    EdgeResult edge = timeEdge(table, 200e-12, wire, Thresholds{}, CeffLimits{}, "linear");
+    std::cout << "Ceff " << edge.ceff * 1e15 << " fF in " << edge.iterations << " iterations\n";
+    auto exact = dewl::test::exactReference(3e3, 200e-12, wire);
+    CHECK_THAT(edge.delay, WithinRel(exact.delay, 0.005));
+    CHECK_THAT(edge.slew, WithinRel(exact.slew, 0.005));
+    CHECK(edge.ceff < wire.capacitance + wire.load);
+    CHECK(edge.ceff > wire.load);
 }
 
 NetSpec syntheticNet(double lengthUm) {
@@ -139,36 +114,12 @@ TEST_CASE("Elmore delay and t0.9 of one net match a hand calculation", "[net]") 
 
 TEST_CASE("a linear driver is timed through Ceff as the exact ramp would be", "[net]") {
     // Loads every 20 fF around Ceff, so interpolation between them adds little
-    DriverTable table = linearTable(3e3, true, fineLoads);
-    Wire wire{1.2e3, 100e-15, 5e-15};
-    EdgeResult edge = timeEdge(table, 200e-12, wire, Thresholds{}, CeffLimits{}, "linear");
-    std::cout << "Ceff " << edge.ceff * 1e15 << " fF in " << edge.iterations << " iterations\n";
-
-    // The same ramp driven straight through 3 kohm
-    double rise = 200e-12 / 0.6;
-    Source ramp{{20e-12 - rise / 2, 20e-12 + rise / 2}, {0.0, 1.0}};
-    EdgeResult exact = driveLine(3e3, ramp, wire, Thresholds{});
-    CHECK_THAT(edge.delay, WithinRel(exact.delay, 0.005));
-    CHECK_THAT(edge.slew, WithinRel(exact.slew, 0.005));
-    CHECK(edge.ceff < wire.capacitance + wire.load);
-    CHECK(edge.ceff > wire.load);
+    checkLinearDriver(fineLoads);
 }
 
 TEST_CASE("a linear driver on a coarse load grid is timed as the exact ramp would be", "[net][!mayfail]") {
     // Ceff falls between loads a factor of two apart, where a ramp through RC is not linear in the load
-    DriverTable table = linearTable(3e3, true, coarseLoads);
-    Wire wire{1.2e3, 100e-15, 5e-15};
-    EdgeResult edge = timeEdge(table, 200e-12, wire, Thresholds{}, CeffLimits{}, "linear");
-    std::cout << "Ceff " << edge.ceff * 1e15 << " fF in " << edge.iterations << " iterations\n";
-
-    // The same ramp driven straight through 3 kohm
-    double rise = 200e-12 / 0.6;
-    Source ramp{{20e-12 - rise / 2, 20e-12 + rise / 2}, {0.0, 1.0}};
-    EdgeResult exact = driveLine(3e3, ramp, wire, Thresholds{});
-    CHECK_THAT(edge.delay, WithinRel(exact.delay, 0.005));
-    CHECK_THAT(edge.slew, WithinRel(exact.slew, 0.005));
-    CHECK(edge.ceff < wire.capacitance + wire.load);
-    CHECK(edge.ceff > wire.load);
+    checkLinearDriver(coarseLoads);
 }
 
 TEST_CASE("Ceff that cannot settle within its iterations fails", "[net]") {

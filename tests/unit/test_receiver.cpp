@@ -13,6 +13,7 @@
 #include "kit/corner.hpp"
 #include "kit/libheader.hpp"
 #include "kit/netlist.hpp"
+#include "shared.hpp"
 #include "spice/ngspice.hpp"
 #include "timing/engine.hpp"
 #include "timing/models.hpp"
@@ -52,62 +53,14 @@ ReceiverTable flatTable(const std::vector<double>& slews, const std::vector<doub
 }
 
 std::string scratch(const std::string& name, const std::string& text) {
-    std::string folder = (std::filesystem::temp_directory_path() / "dewl_test_receiver").string();
-    dewl::makeFolders(folder);
-    std::string path = folder + "/" + name;
-    dewl::writeFileAtomic(path, text);
-    return path;
+    return dewl::test::scratch("dewl_test_receiver", name, text);
 }
 
 ch::LibraryModel smallLibrary() {
-    ch::LibraryModel model;
-    model.name = "dewl_lpflow_tt";
-    model.corner = "tt";
-    model.vdd = 1.8;
-    model.temperature = 25;
-    auto& header = model.header;
-    header.libraryName = "kit";
-    header.timeUnit = "1ns";
-    header.voltageUnit = "1V";
-    header.currentUnit = "1mA";
-    header.leakagePowerUnit = "1nW";
-    header.pullingResistanceUnit = "1kohm";
-    header.capacitiveLoadScale = 1.0;
-    header.capacitiveLoadUnit = "pf";
-    header.nomProcess = 1.0;
-    header.operatingConditions = "tt_025C_1v80";
-    header.inputRise = header.inputFall = header.outputRise = header.outputFall = 50;
-    header.slewLowerRise = header.slewLowerFall = 20;
-    header.slewUpperRise = header.slewUpperFall = 80;
-    ch::CellModel cell;
-    cell.name = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
-    cell.area = 5.0048;
-    cell.maxCapacitance = 400e-15;
-    cell.maxTransition = 1.5e-9;
-    cell.pins["A"].rise = 4.5e-15;
-    cell.pins["A"].fall = 4.7e-15;
-    cell.pins["A"].receiverRise = unevenTable();
-    cell.pins["A"].receiverFall = {{10e-12, 100e-12, 1e-9},
-                                   {0.5e-15, 100e-15},
-                                   {{1.5e-15, 1.2e-15}, {1.7e-15, 1.3e-15}, {1.6e-15, 1.1e-15}},
-                                   {{6e-15, 5.1e-15}, {6.5e-15, 5.4e-15}, {7e-15, 5.2e-15}}};
-    cell.leakage = {{{{"A", 0}}, 6e-12}, {{{"A", 1}}, 18e-12}};
-    for (bool inputRising : {true, false}) {
-        ch::EdgeTables tables;
-        tables.relatedPin = "A";
-        tables.pin = "Y";
-        tables.inputRising = inputRising;
-        tables.outputRising = !inputRising;
-        tables.slews = {10e-12, 100e-12};
-        tables.loads = {1e-15, 10e-15};
-        tables.delay = {{10e-12, 20e-12}, {15e-12, 31e-12}};
-        tables.transition = {{12e-12, 40e-12}, {18e-12, 47e-12}};
-        tables.energy = {{1e-15, 1.1e-15}, {1.2e-15, 1.4e-15}};
-        tables.inputCharge = {{1e-15, 1e-15}, {1e-15, 1e-15}};
-        cell.edges.push_back(tables);
-    }
-    model.cells.push_back(cell);
-    return model;
+    return dewl::test::inverterLibrary(unevenTable(), {{10e-12, 100e-12, 1e-9},
+                                                       {0.5e-15, 100e-15},
+                                                       {{1.5e-15, 1.2e-15}, {1.7e-15, 1.3e-15}, {1.6e-15, 1.1e-15}},
+                                                       {{6e-15, 5.1e-15}, {6.5e-15, 5.4e-15}, {7e-15, 5.2e-15}}});
 }
 
 // Replace the first `from` after `anchor` in the text
@@ -121,12 +74,7 @@ std::string edited(std::string text, const std::string& anchor, const std::strin
 
 // A linear driver of 3 kohm behind a ramp, on loads 1 to 40 fF
 DriverTable rampDriver(bool outputRising) {
-    DriverTable table;
-    table.cell = "driver";
-    table.relatedPin = "A";
-    table.pin = "X";
-    table.inputRising = outputRising;
-    table.outputRising = outputRising;
+    DriverTable table = dewl::test::bufferTable(outputRising);
     table.slews = {20e-12, 600e-12};
     table.loads = {1e-15, 5e-15, 10e-15, 20e-15, 40e-15};
     table.resistance.assign(2, 3e3);
@@ -142,26 +90,8 @@ DriverTable rampDriver(bool outputRising) {
 }
 
 Models receiverModels(const ReceiverTable& rise, const ReceiverTable& fall) {
-    Models models;
-    models.setCorner("tt", 1.8);
-    models.setThresholds({0.5, 0.2, 0.8}, {0.5, 0.2, 0.8});
-    models.addDriver(rampDriver(true));
-    models.addDriver(rampDriver(false));
-    dewl::views::LibertyPin input;
-    input.direction = "input";
-    input.riseCapacitance = 3e-15;
-    input.fallCapacitance = 3e-15;
-    input.receiverRise = rise;
-    input.receiverFall = fall;
-    dewl::views::LibertyPin output;
-    output.direction = "output";
-    output.maxCapacitance = 40e-15;
-    models.setPins({{"driver", {{"A", input}, {"X", output}}}});
-    dewl::kit::WireRC rc;
-    rc.ohmPerUm = 2.0;
-    rc.faradPerUm = 0.02e-15;
-    models.setLayer("met1", rc);
-    return models;
+    auto input = dewl::test::inputPin(3e-15, 3e-15, rise, fall);
+    return dewl::test::selfLoadModels(rampDriver(true), rampDriver(false), input, 40e-15, {2.0, 0.02e-15});
 }
 
 NetSpec receiverNet() {

@@ -1,0 +1,35 @@
+// Options of the timing commands
+#include "cli/timing_options.hpp"
+
+#include <cstdio>
+
+#include "util/error.hpp"
+#include "util/units.hpp"
+
+namespace dewl::cli {
+
+void addTimingOptions(CLI::App* command, TimingOptions& options, const std::string& loadOutputHelp) {
+    command->add_option("--load-output", options.loadOutput, loadOutputHelp);
+    command->add_option("--corner", options.corner, "corner");
+    command->add_option("--lib", options.library, "folder of dewl's Liberty and drivers.json (build/lib/CORNER)");
+}
+
+double loadOutputOf(const TimingOptions& options) {
+    if (options.loadOutput.empty()) return 0.0;
+    double loadOutput = parseCapacitance(options.loadOutput);
+    if (!(loadOutput > 0.0)) throw Error("load-output: '" + options.loadOutput + "' must be a positive capacitance");
+    return loadOutput;
+}
+
+timing::Models loadModels(const TimingOptions& options, const kit::Corner& corner) {
+    std::string library = options.library.empty() ? "build/lib/" + corner.name : options.library;
+    return timing::Models::load(library, corner.name);
+}
+
+std::string number(double value, int digits) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+}  // namespace dewl::cli

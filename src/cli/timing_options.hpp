@@ -1,0 +1,32 @@
+// Options of the timing commands
+#pragma once
+
+#include <string>
+
+#include <CLI/CLI.hpp>
+
+#include "kit/corner.hpp"
+#include "timing/models.hpp"
+
+namespace dewl::cli {
+
+// What net and path both take
+struct TimingOptions {
+    std::string loadOutput;
+    std::string corner = "tt";
+    std::string library;
+};
+
+// Add --load-output, --corner and --lib, in that order
+void addTimingOptions(CLI::App* command, TimingOptions& options, const std::string& loadOutputHelp);
+
+// The --load-output capacitance (F), or 0 when it is not given; anything but a positive capacitance is an error
+double loadOutputOf(const TimingOptions& options);
+
+// The models of --lib, or of build/lib/CORNER without it
+timing::Models loadModels(const TimingOptions& options, const kit::Corner& corner);
+
+// A value with `digits` decimals
+std::string number(double value, int digits);
+
+}  // namespace dewl::cli
