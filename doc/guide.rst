@@ -159,7 +159,7 @@ the cells are instantiated from the sign-off netlist with explicit port orders.
      - ngspice ``.pz`` of a 30-stage pi ladder over the paper's 12 by 12 grid of R_T and C_T
      - ``worst_error_pct`` of sigma1, at most 0.1 %
    * - ``nets``
-     - transistor-level ngspice of the 24 held-out nets of ``tests/cases/nets.csv``, both edges
+     - transistor-level ngspice of the 29 held-out nets of ``tests/cases/nets.csv``, both edges
      - ``delay_error_ratio`` and ``slew_error_ratio``, the worst error as a share of max(5 %, 2 ps), at most 1
    * - ``paths``
      - transistor-level ngspice of the whole chains of ``tests/cases/paths.csv``
@@ -168,9 +168,22 @@ the cells are instantiated from the sign-off netlist with explicit port orders.
      - one point simulated through dewl's netlist reader and on the sign-off netlist
      - ``agreement_delay_error_pct`` and ``agreement_slew_error_pct``, at most 0.1 %
 
-The held-out nets share no length and no total load with the fit nets, and each lies inside its driver's load limit
-and slew axis; a unit test holds all three rules, and a net 2 % past the limit must make ``dewl net`` fail. Where
-the line's own pole search finds no pole at a grid point, the poles bench counts that point as a 100 % miss and
+The held-out nets share no length and no total load with the fit nets, and each lies inside its driver's load limit,
+its slew axis and the wire resistance of its driver's most resistive fit net. A held-out wire must also lie at least
+10 % from every knot of its driver, the distance being (R - R_knot) / R_knot in either direction. The knots are the
+wire resistances stored in the driver model of the net's arc for both edges, which the timing interpolates in, and
+the wire of every fit net of the driver, because a stored knot is the mean of the fit nets it groups and a wire can
+lie near one of them while far from the mean. The bench refuses a set that breaks a rule and names the net, the knot
+and the distance.
+
+A net may be kept near a knot on purpose by writing ``near`` in the ``knot`` column of ``tests/cases/nets.csv``
+(``apart`` otherwise). Such a net is exempt from the 10 % rule but must lie within 10 % of a knot, and it is timed,
+reported and gated like the others. The nets bench marks its rows and names its nearest knot. Of the 29 held-out
+nets, 24 lie apart from every knot and 5 are marked near one, among them ``iso4_sleep_m3_1700``, whose wire lies
+0.6 % below the met1 300 um fit net. Unit tests hold every rule, with wires 9.9 % and 10.1 % from a knot on both
+sides, and a net 2 % past the load limit must make ``dewl net`` fail.
+
+Where the line's own pole search finds no pole at a grid point, the poles bench counts that point as a 100 % miss and
 names it.
 
 Sign-off

@@ -49,6 +49,7 @@ std::string format(const char* pattern, double value) {
 
 std::string femto(double farad) { return format("%.2f fF", farad * 1e15); }
 std::string pico(double second) { return format("%.1f ps", second * 1e12); }
+std::string ohms(double ohm) { return format("%.1f ohm", ohm); }
 
 std::string edgeName(bool inputRising) { return inputRising ? "rise" : "fall"; }
 
@@ -122,7 +123,7 @@ std::vector<HeldOutNet> readNetCases(const std::string& path) {
     std::vector<HeldOutNet> nets;
     std::set<std::string> names;
     for (const CsvRow& row :
-         readCsv(path, {"name", "driver", "pin", "layer", "length_um", "loads", "input_slew_ps"})) {
+         readCsv(path, {"name", "driver", "pin", "layer", "length_um", "loads", "input_slew_ps", "knot"})) {
         std::string where = path + ":" + std::to_string(row.line);
         HeldOutNet net;
         net.name = row.fields[0];
@@ -136,6 +137,9 @@ std::vector<HeldOutNet> readNetCases(const std::string& path) {
         net.lengthUm = positive(row.fields[4], where + ": length_um");
         net.loads = parseLoads(row.fields[5], where);
         net.inputSlew = positive(row.fields[6], where + ": input_slew_ps") * 1e-12;
+        if (row.fields[7] != "apart" && row.fields[7] != "near")
+            throw Error(where + ": knot '" + row.fields[7] + "' must be apart or near");
+        net.nearKnot = row.fields[7] == "near";
         nets.push_back(net);
     }
     return nets;
@@ -178,6 +182,48 @@ double Worst::value() const {
     return value_;
 }
 
+std::string KnotDistance::describe() const {
+    std::string side = share < 0.0 ? " below " : " above ";
+    return "wire resistance " + ohms(wire) + " lies " + format("%.1f %%", 100 * std::fabs(share)) + side + knot.what;
+}
+
+std::vector<KnotDistance> knotDistances(const HeldOutNet& net, const std::vector<FitNet>& fitNets,
+                                        const timing::Models& models) {
+    std::vector<Knot> knots;
+
+    // Collect the knots of the net's arc, once each
+    for (bool inputRising : {true, false}) {
+        const timing::DriverTable& table = models.driver(net.driver, net.pin, inputRising);
+        for (double resistance : table.wireResistances) {
+            bool seen = false;
+            for (const Knot& knot : knots) seen = seen || std::fabs(knot.resistance - resistance) <= 1e-9 * resistance;
+            if (!seen) knots.push_back({resistance, "the driver model's " + net.pin + " knot at " + ohms(resistance)});
+        }
+    }
+
+    // Add the wire of every fit net of the driver
+    for (const FitNet& fit : fitNets) {
+        if (fit.driver != net.driver) continue;
+        double resistance = models.wire(fit.layer).ohmPerUm * fit.lengthUm;
+        knots.push_back({resistance, "the fit net " + fit.layer + " " + format("%.0f um", fit.lengthUm) + " at " +
+                                         ohms(resistance)});
+    }
+    if (knots.empty()) throw Error("net " + net.name + ": " + net.driver + " has no knot and no fit net");
+
+    double wire = models.wire(net.layer).ohmPerUm * net.lengthUm;
+    std::vector<KnotDistance> distances;
+    for (const Knot& knot : knots) distances.push_back({wire, knot, (wire - knot.resistance) / knot.resistance});
+    return distances;
+}
+
+KnotDistance nearestKnot(const HeldOutNet& net, const std::vector<FitNet>& fitNets, const timing::Models& models) {
+    std::vector<KnotDistance> distances = knotDistances(net, fitNets, models);
+    const KnotDistance* nearest = &distances.front();
+    for (const KnotDistance& distance : distances)
+        if (std::fabs(distance.share) < std::fabs(nearest->share)) nearest = &distance;
+    return *nearest;
+}
+
 std::vector<std::string> heldOutBreaches(const std::vector<HeldOutNet>& nets, const std::vector<FitNet>& fitNets,
                                          const timing::Models& models) {
     std::vector<std::string> breaches;
@@ -190,9 +236,32 @@ std::vector<std::string> heldOutBreaches(const std::vector<HeldOutNet>& nets, co
                 breaches.push_back(name + ": length " + format("%.1f um", net.lengthUm) + " equals fit length " +
                                    format("%.1f um", fit.lengthUm));
 
+        // Hold the wire off every knot unless the net is marked near one
+        try {
+            if (net.nearKnot) {
+                KnotDistance nearest = nearestKnot(net, fitNets, models);
+                if (std::fabs(nearest.share) >= kKnotShare)
+                    breaches.push_back(name + ": marked near a knot, but its " + nearest.describe() +
+                                       ", the nearest");
+            } else {
+                for (const KnotDistance& distance : knotDistances(net, fitNets, models))
+                    if (std::fabs(distance.share) < kKnotShare)
+                        breaches.push_back(name + ": " + distance.describe() + ", within " +
+                                           format("%.0f %%", 100 * kKnotShare));
+            }
+        } catch (const Error& error) {
+            breaches.push_back(error.what());
+        }
+
         for (bool inputRising : {true, false}) {
             std::string edge = name + " " + edgeName(inputRising);
             const timing::DriverTable& table = models.driver(net.driver, net.pin, inputRising);
+
+            // Keep the wire inside the most resistive fit net
+            double resistance = models.wire(net.layer).ohmPerUm * net.lengthUm;
+            if (table.wireLimit > 0.0 && resistance > table.wireLimit)
+                breaches.push_back(edge + ": wire resistance " + ohms(resistance) +
+                                   " lies past the most resistive fit net at " + ohms(table.wireLimit));
 
             // Hold the input slew on the driver's axis
             if (table.slews.empty()) {
@@ -273,7 +342,9 @@ void printNetsReport(const NetsReport& report, std::ostream& out, bool withFigur
                       row.net.c_str(), edgeName(row.inputRising).c_str(), row.referenceDelay * 1e12,
                       row.playbackDelay * 1e12, row.predictedDelay * 1e12, row.delayRatio(), row.referenceSlew * 1e12,
                       row.playbackSlew * 1e12, row.predictedSlew * 1e12, row.slewRatio());
-        out << line;
+        std::string text = line;
+        if (row.nearKnot) text.insert(text.size() - 1, "  near a knot");
+        out << text;
         delays.add((row.predictedDelay - row.referenceDelay) / errorBound(row.referenceDelay));
         slews.add((row.predictedSlew - row.referenceSlew) / errorBound(row.referenceSlew));
         std::string what = row.net + " " + edgeName(row.inputRising);
@@ -298,6 +369,10 @@ void printNetsReport(const NetsReport& report, std::ostream& out, bool withFigur
 
     out << "\nMisses past the bound: " << misses.size() << "\n";
     for (const std::string& miss : misses) out << "  miss: " << miss << "\n";
+    if (!report.nearKnots.empty()) {
+        out << "Nets marked near a knot, timed and gated as the others: " << report.nearKnots.size() << "\n";
+        for (const std::string& note : report.nearKnots) out << "  near a knot: " << note << "\n";
+    }
     out << "Worst delay: " << worstDelay.what() << ". Worst slew: " << worstSlew.what()
         << ". Worst delay at the driver output: " << worstCell.what() << ".\n";
 
@@ -331,8 +406,9 @@ void runNetsBench(const NetsOptions& options, std::ostream& out) {
     std::vector<FitNet> fitNets = readFitNets(options.fitNets);
     std::string modelsDir = options.models.empty() ? "build/lib/" + inputs.corner : options.models;
     timing::Models models = timing::Models::load(modelsDir, inputs.corner);
-    std::cerr << "nets: " << nets.size() << " held-out nets at corner " << inputs.corner << ", models from "
-              << modelsDir << "\n";
+    size_t marked = std::count_if(nets.begin(), nets.end(), [](const HeldOutNet& net) { return net.nearKnot; });
+    std::cerr << "nets: " << nets.size() << " held-out nets (" << marked << " marked near a knot) at corner "
+              << inputs.corner << ", models from " << modelsDir << "\n";
 
     // Refuse a set that breaks its own rules
     std::vector<std::string> breaches = heldOutBreaches(nets, fitNets, models);
@@ -437,6 +513,8 @@ void runNetsBench(const NetsOptions& options, std::ostream& out) {
     // Pair predictions with references and playbacks
     NetsReport result;
     result.corner = inputs.corner;
+    for (const HeldOutNet& net : nets)
+        if (net.nearKnot) result.nearKnots.push_back(net.name + ", " + nearestKnot(net, fitNets, models).describe());
     BudgetTerms& budget = result.budget;
     for (size_t k = 0; k < predictions.size(); ++k) {
         const Predicted& predicted = predictions[k];
@@ -445,6 +523,7 @@ void runNetsBench(const NetsOptions& options, std::ostream& out) {
             predicted.inputRising ? references[predicted.net].rise : references[predicted.net].fall;
         NetComparison row;
         row.net = net.name;
+        row.nearKnot = net.nearKnot;
         row.driver = net.driver;
         row.arc = net.pin + " to " + referenceArc(net.driver, net.pin).output;
         row.inputRising = predicted.inputRising;

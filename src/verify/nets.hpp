@@ -23,6 +23,7 @@ struct HeldOutNet {
     double lengthUm = 0.0;
     std::vector<timing::Load> loads;
     double inputSlew = 0.0;  // s
+    bool nearKnot = false;   // marked as lying near a knot on purpose
 };
 
 // One row of tests/cases/fit_nets.csv
@@ -69,6 +70,29 @@ private:
 // Two capacitances or lengths count as equal within this share of the larger
 constexpr double kEqualShare = 0.01;
 
+// A held-out net's wire must lie at least this share of a knot's resistance away from every knot of its driver
+constexpr double kKnotShare = 0.10;
+
+// A wire resistance the driver model was fitted at: a knot stored in the model of the net's arc (either edge), or
+// the wire of one of the driver's fit nets
+struct Knot {
+    double resistance = 0.0;  // ohm
+    std::string what;
+};
+
+// Where a held-out net's wire lies against one knot, as (wire - knot) / knot
+struct KnotDistance {
+    double wire = 0.0;  // ohm
+    Knot knot;
+    double share = 0.0;
+    std::string describe() const;
+};
+
+// Distances from every knot of the net's driver, and the nearest of them. A driver without knots is an error.
+std::vector<KnotDistance> knotDistances(const HeldOutNet& net, const std::vector<FitNet>& fitNets,
+                                        const timing::Models& models);
+KnotDistance nearestKnot(const HeldOutNet& net, const std::vector<FitNet>& fitNets, const timing::Models& models);
+
 // Every way the held-out set breaks its rules against dewl's models and the fit nets, one line each
 std::vector<std::string> heldOutBreaches(const std::vector<HeldOutNet>& nets, const std::vector<FitNet>& fitNets,
                                          const timing::Models& models);
@@ -93,6 +117,7 @@ struct NetComparison {
     double referenceCellDelay = 0.0;
     double playbackDelay = 0.0;  // driver model played back in ngspice
     double playbackSlew = 0.0;
+    bool nearKnot = false;  // marked as lying near a knot
     double delayRatio() const { return errorRatio(predictedDelay, referenceDelay); }
     double slewRatio() const { return errorRatio(predictedSlew, referenceSlew); }
 };
@@ -115,6 +140,7 @@ struct NetsReport {
     std::vector<NetComparison> rows;
     BudgetTerms budget;
     bool hasBudget = false;
+    std::vector<std::string> nearKnots;  // each marked net with its nearest knot
 };
 
 // Table, histograms, misses by cell, arc, net and corner, then budget terms and the two figures unless withheld

@@ -7,8 +7,11 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <set>
+#include <sstream>
 #include <string>
+#include <tuple>
 
 #include "timing/models.hpp"
 #include "util/error.hpp"
@@ -49,6 +52,29 @@ double lengthAtShare(const HeldOutNet& net, const dewl::timing::Models& models, 
         pins = std::max(pins, edge);
     }
     return (share * models.maxCapacitance(net.driver) - pins) / models.wire(net.layer).faradPerUm;
+}
+
+// Length of a net whose wire has the given resistance
+double lengthAtResistance(const HeldOutNet& net, const dewl::timing::Models& models, double ohm) {
+    return ohm / models.wire(net.layer).ohmPerUm;
+}
+
+HeldOutNet probeNet() {
+    HeldOutNet net;
+    net.name = "probe";
+    net.driver = "sky130_fd_sc_hd__lpflow_isobufsrc_4";
+    net.pin = "A";
+    net.layer = "met2";
+    net.loads = {{"sky130_fd_sc_hd__lpflow_inputiso1p_1", "A", 1}};
+    net.inputSlew = 100e-12;
+    return net;
+}
+
+const HeldOutNet& findNet(const std::vector<HeldOutNet>& nets, const std::string& name) {
+    for (const HeldOutNet& net : nets)
+        if (net.name == name) return net;
+    FAIL("no held-out net " << name);
+    return nets.front();
 }
 
 }  // namespace
@@ -193,4 +219,160 @@ TEST_CASE("the paths bench fails when ngspice fails", "[heldout]") {
                           " 2>&1";
     std::printf("heldout: %s\n", command.c_str());
     CHECK(std::system(command.c_str()) != 0);
+}
+
+TEST_CASE("at least 24 held-out nets lie 10 % or more from every knot", "[heldout]") {
+    dewl::timing::Models models = loadModels();
+    std::vector<HeldOutNet> nets = readNetCases("tests/cases/nets.csv");
+    std::vector<FitNet> fitNets = readFitNets("tests/cases/fit_nets.csv");
+    int apart = 0;
+    for (const HeldOutNet& net : nets) {
+        KnotDistance nearest = nearestKnot(net, fitNets, models);
+        std::printf("heldout: %-20s %-5s %s\n", net.name.c_str(), net.nearKnot ? "near" : "apart",
+                    nearest.describe().c_str());
+        if (!net.nearKnot && std::fabs(nearest.share) >= kKnotShare) ++apart;
+    }
+    std::printf("heldout: %d nets apart from every knot\n", apart);
+    CHECK(apart >= 24);
+
+    INFO("iso4_sleep_m3_1700 stays in the set, marked and within 1 % of a fit net");
+    const HeldOutNet& marked = findNet(nets, "iso4_sleep_m3_1700");
+    CHECK(marked.nearKnot);
+    CHECK(std::fabs(nearestKnot(marked, fitNets, models).share) < 0.01);
+}
+
+TEST_CASE("a held-out net within 10 % of a knot is a breach on either side", "[heldout]") {
+    dewl::timing::Models models = loadModels();
+    HeldOutNet net = probeNet();
+
+    // Pick the stored knot farthest from its neighbours, and pass no fit nets so that only stored knots count
+    const std::vector<double>& knots = models.driver(net.driver, net.pin, true).wireResistances;
+    REQUIRE(knots.size() >= 3);
+    double knot = 0.0;
+    double widest = 0.0;
+    for (size_t k = 1; k + 1 < knots.size(); ++k) {
+        double gap = std::min(knots[k] / knots[k - 1], knots[k + 1] / knots[k]);
+        if (gap > widest) {
+            widest = gap;
+            knot = knots[k];
+        }
+    }
+    REQUIRE(widest > 1.25);
+    std::printf("heldout: knot at %.1f ohm\n", knot);
+    for (auto [share, near, text] : {std::tuple{0.899, false, ""}, std::tuple{0.901, true, "9.9 % below the driver model's A knot"},
+                                     std::tuple{1.099, true, "9.9 % above the driver model's A knot"}, std::tuple{1.101, false, ""}}) {
+        net.lengthUm = lengthAtResistance(net, models, share * knot);
+        std::vector<std::string> breaches = heldOutBreaches({net}, {}, models);
+        INFO("wire at " << share << " of the knot");
+        CHECK(hasBreach(breaches, "within 10 %") == near);
+        if (near) CHECK(hasBreach(breaches, "net probe: wire resistance"));
+        if (near) CHECK(hasBreach(breaches, text));
+    }
+
+    // Repeat on a fit net's wire, away from the stored knots
+    std::vector<FitNet> fitNets = {{net.driver, "met3", 1000, 2e-15}};
+    double fit = models.wire("met3").ohmPerUm * 1000;
+    net.layer = "met1";
+    for (auto [share, near, text] :
+         {std::tuple{0.899, false, ""}, std::tuple{0.901, true, "9.9 % below the fit net met3 1000 um"},
+          std::tuple{1.099, true, "9.9 % above the fit net met3 1000 um"}, std::tuple{1.101, false, ""}}) {
+        net.lengthUm = lengthAtResistance(net, models, share * fit);
+        std::vector<std::string> breaches = heldOutBreaches({net}, fitNets, models);
+        INFO("wire at " << share << " of the fit net");
+        CHECK(hasBreach(breaches, "within 10 %") == near);
+        if (near) CHECK(hasBreach(breaches, text));
+    }
+}
+
+TEST_CASE("the nearest knot is found in either order", "[heldout]") {
+    dewl::timing::Models models = loadModels();
+    HeldOutNet net = probeNet();
+    net.layer = "met1";
+    FitNet shorter{net.driver, "met3", 1000, 2e-15};
+    FitNet longer{net.driver, "met3", 1100, 2e-15};
+    net.lengthUm = lengthAtResistance(net, models, models.wire("met3").ohmPerUm * 1090);
+    for (const std::vector<FitNet>& fitNets : {std::vector<FitNet>{shorter, longer}, std::vector<FitNet>{longer, shorter}}) {
+        KnotDistance nearest = nearestKnot(net, fitNets, models);
+        CHECK_THAT(nearest.knot.what, ContainsSubstring("met3 1100 um"));
+        CHECK(nearest.share < 0.0);
+    }
+}
+
+TEST_CASE("a net marked near a knot is exempt and must lie near one", "[heldout]") {
+    dewl::timing::Models models = loadModels();
+    std::vector<HeldOutNet> nets = readNetCases("tests/cases/nets.csv");
+    std::vector<FitNet> fitNets = readFitNets("tests/cases/fit_nets.csv");
+    HeldOutNet net = findNet(nets, "iso4_sleep_m3_1700");
+
+    INFO("marked, it passes every rule");
+    net.nearKnot = true;
+    CHECK(heldOutBreaches({net}, fitNets, models).empty());
+
+    INFO("unmarked, the breach names the net, the knot and the distance");
+    net.nearKnot = false;
+    std::vector<std::string> breaches = heldOutBreaches({net}, fitNets, models);
+    for (const std::string& breach : breaches) std::printf("heldout: breach %s\n", breach.c_str());
+    CHECK(hasBreach(breaches, "net iso4_sleep_m3_1700: wire resistance 266.3 ohm lies 0.6 % below the fit net met1 300 um"));
+
+    INFO("a mark on a net far from every knot");
+    HeldOutNet apart = findNet(nets, "iso4_a_m2_1500");
+    apart.nearKnot = true;
+    CHECK(hasBreach(heldOutBreaches({apart}, fitNets, models), "marked near a knot, but"));
+}
+
+TEST_CASE("a garbled knot mark or a driver without knots fails", "[heldout]") {
+    std::filesystem::path folder = std::filesystem::temp_directory_path() / "dewl_test_heldout_marks";
+    std::filesystem::create_directories(folder);
+    for (const char* mark : {"yes", "Near", "", "near apart"}) {
+        std::string path = (folder / "nets.csv").string();
+        std::ofstream(path) << "name,driver,pin,layer,length_um,loads,input_slew_ps,knot\n"
+                            << "n1,sky130_fd_sc_hd__lpflow_isobufsrc_4,A,met2,1500,"
+                            << "sky130_fd_sc_hd__lpflow_inputiso1p_1/A,100," << mark << "\n";
+        std::printf("heldout: knot mark '%s'\n", mark);
+        CHECK_THROWS_AS(readNetCases(path), dewl::Error);
+    }
+
+    // A model without knots and no fit nets leaves nothing to hold the net apart from
+    dewl::timing::Models loaded = loadModels();
+    HeldOutNet net = probeNet();
+    net.lengthUm = 1500;
+    dewl::timing::Models bare;
+    for (bool rising : {true, false}) {
+        dewl::timing::DriverTable table = loaded.driver(net.driver, net.pin, rising);
+        table.wireResistances.clear();
+        table.resistanceScale.clear();
+        table.matchLevels.clear();
+        bare.addDriver(table);
+    }
+    for (const char* layer : {"met2", "met3"}) bare.setLayer(layer, loaded.wire(layer));
+    CHECK_THROWS_AS(knotDistances(net, {}, bare), dewl::Error);
+    CHECK(!knotDistances(net, {{net.driver, "met3", 1000, 2e-15}}, bare).empty());
+}
+
+TEST_CASE("a held-out wire past the most resistive fit net is a breach", "[heldout]") {
+    dewl::timing::Models models = loadModels();
+    std::vector<FitNet> fitNets = readFitNets("tests/cases/fit_nets.csv");
+    HeldOutNet net = probeNet();
+    double limit = models.driver(net.driver, net.pin, true).wireLimit;
+    REQUIRE(limit > 0.0);
+    net.lengthUm = lengthAtResistance(net, models, 1.01 * limit);
+    CHECK(hasBreach(heldOutBreaches({net}, fitNets, models), "past the most resistive fit net"));
+    net.lengthUm = lengthAtResistance(net, models, 0.99 * limit);
+    CHECK(!hasBreach(heldOutBreaches({net}, fitNets, models), "past the most resistive fit net"));
+}
+
+TEST_CASE("the nets report names a net marked near a knot", "[heldout]") {
+    NetsReport report;
+    report.corner = "tt";
+    NetComparison row{"n_near", "sky130_fd_sc_hd__lpflow_isobufsrc_4", "SLEEP to X", true, 101e-12, 100e-12,
+                      50e-12, 50e-12, 0, 0};
+    row.nearKnot = true;
+    report.rows = {row};
+    report.nearKnots = {"n_near, wire resistance 266.3 ohm lies 0.6 % below the fit net met1 300 um at 267.9 ohm"};
+    std::ostringstream out;
+    printNetsReport(report, out);
+    std::printf("%s", out.str().c_str());
+    CHECK_THAT(out.str(), ContainsSubstring("near a knot: n_near, wire resistance 266.3 ohm"));
+    CHECK_THAT(out.str(), ContainsSubstring("0.00  near a knot\n"));
+    CHECK_THAT(out.str(), ContainsSubstring("delay_error_ratio = 0.2000"));
 }

@@ -51,7 +51,7 @@ void setBenchEnvironment() {
     setenv("SIGNOFF_CORNER", "tt", 1);
 }
 
-const std::string kNetHeader = "name,driver,pin,layer,length_um,loads,input_slew_ps\n";
+const std::string kNetHeader = "name,driver,pin,layer,length_um,loads,input_slew_ps,knot\n";
 
 }  // namespace
 
@@ -107,7 +107,7 @@ TEST_CASE("histogram sorts values into bins with under and overflow", "[verify]"
 TEST_CASE("net cases are read and garbled ones fail", "[verify]") {
     std::string good = writeScratch(
         "nets_good.csv", "# comment\n" + kNetHeader + "n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A*2+" + kClkinv +
-                             "/A,100\n");
+                             "/A,100,apart\n");
     std::vector<HeldOutNet> nets = readNetCases(good);
     REQUIRE(nets.size() == 1);
     CHECK(nets[0].lengthUm == 1500);
@@ -124,18 +124,18 @@ TEST_CASE("net cases are read and garbled ones fail", "[verify]") {
         return writeScratch("nets_bad.csv", kNetHeader + fields + "\n");
     };
     CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,long," + kInputiso + "/A,100")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,-5," + kInputiso + "/A,100")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met7,1500," + kInputiso + "/A,100")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",B,met2,1500," + kInputiso + "/A,100")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1,nokit_inv_1,A,met2,1500," + kInputiso + "/A,100")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A*0,100")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A*2.5,100")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + ",100")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/SLEEP,100")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,long," + kInputiso + "/A,100,apart")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,-5," + kInputiso + "/A,100,apart")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met7,1500," + kInputiso + "/A,100,apart")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",B,met2,1500," + kInputiso + "/A,100,apart")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1,nokit_inv_1,A,met2,1500," + kInputiso + "/A,100,apart")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A*0,100,apart")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A*2.5,100,apart")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + ",100,apart")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/SLEEP,100,apart")), dewl::Error);
     CHECK_THROWS_AS(readNetCases(writeScratch("nets_twice.csv", kNetHeader + "n1," + kIsobuf + ",A,met2,1500," +
-                                                                    kInputiso + "/A,100\nn1," + kIsobuf +
-                                                                    ",A,met2,1400," + kInputiso + "/A,100\n")),
+                                                                    kInputiso + "/A,100,apart\nn1," + kIsobuf +
+                                                                    ",A,met2,1400," + kInputiso + "/A,100,apart\n")),
                     dewl::Error);
 }
 
