@@ -11,6 +11,7 @@
 #include "timing/models.hpp"
 #include "util/error.hpp"
 #include "util/units.hpp"
+#include "verify/histogram.hpp"
 #include "verify/nets.hpp"
 
 namespace dewl::verify {
@@ -95,6 +96,20 @@ double pathErrorPct(double predicted, double reference) {
     return 100.0 * std::fabs(predicted - reference) / std::fabs(reference);
 }
 
+double worstStageSlewRatio(const std::vector<PathComparison>& rows, std::string* where) {
+    Worst worst;
+    for (const PathComparison& row : rows) {
+        if (row.predictedSlew.size() != row.referenceSlew.size() || row.referenceSlew.empty())
+            throw Error("paths: " + row.path + " has " + std::to_string(row.predictedSlew.size()) +
+                        " predicted and " + std::to_string(row.referenceSlew.size()) + " simulated stage slews");
+        for (size_t k = 0; k < row.referenceSlew.size(); ++k)
+            worst.consider(errorRatio(row.predictedSlew[k], row.referenceSlew[k]),
+                           row.path + " " + edgeName(row.inputRising) + " stage " + std::to_string(k + 1));
+    }
+    if (where) *where = worst.what();
+    return worst.value();
+}
+
 void printPathsReport(const std::string& corner, const std::vector<PathComparison>& rows, std::ostream& out) {
     if (rows.empty()) throw Error("paths: nothing was compared");
     out << "Paths at corner " << corner << ", dewl against transistor-level ngspice of the whole chain\n";
@@ -122,6 +137,30 @@ void printPathsReport(const std::string& corner, const std::vector<PathCompariso
     for (const std::string& miss : misses) out << "  miss: " << miss << "\n";
     out << "Worst path: " << worst.what() << ".\n\n";
 
+    // Stage slews at each load pin, signed, as shares of the bound
+    Histogram slews(-1.5, 1.5, 12);
+    std::vector<std::string> slewMisses;
+    for (const PathComparison& row : rows) {
+        for (size_t k = 0; k < row.referenceSlew.size(); ++k) {
+            double ratio = errorRatio(row.predictedSlew[k], row.referenceSlew[k]);
+            double sign = row.predictedSlew[k] < row.referenceSlew[k] ? -1.0 : 1.0;
+            slews.add(sign * ratio);
+            if (ratio <= 1.0) continue;
+            std::string arc = k < row.stageArcs.size() ? row.stageArcs[k] : "stage " + std::to_string(k + 1);
+            std::snprintf(line, sizeof line, "%.1f ps against %.1f ps (%+.2f %%, %.2f of the bound)",
+                          row.predictedSlew[k] * 1e12, row.referenceSlew[k] * 1e12,
+                          100.0 * (row.predictedSlew[k] / row.referenceSlew[k] - 1.0), ratio);
+            slewMisses.push_back("path " + row.path + ", input " + edgeName(row.inputRising) + ", stage " +
+                                 std::to_string(k + 1) + " (" + arc + "), corner " + corner + ": slew " + line);
+        }
+    }
+    out << slews.render("Stage slew error at each load pin, as a share of max(5 %, 2 ps), signed");
+    out << "Stage slew misses past the bound: " << slewMisses.size() << "\n";
+    for (const std::string& miss : slewMisses) out << "  miss: " << miss << "\n";
+    std::string worstStage;
+    double worstSlew = worstStageSlewRatio(rows, &worstStage);
+    out << "Worst stage slew: " << worstStage << ".\n\n";
+
     // Figures of each path and the worst
     for (const PathComparison& row : rows) {
         std::snprintf(line, sizeof line, "%s_%s_delay_error_pct = %.3f\n", row.path.c_str(),
@@ -129,6 +168,8 @@ void printPathsReport(const std::string& corner, const std::vector<PathCompariso
         out << line;
     }
     std::snprintf(line, sizeof line, "delay_error_pct = %.3f\n", worst.value());
+    out << line;
+    std::snprintf(line, sizeof line, "slew_error_ratio = %.4f\n", worstSlew);
     out << line;
 }
 
@@ -187,7 +228,12 @@ void runPathsBench(const PathsOptions& options, std::ostream& out) {
             row.path = paths[i].name;
             row.inputRising = inputRising;
             double arrival = 0.0;
-            for (const timing::NetResult& stage : predicted.results) {
+            for (size_t k = 0; k < predicted.results.size(); ++k) {
+                const timing::NetResult& stage = predicted.results[k];
+                const timing::NetSpec& spec = predicted.stages[k];
+                row.stageArcs.push_back(spec.driver + " " + spec.relatedPin + " " +
+                                        (spec.inputRising ? "rise" : "fall") + " to output " +
+                                        (stage.edge.outputRising ? "rise" : "fall"));
                 arrival += stage.edge.delay;
                 row.predictedArrival.push_back(arrival);
                 row.predictedSlew.push_back(stage.edge.slew);

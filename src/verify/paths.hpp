@@ -38,10 +38,14 @@ struct PathComparison {
     std::vector<double> referenceArrival;
     std::vector<double> predictedSlew;
     std::vector<double> referenceSlew;
+    std::vector<std::string> stageArcs;    // driver cell, arc and output edge of each stage
     double errorPct() const { return pathErrorPct(predictedArrival.back(), referenceArrival.back()); }
 };
 
-// Per-stage table, per-path figures and the worst, delay_error_pct
+// Worst far-end 20-80 % slew error over the stages of the rows, as a share of max(5 %, 2 ps); names the stage
+double worstStageSlewRatio(const std::vector<PathComparison>& rows, std::string* where = nullptr);
+
+// Per-stage table, per-path figures and the worst, delay_error_pct, and the worst stage slew, slew_error_ratio
 void printPathsReport(const std::string& corner, const std::vector<PathComparison>& rows, std::ostream& out);
 
 struct PathsOptions {

@@ -4,6 +4,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -322,6 +323,40 @@ TEST_CASE("path report takes the worst path in either order", "[verify]") {
         CHECK_THAT(out.str(), ContainsSubstring("small_rise_delay_error_pct = 2.564"));
         CHECK_THAT(out.str(), ContainsSubstring("miss: path large, input fall, corner tt"));
     }
+}
+
+TEST_CASE("stage slew figure takes the worst stage of any path in either order", "[verify]") {
+    // 60 ps against 50 ps is 20 % off, four times the 5 % bound; 41.9 ps against 40 ps is 4.75 %, 0.95 of it
+    PathComparison close{"close", true, {100e-12, 200e-12}, {100e-12, 200e-12}, {40e-12, 41.9e-12}, {40e-12, 40e-12}};
+    PathComparison wide{"wide", false, {100e-12, 200e-12}, {100e-12, 200e-12}, {60e-12, 80e-12}, {50e-12, 80e-12}};
+    wide.stageArcs = {"cellA A rise to output fall", "cellB A fall to output rise"};
+    for (bool wideFirst : {false, true}) {
+        std::vector<PathComparison> rows = wideFirst ? std::vector<PathComparison>{wide, close}
+                                                     : std::vector<PathComparison>{close, wide};
+        std::string where;
+        CHECK_THAT(worstStageSlewRatio(rows, &where), WithinRel(4.0, 1e-9));
+        CHECK(where == "wide fall stage 1");
+        std::ostringstream out;
+        printPathsReport("tt", rows, out);
+        std::printf("verify: stage slew report, wide path %s\n", wideFirst ? "first" : "last");
+        CHECK_THAT(out.str(), ContainsSubstring("slew_error_ratio = 4.0000"));
+        CHECK_THAT(out.str(), ContainsSubstring("miss: path wide, input fall, stage 1 (cellA A rise to output fall)"));
+        CHECK_THAT(out.str(), ContainsSubstring("Stage slew misses past the bound: 1"));
+    }
+
+    INFO("just inside and just past the bound, and the 2 ps floor of a fast edge");
+    PathComparison edge{"edge", true, {1e-12}, {1e-12}, {41.9e-12}, {40e-12}};
+    CHECK(worstStageSlewRatio({edge}) < 1.0);
+    edge.predictedSlew = {42.1e-12};
+    CHECK(worstStageSlewRatio({edge}) > 1.0);
+    edge.predictedSlew = {21.9e-12};
+    edge.referenceSlew = {20e-12};
+    CHECK_THAT(worstStageSlewRatio({edge}), WithinRel(0.95, 1e-9));
+
+    INFO("a stage without its simulated slew fails");
+    PathComparison missing{"missing", true, {1e-12, 2e-12}, {1e-12, 2e-12}, {40e-12, 50e-12}, {40e-12}};
+    CHECK_THROWS_AS(worstStageSlewRatio({missing}), dewl::Error);
+    CHECK_THROWS_AS(worstStageSlewRatio({}), dewl::Error);
 }
 
 TEST_CASE("playback of a step behind R_T matches the RC charge", "[verify]") {
