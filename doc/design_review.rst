@@ -210,3 +210,65 @@ solves, one per window. This change was reviewed on its own by working cases thr
      - Not built yet: the OpenSTA comparison must hold the SPEF route to the transistor-level reference with its own
        measured bound, not to dewl's own sum.
      - ``unbuilt:opensta_agreement``
+
+First review of what landed
+---------------------------
+
+The first cells were then tried as a new user would, on a clean clone with an empty HOME. Each repair below names the
+case that showed the fault and the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F3
+     - ``timing/receiver.hpp`` and ``views/liberty.hpp`` included ``char/model.hpp``, and ``views/drivers.hpp``
+       included ``timing/``, so the folders had no order in which each built only on those beneath it.
+     - low
+     - The cell and driver model types moved to ``src/model/``. The folders are ordered in ``CMakeLists.txt``
+       (util, line, ladder, spice, kit, model, views, timing, char, verify, cli), and a script refuses an include
+       that runs upward, an unknown folder or a garbled include line.
+     - ctest ``include_order`` on the tree and ``include_order_refusals`` (24 planted cases on copies); the unit
+       tests unchanged, and ``dewl net`` and ``dewl path`` output byte-identical to e464ea3
+   * - F4
+     - Test fixtures were copied between test files, and the ``femto`` formatter and the timing options of
+       ``dewl net`` and ``dewl path`` were written twice.
+     - low
+     - One shared test header, one ``femto`` in ``util/units``, one registration of the timing options.
+     - ``duplicates --change`` lists no pair added by the change; the remaining whole-tree pairs are shape only
+   * - F5 (D3)
+     - The held-out rule held length and total load apart from the fit nets but not wire resistance, the axis the
+       driver model is interpolated on. ``iso4_sleep_m3_1700`` lies 0.6 % below the met1 300 um fit net.
+     - low
+     - A held-out wire must lie at least 10 % from every knot of its driver, counting both the model's stored knots
+       and every fit net's wire. A net kept near a knot on purpose is marked ``near`` in the case file, must lie
+       within 10 % of one, and is timed, reported and gated like the others. Five nets were added, so 24 of the 29
+       held-out nets lie apart from every knot; five are marked near, ``iso4_sleep_m3_1700`` among them.
+     - the ``[heldout]`` unit tests (9.9 % and 10.1 % from a knot on both sides, garbled marks, the count); the
+       nets bench at tt on the 29 nets: ``delay_error_ratio`` 0.2104, ``slew_error_ratio`` 0.5079, no miss
+   * - P1
+     - On ``iso4sleep_m3_clkinv2_m2_iso1_m1`` with a falling first input, stage 2 (clkinvkapwr_2 A rise to Y fall,
+       900 um of met2) reads 384.3 ps of far-end slew against 421.7 ps at transistor level, while the whole path is
+       within 1.5 %. The cause is the shape of the stage's input. The far end of 1800 um of met3 behind
+       isobufsrc_4 crosses 20, 50, 80, 90 and 95 % at 582.6, 969.9, 1458.0, 1754.4 and 2027.9 ps, so its 80 to
+       95 % tail takes 570 ps where a ramp of the same 875.4 ps 20-80 % time ends 292 ps after its 80 % point. In
+       ngspice, stage 2 driven by that far-end waveform gives 421.7 ps and driven by the ramp 387.3 ps, and dewl's
+       384.3 ps follows the ramp. No straight ramp gives both edges: the falling case needs a ramp of about 1025 ps
+       placed 25 ps earlier, and in the rising case every ramp from 189 to 270 ps gives 274.5 to 276.8 ps against
+       290.0 ps, because the output switches after any such ramp has ended while the real input still lies a few
+       per cent from the rail. A rule that took the stage's slew from the secant of the input waveform to the level
+       it reaches at the driver output's 50 % crossing brought the falling case to -3.2 % but the rising one to
+       +6.4 %, and was not kept. These figures come from ngspice runs of stage 2 alone, cut from the paths bench's
+       reference deck at tt and driven either by the far-end waveform saved from the whole-path run or by straight
+       ramps; those decks were scratch runs and are not committed.
+     - high
+     - Still open. The paths bench prints ``slew_error_ratio`` (1.78 at tt), its histogram and every stage past the
+       bound by cell, arc and edge, but the spec row ``path_slew_error`` is not added, because the model does not
+       meet it. A receiving-cell model that takes the input waveform is needed.
+     - ``review:path_stage_slew`` in ``signoff/pending``; the paths bench; the unit test of the stage slew figure
+       (both orders, just inside and past the bound, a missing stage)

@@ -52,7 +52,7 @@ not built or not met yet is listed in `signoff/pending`, which the test command 
 
 | folder | contents |
 |---|---|
-| `src/` | the library and the command (`line`, `ladder`, `kit`, `spice`, `char`, `timing`, `views`, `verify`, `cli`) |
+| `src/` | the library and the command, in include order from the bottom up (`util`, `line`, `ladder`, `spice`, `kit`, `model`, `views`, `timing`, `char`, `verify`, `cli`) |
 | `decks/` | SPICE deck templates |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, the project's own cases, planted faults |
