@@ -95,6 +95,35 @@ void recoverWaveforms(DriverTable& table) {
     }
 }
 
+double inputTail(double lower, double upper, double end) {
+    if (!std::isfinite(lower) || !std::isfinite(upper) || !std::isfinite(end) || !(upper > lower) || !(end >= upper))
+        throw Error("input tail: the crossings of the slew thresholds and of 95 % are out of order");
+    return (end - upper) / (upper - lower);
+}
+
+double rampTail(double slewLower, double slewUpper) {
+    if (!(slewLower > 0.0 && slewUpper > slewLower && slewUpper < 0.95))
+        throw Error("ramp tail: the slew thresholds must lie in order below 95 % of the swing");
+    return (0.95 - slewUpper) / (slewUpper - slewLower);
+}
+
+double lineRampResponse(double rampTime, double t) {
+    if (!(rampTime > 0.0) || !std::isfinite(t)) throw Error("line ramp response: the ramp time must be positive");
+
+    // Integral of the far-end step response 1 - sum 4/pi (-1)^k / (2k + 1) exp(-sigma_k t), sigma_k = ((2k+1) pi/2)^2
+    auto integral = [](double time) {
+        if (time <= 0.0) return 0.0;
+        double sum = time;
+        for (int k = 0; k < 400; ++k) {
+            double sigma = std::pow((2 * k + 1) * M_PI / 2.0, 2);
+            double residue = 4.0 / M_PI * (k % 2 ? -1.0 : 1.0) / (2 * k + 1);
+            sum -= residue / sigma * -std::expm1(-sigma * time);
+        }
+        return sum;
+    };
+    return (integral(t) - integral(t - rampTime)) / rampTime;
+}
+
 void checkTable(const DriverTable& table, const std::string& what) {
     if (!(table.wireLimit >= 0.0)) throw Error(what + ": the wire limit must not be negative");
     auto ascending = [](const std::vector<double>& axis) {
@@ -127,6 +156,25 @@ void checkTable(const DriverTable& table, const std::string& what) {
         }
     } else if (!table.resistanceScale.empty() || !table.matchLevels.empty()) {
         throw Error(what + ": R_T and match levels along the wire are given without wire knots");
+    }
+    if (table.shapes.size() != table.shapedWaveforms.size())
+        throw Error(what + ": one grid of shaped-input waveforms per input shape is needed");
+    for (size_t k = 0; k < table.shapes.size(); ++k) {
+        double before = k ? table.shapes[k - 1] : table.rampTail;
+        if (!(table.shapes[k] > before) || !std::isfinite(table.shapes[k]))
+            throw Error(what + ": input shapes must lie past the ramp's tail ratio, ascending");
+        if (table.shapedWaveforms[k].size() != table.slews.size())
+            throw Error(what + ": shaped-input grid does not match the slew axis");
+        for (const auto& row : table.shapedWaveforms[k]) {
+            if (row.size() != table.loads.size()) throw Error(what + ": shaped-input grid does not match the load axis");
+            for (const Waveform& waveform : row) {
+                if (waveform.levels != waveformLevels() || waveform.times.size() != waveform.levels.size())
+                    throw Error(what + ": a shaped-input waveform needs a time at every kept level");
+                for (size_t j = 1; j < waveform.times.size(); ++j)
+                    if (!(waveform.times[j] > waveform.times[j - 1]))
+                        throw Error(what + ": shaped-input crossing times do not rise with the levels");
+            }
+        }
     }
     if (table.sources.size() != table.slews.size()) throw Error(what + ": source grid does not match the slew axis");
     for (const auto& row : table.sources) {

@@ -43,7 +43,25 @@ struct DriverTable {
     std::vector<std::vector<double>> matchLevels;      // [slew][wire]
     std::vector<std::vector<Source>> sources;   // [slew][load]
     std::vector<std::vector<Waveform>> waveforms;  // [slew][load], the lumped output each source reproduces
+
+    // Input shapes past the straight ramp, by their tail ratio (see inputTail), with the lumped output at every
+    // grid point. Empty when the arc was characterised with ramps alone.
+    double rampTail = 0.25;                     // tail ratio of a straight ramp between the slew thresholds
+    std::vector<double> shapes;                 // tail ratios, ascending, each past rampTail
+    std::vector<std::vector<std::vector<Waveform>>> shapedWaveforms;  // [shape][slew][load]
 };
+
+// Tail ratio of an input edge, (t95 - t_upper) / (t_upper - t_lower), from its crossings of the lower and upper slew
+// thresholds and of 95 % of the swing. A straight ramp between 20 and 80 % gives 0.25, the far end of a long wire
+// about 1. Crossings out of order are an error.
+double inputTail(double lower, double upper, double end);
+
+// Tail ratio of a straight ramp whose slew is measured between the given shares of the swing
+double rampTail(double slewLower, double slewUpper);
+
+// Far end of an open distributed RC line (R_T = C_T = 0) driven by a ramp lasting `rampTime` line time constants,
+// as a share of the swing at time t (same unit), from rest at t = 0
+double lineRampResponse(double rampTime, double t);
 
 // Levels at which lumped waveforms are kept: 0.01 to 0.10, every 0.05 to 0.90, then to 0.99
 const std::vector<double>& waveformLevels();

@@ -127,37 +127,57 @@ AxisPoint locate(const std::vector<double>& axis, double value, const std::strin
     return point;
 }
 
-Waveform interpolateWaveform(const DriverTable& table, double slew, double load) {
+Waveform interpolateWaveform(const DriverTable& table, double slew, double load, double tail) {
     std::string name = table.cell + " " + table.relatedPin;
     AxisPoint across = locate(table.slews, slew, name + " input slew (s)");
     AxisPoint down = locate(table.loads, load, name + " load (F)");
     if (table.waveforms.size() != table.slews.size()) throw Error(name + ": the table has no lumped waveforms");
 
+    // Place the input's tail between the ramp (shape 0) and the shaped grids
+    if (!std::isfinite(tail)) throw Error(name + ": the input tail ratio is not a number");
+    AxisPoint shape;
+    if (tail > table.rampTail) {
+        std::vector<double> tails{table.rampTail};
+        tails.insert(tails.end(), table.shapes.begin(), table.shapes.end());
+        if (tails.size() < 2)
+            throw Error(name + ": an input tail ratio of " + format(tail) +
+                        " needs shaped-input waveforms, and the arc has none; characterise it again");
+        shape = locate(tails, tail, name + " input tail ratio");
+    }
+    auto grid = [&](size_t index) -> const std::vector<std::vector<Waveform>>& {
+        return index == 0 ? table.waveforms : table.shapedWaveforms.at(index - 1);
+    };
+
     // Weighted sum of the crossing times of the corners that carry weight
     Waveform result;
-    for (int i = 0; i < 2; ++i) {
-        double slewWeight = i ? across.weight : 1.0 - across.weight;
-        if (slewWeight == 0.0) continue;
-        for (int j = 0; j < 2; ++j) {
-            double loadWeight = j ? down.weight : 1.0 - down.weight;
-            if (loadWeight == 0.0) continue;
-            const Waveform& corner = table.waveforms.at(across.index + i).at(down.index + j);
-            if (result.levels.empty()) {
-                result.levels = corner.levels;
-                result.times.assign(corner.times.size(), 0.0);
+    for (int s = 0; s < 2; ++s) {
+        double shapeWeight = s ? shape.weight : 1.0 - shape.weight;
+        if (shapeWeight == 0.0) continue;
+        for (int i = 0; i < 2; ++i) {
+            double slewWeight = i ? across.weight : 1.0 - across.weight;
+            if (slewWeight == 0.0) continue;
+            for (int j = 0; j < 2; ++j) {
+                double loadWeight = j ? down.weight : 1.0 - down.weight;
+                if (loadWeight == 0.0) continue;
+                const Waveform& corner = grid(shape.index + s).at(across.index + i).at(down.index + j);
+                if (result.levels.empty()) {
+                    result.levels = corner.levels;
+                    result.times.assign(corner.times.size(), 0.0);
+                }
+                if (corner.levels != result.levels) throw Error(name + ": lumped waveforms differ in their levels");
+                for (size_t k = 0; k < corner.times.size(); ++k)
+                    result.times[k] += shapeWeight * slewWeight * loadWeight * corner.times[k];
             }
-            if (corner.levels != result.levels) throw Error(name + ": lumped waveforms differ in their levels");
-            for (size_t k = 0; k < corner.times.size(); ++k)
-                result.times[k] += slewWeight * loadWeight * corner.times[k];
         }
     }
     return result;
 }
 
-Waveform switchedWaveform(const DriverTable& table, double slew, double leadLoad, double load, double level) {
+Waveform switchedWaveform(const DriverTable& table, double slew, double leadLoad, double load, double level,
+                          double tail) {
     std::string name = table.cell + " " + table.relatedPin;
     if (!(load > 0.0) || !std::isfinite(load)) throw Error(name + ": the switched load must be positive");
-    Waveform lead = interpolateWaveform(table, slew, leadLoad);
+    Waveform lead = interpolateWaveform(table, slew, leadLoad, tail);
     size_t n = lead.levels.size();
     size_t start = 0;
     while (start < n && lead.levels[start] < level - 1e-12) ++start;
@@ -168,7 +188,7 @@ Waveform switchedWaveform(const DriverTable& table, double slew, double leadLoad
     std::vector<std::vector<double>> times(n - 1, std::vector<double>(loads));
     std::vector<std::vector<double>> currents(n - 1, std::vector<double>(loads));
     for (size_t j = 0; j < loads; ++j) {
-        Waveform grid = interpolateWaveform(table, slew, table.loads[j]);
+        Waveform grid = interpolateWaveform(table, slew, table.loads[j], tail);
         if (grid.levels != lead.levels) throw Error(name + ": lumped waveforms differ in their levels");
         for (size_t k = 0; k + 1 < n; ++k) {
             double span = grid.times[k + 1] - grid.times[k];
@@ -206,8 +226,8 @@ Source interpolateSource(const DriverTable& table, double slew, double load) {
     return interpolateSource(table, slew, load, interpolateResistance(table, slew));
 }
 
-Source interpolateSource(const DriverTable& table, double slew, double load, double driverResistance) {
-    return buildSource(interpolateWaveform(table, slew, load), driverResistance, load,
+Source interpolateSource(const DriverTable& table, double slew, double load, double driverResistance, double tail) {
+    return buildSource(interpolateWaveform(table, slew, load, tail), driverResistance, load,
                        table.cell + " " + table.relatedPin);
 }
 

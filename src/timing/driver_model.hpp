@@ -35,17 +35,21 @@ AxisPoint locate(const std::vector<double>& axis, double value, const std::strin
 // are interpolated level by level, and the source is built afresh from the result at R_T of the slew.
 Source interpolateSource(const DriverTable& table, double slew, double load);
 
-// The same, built behind a given R_T (ohm)
-Source interpolateSource(const DriverTable& table, double slew, double load, double driverResistance);
+// The same, built behind a given R_T (ohm), for an input edge of the given tail ratio
+Source interpolateSource(const DriverTable& table, double slew, double load, double driverResistance,
+                         double tail = 0.0);
 
-// Lumped waveform between grid points, each level's crossing time interpolated bilinearly
-Waveform interpolateWaveform(const DriverTable& table, double slew, double load);
+// Lumped waveform between grid points, each level's crossing time interpolated bilinearly in slew and load, then
+// linearly in the input's tail ratio between the ramp and the table's shapes. A tail at or below the ramp's is taken
+// as the ramp, and one past the last shape is an error naming the arc.
+Waveform interpolateWaveform(const DriverTable& table, double slew, double load, double tail = 0.0);
 double interpolateResistance(const DriverTable& table, double slew);
 
 // Lumped waveform that follows the one at `leadLoad` up to the first kept level at or past `level`, then charges
 // `load` from that crossing. At each level the cell's current is taken as a function of time alone, read from the
 // table's waveforms at every grid load, because under a slow input ramp the drive grows with time and not with load.
-Waveform switchedWaveform(const DriverTable& table, double slew, double leadLoad, double load, double level);
+Waveform switchedWaveform(const DriverTable& table, double slew, double leadLoad, double load, double level,
+                          double tail = 0.0);
 
 // R_T and Ceff match level of a net whose wire has the given resistance (ohm). Between wire knots the values are
 // interpolated linearly; outside them the nearest knot's values hold. A table without knots gives the slew's own.

@@ -137,12 +137,15 @@ EdgeResult driveLine(double driverResistance, const Source& source, const Wire& 
     edge.driverResistance = driverResistance;
     edge.loadCapacitance = wire.load;
     std::vector<double> near = lineCrossings(line, line::Quantity::NearVoltage, scaled, {thresholds.delay}, "net");
-    std::vector<double> far = lineCrossings(line, line::Quantity::FarVoltage, scaled,
-                                            {thresholds.slewLower, thresholds.delay, thresholds.slewUpper}, "net");
+    std::vector<double> far =
+        lineCrossings(line, line::Quantity::FarVoltage, scaled,
+                      {thresholds.slewLower, thresholds.delay, thresholds.slewUpper, std::max(0.95, thresholds.slewUpper)},
+                      "net");
     edge.cellDelay = origin + near[0] * timeUnit;
     edge.delay = origin + far[1] * timeUnit;
     edge.wireDelay = edge.delay - edge.cellDelay;
     edge.slew = (far[2] - far[0]) * timeUnit;
+    edge.farEnd95 = origin + far[3] * timeUnit;
     edge.t09Exact = line::t09Exact(rt, ct) * timeUnit;
     edge.t09Formula = line::t09Formula(rt, ct) * timeUnit;
     edge.elmore = line::elmore(rt, ct) * timeUnit;
@@ -150,7 +153,7 @@ EdgeResult driveLine(double driverResistance, const Source& source, const Wire& 
 }
 
 EdgeResult timeEdge(const DriverTable& table, double inputSlew, const Wire& wire, const Thresholds& thresholds,
-                    const CeffLimits& limits, const std::string& net) {
+                    const CeffLimits& limits, const std::string& net, double inputTail) {
     if (!(wire.resistance > 0.0) || !(wire.capacitance > 0.0) || wire.load < 0.0)
         throw Error(net + ": the wire needs positive R and C and a load that is not negative");
     double total = wire.capacitance + wire.load;
@@ -184,7 +187,7 @@ EdgeResult timeEdge(const DriverTable& table, double inputSlew, const Wire& wire
         if (trial < lowest || trial > highest * (1 + 1e-9))
             throw Error(net + ": Ceff " + femto(trial) + " lies off " + table.cell + "'s load axis " + femto(lowest) +
                         " to " + femto(highest));
-        Source source = interpolateSource(table, inputSlew, trial, resistance);
+        Source source = interpolateSource(table, inputSlew, trial, resistance, inputTail);
         double crossing = lumpedCrossing(source, resistance * trial, matchLevel);
         double charge = sourceResponse(line, line::Quantity::NearCharge, normalise(source, timeUnit),
                                        (crossing - source.t.front()) / timeUnit);
@@ -235,7 +238,7 @@ EdgeResult timeEdge(const DriverTable& table, double inputSlew, const Wire& wire
                     " to " + femto(highest));
 
     // Drive the exact line with the settled source
-    Source source = interpolateSource(table, inputSlew, ceff, resistance);
+    Source source = interpolateSource(table, inputSlew, ceff, resistance, inputTail);
     EdgeResult edge = driveLine(resistance, source, wire, thresholds);
     edge.source = source;
     edge.inputRising = table.inputRising;

@@ -32,9 +32,10 @@ struct CeffLimits {
 // line::pwlResponse of a source whose times strictly rise, summed so that settled terms cost nothing
 double sourceResponse(const line::Line& line, line::Quantity quantity, const Source& source, double t);
 
-// Time one edge of a wire driven by one arc's model at the given input slew; errors name `net`
+// Time one edge of a wire driven by one arc's model at the given input slew and tail ratio (0 takes a straight
+// ramp); errors name `net`
 EdgeResult timeEdge(const DriverTable& table, double inputSlew, const Wire& wire, const Thresholds& thresholds,
-                    const CeffLimits& limits, const std::string& net);
+                    const CeffLimits& limits, const std::string& net, double inputTail = 0.0);
 
 // The same with a fixed R_T and source, skipping Ceff (for playback and tests)
 EdgeResult driveLine(double driverResistance, const Source& source, const Wire& wire, const Thresholds& thresholds);

@@ -89,6 +89,7 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
     EdgeResult upper;
     ReceiverValue pins;
     bool held = true;
+    double upperEnd = 0.0;
     auto solve = [&](double slew) {
         pins = receiverLoads(std::clamp(slew, lowest, highest), false);
         double first = held ? std::min(pins.first, ceiling) : pins.first;
@@ -96,15 +97,18 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
         CeffLimits limits;
         limits.holdTotal = held;
         lower = timeEdge(table, inputSlew, Wire{result.wireResistance, result.wireCapacitance, first}, firstWindow,
-                         limits, name);
+                         limits, name, spec.inputTail);
         Wire upperWire{result.wireResistance, result.wireCapacitance, second};
-        upper = timeEdge(table, inputSlew, upperWire, secondWindow, limits, name);
+        upper = timeEdge(table, inputSlew, upperWire, secondWindow, limits, name, spec.inputTail);
 
         // Start the second window's load at the first window's own 50 % crossing. Its own source, on the larger
         // load, crosses later under a stronger drive when the input ramp is slow and would shorten the 50-80 % part.
-        Waveform switched = switchedWaveform(table, inputSlew, lower.ceff, upper.ceff, thresholds.delay);
+        Waveform switched =
+            switchedWaveform(table, inputSlew, lower.ceff, upper.ceff, thresholds.delay, spec.inputTail);
         Source source = buildSource(switched, upper.driverResistance, upper.ceff, name);
-        upper.slew = driveLine(upper.driverResistance, source, upperWire, secondWindow).slew;
+        EdgeResult driven = driveLine(upper.driverResistance, source, upperWire, secondWindow);
+        upper.slew = driven.slew;
+        upperEnd = driven.farEnd95 - driven.delay;
         upper.source = source;
         return lower.slew + upper.slew;
     };
@@ -119,6 +123,8 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
     }
     result.edge = lower;
     result.edge.slew = settled.slew;
+    result.edge.farEnd95 = lower.delay + upperEnd;
+    result.edge.tail = model::inputTail(-lower.slew, upper.slew, upperEnd);
     result.edge.receiverLower = pins.first;
     result.edge.receiverUpper = pins.second;
     result.edge.receiverIterations = settled.iterations;
@@ -158,6 +164,7 @@ PathResult timePath(const Models& models, std::vector<NetSpec> stages, const Pat
             if (k > 0) {
                 const EdgeResult& before = path.results.back().edge;
                 stages[k].inputSlew = before.slew;
+                stages[k].inputTail = before.tail;
                 stages[k].inputRising = before.outputRising;
             }
             stages[k].loadOutput = outputs[k];

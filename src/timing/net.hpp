@@ -26,6 +26,7 @@ struct NetSpec {
     double inputSlew = 100e-12;  // driver input 20-80 % transition, seconds
     bool inputRising = true;
     double loadOutput = 0.0;     // F on each load cell's own output; 0 takes its receiver tables' smallest load
+    double inputTail = 0.0;      // tail ratio of the driver input edge (model::inputTail); 0 takes a straight ramp
 };
 
 // Figures of one edge, times in seconds from the driver input's 50 % crossing
@@ -36,6 +37,8 @@ struct EdgeResult {
     double wireDelay = 0.0;      // driver output 50 % to load pin 50 %
     double delay = 0.0;          // driver input 50 % to load pin 50 %
     double slew = 0.0;           // load pin 20-80 %
+    double farEnd95 = 0.0;       // load pin's 95 % crossing of the solve that set it
+    double tail = 0.0;           // load pin's tail ratio (model::inputTail), which the next stage takes as its input's
     double t09Exact = 0.0;       // far-end step response to 0.9, exact line with R_T and C_T
     double t09Formula = 0.0;     // the same by equation (4)
     double elmore = 0.0;         // Elmore delay of R_T, the line and C_T
