@@ -37,10 +37,11 @@ Characterisation
     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 --corner tt --netlist-dir build/extracted --out build/lib/tt -j 8
 
 The netlists are the kit's layouts extracted with wiring capacitance by ``signoff extract``, the very files that
-signoff simulates. ``scripts/characterise.sh`` runs both steps. One ngspice process runs one arc and input edge of
-one cell, with one small transient per grid point in a ``.control`` loop, and ``-j`` sets how many processes run
-at once. The input is a straight ramp whose 20-80 % time is the table's slew, and the thresholds are read from the
-kit's Liberty header of the corner.
+signoff simulates. ``scripts/characterise.sh`` runs both steps, with one ngspice process per core, or as many as
+``DEWL_JOBS`` gives when you set it. One ngspice process runs one arc and input edge of one cell, with one small
+transient per grid point in a ``.control`` loop, and ``-j`` sets how many processes run at once. The input is a
+straight ramp whose 20-80 % time is the table's slew, and the thresholds are read from the kit's Liberty header of
+the corner.
 
 .. list-table::
    :header-rows: 1
@@ -61,9 +62,69 @@ kit's Liberty header of the corner.
 
 A table gains breakpoints where its second differences predict that bilinear interpolation misses by more than 1 %
 or 0.5 ps, whichever is larger. Predicted misses are simulated at up to four midpoints per table, and a confirmed
-miss adds a breakpoint. After two rounds the remaining predictions are printed as ``char: miss`` lines by cell, arc
-and interval. Delays may be negative for a strong cell with a slow input, so only slews and capacitances are
-range-checked. A run that fails, or a measure that never triggers, stops the command with the deck's path.
+miss adds a breakpoint. After two rounds the remaining predictions are written to ``misses.txt`` by cell, arc and
+interval, worst first, and ``dewl char`` prints their count and the worst one's ratio to its bound. Delays may be
+negative for a strong cell with a slow input, so only slews and capacitances are range-checked. A run that fails, or
+a measure that never triggers, stops the command with the deck's path.
+
+While it runs, ``dewl char`` prints one line per step (limits and leakage, grids, each refinement round, receiver
+points, fit nets, and the fit of R_T and match levels) with the points or runs done, their total where it is known
+beforehand, and the time so far. On a terminal the line is refreshed in place. Where the output is not a terminal,
+as in a CI log, a line is printed every 10 s at most, and a last line gives each step's count and time. A failure
+ends the open line and prints the error, which names the deck or the arc, below it. The lines per cell, per arc and
+per candidate go to the output folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - ``dewl_lpflow_tt.lib``
+     - the Liberty file, whose first comment names the command that wrote it
+   * - ``lumped.json``
+     - the output crossing times on lumped loads at every grid point, read by the driver fit
+   * - ``drivers.json``
+     - the driver models, with each fit net's error per slew
+   * - ``cells/CELL.json``
+     - each cell's whole characterised model in SI units (tables, crossings, receiver tables, leakage, area and
+       limits), its corner and its remaining predicted misses
+   * - ``misses.txt``
+     - the table intervals still predicted to miss after refinement, worst first
+   * - ``char.log``
+     - each run's lines, appended: the command, each cell's load limit and leakage, the time of each grid, every
+       refinement candidate, the receiver capacitance ranges, the fit nets left out and the driver fit per arc and
+       slew, and the error that stopped a failed run
+   * - ``runs/``
+     - the ngspice decks and logs of every run
+
+Adding a cell
+~~~~~~~~~~~~~
+
+``dewl char`` adds to the library already in its output folder. The cells you name are characterised and their
+driver models fitted, and every other cell of the folder is kept exactly as its model file in ``cells/`` holds it.
+The Liberty file, ``lumped.json`` and ``drivers.json`` are then written anew for all cells, in the order of dewl's
+cell catalogue, each through a temporary file, and the kept cells' entries of ``drivers.json`` are copied unchanged.
+The Liberty file's first comment names the cells that were carried over. For example, this adds the larger
+isolation buffer to the sample library:
+
+    signoff extract signoff/dewl.toml sky130_fd_sc_hd__lpflow_isobufsrc_8
+    build/dewl char --cells sky130_fd_sc_hd__lpflow_isobufsrc_8 --corner tt --out build/lib/tt -j 3
+
+A cell named again replaces its old tables. A kept cell of another corner, or a folder whose files disagree (a cell
+in the Liberty file with no model file, or a file missing beside the others), stops the command with a message that
+names the cell or the file, before any simulation. A folder written before ``dewl char`` kept model files can only
+be characterised afresh, by naming all its cells. Because each cell is characterised on its own grid from its own
+load limit, a library built by adding a cell equals one written from all cells at once, apart from the first
+comment.
+
+dewl can characterise the cells of its own catalogue, which holds ``sky130_fd_sc_hd__lpflow_isobufsrc_4``,
+``sky130_fd_sc_hd__lpflow_isobufsrc_8``, ``sky130_fd_sc_hd__lpflow_inputiso1p_1`` and
+``sky130_fd_sc_hd__lpflow_clkinvkapwr_2``, each with its fit nets in ``tests/cases/fit_nets.csv``. When ``dewl net``
+or ``dewl path`` is given a catalogue cell that the library folder lacks, the message names the ``dewl char``
+command that adds it, after the ``signoff extract`` command when its extracted netlist is missing. A kit cell
+outside the catalogue is named as one that dewl cannot characterise, and a name the kit does not have is an
+unknown cell. Note that the sign-off judges every cell of ``build/lib/tt`` against ``[library]`` of
+``signoff/dewl.toml``, so a cell added there must be listed there too, or added into a folder of your own.
 
 The driver model
 ----------------
@@ -194,8 +255,12 @@ above against the locked specification rows, and plants each fault of ``tests/fa
      - R_T read from ``drivers.json`` in kilohms as ohms
      - ``spec:net_delay_error``
    * - ``driver_nmos_length``
-     - the isobufsrc driver's NMOS length doubled where dewl reads the netlist, then characterised again
+     - the isobufsrc driver's NMOS length doubled where dewl reads the netlist, then isobufsrc_4 alone characterised
+       again into the copy's library
      - ``spec:net_delay_error``
+
+The ``driver_nmos_length`` fault's build rebuilds dewl and adds isobufsrc_4 again to the copy's ``build/lib/tt``,
+which keeps the other cells as the clean build wrote them, and it prints the time of each step.
 
 Besides the sign-off, ``scripts/test.sh`` maps a small design (``synth/small.v``) onto every Liberty written with
 Yosys, through ABC's ``map`` script because the library has no buffer cell, and fails when a generic cell is left.

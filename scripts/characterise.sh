@@ -8,8 +8,9 @@ cells="sky130_fd_sc_hd__lpflow_isobufsrc_4 sky130_fd_sc_hd__lpflow_inputiso1p_1 
 echo "characterise: extracting $cells"
 signoff extract signoff/dewl.toml $cells
 
-# Count the cores; nproc follows OMP_NUM_THREADS, which signoff sets to 1 inside a fault's build
-jobs=$(getconf _NPROCESSORS_ONLN 2>/dev/null || nproc)
+# Count the cores, unless DEWL_JOBS sets the ngspice runs; nproc follows OMP_NUM_THREADS, which signoff sets to 1
+# inside a fault's build
+jobs=${DEWL_JOBS:-$(getconf _NPROCESSORS_ONLN 2>/dev/null || nproc)}
 
 # Write the Liberty, lumped waveforms and driver models
 echo "characterise: dewl char at tt, $jobs ngspice runs at once"

@@ -4,9 +4,9 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <filesystem>
 #include <functional>
 #include <map>
-#include <mutex>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -15,6 +15,7 @@
 #include "spice/ngspice.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
+#include "util/progress.hpp"
 
 namespace dewl::characterise {
 
@@ -377,7 +378,7 @@ size_t fillEdge(CellRun& cell, EdgeRun& edge, const std::string& deckName) {
 }
 
 // Leakage states and the load limit of one cell, in one ngspice process
-void runCellDeck(CellRun& cell, const Options& options, std::ostream& progress, std::mutex& lock) {
+void runCellDeck(CellRun& cell, const Options& options, Progress& progress) {
     const kit::Cell& info = *cell.bench.cell;
     const kit::Arc& arc = info.arcs.front();
     double vdd = cell.bench.vdd;
@@ -470,14 +471,26 @@ void runCellDeck(CellRun& cell, const Options& options, std::ostream& progress, 
     cell.model.maxCapacitance = lowEnd;
     cell.model.maxTransition = options.slewLimit;
 
-    std::lock_guard<std::mutex> guard(lock);
-    progress << "char: " << info.name << " max_capacitance " << fixed(lowEnd * 1e15, 1) << " fF ("
-             << fixed(highEnd * 1e15, 1) << " fF over " << options.slewLimit * 1e9 << " ns), " << states
-             << " leakage states, " << steps << " bisection runs, " << fixed(seconds(started), 1) << " s\n";
+    std::ostringstream line;
+    line << "char: " << info.name << " max_capacitance " << fixed(lowEnd * 1e15, 1) << " fF ("
+         << fixed(highEnd * 1e15, 1) << " fF over " << options.slewLimit * 1e9 << " ns), " << states
+         << " leakage states, " << steps << " bisection runs, " << fixed(seconds(started), 1) << " s";
+    progress.note(line.str());
 }
 
 std::string nsText(double value) { return fixed(value * 1e9, 4); }
+
 std::string pfText(double value) { return fixed(value * 1e12, 5); }
+
+// Count a deck's points while it runs; the last run's log is removed first, so its lines are not counted
+std::string watchDeck(Progress& progress, const std::string& folder, const std::string& deck, const std::string& tag,
+                      bool marksStart) {
+    std::string log = folder + "/" + deck + ".log";
+    std::error_code code;
+    std::filesystem::remove(log, code);
+    progress.watch(log, tag, marksStart);
+    return log;
+}
 
 // One refinement round of an edge; returns the points simulated
 size_t refineEdge(CellRun& cell, EdgeRun& edge, int round, const Options& options, std::ostream& log) {
@@ -623,7 +636,7 @@ EdgeTables tablesOf(const CellRun& cell, const EdgeRun& edge, double vdd) {
 
 }  // namespace
 
-Result characteriseCells(const Options& options, std::ostream& progress) {
+Result characteriseCells(const Options& options, Progress& progress) {
     auto started = std::chrono::steady_clock::now();
     if (options.cells.empty()) throw Error("char: no cells named");
     if (options.out.empty()) throw Error("char: no output folder");
@@ -632,7 +645,6 @@ Result characteriseCells(const Options& options, std::ostream& progress) {
     const kit::Corner& corner = kit::corner(options.corner);
     kit::LibertyHeader header = kit::readLibertyHeader(kit::kitLibertyPath(corner));
     std::string runFolder = options.runFolder.empty() ? options.out + "/runs" : options.runFolder;
-    std::mutex lock;
 
     // Read netlists and cell sizes
     std::vector<CellRun> cells(options.cells.size());
@@ -650,19 +662,27 @@ Result characteriseCells(const Options& options, std::ostream& progress) {
         run.model.area = kit::readCellSize(kit::cellLefPath(), options.cells[c]).area();
         run.folder = runFolder + "/" + options.cells[c];
     }
-    progress << "char: " << cells.size() << " cells at corner " << corner.name << " (" << corner.vdd << " V, "
-             << corner.temperature << " C), thresholds from " << header.libraryName << "\n";
+    std::ostringstream opening;
+    opening << "char: " << cells.size() << (cells.size() == 1 ? " cell" : " cells") << " at corner " << corner.name
+            << " (" << corner.vdd << " V, " << corner.temperature << " C), thresholds from " << header.libraryName
+            << ", " << options.jobs << " ngspice runs at once";
+    progress.say(opening.str());
 
     // Find leakage and load limits
-    auto stepStart = std::chrono::steady_clock::now();
-    std::vector<std::function<void()>> jobs;
-    for (auto& cell : cells) jobs.push_back([&cell, &options, &progress, &lock]() { runCellDeck(cell, options, progress, lock); });
-    spice::runAll(jobs, options.jobs);
     size_t limitPoints = cells.size() * 8;
-    progress << "char: step limits and leakage, " << limitPoints << " runs, " << fixed(seconds(stepStart), 1) << " s\n";
+    progress.begin("char: limits and leakage", limitPoints, "bisection runs");
+    std::vector<std::function<void()>> jobs;
+    for (auto& cell : cells)
+        jobs.push_back([&cell, &options, &progress]() {
+            std::string log = watchDeck(progress, cell.folder + "/cell", "char_cell", "LIMIT", false);
+            runCellDeck(cell, options, progress);
+            progress.unwatch(log);
+            progress.add(8);
+        });
+    spice::runAll(jobs, options.jobs);
+    progress.end();
 
     // Simulate the base grid of every arc and edge
-    stepStart = std::chrono::steady_clock::now();
     std::vector<double> slews = powerAxis(options.slewFirst, options.slewLast, options.slewCount, options.slewPower);
     for (auto& cell : cells) {
         std::vector<double> loads = powerAxis(options.loadFirst, cell.model.maxCapacitance, options.loadCount, options.loadPower);
@@ -679,22 +699,23 @@ Result characteriseCells(const Options& options, std::ostream& progress) {
             }
     }
     jobs.clear();
-    std::vector<size_t> counts;
+    size_t gridPoints = 0;
+    for (const auto& cell : cells)
+        for (const auto& edge : cell.edges) gridPoints += edge.slews.size() * edge.loads.size();
+    progress.begin("char: grids", gridPoints, "points");
     for (auto& cell : cells)
         for (auto& edge : cell.edges) {
-            size_t index = counts.size();
-            counts.push_back(0);
-            jobs.push_back([&cell, &edge, &counts, index, &progress, &lock]() {
+            jobs.push_back([&cell, &edge, &progress]() {
                 auto begun = std::chrono::steady_clock::now();
-                counts[index] = fillEdge(cell, edge, "char_grid");
-                std::lock_guard<std::mutex> guard(lock);
-                progress << "char: " << cell.model.name << " " << edge.label << " grid, " << counts[index]
-                         << " points, " << fixed(seconds(begun), 1) << " s\n";
+                std::string log = watchDeck(progress, cell.folder + "/" + edge.label, "char_grid", "POINT", true);
+                size_t count = fillEdge(cell, edge, "char_grid");
+                progress.unwatch(log);
+                progress.add(count);
+                progress.note("char: " + cell.model.name + " " + edge.label + " grid, " + std::to_string(count) +
+                              " points, " + fixed(seconds(begun), 1) + " s");
             });
         }
     spice::runAll(jobs, options.jobs);
-    size_t gridPoints = 0;
-    for (size_t count : counts) gridPoints += count;
 
     // Confirm each load limit on the grid's slowest corner
     for (auto& cell : cells) {
@@ -703,46 +724,51 @@ Result characteriseCells(const Options& options, std::ostream& progress) {
             worst = std::max(worst, transitionOf(cell.bench, edge,
                                                  edge.points.at({edge.slews.back(), edge.loads.back()}), edge.label));
         confirmLoadLimit(cell.model.name, worst, options.slewLimit);
-        progress << "char: " << cell.model.name << " output slew at max_capacitance and the slowest input is "
-                 << fixed(worst * 1e12, 1) << " ps\n";
+        progress.note("char: " + cell.model.name + " output slew at max_capacitance and the slowest input is " +
+                      fixed(worst * 1e12, 1) + " ps");
     }
-    progress << "char: step grids, " << gridPoints << " points, " << fixed(seconds(stepStart), 1) << " s\n";
+    progress.end();
 
     // Refine the tables
     size_t refinePoints = 0;
     for (int round = 1; round <= options.rounds; ++round) {
-        stepStart = std::chrono::steady_clock::now();
         jobs.clear();
-        counts.assign(0, 0);
         std::vector<std::ostringstream> logs;
         size_t edgeCount = 0;
         for (auto& cell : cells) edgeCount += cell.edges.size();
-        counts.assign(edgeCount, 0);
+        std::vector<size_t> counts(edgeCount, 0);
         logs.resize(edgeCount);
+        progress.begin("char: refinement round " + std::to_string(round), 0, "points");
         size_t index = 0;
         for (auto& cell : cells)
             for (auto& edge : cell.edges) {
-                jobs.push_back([&cell, &edge, &counts, &logs, index, round, &options]() {
+                jobs.push_back([&cell, &edge, &counts, &logs, index, round, &options, &progress]() {
+                    std::string folder = cell.folder + "/" + edge.label;
+                    std::string confirm =
+                        watchDeck(progress, folder, "char_confirm" + std::to_string(round), "POINT", true);
+                    std::string extend =
+                        watchDeck(progress, folder, "char_extend" + std::to_string(round), "POINT", true);
                     counts[index] = refineEdge(cell, edge, round, options, logs[index]);
+                    progress.unwatch(confirm);
+                    progress.unwatch(extend);
+                    progress.add(counts[index]);
                 });
                 ++index;
             }
         spice::runAll(jobs, options.jobs);
         size_t roundPoints = 0;
         for (size_t i = 0; i < edgeCount; ++i) {
-            progress << logs[i].str();
+            progress.note(logs[i].str());
             roundPoints += counts[i];
         }
         refinePoints += roundPoints;
-        progress << "char: step refinement round " << round << ", " << roundPoints << " points, "
-                 << fixed(seconds(stepStart), 1) << " s\n";
+        progress.end();
         if (roundPoints == 0) break;
     }
 
     // Simulate the receiver's own slews on the first edge of each pin and direction, and again every grid point of a
     // receiver load whose step was too coarse for the input ramp, because a heavy output lengthens the grid's step
     // past the receiver windows of a fast input
-    stepStart = std::chrono::steady_clock::now();
     jobs.clear();
     std::vector<std::map<std::pair<double, double>, PointResult>> receiverRuns;
     std::vector<std::pair<CellRun*, const EdgeRun*>> receiverEdges;
@@ -752,35 +778,42 @@ Result characteriseCells(const Options& options, std::ostream& progress) {
             if (seen.insert({edge.arc->relatedPin, edge.inputRising}).second) receiverEdges.push_back({&cell, &edge});
     }
     receiverRuns.resize(receiverEdges.size());
-    std::vector<size_t> receiverCounts(receiverEdges.size(), 0);
+    std::vector<std::vector<std::pair<double, double>>> receiverPointLists(receiverEdges.size());
+    size_t receiverPoints = 0;
+    for (size_t k = 0; k < receiverEdges.size(); ++k) {
+        auto [cell, edge] = receiverEdges[k];
+        double share = rampShare(cell->bench.header, edge->inputRising);
+        std::vector<double> loads = receiverLoads(edge->loads, options.receiverLoadCount);
+        auto& points = receiverPointLists[k];
+        for (double slew : edge->slews)
+            for (double load : loads)
+                if (pointWindow(slew, load, cell->model.maxCapacitance, cell->model.maxTransition, share).maxStep >
+                    inputStep(slew / share))
+                    points.push_back({slew, load});
+        for (double slew : options.receiverSlews) {
+            if (!(slew > edge->slews.back())) throw Error("char: receiver slews must lie past the grid's");
+            for (double load : loads) points.push_back({slew, load});
+        }
+        receiverPoints += points.size();
+    }
+    progress.begin("char: receiver points", receiverPoints, "points");
     for (size_t k = 0; k < receiverEdges.size(); ++k) {
         jobs.push_back([&, k]() {
             auto [cell, edge] = receiverEdges[k];
-            double share = rampShare(cell->bench.header, edge->inputRising);
-            std::vector<double> loads = receiverLoads(edge->loads, options.receiverLoadCount);
-            std::vector<std::pair<double, double>> points;
-            for (double slew : edge->slews)
-                for (double load : loads)
-                    if (pointWindow(slew, load, cell->model.maxCapacitance, cell->model.maxTransition, share).maxStep >
-                        inputStep(slew / share))
-                        points.push_back({slew, load});
-            for (double slew : options.receiverSlews) {
-                if (!(slew > edge->slews.back())) throw Error("char: receiver slews must lie past the grid's");
-                for (double load : loads) points.push_back({slew, load});
-            }
-            receiverCounts[k] = points.size();
+            const auto& points = receiverPointLists[k];
             if (points.empty()) return;
+            std::string folder = cell->folder + "/" + edge->label;
+            std::string log = watchDeck(progress, folder, "char_receiver", "POINT", true);
             auto results = simulateEdge(cell->bench, *edge->arc, edge->inputRising, points,
-                                        cell->model.maxCapacitance, cell->model.maxTransition,
-                                        cell->folder + "/" + edge->label, "char_receiver", true);
+                                        cell->model.maxCapacitance, cell->model.maxTransition, folder,
+                                        "char_receiver", true);
+            progress.unwatch(log);
+            progress.add(points.size());
             for (size_t i = 0; i < points.size(); ++i) receiverRuns[k][points[i]] = results[i];
         });
     }
     spice::runAll(jobs, options.jobs);
-    size_t receiverPoints = 0;
-    for (size_t count : receiverCounts) receiverPoints += count;
-    progress << "char: step receiver points, " << receiverPoints << " points, " << fixed(seconds(stepStart), 1)
-             << " s\n";
+    progress.end();
 
     // Assemble tables, pin capacitance and the remaining misses
     Result result;
@@ -855,10 +888,11 @@ Result characteriseCells(const Options& options, std::ostream& progress) {
                         }
                     return fixed(low * 1e15, 2) + " to " + fixed(high * 1e15, 2) + " fF";
                 };
-                progress << "char: " << cell.model.name << " " << edge.arc->relatedPin << " "
-                         << edgeWord(edge.inputRising) << " receiver capacitance " << span(receiver.first)
-                         << " before the delay threshold, " << span(receiver.second) << " after, over "
-                         << receiver.slews.size() << " slews and " << receiver.loads.size() << " output loads\n";
+                progress.note("char: " + cell.model.name + " " + edge.arc->relatedPin + " " +
+                              edgeWord(edge.inputRising) + " receiver capacitance " + span(receiver.first) +
+                              " before the delay threshold, " + span(receiver.second) + " after, over " +
+                              std::to_string(receiver.slews.size()) + " slews and " +
+                              std::to_string(receiver.loads.size()) + " output loads");
             }
 
             std::string arcName = edge.arc->relatedPin + " " + edgeWord(edge.inputRising) + " -> " + edge.arc->pin +
@@ -896,7 +930,7 @@ Result characteriseCells(const Options& options, std::ostream& progress) {
         result.library.cells.push_back(cell.model);
     }
     result.points = limitPoints + gridPoints + refinePoints + receiverPoints;
-    progress << "char: " << result.points << " points in all, " << fixed(seconds(started), 1) << " s\n";
+    progress.say("char: " + std::to_string(result.points) + " points in all, " + fixed(seconds(started), 1) + " s");
     return result;
 }
 

@@ -10,6 +10,7 @@
 #include "kit/cells.hpp"
 #include "kit/corner.hpp"
 #include "kit/netlist.hpp"
+#include "util/progress.hpp"
 
 namespace dewl::characterise {
 
@@ -61,7 +62,9 @@ struct Result {
     size_t points = 0;
 };
 
-Result characteriseCells(const Options& options, std::ostream& progress);
+// Steps go to the progress lines; each cell's limits, grid runs, refinement candidates and receiver capacitance go to
+// its log
+Result characteriseCells(const Options& options, Progress& progress);
 
 // The grid's worst output slew at the slowest input and max_capacitance must lie between 95 % and 100.5 % of the
 // slew limit, or the bisection is not confirmed and this is an error naming the cell

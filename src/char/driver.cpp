@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <limits>
 #include <mutex>
@@ -438,7 +439,7 @@ void readFitRuns(const spice::RunOutput& output, const LumpedArc& arc, const std
 
 views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::string& libertyPath,
                              const std::string& netlistDir, const std::string& outDir, const std::string& cornerName,
-                             int parallel, std::ostream& progress, const std::string& fitNetsPath) {
+                             int parallel, Progress& progress, const std::string& fitNetsPath) {
     const kit::Corner& corner = kit::corner(cornerName);
     LumpedFile lumped = readLumpedWaveforms(lumpedJsonPath);
     if (lumped.corner != corner.name)
@@ -482,8 +483,10 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
 
     // Run the fit nets, each arc's slews split over two ngspice processes so that -j keeps every slot busy
     std::vector<std::function<void()>> runs;
+    size_t netRuns = 0;
     for (size_t a = 0; a < lumped.arcs.size(); ++a) {
         const LumpedArc& arc = lumped.arcs[a];
+        netRuns += arc.slews.size() * arcReferences[a].size();
         size_t half = (arc.slews.size() + 1) / 2;
         for (auto [first, last] : {std::pair{size_t(0), half}, std::pair{half, arc.slews.size()}}) {
             if (first >= last) continue;
@@ -506,7 +509,13 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
                     "fit_net");
                 std::string folder = outDir + "/runs/fit/" + arc.cell + "_" + arc.relatedPin + "_" +
                                      edgeName(arc.inputRising) + (first == 0 ? "_fast" : "_slow");
+                std::string log = folder + "/fit_net.log";
+                std::error_code code;
+                std::filesystem::remove(log, code);
+                progress.watch(log, "fitnet", false);
                 readFitRuns(spice::run(folder, "fit_net", deck), arc, arcReferences[a], first, last, arcMeasured[a]);
+                progress.unwatch(log);
+                progress.add((last - first) * arcReferences[a].size());
             });
         }
     }
@@ -514,13 +523,15 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
     auto seconds = [&]() {
         return fixed(std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count(), 1);
     };
+    progress.begin("fit: fit nets", netRuns, "runs");
     spice::runAll(runs, parallel);
-    progress << "fit: " << runs.size() << " fit net runs, " << seconds() << " s\n" << std::flush;
+    progress.end("in " + std::to_string(runs.size()) + " ngspice processes");
 
     std::vector<views::DriverEntry> entries(lumped.arcs.size());
     std::vector<std::string> misses;
     std::mutex printing;
     std::vector<std::function<void()>> jobs;
+    progress.begin("fit: R_T and match levels", lumped.arcs.size(), "arcs");
     for (size_t a = 0; a < lumped.arcs.size(); ++a) {
         jobs.push_back([&, a]() {
             const LumpedArc& arc = lumped.arcs[a];
@@ -604,12 +615,13 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
                 entry.fit.push_back(fit);
             }
             entries[a] = entry;
-            std::lock_guard<std::mutex> guard(printing);
-            progress << report.str() << std::flush;
+            progress.note(report.str());
+            progress.add(1);
         });
     }
     spice::runAll(jobs, parallel);
-    progress << "fit: R_T and match levels of " << jobs.size() << " arcs, " << seconds() << " s in all\n" << std::flush;
+    progress.end();
+    progress.note("fit: " + std::to_string(jobs.size()) + " arcs, " + seconds() + " s in all");
 
     // Stop before writing anything when a fit net is past 3 %
     if (!misses.empty()) {
@@ -622,7 +634,6 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
     file.corner = corner.name;
     file.vdd = lumped.vdd;
     file.entries = entries;
-    views::writeDrivers(outDir + "/drivers.json", file);
     return file;
 }
 

@@ -8,6 +8,7 @@
 
 #include "timing/driver_model.hpp"
 #include "timing/engine.hpp"
+#include "util/progress.hpp"
 #include "views/drivers.hpp"
 
 namespace dewl::characterise {
@@ -94,13 +95,12 @@ struct KnotFit {
 KnotFit fitKnot(const LumpedArc& arc, size_t slewIndex, const std::vector<FitReference>& references,
                 const timing::Thresholds& thresholds, const KnotFit& start, const KnotFit* anchor = nullptr);
 
-// Run the fit nets of every arc in ngspice, fit R_T and the Ceff match level per slew at every wire knot, and
-// write drivers.json in outDir, with the ngspice runs under outDir/runs/fit. Nets of a driver past its max_capacitance
-// are left out and named. A fit that leaves a fit net past 3 % (or 1.2 ps) of its transistor-level delay or slew
-// is an error naming the arc, slew and net, and nothing is written. An empty fitNetsPath takes the source tree's
-// tests/cases/fit_nets.csv.
+// Run the fit nets of every arc in ngspice and fit R_T and the Ceff match level per slew at every wire knot, with the
+// ngspice runs under outDir/runs/fit. Each arc's lines per slew go to the progress log. Nets of a driver past its
+// max_capacitance are left out and named. A fit that leaves a fit net past 3 % (or 1.2 ps) of its transistor-level
+// delay or slew is an error naming the arc, slew and net. An empty fitNetsPath takes the source tree's tests/cases/fit_nets.csv.
 views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::string& libertyPath,
                              const std::string& netlistDir, const std::string& outDir, const std::string& corner,
-                             int parallel, std::ostream& progress, const std::string& fitNetsPath = "");
+                             int parallel, Progress& progress, const std::string& fitNetsPath = "");
 
 }  // namespace dewl::characterise

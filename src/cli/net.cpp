@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "char/library.hpp"
 #include "cli/commands.hpp"
 #include "kit/cells.hpp"
 #include "kit/corner.hpp"
@@ -38,8 +39,8 @@ std::string number(double value, int digits) {
 
 void runNet(const NetOptions& options) {
     const kit::Corner& corner = kit::corner(options.corner);
-    const kit::Cell& driver = kit::cell(options.driver);
-    const kit::Cell& load = kit::cell(options.load);
+    characterise::requireKitCell(options.driver);
+    characterise::requireKitCell(options.load);
     double length = parseLengthUm(options.length);
     double slew = parseTime(options.slew);
     if (options.loads < 1) throw Error("loads: the count must be at least 1");
@@ -50,6 +51,10 @@ void runNet(const NetOptions& options) {
     }
     std::string library = options.library.empty() ? "build/lib/" + corner.name : options.library;
     timing::Models models = timing::Models::load(library, corner.name);
+    if (!models.hasCell(options.driver)) characterise::missingCell("driver", options.driver, library, corner.name);
+    if (!models.hasCell(options.load)) characterise::missingCell("load", options.load, library, corner.name);
+    const kit::Cell& driver = kit::cell(options.driver);
+    const kit::Cell& load = kit::cell(options.load);
 
     timing::NetSpec spec;
     spec.name = driver.name + " " + options.layer + " " + options.length;

@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "char/library.hpp"
 #include "cli/commands.hpp"
 #include "kit/cells.hpp"
 #include "kit/corner.hpp"
@@ -57,7 +58,7 @@ void runPath(const PathOptions& options) {
     std::vector<std::string> pins = options.pins.empty() ? std::vector<std::string>(cells.size(), "A")
                                                          : splitList(options.pins, "pins");
     if (pins.size() != cells.size()) throw Error("pins: one pin per cell is needed");
-    for (const std::string& name : cells) kit::cell(name);
+    for (const std::string& name : cells) characterise::requireKitCell(name);
     double slew = parseTime(options.slew);
     std::vector<bool> edges = {true, false};
     if (options.edge == "rise") edges = {true};
@@ -65,6 +66,8 @@ void runPath(const PathOptions& options) {
     else if (!options.edge.empty()) throw Error("edge: '" + options.edge + "' is neither rise nor fall");
     std::string library = options.library.empty() ? "build/lib/" + corner.name : options.library;
     timing::Models models = timing::Models::load(library, corner.name);
+    for (const std::string& name : cells)
+        if (!models.hasCell(name)) characterise::missingCell("cells", name, library, corner.name);
 
     // One net per wire, each cell driving the next
     std::vector<timing::NetSpec> stages;

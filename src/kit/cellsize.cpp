@@ -50,4 +50,15 @@ CellSize readCellSize(const std::string& path, const std::string& cellName) {
     throw Error(path + ": MACRO " + cellName + " has no SIZE");
 }
 
+bool hasMacro(const std::string& path, const std::string& cellName) {
+    std::istringstream lines(readFile(path));
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string keyword, name;
+        if (words >> keyword >> name && keyword == "MACRO" && name == cellName) return true;
+    }
+    return false;
+}
+
 }  // namespace dewl::kit

@@ -14,4 +14,7 @@ struct CellSize {
 // SIZE of a MACRO in a cell LEF; a missing macro or size is an error naming it
 CellSize readCellSize(const std::string& path, const std::string& cellName);
 
+// Whether a cell LEF holds a MACRO of that name; an unreadable file is an error naming it
+bool hasMacro(const std::string& path, const std::string& cellName);
+
 }  // namespace dewl::kit

@@ -21,6 +21,9 @@ public:
     const std::string& corner() const { return corner_; }
     double vdd() const { return vdd_; }
 
+    // Whether the Liberty holds the cell
+    bool hasCell(const std::string& cell) const { return pins_.count(cell) != 0; }
+
     // Thresholds of an output edge as shares of its own swing
     Thresholds thresholds(bool outputRising) const;
 

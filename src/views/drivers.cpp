@@ -30,14 +30,15 @@ bool edgeOf(const json& value, const std::string& what) {
 
 }  // namespace
 
-void writeDrivers(const std::string& path, const DriverFile& file) {
+std::string driversText(const DriverFile& file, const std::vector<std::string>& order,
+                        const std::string& previousPath, const std::vector<std::string>& carried) {
     json document;
     document["corner"] = file.corner;
     document["vdd"] = file.vdd;
     document["units"] = {{"time", "ns"}, {"capacitance", "pF"}, {"resistance", "kohm"}, {"source", "swing"}};
 
     // Group arcs under their cells in the order met
-    std::vector<std::string> order;
+    std::vector<std::string> met;
     std::map<std::string, json> cells;
     for (const DriverEntry& entry : file.entries) {
         const timing::DriverTable& table = entry.table;
@@ -74,15 +75,46 @@ void writeDrivers(const std::string& path, const DriverFile& file) {
         }
         arc["fit"] = fit;
         if (!cells.count(table.cell)) {
-            order.push_back(table.cell);
+            met.push_back(table.cell);
             cells[table.cell] = {{"cell", table.cell}, {"arcs", json::array()}};
         }
         cells[table.cell]["arcs"].push_back(arc);
     }
+
+    // Copy the carried cells' arcs unchanged from the file already written
+    if (!carried.empty()) {
+        json previous;
+        try {
+            previous = json::parse(readFile(previousPath));
+            if (previous.at("corner").get<std::string>() != file.corner)
+                throw Error(previousPath + ": written for corner " + previous.at("corner").get<std::string>() +
+                            ", not " + file.corner);
+            for (const std::string& name : carried) {
+                if (cells.count(name)) throw Error(previousPath + ": " + name + " is both carried over and fitted");
+                for (const json& cell : previous.at("cells"))
+                    if (cell.at("cell").get<std::string>() == name) cells[name] = cell;
+                if (!cells.count(name)) throw Error(previousPath + ": no driver arcs of " + name + " to carry over");
+                met.push_back(name);
+            }
+        } catch (const json::exception& error) {
+            throw Error(previousPath + ": garbled drivers file (" + std::string(error.what()) + ")");
+        }
+    }
+
     document["cells"] = json::array();
-    for (const std::string& name : order) document["cells"].push_back(cells[name]);
-    writeFileAtomic(path, document.dump() + "\n");
+    if (order.empty()) {
+        for (const std::string& name : met) document["cells"].push_back(cells[name]);
+    } else {
+        if (order.size() != cells.size()) throw Error("drivers.json: the cell order does not name every cell once");
+        for (const std::string& name : order) {
+            if (!cells.count(name)) throw Error("drivers.json: no driver arcs of " + name);
+            document["cells"].push_back(cells[name]);
+        }
+    }
+    return document.dump() + "\n";
 }
+
+void writeDrivers(const std::string& path, const DriverFile& file) { writeFileAtomic(path, driversText(file)); }
 
 DriverFile readDrivers(const std::string& path) {
     std::string text = readFile(path);

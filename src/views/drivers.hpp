@@ -37,6 +37,12 @@ struct DriverFile {
 // R_T is written in kilohms (Liberty's pulling_resistance_unit), times in ns and loads in pF
 void writeDrivers(const std::string& path, const DriverFile& file);
 
+// The text of drivers.json: the file's arcs, and the arcs of the carried cells copied unchanged from the drivers.json
+// at previousPath. Cells follow `order`, or the order met when it is empty. A carried cell that file lacks, a file of
+// another corner or an order that does not name every cell once is an error.
+std::string driversText(const DriverFile& file, const std::vector<std::string>& order = {},
+                        const std::string& previousPath = "", const std::vector<std::string>& carried = {});
+
 // A missing, garbled or inconsistent file is an error naming it
 DriverFile readDrivers(const std::string& path);
 

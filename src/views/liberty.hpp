@@ -3,16 +3,20 @@
 
 #include <map>
 #include <string>
+#include <vector>
 
 #include "char/model.hpp"
 
 namespace dewl::views {
 
-// Library text; 'command' goes into the first comment as the command that made it
-std::string libertyText(const characterise::LibraryModel& library, const std::string& command);
+// Library text; 'command' goes into the first comment as the command that made it, with the cells it carried over
+// from the library already in its folder
+std::string libertyText(const characterise::LibraryModel& library, const std::string& command,
+                        const std::vector<std::string>& carried = {});
 
 // Write atomically; nothing is left behind on an error
-void writeLiberty(const std::string& path, const characterise::LibraryModel& library, const std::string& command);
+void writeLiberty(const std::string& path, const characterise::LibraryModel& library, const std::string& command,
+                  const std::vector<std::string>& carried = {});
 
 // Pin capacitances in farads; a value the pin does not carry is 0
 struct LibertyPin {

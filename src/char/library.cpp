@@ -1,0 +1,218 @@
+// Library folders
+#include "char/library.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <map>
+#include <nlohmann/json.hpp>
+#include <set>
+
+#include "char/lumped.hpp"
+#include "kit/cells.hpp"
+#include "kit/cellsize.hpp"
+#include "kit/corner.hpp"
+#include "util/error.hpp"
+#include "util/files.hpp"
+#include "views/liberty.hpp"
+
+namespace dewl::characterise {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+std::string fixed(double value, int digits) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+size_t catalogueIndex(const std::string& name, const std::string& what) {
+    const auto& cells = kit::cells();
+    for (size_t i = 0; i < cells.size(); ++i)
+        if (cells[i].name == name) return i;
+    throw Error(what + ": " + name + " is not in dewl's cell catalogue");
+}
+
+// Cell names and corner of a lumped.json or drivers.json
+std::vector<std::string> jsonCells(const std::string& path, const std::string& corner) {
+    std::vector<std::string> names;
+    try {
+        nlohmann::json document = nlohmann::json::parse(readFile(path));
+        std::string written = document.at("corner").get<std::string>();
+        if (written != corner) throw Error(path + ": written for corner " + written + ", not " + corner);
+        for (const auto& cell : document.at("cells")) names.push_back(cell.at("cell").get<std::string>());
+    } catch (const nlohmann::json::exception& error) {
+        throw Error(path + ": garbled file (" + std::string(error.what()) + ")");
+    }
+    return names;
+}
+
+double ratioOf(const RemainingMiss& miss) { return miss.tolerance > 0.0 ? miss.predicted / miss.tolerance : 0.0; }
+
+}  // namespace
+
+std::string libertyPath(const std::string& folder, const std::string& corner) {
+    return folder + "/dewl_lpflow_" + corner + ".lib";
+}
+
+std::string cellFilePath(const std::string& folder, const std::string& cell) {
+    return folder + "/cells/" + cell + ".json";
+}
+
+std::vector<CellRecord> readFolder(const std::string& folder, const std::string& cornerName,
+                                   const std::vector<std::string>& replaced) {
+    const kit::Corner& corner = kit::corner(cornerName);
+    std::string liberty = libertyPath(folder, corner.name);
+    std::string lumped = folder + "/lumped.json";
+    std::string drivers = folder + "/drivers.json";
+    std::string models = folder + "/cells";
+    std::error_code code;
+    bool hasModels = fs::is_directory(models, code);
+    if (!fs::exists(liberty, code) && !fs::exists(lumped, code) && !fs::exists(drivers, code) && !hasModels) return {};
+
+    // Read every model file, each of this corner
+    std::vector<CellRecord> records;
+    std::set<std::string> modelNames;
+    if (hasModels) {
+        std::vector<std::string> paths;
+        for (const auto& entry : fs::directory_iterator(models))
+            if (entry.path().extension() == ".json") paths.push_back(entry.path().string());
+        std::sort(paths.begin(), paths.end());
+        for (const std::string& path : paths) {
+            std::string stem = fs::path(path).stem().string();
+            if (std::find(replaced.begin(), replaced.end(), stem) != replaced.end()) continue;
+            CellRecord record = readCellFile(path);
+            if (record.model.name != stem) throw Error(path + ": holds cell " + record.model.name + ", not " + stem);
+            if (record.corner != corner.name)
+                throw Error(path + ": " + stem + " was characterised at corner " + record.corner + ", not " +
+                            corner.name);
+            if (record.vdd != corner.vdd || record.temperature != corner.temperature)
+                throw Error(path + ": " + stem + " was characterised at " + fixed(record.vdd, 2) + " V and " +
+                            fixed(record.temperature, 1) + " C, not at corner " + corner.name + "'s " +
+                            fixed(corner.vdd, 2) + " V and " + fixed(corner.temperature, 1) + " C");
+            catalogueIndex(stem, path);
+            modelNames.insert(stem);
+            records.push_back(record);
+        }
+    }
+
+    // Every file of the folder must name the same cells
+    auto require = [&](const std::string& path) {
+        if (!fs::exists(path, code))
+            throw Error(folder + ": " + fs::path(path).filename().string() +
+                        " is missing beside the library's other files");
+    };
+    require(liberty);
+    require(lumped);
+    require(drivers);
+    std::vector<std::pair<std::string, std::set<std::string>>> listed;
+    std::set<std::string> libertyNames;
+    for (const auto& [name, pins] : views::readLibertyPins(liberty)) libertyNames.insert(name);
+    listed.push_back({liberty, libertyNames});
+    auto lumpedNames = jsonCells(lumped, corner.name);
+    listed.push_back({lumped, {lumpedNames.begin(), lumpedNames.end()}});
+    auto driverNames = jsonCells(drivers, corner.name);
+    listed.push_back({drivers, {driverNames.begin(), driverNames.end()}});
+    for (const auto& [path, names] : listed) {
+        for (const std::string& name : names)
+            if (!modelNames.count(name) && std::find(replaced.begin(), replaced.end(), name) == replaced.end())
+                throw Error(path + " holds " + name + ", but its model " + cellFilePath(folder, name) + " is missing");
+        for (const std::string& name : modelNames)
+            if (!names.count(name)) throw Error(cellFilePath(folder, name) + ": " + name + " is not in " + path);
+    }
+
+    std::sort(records.begin(), records.end(), [](const CellRecord& a, const CellRecord& b) {
+        return catalogueIndex(a.model.name, "") < catalogueIndex(b.model.name, "");
+    });
+    return records;
+}
+
+std::vector<CellRecord> mergeCells(const std::vector<CellRecord>& kept, const std::vector<CellRecord>& fresh) {
+    std::map<std::string, const CellRecord*> byName;
+    for (const CellRecord& record : kept) byName[record.model.name] = &record;
+    for (const CellRecord& record : fresh) byName[record.model.name] = &record;
+    std::vector<CellRecord> merged;
+    for (const kit::Cell& cell : kit::cells()) {
+        auto found = byName.find(cell.name);
+        if (found == byName.end()) continue;
+        merged.push_back(*found->second);
+        byName.erase(found);
+    }
+    if (!byName.empty()) throw Error(byName.begin()->first + " is not in dewl's cell catalogue");
+    return merged;
+}
+
+void writeLibrary(const LibraryWrite& write) {
+    LibraryModel library = write.library;
+    library.cells.clear();
+    std::vector<std::string> order;
+    for (const CellRecord& record : write.cells) {
+        library.cells.push_back(record.model);
+        order.push_back(record.model.name);
+    }
+    std::set<std::string> carried(write.carried.begin(), write.carried.end());
+
+    // Make every text first, so a failure leaves the folder as it was
+    std::vector<std::pair<std::string, std::string>> files;
+    for (const CellRecord& record : write.cells)
+        if (!carried.count(record.model.name))
+            files.push_back({cellFilePath(write.folder, record.model.name), cellJson(record)});
+    std::string drivers = write.folder + "/drivers.json";
+    files.push_back({write.folder + "/lumped.json", lumpedJson(library)});
+    files.push_back({drivers, views::driversText(write.drivers, order, drivers, write.carried)});
+    files.push_back({write.folder + "/misses.txt", missReport(write.cells)});
+    files.push_back({libertyPath(write.folder, library.corner),
+                     views::libertyText(library, write.command, write.carried)});
+    for (const auto& [path, text] : files) writeFileAtomic(path, text);
+}
+
+std::string missReport(const std::vector<CellRecord>& cells) {
+    std::vector<RemainingMiss> misses;
+    for (const CellRecord& record : cells) misses.insert(misses.end(), record.misses.begin(), record.misses.end());
+    std::stable_sort(misses.begin(), misses.end(),
+                     [](const RemainingMiss& a, const RemainingMiss& b) { return ratioOf(a) > ratioOf(b); });
+    std::string text = "# Table intervals that refinement left predicted to miss bilinear interpolation by more than "
+                       "1 % or 0.5 ps, worst first\n";
+    text += "# " + std::to_string(misses.size()) + " intervals in " + std::to_string(cells.size()) + " cells\n";
+    for (const RemainingMiss& miss : misses)
+        text += miss.cell + " " + miss.arc + " " + miss.table + " " + miss.interval + ": predicted " +
+                fixed(miss.predicted * 1e12, 3) + " ps against " + fixed(miss.tolerance * 1e12, 3) + " ps, " +
+                fixed(ratioOf(miss), 2) + " times\n";
+    return text;
+}
+
+void requireKitCell(const std::string& cell) {
+    if (!kit::hasMacro(kit::cellLefPath(), cell)) throw Error("cell: unknown cell '" + cell + "'");
+}
+
+void missingCell(const std::string& role, const std::string& cell, const std::string& folder,
+                 const std::string& corner, const std::string& netlistDir) {
+    requireKitCell(cell);
+    bool catalogued = false;
+    for (const kit::Cell& each : kit::cells())
+        if (each.name == cell) catalogued = true;
+    if (!catalogued)
+        throw Error(role + ": " + cell + " is a kit cell, but it is not characterised in " + folder +
+                    ", and dewl char cannot characterise it, because dewl's cell catalogue does not hold its pins "
+                    "and arcs");
+
+    std::string add = "`build/dewl char --cells " + cell + " --corner " + corner + " --out " + folder + "`";
+    std::error_code code;
+    if (!fs::exists(netlistDir + "/" + cell + ".spice", code))
+        throw Error(role + ": " + cell + " is not characterised in " + folder + "; extract its layout with " +
+                    "`signoff extract signoff/dewl.toml " + cell + "` and add it with " + add);
+    throw Error(role + ": " + cell + " is not characterised in " + folder + "; add it with " + add);
+}
+
+const RemainingMiss* worstMiss(const std::vector<CellRecord>& cells) {
+    const RemainingMiss* worst = nullptr;
+    for (const CellRecord& record : cells)
+        for (const RemainingMiss& miss : record.misses)
+            if (!worst || ratioOf(miss) > ratioOf(*worst)) worst = &miss;
+    return worst;
+}
+
+}  // namespace dewl::characterise
