@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "char/library.hpp"
 #include "cli/commands.hpp"
 #include "cli/timing_options.hpp"
 #include "kit/cells.hpp"
@@ -30,13 +31,18 @@ struct NetOptions : TimingOptions {
 
 void runNet(const NetOptions& options) {
     const kit::Corner& corner = kit::corner(options.corner);
-    const kit::Cell& driver = kit::cell(options.driver);
-    const kit::Cell& load = kit::cell(options.load);
+    characterise::requireKitCell(options.driver);
+    characterise::requireKitCell(options.load);
     double length = parseLengthUm(options.length);
     double slew = parseTime(options.slew);
     if (options.loads < 1) throw Error("loads: the count must be at least 1");
     double loadOutput = loadOutputOf(options);
     timing::Models models = loadModels(options, corner);
+    std::string library = libraryFolder(options, corner);
+    if (!models.hasCell(options.driver)) characterise::missingCell("driver", options.driver, library, corner.name);
+    if (!models.hasCell(options.load)) characterise::missingCell("load", options.load, library, corner.name);
+    const kit::Cell& driver = kit::cell(options.driver);
+    const kit::Cell& load = kit::cell(options.load);
 
     timing::NetSpec spec;
     spec.name = driver.name + " " + options.layer + " " + options.length;

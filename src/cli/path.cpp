@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "char/library.hpp"
 #include "cli/commands.hpp"
 #include "cli/timing_options.hpp"
 #include "kit/cells.hpp"
@@ -49,13 +50,16 @@ void runPath(const PathOptions& options) {
     std::vector<std::string> pins = options.pins.empty() ? std::vector<std::string>(cells.size(), "A")
                                                          : splitList(options.pins, "pins");
     if (pins.size() != cells.size()) throw Error("pins: one pin per cell is needed");
-    for (const std::string& name : cells) kit::cell(name);
+    for (const std::string& name : cells) characterise::requireKitCell(name);
     double slew = parseTime(options.slew);
     std::vector<bool> edges = {true, false};
     if (options.edge == "rise") edges = {true};
     else if (options.edge == "fall") edges = {false};
     else if (!options.edge.empty()) throw Error("edge: '" + options.edge + "' is neither rise nor fall");
     timing::Models models = loadModels(options, corner);
+    std::string library = libraryFolder(options, corner);
+    for (const std::string& name : cells)
+        if (!models.hasCell(name)) characterise::missingCell("cells", name, library, corner.name);
 
     // One net per wire, each cell driving the next
     std::vector<timing::NetSpec> stages;

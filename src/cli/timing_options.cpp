@@ -21,9 +21,12 @@ double loadOutputOf(const TimingOptions& options) {
     return loadOutput;
 }
 
+std::string libraryFolder(const TimingOptions& options, const kit::Corner& corner) {
+    return options.library.empty() ? "build/lib/" + corner.name : options.library;
+}
+
 timing::Models loadModels(const TimingOptions& options, const kit::Corner& corner) {
-    std::string library = options.library.empty() ? "build/lib/" + corner.name : options.library;
-    return timing::Models::load(library, corner.name);
+    return timing::Models::load(libraryFolder(options, corner), corner.name);
 }
 
 std::string number(double value, int digits) {

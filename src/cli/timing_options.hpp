@@ -23,7 +23,10 @@ void addTimingOptions(CLI::App* command, TimingOptions& options, const std::stri
 // The --load-output capacitance (F), or 0 when it is not given; anything but a positive capacitance is an error
 double loadOutputOf(const TimingOptions& options);
 
-// The models of --lib, or of build/lib/CORNER without it
+// The folder of --lib, or build/lib/CORNER without it
+std::string libraryFolder(const TimingOptions& options, const kit::Corner& corner);
+
+// The models of that folder
 timing::Models loadModels(const TimingOptions& options, const kit::Corner& corner);
 
 // A value with `digits` decimals
