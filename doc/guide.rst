@@ -149,6 +149,23 @@ extrapolated. A fit that leaves any fit net past 3 % (or 1.2 ps) stops the comma
 net. ``drivers.json`` stores R_T per slew in kilohms, as Liberty's ``pulling_resistance_unit``, and R_T at each
 knot as a share of it.
 
+Shaped inputs
+~~~~~~~~~~~~~
+
+A cell inside a path is not driven by a ramp but by the far end of the wire before it. That waveform approaches
+the rail slowly, and a cell whose output switches late in that tail gives a later and slower output edge than a
+ramp of the same 20-80 % time would. dewl therefore characterises every arc a second time, on its final grid, with
+a shaped input: the far end of an open distributed RC line driven by a ramp of 0.01 line time constants, stretched
+so that its 20-80 % time is the grid point's slew. An input's shape is told by its tail ratio (t90 - t80) / (t80 - t20), which is 1/6 for a straight ramp, 1/2 for an
+exponential and 0.497 for the shaped input. The lumped waveforms of the ramp and of the shaped input are
+interpolated linearly in the tail ratio, as in slew and load, and the source is built from the result. The tail
+ratio is held inside that axis. At or below the ramp's it is taken as the ramp, which is what a single net's input
+is, and past the shaped input's it is taken as the shaped input, because no input with a longer tail is
+characterised (a weak driver on a long wire gives 0.50 to 0.52). The tail is measured at 90 % rather than closer to
+the rail because the driver model's far end settles less exactly than it crosses 80 %. ``lumped.json`` and
+``drivers.json`` keep the shaped input's crossing times beside the ramp's, with the tail ratios. The Liberty file
+holds the ramp tables alone.
+
 Nets and paths
 --------------
 
@@ -196,8 +213,8 @@ table, each window's Ceff against ``max_capacitance`` and the input slew on the 
 of them is an error that names the net and the limit, because tables are never extrapolated.
 
 ``dewl path --cells C1,C2,C3 --wires met1:800um,met2:1500um`` times a chain in which each cell drives its wire into
-the next. The input slew of each stage is the far-end slew of the stage before, and each stage's load pin is read at
-the next stage's Ceff. The whole chain is timed again until no inner output load moves by more than a relative 1e-3,
+the next. Each stage takes the far-end slew and tail ratio of the stage before as its input's, and each stage's
+load pin is read at the next stage's Ceff. The whole chain is timed again until no inner output load moves by more than a relative 1e-3,
 within 20 passes, and then once more with the limits checked. The last load is read at the smallest grid load unless
 you give ``--load-output``.
 

@@ -110,7 +110,7 @@ std::string cellJson(const CellRecord& record) {
     root["leakage"] = leakage;
 
     json edges = json::array();
-    for (const EdgeTables& edge : model.edges)
+    for (const EdgeTables& edge : model.edges) {
         edges.push_back({{"related_pin", edge.relatedPin},
                          {"pin", edge.pin},
                          {"input_edge", edgeName(edge.inputRising)},
@@ -122,6 +122,11 @@ std::string cellJson(const CellRecord& record) {
                          {"energy", edge.energy},
                          {"input_charge", edge.inputCharge},
                          {"crossings", edge.crossings}});
+        if (!edge.shapes.empty()) {
+            edges.back()["input_shape_tails"] = edge.shapes;
+            edges.back()["shaped_crossings"] = edge.shapedCrossings;
+        }
+    }
     root["edges"] = edges;
 
     json misses = json::array();
@@ -196,18 +201,32 @@ CellRecord parseCellJson(const std::string& text, const std::string& what) {
             edge.transition = read.grid(entry.at("transition"), rows, columns, name + " transition");
             edge.energy = read.grid(entry.at("energy"), rows, columns, name + " energy");
             edge.inputCharge = read.grid(entry.at("input_charge"), rows, columns, name + " input_charge");
-            const json& crossings = entry.at("crossings");
-            if (!crossings.is_array() || crossings.size() != rows)
-                read.fail(name + " crossings must hold " + std::to_string(rows) + " rows");
-            for (const json& row : crossings) {
-                if (!row.is_array() || row.size() != columns)
-                    read.fail(name + " crossings must hold " + std::to_string(columns) + " columns");
-                edge.crossings.emplace_back();
-                for (const json& point : row) {
-                    edge.crossings.back().push_back(read.list(point, name + " crossings"));
-                    if (edge.crossings.back().back().size() != levels)
-                        read.fail(name + " crossings must hold " + std::to_string(levels) + " levels a point");
+            auto crossingGrid = [&](const json& crossings, const std::string& field) {
+                std::vector<std::vector<std::vector<double>>> result;
+                if (!crossings.is_array() || crossings.size() != rows)
+                    read.fail(field + " must hold " + std::to_string(rows) + " rows");
+                for (const json& row : crossings) {
+                    if (!row.is_array() || row.size() != columns)
+                        read.fail(field + " must hold " + std::to_string(columns) + " columns");
+                    result.emplace_back();
+                    for (const json& point : row) {
+                        result.back().push_back(read.list(point, field));
+                        if (result.back().back().size() != levels)
+                            read.fail(field + " must hold " + std::to_string(levels) + " levels a point");
+                    }
                 }
+                return result;
+            };
+            edge.crossings = crossingGrid(entry.at("crossings"), name + " crossings");
+            if (entry.contains("input_shape_tails") != entry.contains("shaped_crossings"))
+                read.fail(name + " input_shape_tails and shaped_crossings come together");
+            if (entry.contains("input_shape_tails")) {
+                edge.shapes = read.list(entry.at("input_shape_tails"), name + " input_shape_tails");
+                const json& shaped = entry.at("shaped_crossings");
+                if (!shaped.is_array() || shaped.size() != edge.shapes.size())
+                    read.fail(name + " shaped_crossings must hold one grid per input shape");
+                for (const json& grid : shaped)
+                    edge.shapedCrossings.push_back(crossingGrid(grid, name + " shaped_crossings"));
             }
             model.edges.push_back(edge);
         }

@@ -12,6 +12,7 @@
 #include <sstream>
 
 #include "kit/cellsize.hpp"
+#include "model/driver.hpp"
 #include "spice/ngspice.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
@@ -189,10 +190,48 @@ std::vector<double> receiverLoads(const std::vector<double>& gridLoads, size_t c
     return loads;
 }
 
+InputShape lineShape(double rampTime, double slewLower, double slewUpper) {
+    if (!(rampTime > 0.0)) throw Error("input shape: the ramp time must be positive");
+    double lastLevel = 0.999;
+    if (!(slewLower > 0.0 && slewUpper > slewLower && slewUpper < model::tailLevel))
+        throw Error("input shape: the slew thresholds must lie in order below the tail level");
+
+    // Find the first crossing of a level by bisection on a widening bracket
+    auto crossing = [&](double level) {
+        double low = 0.0, high = rampTime + 0.5;
+        while (model::lineRampResponse(rampTime, high) < level) {
+            high *= 2.0;
+            if (high > 1e3) throw Error("input shape: the line response never reaches " + std::to_string(level));
+        }
+        for (int iteration = 0; iteration < 200; ++iteration) {
+            double middle = 0.5 * (low + high);
+            (model::lineRampResponse(rampTime, middle) < level ? low : high) = middle;
+        }
+        return 0.5 * (low + high);
+    };
+    double lower = crossing(slewLower);
+    double upper = crossing(slewUpper);
+    double settled = crossing(lastLevel);
+    double unit = upper - lower;
+
+    // Sample densely where the edge moves and hold the last level's time as the end
+    InputShape shape;
+    shape.tail = model::inputTail(lower, upper, crossing(model::tailLevel));
+    const int samples = 64;
+    for (int k = 0; k <= samples; ++k) {
+        double fraction = static_cast<double>(k) / samples;
+        double t = settled * fraction * fraction;
+        shape.times.push_back(t / unit);
+        shape.values.push_back(k == samples ? 1.0 : model::lineRampResponse(rampTime, t));
+    }
+    shape.span = settled / unit;
+    return shape;
+}
+
 std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, bool inputRising,
                                       const std::vector<std::pair<double, double>>& points, double maxCapacitance,
                                       double slewLimit, const std::string& folder, const std::string& deckName,
-                                      bool fineInput) {
+                                      bool fineInput, const InputShape* shape) {
     const kit::Cell& cell = *bench.cell;
     std::map<std::string, int> state = arc.sideState;
     state[arc.relatedPin] = inputRising ? 1 : 0;
@@ -207,9 +246,19 @@ std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, b
     std::ostringstream sources;
     std::string low = "0";
     std::string high = "{vdd}";
-    sources << "Vswitch " << node(arc.relatedPin) << " 0 PWL(0 " << (inputRising ? low : high) << " {tstart} "
-            << (inputRising ? low : high) << " {tstart+slew/" << spice::number(share) << "} "
-            << (inputRising ? high : low) << ")\n";
+    if (shape) {
+        sources << "Vswitch " << node(arc.relatedPin) << " 0 PWL(0 " << (inputRising ? low : high);
+        for (size_t k = 0; k < shape->times.size(); ++k) {
+            double value = inputRising ? shape->values[k] : 1.0 - shape->values[k];
+            sources << "\n+ {tstart+slew*" << spice::number(shape->times[k]) << "} {vdd*" << spice::number(value)
+                    << "}";
+        }
+        sources << ")\n";
+    } else {
+        sources << "Vswitch " << node(arc.relatedPin) << " 0 PWL(0 " << (inputRising ? low : high) << " {tstart} "
+                << (inputRising ? low : high) << " {tstart+slew/" << spice::number(share) << "} "
+                << (inputRising ? high : low) << ")\n";
+    }
     for (const auto& pin : cell.inputs) {
         if (pin == arc.relatedPin) continue;
         auto side = arc.sideState.find(pin);
@@ -228,6 +277,9 @@ std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, b
         double load = points[k].second;
         Window window = pointWindow(slew, load, maxCapacitance, slewLimit, share);
         if (fineInput) window.maxStep = std::min(window.maxStep, inputStep(slew / share));
+
+        // Run a shaped input until it has settled; its breakpoints set the time points along the edge
+        if (shape) window.stop += shape->span * slew;
         stops.push_back(window.stop);
         commands << "echo \"POINT " << k << " 0\"\n"
                  << "alterparam slew=" << spice::number(slew) << "\n"
@@ -303,6 +355,8 @@ struct EdgeRun {
     std::vector<double> slews;
     std::vector<double> loads;
     std::map<std::pair<double, double>, PointResult> points;
+    std::map<std::pair<double, double>, PointResult> shapedPoints;  // the final grid under the shaped input
+    InputShape shape;
     std::string label;
     std::set<std::string> cleared;   // intervals that a simulated midpoint showed to be inside the bound
 };
@@ -624,6 +678,19 @@ EdgeTables tablesOf(const CellRun& cell, const EdgeRun& edge, double vdd) {
             for (double level : waveformLevels())
                 tables.crossings[i][j].push_back(p.crossings[levelIndex(levels, level)] - p.inputTime);
         }
+
+    // Keep the shaped input's crossings the same way, from its own delay-threshold crossing
+    if (!edge.shapedPoints.empty()) {
+        tables.shapes = {edge.shape.tail};
+        tables.shapedCrossings.assign(1, std::vector<std::vector<std::vector<double>>>(
+                                             edge.slews.size(), std::vector<std::vector<double>>(edge.loads.size())));
+        for (size_t i = 0; i < edge.slews.size(); ++i)
+            for (size_t j = 0; j < edge.loads.size(); ++j) {
+                const PointResult& p = edge.shapedPoints.at({edge.slews[i], edge.loads[j]});
+                for (double level : waveformLevels())
+                    tables.shapedCrossings[0][i][j].push_back(p.crossings[levelIndex(levels, level)] - p.inputTime);
+            }
+    }
     return tables;
 }
 
@@ -757,6 +824,38 @@ Result characteriseCells(const Options& options, Progress& progress) {
         refinePoints += roundPoints;
         progress.end();
         if (roundPoints == 0) break;
+    }
+
+    // Simulate the final grid again under the shaped input, for path stages fed by the far end of a wire
+    size_t shapedPoints = 0;
+    if (options.shapeRamp > 0.0) {
+        jobs.clear();
+        for (auto& cell : cells)
+            for (auto& edge : cell.edges) {
+                double lower = (edge.inputRising ? header.slewLowerRise : header.slewLowerFall) / 100.0;
+                double upper = (edge.inputRising ? header.slewUpperRise : header.slewUpperFall) / 100.0;
+                edge.shape = lineShape(options.shapeRamp, lower, upper);
+                shapedPoints += edge.slews.size() * edge.loads.size();
+            }
+        progress.begin("char: shaped inputs", shapedPoints, "points");
+        for (auto& cell : cells)
+            for (auto& edge : cell.edges) {
+                jobs.push_back([&cell, &edge, &progress]() {
+                    std::vector<std::pair<double, double>> points;
+                    for (double slew : edge.slews)
+                        for (double load : edge.loads) points.push_back({slew, load});
+                    std::string folder = cell.folder + "/" + edge.label;
+                    std::string log = watchDeck(progress, folder, "char_shaped", "POINT", true);
+                    auto results = simulateEdge(cell.bench, *edge.arc, edge.inputRising, points,
+                                                cell.model.maxCapacitance, cell.model.maxTransition, folder,
+                                                "char_shaped", false, &edge.shape);
+                    progress.unwatch(log);
+                    progress.add(points.size());
+                    for (size_t k = 0; k < points.size(); ++k) edge.shapedPoints[points[k]] = results[k];
+                });
+            }
+        spice::runAll(jobs, options.jobs);
+        progress.end();
     }
 
     // Simulate the receiver's own slews on the first edge of each pin and direction, and again every grid point of a

@@ -40,6 +40,7 @@ struct Options {
     // Slews past the grid's at which only the receiver capacitance is taken, because the far end of a long wire
     // sees slower edges than any cell output
     std::vector<double> receiverSlews = {2.2e-9, 3.3e-9, 5e-9};
+    double shapeRamp = 0.01;   // line time constants of the ramp behind the shaped input; 0 simulates no shapes
 
     // Grid loads on the cell's own output at which receiver capacitance is taken, from the smallest to
     // max_capacitance
@@ -123,10 +124,24 @@ double receiverCapacitance(double charge, bool inputRising, double volts);
 // `count` loads spread over the grid's by index, always holding its first and last
 std::vector<double> receiverLoads(const std::vector<double>& gridLoads, size_t count);
 
-// Simulate points of one arc and edge in one ngspice process; `fineInput` holds the step to inputStep as well
+// Input edge shaped as the far end of an open distributed RC line driven by a short ramp. Times are in units of
+// the edge's own slew (its crossings of the slew thresholds lie 1 apart) from the start of the edge, values in
+// shares of the swing; `tail` is its tail ratio (model::inputTail) and `span` the time by which it settles.
+struct InputShape {
+    std::vector<double> times;
+    std::vector<double> values;
+    double tail = 0.0;
+    double span = 0.0;
+};
+
+// The shape for a ramp of `rampTime` line time constants, with the slew measured between the given shares
+InputShape lineShape(double rampTime, double slewLower, double slewUpper);
+
+// Simulate points of one arc and edge in one ngspice process; `fineInput` holds the step to inputStep as well. With
+// a shape, the input takes it in place of the straight ramp, stretched to each point's slew.
 std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, bool inputRising,
                                       const std::vector<std::pair<double, double>>& points, double maxCapacitance,
                                       double slewLimit, const std::string& folder, const std::string& deckName,
-                                      bool fineInput = false);
+                                      bool fineInput = false, const InputShape* shape = nullptr);
 
 }  // namespace dewl::characterise

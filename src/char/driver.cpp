@@ -112,19 +112,35 @@ LumpedFile readLumpedWaveforms(const std::string& path) {
                 for (double slew : entry.at("slews_ns").get<std::vector<double>>()) arc.slews.push_back(slew * 1e-9);
                 for (double load : entry.at("loads_pf").get<std::vector<double>>()) arc.loads.push_back(load * 1e-12);
                 auto levels = entry.at("levels").get<std::vector<double>>();
-                auto times = entry.at("times_ns").get<std::vector<std::vector<std::vector<double>>>>();
-                if (times.size() != arc.slews.size()) throw Error(what + ": times_ns does not match slews_ns");
-                for (const auto& row : times) {
-                    if (row.size() != arc.loads.size()) throw Error(what + ": times_ns does not match loads_pf");
-                    std::vector<timing::Waveform> line;
-                    for (const auto& point : row) {
-                        if (point.size() != levels.size()) throw Error(what + ": times_ns does not match levels");
-                        timing::Waveform waveform;
-                        waveform.levels = levels;
-                        for (double t : point) waveform.times.push_back(t * 1e-9);
-                        line.push_back(waveform);
+                auto grid = [&](const json& times, const std::string& key) {
+                    std::vector<std::vector<timing::Waveform>> result;
+                    if (times.size() != arc.slews.size()) throw Error(what + ": " + key + " does not match slews_ns");
+                    for (const auto& row : times) {
+                        if (row.size() != arc.loads.size())
+                            throw Error(what + ": " + key + " does not match loads_pf");
+                        std::vector<timing::Waveform> line;
+                        for (const auto& point : row) {
+                            if (point.size() != levels.size())
+                                throw Error(what + ": " + key + " does not match levels");
+                            timing::Waveform waveform;
+                            waveform.levels = levels;
+                            for (const json& t : point) waveform.times.push_back(t.get<double>() * 1e-9);
+                            line.push_back(waveform);
+                        }
+                        result.push_back(line);
                     }
-                    arc.waveforms.push_back(line);
+                    return result;
+                };
+                arc.waveforms = grid(entry.at("times_ns"), "times_ns");
+                if (entry.contains("ramp_tail")) arc.rampTail = entry.at("ramp_tail").get<double>();
+                if (entry.contains("input_shape_tails") != entry.contains("shaped_times_ns"))
+                    throw Error(what + ": input_shape_tails and shaped_times_ns come together");
+                if (entry.contains("input_shape_tails")) {
+                    arc.shapes = entry.at("input_shape_tails").get<std::vector<double>>();
+                    const json& shaped = entry.at("shaped_times_ns");
+                    if (shaped.size() != arc.shapes.size())
+                        throw Error(what + ": shaped_times_ns needs one grid per input shape");
+                    for (const json& times : shaped) arc.shapedWaveforms.push_back(grid(times, "shaped_times_ns"));
                 }
                 if (arc.slews.empty() || arc.loads.empty()) throw Error(what + ": empty slew or load axis");
                 file.arcs.push_back(arc);
@@ -197,6 +213,9 @@ timing::DriverTable buildTable(const LumpedArc& arc, const std::vector<double>& 
         table.sources.push_back(row);
     }
     table.waveforms = arc.waveforms;
+    table.rampTail = arc.rampTail;
+    table.shapes = arc.shapes;
+    table.shapedWaveforms = arc.shapedWaveforms;
     timing::checkTable(table, arcName(arc));
     return table;
 }
@@ -234,6 +253,7 @@ LumpedArc singleSlew(const LumpedArc& arc, size_t slewIndex) {
     LumpedArc single = arc;
     single.slews.assign(1, arc.slews.at(slewIndex));
     single.waveforms.assign(1, arc.waveforms.at(slewIndex));
+    for (auto& grid : single.shapedWaveforms) grid.assign(1, grid.at(slewIndex));
     return single;
 }
 

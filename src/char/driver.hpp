@@ -23,6 +23,9 @@ struct LumpedArc {
     std::vector<double> slews;                                   // s
     std::vector<double> loads;                                   // F
     std::vector<std::vector<timing::Waveform>> waveforms;        // [slew][load]
+    double rampTail = 1.0 / 6.0;                                 // tail ratio of the straight ramp
+    std::vector<double> shapes;                                  // tail ratios of the shaped inputs
+    std::vector<std::vector<std::vector<timing::Waveform>>> shapedWaveforms;  // [shape][slew][load]
 };
 
 struct LumpedFile {

@@ -3,6 +3,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "model/driver.hpp"
 #include "util/files.hpp"
 
 namespace dewl::characterise {
@@ -44,6 +45,24 @@ std::string lumpedJson(const LibraryModel& library) {
                 times.push_back(loads);
             }
             arc["times_ns"] = times;
+            const kit::LibertyHeader& header = library.header;
+            arc["ramp_tail"] = model::rampTail(
+                (edge.inputRising ? header.slewLowerRise : header.slewLowerFall) / 100.0,
+                (edge.inputRising ? header.slewUpperRise : header.slewUpperFall) / 100.0);
+            if (!edge.shapes.empty()) {
+                json shaped = json::array();
+                for (const auto& grid : edge.shapedCrossings) {
+                    json rows = json::array();
+                    for (const auto& row : grid) {
+                        json loads = json::array();
+                        for (const auto& point : row) loads.push_back(scaled(point, 1e-9));
+                        rows.push_back(loads);
+                    }
+                    shaped.push_back(rows);
+                }
+                arc["input_shape_tails"] = edge.shapes;
+                arc["shaped_times_ns"] = shaped;
+            }
             arc["delay_ns"] = grid(edge.delay, 1e-9);
             arc["transition_ns"] = grid(edge.transition, 1e-9);
             entry["arcs"].push_back(arc);

@@ -86,18 +86,20 @@ void runPath(const PathOptions& options) {
         timing::PathResult path = timing::timePath(models, stages);
         std::cout << "\npath input " << (rising ? "rise" : "fall") << "\n";
         char line[256];
-        std::snprintf(line, sizeof line, "%-6s %-40s %-14s %-5s %10s %10s %10s %10s %10s\n", "stage", "driver", "wire",
-                      "out", "in slew", "cell", "wire", "stage", "far slew");
+        std::snprintf(line, sizeof line, "%-6s %-40s %-14s %-5s %10s %8s %10s %10s %10s %10s %8s\n", "stage", "driver",
+                      "wire", "out", "in slew", "in tail", "cell", "wire", "stage", "far slew", "far tail");
         std::cout << line;
         for (size_t k = 0; k < path.results.size(); ++k) {
             const timing::NetSpec& spec = path.stages[k];
             const timing::EdgeResult& edge = path.results[k].edge;
             std::string wire = spec.layer + ":" + number(spec.lengthUm, 0) + "um";
-            std::snprintf(line, sizeof line, "%-6zu %-40s %-14s %-5s %10s %10s %10s %10s %10s\n", k + 1,
+            std::string tail = spec.inputTail > 0.0 ? number(spec.inputTail, 3) : "ramp";
+            std::snprintf(line, sizeof line, "%-6zu %-40s %-14s %-5s %10s %8s %10s %10s %10s %10s %8s\n", k + 1,
                           (spec.driver + " " + spec.relatedPin).c_str(), wire.c_str(),
-                          edge.outputRising ? "rise" : "fall", number(spec.inputSlew * 1e12, 2).c_str(),
+                          edge.outputRising ? "rise" : "fall", number(spec.inputSlew * 1e12, 2).c_str(), tail.c_str(),
                           number(edge.cellDelay * 1e12, 2).c_str(), number(edge.wireDelay * 1e12, 2).c_str(),
-                          number(edge.delay * 1e12, 2).c_str(), number(edge.slew * 1e12, 2).c_str());
+                          number(edge.delay * 1e12, 2).c_str(), number(edge.slew * 1e12, 2).c_str(),
+                          number(edge.tail, 3).c_str());
             std::cout << line;
         }
         std::cout << "last load cell output on " << number(path.results.back().edge.loadOutput * 1e15, 2) << " fF"

@@ -25,6 +25,10 @@ struct EdgeTables {
     Grid energy;        // internal energy, joules
     Grid inputCharge;   // charge delivered by the input source, coulombs
     std::vector<std::vector<std::vector<double>>> crossings;  // [slew][load][level], from the input's threshold
+
+    // The same crossings under shaped inputs (the far end of a long wire), by the inputs' tail ratios
+    std::vector<double> shapes;
+    std::vector<std::vector<std::vector<std::vector<double>>>> shapedCrossings;  // [shape][slew][load][level]
 };
 
 struct LeakageState {

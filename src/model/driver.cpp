@@ -97,14 +97,14 @@ void recoverWaveforms(DriverTable& table) {
 
 double inputTail(double lower, double upper, double end) {
     if (!std::isfinite(lower) || !std::isfinite(upper) || !std::isfinite(end) || !(upper > lower) || !(end >= upper))
-        throw Error("input tail: the crossings of the slew thresholds and of 95 % are out of order");
+        throw Error("input tail: the crossings of the slew thresholds and of the tail level are out of order");
     return (end - upper) / (upper - lower);
 }
 
 double rampTail(double slewLower, double slewUpper) {
-    if (!(slewLower > 0.0 && slewUpper > slewLower && slewUpper < 0.95))
-        throw Error("ramp tail: the slew thresholds must lie in order below 95 % of the swing");
-    return (0.95 - slewUpper) / (slewUpper - slewLower);
+    if (!(slewLower > 0.0 && slewUpper > slewLower && slewUpper < tailLevel))
+        throw Error("ramp tail: the slew thresholds must lie in order below the tail level");
+    return (tailLevel - slewUpper) / (slewUpper - slewLower);
 }
 
 double lineRampResponse(double rampTime, double t) {
@@ -168,7 +168,7 @@ void checkTable(const DriverTable& table, const std::string& what) {
         for (const auto& row : table.shapedWaveforms[k]) {
             if (row.size() != table.loads.size()) throw Error(what + ": shaped-input grid does not match the load axis");
             for (const Waveform& waveform : row) {
-                if (waveform.levels != waveformLevels() || waveform.times.size() != waveform.levels.size())
+                if (waveform.levels.size() != waveformLevels().size() || waveform.times.size() != waveform.levels.size())
                     throw Error(what + ": a shaped-input waveform needs a time at every kept level");
                 for (size_t j = 1; j < waveform.times.size(); ++j)
                     if (!(waveform.times[j] > waveform.times[j - 1]))

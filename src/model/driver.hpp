@@ -46,14 +46,17 @@ struct DriverTable {
 
     // Input shapes past the straight ramp, by their tail ratio (see inputTail), with the lumped output at every
     // grid point. Empty when the arc was characterised with ramps alone.
-    double rampTail = 0.25;                     // tail ratio of a straight ramp between the slew thresholds
+    double rampTail = 1.0 / 6.0;                // tail ratio of a straight ramp between the slew thresholds
     std::vector<double> shapes;                 // tail ratios, ascending, each past rampTail
     std::vector<std::vector<std::vector<Waveform>>> shapedWaveforms;  // [shape][slew][load]
 };
 
-// Tail ratio of an input edge, (t95 - t_upper) / (t_upper - t_lower), from its crossings of the lower and upper slew
-// thresholds and of 95 % of the swing. A straight ramp between 20 and 80 % gives 0.25, the far end of a long wire
-// about 1. Crossings out of order are an error.
+// Level of the input edge's tail, as a share of the swing
+constexpr double tailLevel = 0.9;
+
+// Tail ratio of an input edge, (t90 - t_upper) / (t_upper - t_lower), from its crossings of the lower and upper slew
+// thresholds and of tailLevel. A straight ramp between 20 and 80 % gives 1/6, the far end of a long wire about 1/2.
+// Crossings out of order are an error.
 double inputTail(double lower, double upper, double end);
 
 // Tail ratio of a straight ramp whose slew is measured between the given shares of the swing

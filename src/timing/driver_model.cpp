@@ -142,7 +142,7 @@ Waveform interpolateWaveform(const DriverTable& table, double slew, double load,
         if (tails.size() < 2)
             throw Error(name + ": an input tail ratio of " + format(tail) +
                         " needs shaped-input waveforms, and the arc has none; characterise it again");
-        shape = locate(tails, tail, name + " input tail ratio");
+        shape = locate(tails, std::min(tail, tails.back()), name + " input tail ratio");
     }
     auto grid = [&](size_t index) -> const std::vector<std::vector<Waveform>>& {
         return index == 0 ? table.waveforms : table.shapedWaveforms.at(index - 1);

@@ -40,8 +40,9 @@ Source interpolateSource(const DriverTable& table, double slew, double load, dou
                          double tail = 0.0);
 
 // Lumped waveform between grid points, each level's crossing time interpolated bilinearly in slew and load, then
-// linearly in the input's tail ratio between the ramp and the table's shapes. A tail at or below the ramp's is taken
-// as the ramp, and one past the last shape is an error naming the arc.
+// linearly in the input's tail ratio between the ramp and the table's shapes. The tail is held inside that axis: at
+// or below the ramp's it is taken as the ramp, past the last shape as the last shape, because no input with a longer
+// tail is characterised.
 Waveform interpolateWaveform(const DriverTable& table, double slew, double load, double tail = 0.0);
 double interpolateResistance(const DriverTable& table, double slew);
 

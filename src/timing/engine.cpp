@@ -139,13 +139,13 @@ EdgeResult driveLine(double driverResistance, const Source& source, const Wire& 
     std::vector<double> near = lineCrossings(line, line::Quantity::NearVoltage, scaled, {thresholds.delay}, "net");
     std::vector<double> far =
         lineCrossings(line, line::Quantity::FarVoltage, scaled,
-                      {thresholds.slewLower, thresholds.delay, thresholds.slewUpper, std::max(0.95, thresholds.slewUpper)},
+                      {thresholds.slewLower, thresholds.delay, thresholds.slewUpper, std::max(model::tailLevel, thresholds.slewUpper)},
                       "net");
     edge.cellDelay = origin + near[0] * timeUnit;
     edge.delay = origin + far[1] * timeUnit;
     edge.wireDelay = edge.delay - edge.cellDelay;
     edge.slew = (far[2] - far[0]) * timeUnit;
-    edge.farEnd95 = origin + far[3] * timeUnit;
+    edge.farEndTail = origin + far[3] * timeUnit;
     edge.t09Exact = line::t09Exact(rt, ct) * timeUnit;
     edge.t09Formula = line::t09Formula(rt, ct) * timeUnit;
     edge.elmore = line::elmore(rt, ct) * timeUnit;

@@ -108,7 +108,7 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
         Source source = buildSource(switched, upper.driverResistance, upper.ceff, name);
         EdgeResult driven = driveLine(upper.driverResistance, source, upperWire, secondWindow);
         upper.slew = driven.slew;
-        upperEnd = driven.farEnd95 - driven.delay;
+        upperEnd = driven.farEndTail - driven.delay;
         upper.source = source;
         return lower.slew + upper.slew;
     };
@@ -123,7 +123,7 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
     }
     result.edge = lower;
     result.edge.slew = settled.slew;
-    result.edge.farEnd95 = lower.delay + upperEnd;
+    result.edge.farEndTail = lower.delay + upperEnd;
     result.edge.tail = model::inputTail(-lower.slew, upper.slew, upperEnd);
     result.edge.receiverLower = pins.first;
     result.edge.receiverUpper = pins.second;

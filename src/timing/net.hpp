@@ -37,7 +37,7 @@ struct EdgeResult {
     double wireDelay = 0.0;      // driver output 50 % to load pin 50 %
     double delay = 0.0;          // driver input 50 % to load pin 50 %
     double slew = 0.0;           // load pin 20-80 %
-    double farEnd95 = 0.0;       // load pin's 95 % crossing of the solve that set it
+    double farEndTail = 0.0;     // load pin's crossing of model::tailLevel, of the solve that set it
     double tail = 0.0;           // load pin's tail ratio (model::inputTail), which the next stage takes as its input's
     double t09Exact = 0.0;       // far-end step response to 0.9, exact line with R_T and C_T
     double t09Formula = 0.0;     // the same by equation (4)

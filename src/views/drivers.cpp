@@ -65,6 +65,21 @@ std::string driversText(const DriverFile& file, const std::vector<std::string>& 
             sources.push_back(line);
         }
         arc["sources"] = sources;
+        arc["ramp_tail"] = table.rampTail;
+        if (!table.shapes.empty()) {
+            json shaped = json::array();
+            for (const auto& grid : table.shapedWaveforms) {
+                json rows = json::array();
+                for (const auto& row : grid) {
+                    json line = json::array();
+                    for (const model::Waveform& waveform : row) line.push_back(scaled(waveform.times, 1e9));
+                    rows.push_back(line);
+                }
+                shaped.push_back(rows);
+            }
+            arc["input_shape_tails"] = table.shapes;
+            arc["shaped_times_ns"] = shaped;
+        }
         json fit = json::array();
         for (const FitSlew& slew : entry.fit) {
             json nets = json::array();
@@ -162,6 +177,27 @@ DriverFile readDrivers(const std::string& path) {
                     table.resistanceScale = arc.at("resistance_scale").get<std::vector<std::vector<double>>>();
                     table.matchLevels = arc.at("ceff_match_levels").get<std::vector<std::vector<double>>>();
                     table.wireLimit = arc.at("wire_limit_kohm").get<double>() * 1e3;
+                }
+                // Shaped-input waveforms are kept as crossing times at the lumped levels
+                if (arc.contains("ramp_tail")) table.rampTail = arc.at("ramp_tail").get<double>();
+                if (arc.contains("input_shape_tails") != arc.contains("shaped_times_ns"))
+                    throw Error(what + ": input_shape_tails and shaped_times_ns come together");
+                if (arc.contains("input_shape_tails")) {
+                    table.shapes = arc.at("input_shape_tails").get<std::vector<double>>();
+                    for (const json& grid : arc.at("shaped_times_ns")) {
+                        std::vector<std::vector<model::Waveform>> rows;
+                        for (const json& row : grid) {
+                            std::vector<model::Waveform> line;
+                            for (const json& point : row) {
+                                model::Waveform waveform;
+                                waveform.levels = model::waveformLevels();
+                                waveform.times = scaled(point.get<std::vector<double>>(), 1e-9);
+                                line.push_back(waveform);
+                            }
+                            rows.push_back(line);
+                        }
+                        table.shapedWaveforms.push_back(rows);
+                    }
                 }
                 model::checkTable(table, what);
                 model::recoverWaveforms(table);

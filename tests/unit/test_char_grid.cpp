@@ -203,3 +203,27 @@ TEST_CASE("the grid confirms the load limit just inside and fails just outside",
     CHECK_THROWS_AS(ch::confirmLoadLimit("cell", 1.5076e-9, 1.5e-9), dewl::Error);
     CHECK_THROWS_AS(ch::confirmLoadLimit("cell", std::nan(""), 1.5e-9), dewl::Error);
 }
+
+TEST_CASE("the shaped input is the far end of a line, stretched to the slew", "[char]") {
+    std::printf("char: shaped input of a 0.01 RC ramp into an open line\n");
+    dewl::characterise::InputShape shape = dewl::characterise::lineShape(0.01, 0.2, 0.8);
+
+    // Find a level's crossing on the sampled shape
+    auto crossing = [&](double level) {
+        for (size_t k = 1; k < shape.times.size(); ++k)
+            if (shape.values[k] >= level)
+                return shape.times[k - 1] + (level - shape.values[k - 1]) / (shape.values[k] - shape.values[k - 1]) *
+                                                (shape.times[k] - shape.times[k - 1]);
+        return -1.0;
+    };
+    CHECK_THAT(crossing(0.8) - crossing(0.2), WithinRel(1.0, 0.01));
+    CHECK_THAT(shape.tail, WithinAbs(0.497, 0.002));
+    CHECK(shape.values.front() == 0.0);
+    CHECK(shape.values.back() == 1.0);
+    for (size_t k = 1; k < shape.times.size(); ++k) CHECK(shape.times[k] > shape.times[k - 1]);
+
+    // A long ramp gives back a ramp's tail ratio, and bad thresholds fail
+    CHECK_THAT(dewl::characterise::lineShape(200.0, 0.2, 0.8).tail, WithinAbs(1.0 / 6.0, 0.01));
+    CHECK_THROWS_AS(dewl::characterise::lineShape(0.01, 0.8, 0.2), dewl::Error);
+    CHECK_THROWS_AS(dewl::characterise::lineShape(0.0, 0.2, 0.8), dewl::Error);
+}

@@ -5,6 +5,7 @@
 #include <iostream>
 
 #include "shared.hpp"
+#include "model/driver.hpp"
 #include "timing/driver_model.hpp"
 #include "util/error.hpp"
 
@@ -111,4 +112,102 @@ TEST_CASE("a table with mismatched grids is refused", "[driver]") {
     CHECK_NOTHROW(checkTable(table, "good"));
     table.slews = {100e-12, 10e-12};
     CHECK_THROWS_AS(checkTable(table, "falling axis"), dewl::Error);
+}
+
+TEST_CASE("lumped waveforms interpolate off the grid in slew, load and input tail", "[driver]") {
+    std::cout << "driver: interpolation over the input-shape axis\n";
+
+    // Two slews by two loads by three shapes (ramp, 0.6, 1.0), every corner shifted by its own amount
+    DriverTable table;
+    table.cell = "test";
+    table.relatedPin = "A";
+    table.slews = {10e-12, 100e-12};
+    table.loads = {1e-15, 10e-15};
+    table.resistance = {1e3, 2e3};
+    table.rampTail = 0.25;
+    table.shapes = {0.6, 1.0};  // axis values of this test alone
+    const double shift[3][2][2] = {{{0, 3e-12}, {5e-12, 17e-12}},
+                                   {{41e-12, 53e-12}, {61e-12, 79e-12}},
+                                   {{97e-12, 101e-12}, {113e-12, 131e-12}}};
+    table.shapedWaveforms.resize(2);
+    for (size_t i = 0; i < 2; ++i) {
+        table.sources.emplace_back();
+        table.waveforms.emplace_back();
+        for (size_t j = 0; j < 2; ++j) {
+            table.waveforms[i].push_back(rampWaveform(50e-12, 20e-12, shift[0][i][j]));
+            table.sources[i].push_back(buildSource(table.waveforms[i][j], table.resistance[i], table.loads[j], "t"));
+        }
+        for (size_t s = 0; s < 2; ++s) {
+            table.shapedWaveforms[s].emplace_back();
+            for (size_t j = 0; j < 2; ++j)
+                table.shapedWaveforms[s][i].push_back(rampWaveform(50e-12, 20e-12, shift[s + 1][i][j]));
+        }
+    }
+    checkTable(table, "test");
+    double base = rampWaveform(50e-12, 20e-12).times[12];
+    auto expected = [&](size_t s, double u, double w, double v) {
+        double low = (1 - u) * (1 - w) * shift[s][0][0] + (1 - u) * w * shift[s][0][1] + u * (1 - w) * shift[s][1][0] +
+                     u * w * shift[s][1][1];
+        double high = (1 - u) * (1 - w) * shift[s + 1][0][0] + (1 - u) * w * shift[s + 1][0][1] +
+                      u * (1 - w) * shift[s + 1][1][0] + u * w * shift[s + 1][1][1];
+        return (1 - v) * low + v * high;
+    };
+
+    // Off the grid on all three axes, in the first and in the last shape interval
+    double slew = 70e-12, load = 4e-15;
+    double u = 60.0 / 90.0, w = 3.0 / 9.0;
+    CHECK_THAT(interpolateWaveform(table, slew, load, 0.4).times[12] - base,
+               WithinAbs(expected(0, u, w, 0.15 / 0.35), 1e-18));
+    CHECK_THAT(interpolateWaveform(table, slew, load, 0.9).times[12] - base,
+               WithinAbs(expected(1, u, w, 0.3 / 0.4), 1e-18));
+
+    // A tail at or below the ramp's is the ramp, and the last shape is on the axis
+    CHECK_THAT(interpolateWaveform(table, slew, load, 0.0).times[12] - base, WithinAbs(expected(0, u, w, 0.0), 1e-18));
+    CHECK_THAT(interpolateWaveform(table, slew, load, 0.25).times[12] - base,
+               WithinAbs(expected(0, u, w, 0.0), 1e-18));
+    CHECK_THAT(interpolateWaveform(table, slew, load, 1.0).times[12] - base, WithinAbs(expected(1, u, w, 1.0), 1e-18));
+
+    // Held at the last shape past it, and a table without shapes refuses a tail past the ramp's
+    CHECK_THAT(interpolateWaveform(table, slew, load, 1.3).times[12] - base, WithinAbs(expected(1, u, w, 1.0), 1e-18));
+    CHECK_THROWS_AS(interpolateWaveform(table, slew, load, std::nan("")), dewl::Error);
+    DriverTable ramps = table;
+    ramps.shapes.clear();
+    ramps.shapedWaveforms.clear();
+    CHECK_THROWS_AS(interpolateWaveform(ramps, slew, load, 0.4), dewl::Error);
+    CHECK_NOTHROW(interpolateWaveform(ramps, slew, load, 0.2));
+
+    // Shapes out of order, or a grid per shape missing, are refused
+    DriverTable garbled = table;
+    garbled.shapes = {1.0, 0.6};
+    CHECK_THROWS_AS(checkTable(garbled, "garbled"), dewl::Error);
+    garbled = table;
+    garbled.shapes = {0.2, 1.0};
+    CHECK_THROWS_AS(checkTable(garbled, "garbled"), dewl::Error);
+    garbled = table;
+    garbled.shapedWaveforms.pop_back();
+    CHECK_THROWS_AS(checkTable(garbled, "garbled"), dewl::Error);
+}
+
+TEST_CASE("the tail ratio of a ramp, an exponential and a far end of a long line", "[driver]") {
+    std::cout << "driver: tail ratios against hand values\n";
+
+    // A 20-80 % ramp: (0.9 - 0.8) / 0.6
+    CHECK_THAT(dewl::model::rampTail(0.2, 0.8), WithinRel(1.0 / 6.0, 1e-12));
+    CHECK_THAT(dewl::model::inputTail(0.2, 0.8, 0.9), WithinRel(1.0 / 6.0, 1e-12));
+
+    // An exponential 1 - exp(-t): 20 % at ln 1.25, 80 % at ln 5, 90 % at ln 10, so (ln 2) / (ln 4) = 1/2
+    CHECK_THAT(dewl::model::inputTail(std::log(1.25), std::log(5.0), std::log(10.0)), WithinRel(0.5, 1e-12));
+
+    // Crossings out of order fail
+    CHECK_THROWS_AS(dewl::model::inputTail(0.8, 0.2, 0.9), dewl::Error);
+    CHECK_THROWS_AS(dewl::model::inputTail(0.2, 0.8, 0.7), dewl::Error);
+    CHECK_THROWS_AS(dewl::model::rampTail(0.2, 0.91), dewl::Error);
+
+    // The far end of an open line after a short ramp is its step response: 1 - 4/pi exp(-pi^2 t / 4) once the
+    // higher poles have died out, so at t = 1 it is 1 - 4/pi exp(-2.4674), and a long ramp is followed closely
+    double late = 1.0 - 4.0 / M_PI * std::exp(-M_PI * M_PI / 4.0 * (1.0 - 0.0005));
+    CHECK_THAT(dewl::model::lineRampResponse(0.001, 1.0), WithinAbs(late, 1e-4));
+    CHECK_THAT(dewl::model::lineRampResponse(100.0, 50.0), WithinAbs((50.0 - 0.5) / 100.0, 1e-3));
+    CHECK(dewl::model::lineRampResponse(0.01, 0.0) == 0.0);
+    CHECK_THROWS_AS(dewl::model::lineRampResponse(0.0, 1.0), dewl::Error);
 }

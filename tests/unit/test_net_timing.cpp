@@ -3,6 +3,7 @@
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <iostream>
 
@@ -39,6 +40,10 @@ DriverTable linearTable(double resistance, bool outputRising, const std::vector<
             table.sources.back().push_back(buildSource(table.waveforms.back().back(), resistance, load, "linear"));
         }
     }
+
+    // Give the linear cell the same output under a shaped input, since it follows its input's 50 % time alone
+    table.shapes = {0.5};
+    table.shapedWaveforms = {table.waveforms};
     return table;
 }
 
@@ -171,6 +176,13 @@ TEST_CASE("a path hands each stage the far-end slew and edge of the one before",
     CHECK_THAT(path.stages[1].inputSlew, WithinRel(path.results[0].edge.slew, 1e-12));
     CHECK(path.stages[1].inputRising == path.results[0].edge.outputRising);
     CHECK_THAT(path.delay, WithinRel(path.results[0].edge.delay + path.results[1].edge.delay, 1e-12));
+
+    INFO("the second stage takes the far end's tail ratio, which a long wire pushes past the ramp's");
+    std::printf("net: far-end tail ratio of the first stage %.4f\n", path.results[0].edge.tail);
+    CHECK(path.results[0].edge.tail > 1.0 / 6.0);
+    CHECK(path.results[0].edge.tail < 0.5);
+    CHECK_THAT(path.stages[1].inputTail, WithinRel(path.results[0].edge.tail, 1e-12));
+    CHECK(path.stages[0].inputTail == 0.0);
 }
 
 TEST_CASE("the driver model agrees with its own ngspice playback", "[net][ngspice]") {
@@ -216,4 +228,45 @@ TEST_CASE("dewl net names a wrong cell, corner, length or library and fails", "[
     auto [libraryStatus, libraryText] = run(good + "--layer met2 --length 1500um --lib build-test/no_library");
     CHECK(libraryStatus != 0);
     CHECK_THAT(libraryText, ContainsSubstring("build-test/no_library"));
+}
+
+TEST_CASE("a shaped input moves a net only through its tail ratio", "[net]") {
+    std::printf("net: ramp input against shaped input on the linear driver\n");
+
+    // Give the shaped grid a later, slower output than the ramp's: every crossing 1.5 times as far from 50 %
+    DriverTable rising = linearTable(3e3, true);
+    DriverTable falling = linearTable(3e3, false);
+    for (DriverTable* table : {&rising, &falling})
+        for (auto& row : table->shapedWaveforms[0])
+            for (Waveform& waveform : row)
+                for (double& time : waveform.times) time *= 1.5;
+    dewl::model::ReceiverTable pins = {{5e-12, 2e-9}, {0.5e-15, 150e-15}, {{2e-15, 2e-15}, {2e-15, 2e-15}},
+                                       {{2e-15, 2e-15}, {2e-15, 2e-15}}};
+    Models shaped = dewl::test::selfLoadModels(rising, falling, dewl::test::inputPin(2e-15, 2e-15, pins, pins),
+                                               150e-15, {1.0, 0.1e-15});
+    Models plain = syntheticModels();
+    NetSpec spec = syntheticNet(500);
+
+    // A ramp, or a tail at the ramp's, reads the ramp grid alone
+    NetResult ramp = timeNet(plain, spec);
+    NetResult same = timeNet(shaped, spec);
+    CHECK_THAT(same.edge.delay, WithinRel(ramp.edge.delay, 1e-12));
+    CHECK_THAT(same.edge.slew, WithinRel(ramp.edge.slew, 1e-12));
+    spec.inputTail = 1.0 / 6.0;
+    CHECK_THAT(timeNet(shaped, spec).edge.delay, WithinRel(ramp.edge.delay, 1e-12));
+
+    // A tail between the ramp's and the shaped grid's gives a slower edge, and the full tail slower still
+    spec.inputTail = 0.3;
+    NetResult half = timeNet(shaped, spec);
+    spec.inputTail = 0.5;
+    NetResult full = timeNet(shaped, spec);
+    std::printf("net: slew %.2f ps at the ramp, %.2f ps at tail 0.3, %.2f ps at tail 0.5\n", ramp.edge.slew * 1e12,
+                half.edge.slew * 1e12, full.edge.slew * 1e12);
+    CHECK(half.edge.slew > ramp.edge.slew);
+    CHECK(full.edge.slew > half.edge.slew);
+    CHECK(full.edge.cellDelay > ramp.edge.cellDelay);
+
+    // Past the shaped grid's tail the shaped grid holds
+    spec.inputTail = 0.6;
+    CHECK_THAT(timeNet(shaped, spec).edge.slew, WithinRel(full.edge.slew, 1e-12));
 }

@@ -86,6 +86,11 @@ DriverTable rampDriver(bool outputRising) {
             table.sources.back().push_back({{-rise / 2, rise / 2}, {0.0, 1.0}});
         }
     }
+
+    // Give it the same output under a shaped input, as the path iteration here does not test the shape
+    dewl::model::recoverWaveforms(table);
+    table.shapes = {0.5};
+    table.shapedWaveforms = {table.waveforms};
     return table;
 }
 
