@@ -253,22 +253,29 @@ case that showed the fault and the test or run that now covers it.
        nets bench at tt on the 29 nets: ``delay_error_ratio`` 0.2104, ``slew_error_ratio`` 0.5079, no miss
    * - P1
      - On ``iso4sleep_m3_clkinv2_m2_iso1_m1`` with a falling first input, stage 2 (clkinvkapwr_2 A rise to Y fall,
-       900 um of met2) reads 384.3 ps of far-end slew against 421.7 ps at transistor level, while the whole path is
+       900 um of met2) read 384.3 ps of far-end slew against 421.7 ps at transistor level, while the whole path was
        within 1.5 %. The cause is the shape of the stage's input. The far end of 1800 um of met3 behind
        isobufsrc_4 crosses 20, 50, 80, 90 and 95 % at 582.6, 969.9, 1458.0, 1754.4 and 2027.9 ps, so its 80 to
        95 % tail takes 570 ps where a ramp of the same 875.4 ps 20-80 % time ends 292 ps after its 80 % point. In
-       ngspice, stage 2 driven by that far-end waveform gives 421.7 ps and driven by the ramp 387.3 ps, and dewl's
-       384.3 ps follows the ramp. No straight ramp gives both edges: the falling case needs a ramp of about 1025 ps
-       placed 25 ps earlier, and in the rising case every ramp from 189 to 270 ps gives 274.5 to 276.8 ps against
-       290.0 ps, because the output switches after any such ramp has ended while the real input still lies a few
-       per cent from the rail. A rule that took the stage's slew from the secant of the input waveform to the level
-       it reaches at the driver output's 50 % crossing brought the falling case to -3.2 % but the rising one to
-       +6.4 %, and was not kept. These figures come from ngspice runs of stage 2 alone, cut from the paths bench's
-       reference deck at tt and driven either by the far-end waveform saved from the whole-path run or by straight
-       ramps; those decks were scratch runs and are not committed.
+       ngspice, stage 2 driven by that far-end waveform gives 421.7 ps and driven by the ramp 387.3 ps, and dewl
+       followed the ramp. No straight ramp gives both edges: in the rising case every ramp from 189 to 270 ps gives
+       274.5 to 276.8 ps against 290.0 ps, because the output switches after any such ramp has ended while the real
+       input still lies a few per cent from the rail. A rule that took the stage's slew from a secant of the input
+       waveform brought the falling case to -3.2 % but the rising one to +6.4 %, and was not kept. These figures
+       come from ngspice runs of stage 2 alone, cut from the paths bench's reference deck at tt and driven either
+       by the far-end waveform saved from the whole-path run or by straight ramps (scratch decks, not committed).
      - high
-     - Still open. The paths bench prints ``slew_error_ratio`` (1.78 at tt), its histogram and every stage past the
-       bound by cell, arc and edge, but the spec row ``path_slew_error`` is not added, because the model does not
-       meet it. A receiving-cell model that takes the input waveform is needed.
-     - ``review:path_stage_slew`` in ``signoff/pending``; the paths bench; the unit test of the stage slew figure
-       (both orders, just inside and past the bound, a missing stage)
+     - Every arc is characterised a second time under a shaped input (the far end of an open line after a ramp of
+       0.01 line time constants), and a stage takes its lumped waveforms interpolated linearly in its input's tail
+       ratio (t90 - t80) / (t80 - t20), held between the ramp's 1/6 and the shaped input's 0.497. Two choices were
+       made while this path was being diagnosed, so the path is not an unseen check of them: the tail is measured
+       at 90 % rather than 95 % (dewl's far end of stage 1 reached 95 % 53 ps late on the rising edge, but 90 % only
+       14 ps late), and the axis has the two end shapes alone. Two held-out paths were then added and run once,
+       unseen: their worst stage reads 445.8 ps against 425.6 ps (+4.7 %, 0.95 of the bound), on
+       ``clkinv2_m2_iso4sleep_m1_clkinv2_m3_iso1`` rising, stage 2, whose input tail (0.52) lies past the shaped
+       input's and is held there. The stage above now reads 418.6 ps, and ``slew_error_ratio`` is 0.948 over the
+       four paths at tt, with the whole-path delay within 3.3 %. The row ``path_slew_error`` now bounds it.
+     - the ``paths`` bench and its spec row ``path_slew_error``; unit tests of the interpolation in slew, load and
+       tail ratio (off the grid on all three axes, both shape intervals, held ends), of the tail ratio against hand
+       values (ramp, exponential, the line's step response), of the shaped input, of a net that moves only through
+       its tail, and of the stage slew figure (both orders, just inside and past the bound, a missing stage)

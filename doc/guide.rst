@@ -242,7 +242,7 @@ the cells are instantiated from the sign-off netlist with explicit port orders.
    * - ``paths``
      - transistor-level ngspice of the whole chains of ``tests/cases/paths.csv``
      - ``delay_error_pct``, at most 10 %; ``slew_error_ratio``, the worst far-end slew of any stage as a share of
-       max(5 %, 2 ps), printed but not yet bounded (see the note on stage slews below)
+       max(5 %, 2 ps), at most 1
    * - ``netlist``
      - one point simulated through dewl's netlist reader and on the sign-off netlist
      - ``agreement_delay_error_pct`` and ``agreement_slew_error_pct``, at most 0.1 %
@@ -266,12 +266,8 @@ Where the line's own pole search finds no pole at a grid point, the poles bench 
 names it.
 
 The paths bench also prints every stage's far-end 20-80 % slew beside the transistor-level one, their histogram as
-shares of max(5 %, 2 ps), and every stage past that bound by path, stage, cell, arc and edge. Note that a stage after
-the first is timed as if its input were a straight ramp of the far-end 20-80 % time of the stage before. The far end
-of a long wire approaches the rail slowly, and a cell whose output switches late in that tail gives a slower output
-edge than the ramp predicts. On ``iso4sleep_m3_clkinv2_m2_iso1_m1`` with a falling first input, stage 2 reads 384.3 ps
-against 421.7 ps (``slew_error_ratio`` 1.78 at tt). This is why the figure has no spec row yet; the design review
-(finding P1) gives the measurements.
+shares of max(5 %, 2 ps), and every stage past that bound by path, stage, cell, arc and edge. Its figure
+``slew_error_ratio`` is bounded by the spec row ``path_slew_error``.
 
 Sign-off
 --------
