@@ -104,11 +104,11 @@ Adding a cell
 driver models fitted, and every other cell of the folder is kept exactly as its model file in ``cells/`` holds it.
 The Liberty file, ``lumped.json`` and ``drivers.json`` are then written anew for all cells, in the order of dewl's
 cell catalogue, each through a temporary file, and the kept cells' entries of ``drivers.json`` are copied unchanged.
-The Liberty file's first comment names the cells that were carried over. For example, this adds the larger
-isolation buffer to the sample library:
+The Liberty file's first comment names the cells that were carried over. For example, the second command below
+adds the input isolation cell to the library that the first one wrote:
 
-    signoff extract signoff/dewl.toml sky130_fd_sc_hd__lpflow_isobufsrc_8
-    build/dewl char --cells sky130_fd_sc_hd__lpflow_isobufsrc_8 --corner tt --out build/lib/tt -j 3
+    build/dewl char --cells sky130_fd_sc_hd__lpflow_isobufsrc_4 --corner tt --out build/lib/mine -j 3
+    build/dewl char --cells sky130_fd_sc_hd__lpflow_inputiso1p_1 --corner tt --out build/lib/mine -j 3
 
 A cell named again replaces its old tables. A kept cell of another corner, or a folder whose files disagree (a cell
 in the Liberty file with no model file, or a file missing beside the others), stops the command with a message that
@@ -117,14 +117,12 @@ be characterised afresh, by naming all its cells. Because each cell is character
 load limit, a library built by adding a cell equals one written from all cells at once, apart from the first
 comment.
 
-dewl can characterise the cells of its own catalogue, which holds ``sky130_fd_sc_hd__lpflow_isobufsrc_4``,
-``sky130_fd_sc_hd__lpflow_isobufsrc_8``, ``sky130_fd_sc_hd__lpflow_inputiso1p_1`` and
-``sky130_fd_sc_hd__lpflow_clkinvkapwr_2``, each with its fit nets in ``tests/cases/fit_nets.csv``. When ``dewl net``
-or ``dewl path`` is given a catalogue cell that the library folder lacks, the message names the ``dewl char``
-command that adds it, after the ``signoff extract`` command when its extracted netlist is missing. A kit cell
-outside the catalogue is named as one that dewl cannot characterise, and a name the kit does not have is an
-unknown cell. Note that the sign-off judges every cell of ``build/lib/tt`` against ``[library]`` of
-``signoff/dewl.toml``, so a cell added there must be listed there too, or added into a folder of your own.
+dewl can characterise the cells of its own catalogue (``sky130_fd_sc_hd__lpflow_isobufsrc_4``,
+``sky130_fd_sc_hd__lpflow_inputiso1p_1`` and ``sky130_fd_sc_hd__lpflow_clkinvkapwr_2``), each of which has its fit
+nets in ``tests/cases/fit_nets.csv``. When ``dewl net`` or ``dewl path`` is given a catalogue cell that the library
+folder lacks, the message names the ``dewl char`` command that adds it, after the ``signoff extract`` command when
+its extracted netlist is missing. Any other cell of the kit, such as ``sky130_fd_sc_hd__lpflow_isobufsrc_8``, is
+named as a kit cell that dewl cannot characterise yet, and a name the kit does not have is an unknown cell.
 
 The driver model
 ----------------

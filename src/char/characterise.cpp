@@ -665,7 +665,7 @@ Result characteriseCells(const Options& options, Progress& progress) {
     std::ostringstream opening;
     opening << "char: " << cells.size() << (cells.size() == 1 ? " cell" : " cells") << " at corner " << corner.name
             << " (" << corner.vdd << " V, " << corner.temperature << " C), thresholds from " << header.libraryName
-            << ", " << options.jobs << " ngspice runs at once";
+            << ", " << options.jobs << (options.jobs == 1 ? " ngspice run" : " ngspice runs") << " at once";
     progress.say(opening.str());
 
     // Find leakage and load limits

@@ -26,11 +26,6 @@ std::vector<Cell> makeCells() {
     isobufsrc.arcs = {{"A", "X", false, {{"SLEEP", 0}}}, {"SLEEP", "X", true, {{"A", 1}}}};
     list.push_back(isobufsrc);
 
-    // The same at twice the drive
-    Cell isobufsrc8 = isobufsrc;
-    isobufsrc8.name = "sky130_fd_sc_hd__lpflow_isobufsrc_8";
-    list.push_back(isobufsrc8);
-
     // Input isolation, output high while SLEEP is high
     Cell inputiso;
     inputiso.name = "sky130_fd_sc_hd__lpflow_inputiso1p_1";

@@ -10,6 +10,8 @@
 #include "char/driver.hpp"
 #include "char/library.hpp"
 #include "kit/cells.hpp"
+#include "kit/corner.hpp"
+#include "kit/libheader.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
 
@@ -18,8 +20,10 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string added = "sky130_fd_sc_hd__lpflow_isobufsrc_8";
-const std::string uncatalogued = "sky130_fd_sc_hd__lpflow_isobufsrc_16";
+const std::string isobufsrc = "sky130_fd_sc_hd__lpflow_isobufsrc_4";
+const std::string inputiso = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
+const std::string clkinv = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
+const std::string uncatalogued = "sky130_fd_sc_hd__lpflow_isobufsrc_8";
 
 std::string messageOf(const std::string& role, const std::string& cell, const std::string& netlistDir) {
     try {
@@ -38,60 +42,100 @@ std::pair<int, std::string> runDewl(const std::string& arguments) {
     return {status, dewl::readFile(log)};
 }
 
+// The sample library without one cell, written from the others' model files as dewl char keeps them
+std::string folderWithout(const std::string& cell) {
+    namespace ch = dewl::characterise;
+    std::string folder = "build-test/without_" + cell;
+    fs::remove_all(folder);
+    dewl::makeFolders(folder + "/cells");
+    std::vector<ch::CellRecord> kept = ch::readFolder("build/lib/tt", "tt", {cell});
+    std::vector<std::string> names;
+    for (const auto& record : kept) {
+        names.push_back(record.model.name);
+        fs::copy_file(ch::cellFilePath("build/lib/tt", record.model.name), ch::cellFilePath(folder, record.model.name));
+    }
+    fs::copy_file("build/lib/tt/drivers.json", folder + "/drivers.json");
+
+    const dewl::kit::Corner& corner = dewl::kit::corner("tt");
+    ch::LibraryWrite write;
+    write.folder = folder;
+    write.command = "dewl char --cells " + names.front() + " --corner tt --out " + folder;
+    write.library.name = "dewl_lpflow_tt";
+    write.library.corner = corner.name;
+    write.library.vdd = corner.vdd;
+    write.library.temperature = corner.temperature;
+    write.library.header = dewl::kit::readLibertyHeader(dewl::kit::kitLibertyPath(corner));
+    write.cells = kept;
+    write.carried = names;
+    write.drivers.corner = corner.name;
+    write.drivers.vdd = corner.vdd;
+    ch::writeLibrary(write);
+    return folder;
+}
+
 }  // namespace
 
-TEST_CASE("a kit cell missing from the folder names the command that adds it", "[library][cli]") {
+TEST_CASE("a catalogue cell missing from the folder names the command that adds it", "[library][cli]") {
     std::cout << "missing cell: messages by kit, catalogue and netlist\n";
     std::string netlists = (fs::temp_directory_path() / "dewl_test_netlists").string();
     fs::remove_all(netlists);
     dewl::makeFolders(netlists);
 
     // Without its extracted netlist the message names the extraction first
-    std::string bare = messageOf("driver", added, netlists);
-    CHECK_THAT(bare, ContainsSubstring("driver: " + added + " is not characterised in build/lib/tt"));
-    CHECK_THAT(bare, ContainsSubstring("`signoff extract signoff/dewl.toml " + added + "`"));
-    CHECK_THAT(bare, ContainsSubstring("`build/dewl char --cells " + added + " --corner tt --out build/lib/tt`"));
+    std::string bare = messageOf("driver", inputiso, netlists);
+    CHECK_THAT(bare, ContainsSubstring("driver: " + inputiso + " is not characterised in build/lib/tt"));
+    CHECK_THAT(bare, ContainsSubstring("`signoff extract signoff/dewl.toml " + inputiso + "`"));
+    CHECK_THAT(bare, ContainsSubstring("`build/dewl char --cells " + inputiso + " --corner tt --out build/lib/tt`"));
 
     // With it, only the dewl char command
-    dewl::writeFileAtomic(netlists + "/" + added + ".spice", "* stand-in\n");
-    std::string ready = messageOf("load", added, netlists);
-    CHECK_THAT(ready, ContainsSubstring("load: " + added + " is not characterised in build/lib/tt"));
-    CHECK_THAT(ready, ContainsSubstring("`build/dewl char --cells " + added + " --corner tt --out build/lib/tt`"));
+    dewl::writeFileAtomic(netlists + "/" + inputiso + ".spice", "* stand-in\n");
+    std::string ready = messageOf("load", inputiso, netlists);
+    CHECK_THAT(ready, ContainsSubstring("load: " + inputiso + " is not characterised in build/lib/tt"));
+    CHECK_THAT(ready, ContainsSubstring("`build/dewl char --cells " + inputiso + " --corner tt --out build/lib/tt`"));
     CHECK_THAT(ready, !ContainsSubstring("signoff extract"));
 
-    // A kit cell dewl has no arcs for, and a name the kit does not have
+    // A kit cell outside the catalogue, and a name the kit does not have
     CHECK_THAT(messageOf("driver", uncatalogued, netlists),
-               ContainsSubstring("kit cell") && ContainsSubstring("cell catalogue") &&
-                   !ContainsSubstring("dewl char --"));
+               ContainsSubstring(uncatalogued + " is a kit cell, but it is not characterised in build/lib/tt") &&
+                   ContainsSubstring("cell catalogue") && !ContainsSubstring("dewl char --"));
     CHECK_THAT(messageOf("driver", "nokit_inv_1", netlists), ContainsSubstring("unknown cell 'nokit_inv_1'"));
 }
 
 TEST_CASE("dewl net and dewl path tell an uncharacterised kit cell from an unknown one", "[library][cli]") {
     std::cout << "missing cell: dewl net and dewl path\n";
-    const std::string wire = " --layer met2 --length 1500um --lib build/lib/tt";
-    const std::string inputiso = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
+    std::string folder = folderWithout(inputiso);
+    const std::string wire = " --layer met2 --length 1500um --lib " + folder;
 
-    auto [driverStatus, driverText] = runDewl("net --driver " + added + " --load " + inputiso + wire);
-    CHECK(driverStatus != 0);
-    CHECK_THAT(driverText, ContainsSubstring("driver: " + added + " is not characterised in build/lib/tt"));
-    CHECK_THAT(driverText, ContainsSubstring("dewl char --cells " + added));
-    CHECK_THAT(driverText, !ContainsSubstring("unknown cell"));
-
-    auto [loadStatus, loadText] = runDewl("net --driver sky130_fd_sc_hd__lpflow_isobufsrc_4 --load " + added + wire);
+    auto [loadStatus, loadText] = runDewl("net --driver " + isobufsrc + " --load " + inputiso + wire);
     CHECK(loadStatus != 0);
-    CHECK_THAT(loadText, ContainsSubstring("load: " + added + " is not characterised"));
+    CHECK_THAT(loadText, ContainsSubstring("load: " + inputiso + " is not characterised in " + folder));
+    CHECK_THAT(loadText, ContainsSubstring("`build/dewl char --cells " + inputiso + " --corner tt --out " + folder));
+    CHECK_THAT(loadText, !ContainsSubstring("unknown cell"));
 
-    auto [unknownStatus, unknownText] = runDewl("net --driver nokit_inv_1 --load " + inputiso + wire);
+    auto [driverStatus, driverText] = runDewl("net --driver " + inputiso + " --load " + clkinv + wire);
+    CHECK(driverStatus != 0);
+    CHECK_THAT(driverText, ContainsSubstring("driver: " + inputiso + " is not characterised in " + folder));
+
+    // The cells still in the folder time as before
+    auto [goodStatus, goodText] = runDewl("net --driver " + isobufsrc + " --load " + clkinv + wire);
+    CHECK(goodStatus == 0);
+    CHECK_THAT(goodText, ContainsSubstring("delay 50 %"));
+
+    auto [kitStatus, kitText] = runDewl("net --driver " + uncatalogued + " --load " + clkinv + wire);
+    CHECK(kitStatus != 0);
+    CHECK_THAT(kitText, ContainsSubstring(uncatalogued + " is a kit cell") && !ContainsSubstring("unknown cell"));
+
+    auto [unknownStatus, unknownText] = runDewl("net --driver nokit_inv_1 --load " + clkinv + wire);
     CHECK(unknownStatus != 0);
     CHECK_THAT(unknownText, ContainsSubstring("unknown cell 'nokit_inv_1'"));
 
-    auto [pathStatus, pathText] = runDewl("path --cells sky130_fd_sc_hd__lpflow_isobufsrc_4," + added + "," + inputiso +
-                                          " --wires met1:800um,met2:1500um --lib build/lib/tt");
+    auto [pathStatus, pathText] = runDewl("path --cells " + isobufsrc + "," + inputiso + "," + clkinv +
+                                          " --wires met1:800um,met2:1500um --lib " + folder);
     CHECK(pathStatus != 0);
-    CHECK_THAT(pathText, ContainsSubstring(added + " is not characterised in build/lib/tt"));
+    CHECK_THAT(pathText, ContainsSubstring("cells: " + inputiso + " is not characterised in " + folder));
 
     auto [unknownPathStatus, unknownPathText] =
-        runDewl("path --cells sky130_fd_sc_hd__lpflow_isobufsrc_4,nokit_inv_1 --wires met1:800um --lib build/lib/tt");
+        runDewl("path --cells " + isobufsrc + ",nokit_inv_1 --wires met1:800um --lib " + folder);
     CHECK(unknownPathStatus != 0);
     CHECK_THAT(unknownPathText, ContainsSubstring("unknown cell 'nokit_inv_1'"));
 }
