@@ -226,6 +226,24 @@ case that showed the fault and the test or run that now covers it.
      - severity
      - fix
      - covered by
+   * - F1
+     - ``bash scripts/example.sh`` printed about 120 ``char: miss`` lines and one line per refinement candidate and
+       per fit slew before the answer, so the net's figures were a long scroll away.
+     - low
+     - ``dewl char`` prints one line per step with the points or runs done, the total and the time so far, refreshed
+       on a terminal and printed at most every 10 s elsewhere. The remaining predicted misses go to ``misses.txt``,
+       worst first, with one terminal line giving their count and the worst ratio to its bound; the other detail
+       lines go to ``char.log``.
+     - ``test_progress.cpp``; one ``bash scripts/example.sh`` on a terminal printed 40 lines
+   * - F2
+     - ``dewl net --driver sky130_fd_sc_hd__lpflow_isobufsrc_8`` said ``unknown cell``, although the kit has it.
+     - low
+     - A cell of dewl's catalogue that the library folder lacks is named as not characterised there, with the
+       ``dewl char`` command that adds it (after ``signoff extract`` when its netlist is missing); a kit cell outside
+       the catalogue, such as isobufsrc_8, is named as one dewl cannot characterise yet; a name the kit does not
+       have stays an unknown cell.
+     - ``test_missing_cell.cpp`` (``dewl net`` and ``dewl path`` on a folder without inputiso1p_1, on isobufsrc_8 and
+       on ``nokit_inv_1``)
    * - F3
      - ``timing/receiver.hpp`` and ``views/liberty.hpp`` included ``char/model.hpp``, and ``views/drivers.hpp``
        included ``timing/``, so the folders had no order in which each built only on those beneath it.
@@ -251,6 +269,17 @@ case that showed the fault and the test or run that now covers it.
        held-out nets lie apart from every knot; five are marked near, ``iso4_sleep_m3_1700`` among them.
      - the ``[heldout]`` unit tests (9.9 % and 10.1 % from a knot on both sides, garbled marks, the count); the
        nets bench at tt on the 29 nets: ``delay_error_ratio`` 0.2104, ``slew_error_ratio`` 0.5079, no miss
+   * - F7
+     - The ``driver_nmos_length`` fault characterised all three cells again, although its patch touches the
+       isolation buffer's netlist alone.
+     - medium
+     - ``dewl char`` adds cells to, or replaces them in, the library of its output folder, keeping every other cell
+       exactly as its model file ``cells/CELL.json`` holds it. The fault's build characterises isobufsrc_4 alone
+       into the copy's library and prints each step's time.
+     - ``test_library_folder.cpp`` (a library written at once equals one built by adding a cell); two real runs
+       of adding inputiso1p_1 gave files byte-identical to a full run's; ``signoff run --only faults``:
+       ``driver_nmos_length`` still fails ``spec:net_delay_error`` (6.83), its build 831 s against the whole
+       characterisation before
    * - P1
      - On ``iso4sleep_m3_clkinv2_m2_iso1_m1`` with a falling first input, stage 2 (clkinvkapwr_2 A rise to Y fall,
        900 um of met2) read 384.3 ps of far-end slew against 421.7 ps at transistor level, while the whole path was
