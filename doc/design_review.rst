@@ -266,7 +266,12 @@ case that showed the fault and the test or run that now covers it.
      - A held-out wire must lie at least 10 % from every knot of its driver, counting both the model's stored knots
        and every fit net's wire. A net kept near a knot on purpose is marked ``near`` in the case file, must lie
        within 10 % of one, and is timed, reported and gated like the others. Five nets were added, so 24 of the 29
-       held-out nets lie apart from every knot; five are marked near, ``iso4_sleep_m3_1700`` among them.
+       held-out nets lie apart from every knot; five are marked near, ``iso4_sleep_m3_1700`` among them. One added
+       net, ``iso1_sleep_m3_950``, first had seven isobufsrc_4 loads, a total of 98.1 fF, 5.4 % below the 103.7 fF of
+       the inputiso1p_1 met3 1200 um fit net. In the ``driver_nmos_length`` fault's build the isobufsrc_4 pins are
+       29 % larger, the total came to 103.1 fF, within the rule's 1 %, and the nets bench stopped on the breach
+       instead of giving a figure, so the fault was not caught (first CI run of this work). The net now has six
+       loads: 95.6 fF, and 99.9 fF in the fault's build.
      - the ``[heldout]`` unit tests (9.9 % and 10.1 % from a knot on both sides, garbled marks, the count); the
        nets bench at tt on the 29 nets: ``delay_error_ratio`` 0.2104, ``slew_error_ratio`` 0.5079, no miss
    * - F7

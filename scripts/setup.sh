@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 # Install the Debian packages dewl builds with, where missing
-packages="cmake g++ make bc libeigen3-dev catch2 libcli11-dev nlohmann-json3-dev"
+packages="cmake g++ make bc ccache libeigen3-dev catch2 libcli11-dev nlohmann-json3-dev"
 missing=""
 for package in $packages; do
   dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
@@ -25,5 +25,6 @@ done
 
 # Build with -O2 and never -march=native
 echo "setup: building"
-cmake -S . -B build -DCMAKE_BUILD_TYPE=Release >/dev/null
+. scripts/compiler-cache.sh
+cmake -S . -B build -DCMAKE_BUILD_TYPE=Release $cache_flags >/dev/null
 cmake --build build -j "$(nproc)"

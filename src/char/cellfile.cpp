@@ -124,6 +124,8 @@ std::string cellJson(const CellRecord& record) {
                          {"crossings", edge.crossings}});
         if (!edge.shapes.empty()) {
             edges.back()["input_shape_tails"] = edge.shapes;
+            edges.back()["shaped_slews"] = edge.shapedSlews;
+            edges.back()["shaped_loads"] = edge.shapedLoads;
             edges.back()["shaped_crossings"] = edge.shapedCrossings;
         }
     }
@@ -201,7 +203,7 @@ CellRecord parseCellJson(const std::string& text, const std::string& what) {
             edge.transition = read.grid(entry.at("transition"), rows, columns, name + " transition");
             edge.energy = read.grid(entry.at("energy"), rows, columns, name + " energy");
             edge.inputCharge = read.grid(entry.at("input_charge"), rows, columns, name + " input_charge");
-            auto crossingGrid = [&](const json& crossings, const std::string& field) {
+            auto crossingGrid = [&](const json& crossings, const std::string& field, size_t rows, size_t columns) {
                 std::vector<std::vector<std::vector<double>>> result;
                 if (!crossings.is_array() || crossings.size() != rows)
                     read.fail(field + " must hold " + std::to_string(rows) + " rows");
@@ -217,16 +219,19 @@ CellRecord parseCellJson(const std::string& text, const std::string& what) {
                 }
                 return result;
             };
-            edge.crossings = crossingGrid(entry.at("crossings"), name + " crossings");
+            edge.crossings = crossingGrid(entry.at("crossings"), name + " crossings", rows, columns);
             if (entry.contains("input_shape_tails") != entry.contains("shaped_crossings"))
                 read.fail(name + " input_shape_tails and shaped_crossings come together");
             if (entry.contains("input_shape_tails")) {
                 edge.shapes = read.list(entry.at("input_shape_tails"), name + " input_shape_tails");
+                edge.shapedSlews = read.axis(entry.at("shaped_slews"), name + " shaped_slews");
+                edge.shapedLoads = read.axis(entry.at("shaped_loads"), name + " shaped_loads");
                 const json& shaped = entry.at("shaped_crossings");
                 if (!shaped.is_array() || shaped.size() != edge.shapes.size())
                     read.fail(name + " shaped_crossings must hold one grid per input shape");
                 for (const json& grid : shaped)
-                    edge.shapedCrossings.push_back(crossingGrid(grid, name + " shaped_crossings"));
+                    edge.shapedCrossings.push_back(crossingGrid(grid, name + " shaped_crossings",
+                                                                edge.shapedSlews.size(), edge.shapedLoads.size()));
             }
             model.edges.push_back(edge);
         }

@@ -190,6 +190,14 @@ std::vector<double> receiverLoads(const std::vector<double>& gridLoads, size_t c
     return loads;
 }
 
+std::vector<double> everyOther(const std::vector<double>& axis) {
+    if (axis.size() < 2) throw Error("every other point: an axis needs two or more points");
+    std::vector<double> result;
+    for (size_t k = 0; k < axis.size(); k += 2) result.push_back(axis[k]);
+    if (result.back() != axis.back()) result.push_back(axis.back());
+    return result;
+}
+
 InputShape lineShape(double rampTime, double slewLower, double slewUpper) {
     if (!(rampTime > 0.0)) throw Error("input shape: the ramp time must be positive");
     double lastLevel = 0.999;
@@ -355,7 +363,9 @@ struct EdgeRun {
     std::vector<double> slews;
     std::vector<double> loads;
     std::map<std::pair<double, double>, PointResult> points;
-    std::map<std::pair<double, double>, PointResult> shapedPoints;  // the final grid under the shaped input
+    std::map<std::pair<double, double>, PointResult> shapedPoints;  // under the shaped input
+    std::vector<double> shapedSlews;
+    std::vector<double> shapedLoads;
     InputShape shape;
     std::string label;
     std::set<std::string> cleared;   // intervals that a simulated midpoint showed to be inside the bound
@@ -682,11 +692,14 @@ EdgeTables tablesOf(const CellRun& cell, const EdgeRun& edge, double vdd) {
     // Keep the shaped input's crossings the same way, from its own delay-threshold crossing
     if (!edge.shapedPoints.empty()) {
         tables.shapes = {edge.shape.tail};
+        tables.shapedSlews = edge.shapedSlews;
+        tables.shapedLoads = edge.shapedLoads;
         tables.shapedCrossings.assign(1, std::vector<std::vector<std::vector<double>>>(
-                                             edge.slews.size(), std::vector<std::vector<double>>(edge.loads.size())));
-        for (size_t i = 0; i < edge.slews.size(); ++i)
-            for (size_t j = 0; j < edge.loads.size(); ++j) {
-                const PointResult& p = edge.shapedPoints.at({edge.slews[i], edge.loads[j]});
+                                             edge.shapedSlews.size(),
+                                             std::vector<std::vector<double>>(edge.shapedLoads.size())));
+        for (size_t i = 0; i < edge.shapedSlews.size(); ++i)
+            for (size_t j = 0; j < edge.shapedLoads.size(); ++j) {
+                const PointResult& p = edge.shapedPoints.at({edge.shapedSlews[i], edge.shapedLoads[j]});
                 for (double level : waveformLevels())
                     tables.shapedCrossings[0][i][j].push_back(p.crossings[levelIndex(levels, level)] - p.inputTime);
             }
@@ -835,15 +848,17 @@ Result characteriseCells(const Options& options, Progress& progress) {
                 double lower = (edge.inputRising ? header.slewLowerRise : header.slewLowerFall) / 100.0;
                 double upper = (edge.inputRising ? header.slewUpperRise : header.slewUpperFall) / 100.0;
                 edge.shape = lineShape(options.shapeRamp, lower, upper);
-                shapedPoints += edge.slews.size() * edge.loads.size();
+                edge.shapedSlews = everyOther(edge.slews);
+                edge.shapedLoads = everyOther(edge.loads);
+                shapedPoints += edge.shapedSlews.size() * edge.shapedLoads.size();
             }
         progress.begin("char: shaped inputs", shapedPoints, "points");
         for (auto& cell : cells)
             for (auto& edge : cell.edges) {
                 jobs.push_back([&cell, &edge, &progress]() {
                     std::vector<std::pair<double, double>> points;
-                    for (double slew : edge.slews)
-                        for (double load : edge.loads) points.push_back({slew, load});
+                    for (double slew : edge.shapedSlews)
+                        for (double load : edge.shapedLoads) points.push_back({slew, load});
                     std::string folder = cell.folder + "/" + edge.label;
                     std::string log = watchDeck(progress, folder, "char_shaped", "POINT", true);
                     auto results = simulateEdge(cell.bench, *edge.arc, edge.inputRising, points,

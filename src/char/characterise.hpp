@@ -134,6 +134,10 @@ struct InputShape {
     double span = 0.0;
 };
 
+// Every other point of an axis from its first, with its last kept; the shaped grid's axes, because the shape moves
+// the waveforms smoothly and a full grid would double the cost of characterising
+std::vector<double> everyOther(const std::vector<double>& axis);
+
 // The shape for a ramp of `rampTime` line time constants, with the slew measured between the given shares
 InputShape lineShape(double rampTime, double slewLower, double slewUpper);
 

@@ -112,12 +112,11 @@ LumpedFile readLumpedWaveforms(const std::string& path) {
                 for (double slew : entry.at("slews_ns").get<std::vector<double>>()) arc.slews.push_back(slew * 1e-9);
                 for (double load : entry.at("loads_pf").get<std::vector<double>>()) arc.loads.push_back(load * 1e-12);
                 auto levels = entry.at("levels").get<std::vector<double>>();
-                auto grid = [&](const json& times, const std::string& key) {
+                auto grid = [&](const json& times, const std::string& key, size_t rows, size_t columns) {
                     std::vector<std::vector<timing::Waveform>> result;
-                    if (times.size() != arc.slews.size()) throw Error(what + ": " + key + " does not match slews_ns");
+                    if (times.size() != rows) throw Error(what + ": " + key + " does not match its slew axis");
                     for (const auto& row : times) {
-                        if (row.size() != arc.loads.size())
-                            throw Error(what + ": " + key + " does not match loads_pf");
+                        if (row.size() != columns) throw Error(what + ": " + key + " does not match its load axis");
                         std::vector<timing::Waveform> line;
                         for (const auto& point : row) {
                             if (point.size() != levels.size())
@@ -131,16 +130,22 @@ LumpedFile readLumpedWaveforms(const std::string& path) {
                     }
                     return result;
                 };
-                arc.waveforms = grid(entry.at("times_ns"), "times_ns");
+                arc.waveforms = grid(entry.at("times_ns"), "times_ns", arc.slews.size(), arc.loads.size());
                 if (entry.contains("ramp_tail")) arc.rampTail = entry.at("ramp_tail").get<double>();
                 if (entry.contains("input_shape_tails") != entry.contains("shaped_times_ns"))
                     throw Error(what + ": input_shape_tails and shaped_times_ns come together");
                 if (entry.contains("input_shape_tails")) {
                     arc.shapes = entry.at("input_shape_tails").get<std::vector<double>>();
+                    for (double slew : entry.at("shaped_slews_ns").get<std::vector<double>>())
+                        arc.shapedSlews.push_back(slew * 1e-9);
+                    for (double load : entry.at("shaped_loads_pf").get<std::vector<double>>())
+                        arc.shapedLoads.push_back(load * 1e-12);
                     const json& shaped = entry.at("shaped_times_ns");
                     if (shaped.size() != arc.shapes.size())
                         throw Error(what + ": shaped_times_ns needs one grid per input shape");
-                    for (const json& times : shaped) arc.shapedWaveforms.push_back(grid(times, "shaped_times_ns"));
+                    for (const json& times : shaped)
+                        arc.shapedWaveforms.push_back(
+                            grid(times, "shaped_times_ns", arc.shapedSlews.size(), arc.shapedLoads.size()));
                 }
                 if (arc.slews.empty() || arc.loads.empty()) throw Error(what + ": empty slew or load axis");
                 file.arcs.push_back(arc);
@@ -215,6 +220,8 @@ timing::DriverTable buildTable(const LumpedArc& arc, const std::vector<double>& 
     table.waveforms = arc.waveforms;
     table.rampTail = arc.rampTail;
     table.shapes = arc.shapes;
+    table.shapedSlews = arc.shapedSlews;
+    table.shapedLoads = arc.shapedLoads;
     table.shapedWaveforms = arc.shapedWaveforms;
     timing::checkTable(table, arcName(arc));
     return table;
@@ -253,7 +260,11 @@ LumpedArc singleSlew(const LumpedArc& arc, size_t slewIndex) {
     LumpedArc single = arc;
     single.slews.assign(1, arc.slews.at(slewIndex));
     single.waveforms.assign(1, arc.waveforms.at(slewIndex));
-    for (auto& grid : single.shapedWaveforms) grid.assign(1, grid.at(slewIndex));
+    // The fit times ramps alone
+    single.shapes.clear();
+    single.shapedSlews.clear();
+    single.shapedLoads.clear();
+    single.shapedWaveforms.clear();
     return single;
 }
 

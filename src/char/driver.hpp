@@ -25,6 +25,8 @@ struct LumpedArc {
     std::vector<std::vector<timing::Waveform>> waveforms;        // [slew][load]
     double rampTail = 1.0 / 6.0;                                 // tail ratio of the straight ramp
     std::vector<double> shapes;                                  // tail ratios of the shaped inputs
+    std::vector<double> shapedSlews;                             // s, axes of the shaped grids
+    std::vector<double> shapedLoads;                             // F
     std::vector<std::vector<std::vector<timing::Waveform>>> shapedWaveforms;  // [shape][slew][load]
 };
 

@@ -61,6 +61,8 @@ std::string lumpedJson(const LibraryModel& library) {
                     shaped.push_back(rows);
                 }
                 arc["input_shape_tails"] = edge.shapes;
+                arc["shaped_slews_ns"] = scaled(edge.shapedSlews, 1e-9);
+                arc["shaped_loads_pf"] = scaled(edge.shapedLoads, 1e-12);
                 arc["shaped_times_ns"] = shaped;
             }
             arc["delay_ns"] = grid(edge.delay, 1e-9);

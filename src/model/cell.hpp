@@ -28,6 +28,8 @@ struct EdgeTables {
 
     // The same crossings under shaped inputs (the far end of a long wire), by the inputs' tail ratios
     std::vector<double> shapes;
+    std::vector<double> shapedSlews;   // every other slew and load of the table, ends kept
+    std::vector<double> shapedLoads;
     std::vector<std::vector<std::vector<std::vector<double>>>> shapedCrossings;  // [shape][slew][load][level]
 };
 

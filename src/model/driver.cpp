@@ -159,14 +159,26 @@ void checkTable(const DriverTable& table, const std::string& what) {
     }
     if (table.shapes.size() != table.shapedWaveforms.size())
         throw Error(what + ": one grid of shaped-input waveforms per input shape is needed");
+    if (!table.shapes.empty()) {
+        auto spans = [](const std::vector<double>& axis, const std::vector<double>& full) {
+            if (axis.size() < 2 || full.empty()) return false;
+            for (size_t k = 1; k < axis.size(); ++k)
+                if (!(axis[k] > axis[k - 1])) return false;
+            double slack = 1e-9 * full.back();
+            return std::fabs(axis.front() - full.front()) <= slack && std::fabs(axis.back() - full.back()) <= slack;
+        };
+        if (!spans(table.shapedSlews, table.slews) || !spans(table.shapedLoads, table.loads))
+            throw Error(what + ": the shaped grid's axes must ascend and span the table's slews and loads");
+    }
     for (size_t k = 0; k < table.shapes.size(); ++k) {
         double before = k ? table.shapes[k - 1] : table.rampTail;
         if (!(table.shapes[k] > before) || !std::isfinite(table.shapes[k]))
             throw Error(what + ": input shapes must lie past the ramp's tail ratio, ascending");
-        if (table.shapedWaveforms[k].size() != table.slews.size())
-            throw Error(what + ": shaped-input grid does not match the slew axis");
+        if (table.shapedWaveforms[k].size() != table.shapedSlews.size())
+            throw Error(what + ": shaped-input grid does not match its slew axis");
         for (const auto& row : table.shapedWaveforms[k]) {
-            if (row.size() != table.loads.size()) throw Error(what + ": shaped-input grid does not match the load axis");
+            if (row.size() != table.shapedLoads.size())
+                throw Error(what + ": shaped-input grid does not match its load axis");
             for (const Waveform& waveform : row) {
                 if (waveform.levels.size() != waveformLevels().size() || waveform.times.size() != waveform.levels.size())
                     throw Error(what + ": a shaped-input waveform needs a time at every kept level");

@@ -48,7 +48,9 @@ struct DriverTable {
     // grid point. Empty when the arc was characterised with ramps alone.
     double rampTail = 1.0 / 6.0;                // tail ratio of a straight ramp between the slew thresholds
     std::vector<double> shapes;                 // tail ratios, ascending, each past rampTail
-    std::vector<std::vector<std::vector<Waveform>>> shapedWaveforms;  // [shape][slew][load]
+    std::vector<double> shapedSlews;            // s, axes of the shaped grids, spanning slews and loads
+    std::vector<double> shapedLoads;            // F
+    std::vector<std::vector<std::vector<Waveform>>> shapedWaveforms;  // [shape][shaped slew][shaped load]
 };
 
 // Level of the input edge's tail, as a share of the swing

@@ -127,50 +127,62 @@ AxisPoint locate(const std::vector<double>& axis, double value, const std::strin
     return point;
 }
 
-Waveform interpolateWaveform(const DriverTable& table, double slew, double load, double tail) {
-    std::string name = table.cell + " " + table.relatedPin;
-    AxisPoint across = locate(table.slews, slew, name + " input slew (s)");
-    AxisPoint down = locate(table.loads, load, name + " load (F)");
-    if (table.waveforms.size() != table.slews.size()) throw Error(name + ": the table has no lumped waveforms");
+namespace {
 
-    // Place the input's tail between the ramp (shape 0) and the shaped grids
-    if (!std::isfinite(tail)) throw Error(name + ": the input tail ratio is not a number");
-    AxisPoint shape;
-    if (tail > table.rampTail) {
-        std::vector<double> tails{table.rampTail};
-        tails.insert(tails.end(), table.shapes.begin(), table.shapes.end());
-        if (tails.size() < 2)
-            throw Error(name + ": an input tail ratio of " + format(tail) +
-                        " needs shaped-input waveforms, and the arc has none; characterise it again");
-        shape = locate(tails, std::min(tail, tails.back()), name + " input tail ratio");
-    }
-    auto grid = [&](size_t index) -> const std::vector<std::vector<Waveform>>& {
-        return index == 0 ? table.waveforms : table.shapedWaveforms.at(index - 1);
-    };
-
-    // Weighted sum of the crossing times of the corners that carry weight
+// Crossing times of a grid of waveforms at one slew and load, bilinear between its four points around
+Waveform gridWaveform(const std::vector<std::vector<Waveform>>& grid, const std::vector<double>& slews,
+                      const std::vector<double>& loads, double slew, double load, const std::string& name) {
+    AxisPoint across = locate(slews, slew, name + " input slew (s)");
+    AxisPoint down = locate(loads, load, name + " load (F)");
+    if (grid.size() != slews.size()) throw Error(name + ": the table has no lumped waveforms");
     Waveform result;
-    for (int s = 0; s < 2; ++s) {
-        double shapeWeight = s ? shape.weight : 1.0 - shape.weight;
-        if (shapeWeight == 0.0) continue;
-        for (int i = 0; i < 2; ++i) {
-            double slewWeight = i ? across.weight : 1.0 - across.weight;
-            if (slewWeight == 0.0) continue;
-            for (int j = 0; j < 2; ++j) {
-                double loadWeight = j ? down.weight : 1.0 - down.weight;
-                if (loadWeight == 0.0) continue;
-                const Waveform& corner = grid(shape.index + s).at(across.index + i).at(down.index + j);
-                if (result.levels.empty()) {
-                    result.levels = corner.levels;
-                    result.times.assign(corner.times.size(), 0.0);
-                }
-                if (corner.levels != result.levels) throw Error(name + ": lumped waveforms differ in their levels");
-                for (size_t k = 0; k < corner.times.size(); ++k)
-                    result.times[k] += shapeWeight * slewWeight * loadWeight * corner.times[k];
+    for (int i = 0; i < 2; ++i) {
+        double slewWeight = i ? across.weight : 1.0 - across.weight;
+        if (slewWeight == 0.0) continue;
+        for (int j = 0; j < 2; ++j) {
+            double loadWeight = j ? down.weight : 1.0 - down.weight;
+            if (loadWeight == 0.0) continue;
+            const Waveform& corner = grid.at(across.index + i).at(down.index + j);
+            if (result.levels.empty()) {
+                result.levels = corner.levels;
+                result.times.assign(corner.times.size(), 0.0);
             }
+            if (corner.levels.size() != result.levels.size())
+                throw Error(name + ": lumped waveforms differ in their levels");
+            for (size_t k = 0; k < corner.times.size(); ++k)
+                result.times[k] += slewWeight * loadWeight * corner.times[k];
         }
     }
     return result;
+}
+
+}  // namespace
+
+Waveform interpolateWaveform(const DriverTable& table, double slew, double load, double tail) {
+    std::string name = table.cell + " " + table.relatedPin;
+    Waveform ramp = gridWaveform(table.waveforms, table.slews, table.loads, slew, load, name);
+
+    // Place the input's tail between the ramp (shape 0) and the shaped grids, held inside that axis
+    if (!std::isfinite(tail)) throw Error(name + ": the input tail ratio is not a number");
+    if (!(tail > table.rampTail)) return ramp;
+    if (table.shapes.empty())
+        throw Error(name + ": an input tail ratio of " + format(tail) +
+                    " needs shaped-input waveforms, and the arc has none; characterise it again");
+    std::vector<double> tails{table.rampTail};
+    tails.insert(tails.end(), table.shapes.begin(), table.shapes.end());
+    AxisPoint shape = locate(tails, std::min(tail, tails.back()), name + " input tail ratio");
+    auto at = [&](size_t index) {
+        if (index == 0) return ramp;
+        return gridWaveform(table.shapedWaveforms.at(index - 1), table.shapedSlews, table.shapedLoads, slew, load,
+                            name + " shaped input");
+    };
+    if (shape.weight == 0.0) return at(shape.index);
+    Waveform low = at(shape.index);
+    Waveform high = at(shape.index + 1);
+    if (low.times.size() != high.times.size()) throw Error(name + ": lumped waveforms differ in their levels");
+    for (size_t k = 0; k < low.times.size(); ++k)
+        low.times[k] = (1.0 - shape.weight) * low.times[k] + shape.weight * high.times[k];
+    return low;
 }
 
 Waveform switchedWaveform(const DriverTable& table, double slew, double leadLoad, double load, double level,

@@ -78,6 +78,8 @@ std::string driversText(const DriverFile& file, const std::vector<std::string>& 
                 shaped.push_back(rows);
             }
             arc["input_shape_tails"] = table.shapes;
+            arc["shaped_slews_ns"] = scaled(table.shapedSlews, 1e9);
+            arc["shaped_loads_pf"] = scaled(table.shapedLoads, 1e12);
             arc["shaped_times_ns"] = shaped;
         }
         json fit = json::array();
@@ -184,6 +186,8 @@ DriverFile readDrivers(const std::string& path) {
                     throw Error(what + ": input_shape_tails and shaped_times_ns come together");
                 if (arc.contains("input_shape_tails")) {
                     table.shapes = arc.at("input_shape_tails").get<std::vector<double>>();
+                    table.shapedSlews = scaled(arc.at("shaped_slews_ns").get<std::vector<double>>(), 1e-9);
+                    table.shapedLoads = scaled(arc.at("shaped_loads_pf").get<std::vector<double>>(), 1e-12);
                     for (const json& grid : arc.at("shaped_times_ns")) {
                         std::vector<std::vector<model::Waveform>> rows;
                         for (const json& row : grid) {

@@ -1,5 +1,6 @@
 // Characterisation grid tests
 #include <cmath>
+#include <cstdio>
 #include <iostream>
 
 #include <catch2/catch_test_macros.hpp>
@@ -226,4 +227,13 @@ TEST_CASE("the shaped input is the far end of a line, stretched to the slew", "[
     CHECK_THAT(dewl::characterise::lineShape(200.0, 0.2, 0.8).tail, WithinAbs(1.0 / 6.0, 0.01));
     CHECK_THROWS_AS(dewl::characterise::lineShape(0.01, 0.8, 0.2), dewl::Error);
     CHECK_THROWS_AS(dewl::characterise::lineShape(0.0, 0.2, 0.8), dewl::Error);
+}
+
+TEST_CASE("the shaped grid takes every other point with both ends", "[char]") {
+    std::printf("char: shaped grid axes\n");
+    using dewl::characterise::everyOther;
+    CHECK(everyOther({1, 2, 3, 4, 5}) == std::vector<double>{1, 3, 5});
+    CHECK(everyOther({1, 2, 3, 4}) == std::vector<double>{1, 3, 4});
+    CHECK(everyOther({1, 2}) == std::vector<double>{1, 2});
+    CHECK_THROWS_AS(everyOther({1}), dewl::Error);
 }

@@ -126,6 +126,8 @@ TEST_CASE("lumped waveforms interpolate off the grid in slew, load and input tai
     table.resistance = {1e3, 2e3};
     table.rampTail = 0.25;
     table.shapes = {0.6, 1.0};  // axis values of this test alone
+    table.shapedSlews = table.slews;
+    table.shapedLoads = table.loads;
     const double shift[3][2][2] = {{{0, 3e-12}, {5e-12, 17e-12}},
                                    {{41e-12, 53e-12}, {61e-12, 79e-12}},
                                    {{97e-12, 101e-12}, {113e-12, 131e-12}}};
@@ -186,6 +188,49 @@ TEST_CASE("lumped waveforms interpolate off the grid in slew, load and input tai
     garbled = table;
     garbled.shapedWaveforms.pop_back();
     CHECK_THROWS_AS(checkTable(garbled, "garbled"), dewl::Error);
+    garbled = table;
+    garbled.shapedLoads = {1e-15, 9e-15};
+    CHECK_THROWS_AS(checkTable(garbled, "garbled"), dewl::Error);
+}
+
+TEST_CASE("a shaped grid on coarser axes interpolates on its own axes", "[driver]") {
+    std::cout << "driver: shaped grid on every other slew and load\n";
+
+    // Ramp grid of three slews by three loads, all zero shift; shaped grid on the end points only
+    DriverTable table;
+    table.cell = "test";
+    table.relatedPin = "A";
+    table.slews = {10e-12, 100e-12, 1000e-12};
+    table.loads = {1e-15, 10e-15, 100e-15};
+    table.resistance = {1e3, 2e3, 4e3};
+    for (size_t i = 0; i < 3; ++i) {
+        table.sources.emplace_back();
+        table.waveforms.emplace_back();
+        for (size_t j = 0; j < 3; ++j) {
+            table.waveforms[i].push_back(rampWaveform(50e-12, 20e-12));
+            table.sources[i].push_back(buildSource(table.waveforms[i][j], table.resistance[i], table.loads[j], "t"));
+        }
+    }
+    table.rampTail = 1.0 / 6.0;
+    table.shapes = {0.5};
+    table.shapedSlews = {10e-12, 1000e-12};
+    table.shapedLoads = {1e-15, 100e-15};
+    const double shift[2][2] = {{7e-12, 19e-12}, {37e-12, 83e-12}};
+    table.shapedWaveforms.resize(1);
+    for (size_t i = 0; i < 2; ++i) {
+        table.shapedWaveforms[0].emplace_back();
+        for (size_t j = 0; j < 2; ++j) table.shapedWaveforms[0][i].push_back(rampWaveform(50e-12, 20e-12, shift[i][j]));
+    }
+    checkTable(table, "coarse");
+    double base = rampWaveform(50e-12, 20e-12).times[12];
+
+    // Halfway along the tail, off the shaped grid in both axes
+    double slew = 700e-12, load = 40e-15;
+    double u = (slew - 10e-12) / 990e-12, w = (load - 1e-15) / 99e-15;
+    double shaped = (1 - u) * (1 - w) * shift[0][0] + (1 - u) * w * shift[0][1] + u * (1 - w) * shift[1][0] +
+                    u * w * shift[1][1];
+    double tail = 1.0 / 6.0 + 0.5 * (0.5 - 1.0 / 6.0);
+    CHECK_THAT(interpolateWaveform(table, slew, load, tail).times[12] - base, WithinAbs(0.5 * shaped, 1e-18));
 }
 
 TEST_CASE("the tail ratio of a ramp, an exponential and a far end of a long line", "[driver]") {

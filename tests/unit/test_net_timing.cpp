@@ -43,6 +43,8 @@ DriverTable linearTable(double resistance, bool outputRising, const std::vector<
 
     // Give the linear cell the same output under a shaped input, since it follows its input's 50 % time alone
     table.shapes = {0.5};
+    table.shapedSlews = table.slews;
+    table.shapedLoads = table.loads;
     table.shapedWaveforms = {table.waveforms};
     return table;
 }

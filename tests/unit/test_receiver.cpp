@@ -90,6 +90,8 @@ DriverTable rampDriver(bool outputRising) {
     // Give it the same output under a shaped input, as the path iteration here does not test the shape
     dewl::model::recoverWaveforms(table);
     table.shapes = {0.5};
+    table.shapedSlews = table.slews;
+    table.shapedLoads = table.loads;
     table.shapedWaveforms = {table.waveforms};
     return table;
 }
