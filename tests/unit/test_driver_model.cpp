@@ -2,6 +2,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <cmath>
+#include <functional>
 #include <iostream>
 
 #include "shared.hpp"
@@ -22,6 +23,26 @@ Waveform rampWaveform(double rise, double tau, double shift = 0.0) {
     waveform.levels = waveformLevels();
     for (double level : waveform.levels) waveform.times.push_back(shift + lagCrossing(level, rise, tau));
     return waveform;
+}
+
+// A test table of ramp waveforms behind R_T, each grid point shifted by its own time
+DriverTable shiftedTable(const std::vector<double>& slews, const std::vector<double>& loads,
+                         const std::vector<double>& resistance, const std::function<double(size_t, size_t)>& shift) {
+    DriverTable table;
+    table.cell = "test";
+    table.relatedPin = "A";
+    table.slews = slews;
+    table.loads = loads;
+    table.resistance = resistance;
+    for (size_t i = 0; i < slews.size(); ++i) {
+        table.sources.emplace_back();
+        table.waveforms.emplace_back();
+        for (size_t j = 0; j < loads.size(); ++j) {
+            table.waveforms[i].push_back(rampWaveform(50e-12, 20e-12, shift(i, j)));
+            table.sources[i].push_back(buildSource(table.waveforms[i][j], resistance[i], loads[j], "t"));
+        }
+    }
+    return table;
 }
 
 }  // namespace
@@ -54,21 +75,9 @@ TEST_CASE("a waveform whose times fall is refused", "[driver]") {
 
 TEST_CASE("lumped waveforms interpolate off the grid in both axes", "[driver]") {
     // Three slews by three loads, every corner shifted by its own amount
-    DriverTable table;
-    table.cell = "test";
-    table.relatedPin = "A";
-    table.slews = {10e-12, 100e-12, 1000e-12};
-    table.loads = {1e-15, 10e-15, 100e-15};
-    table.resistance = {1e3, 2e3, 4e3};
     const double shift[3][3] = {{0, 3e-12, 11e-12}, {5e-12, 17e-12, 29e-12}, {41e-12, 53e-12, 71e-12}};
-    for (size_t i = 0; i < 3; ++i) {
-        table.sources.emplace_back();
-        table.waveforms.emplace_back();
-        for (size_t j = 0; j < 3; ++j) {
-            table.waveforms[i].push_back(rampWaveform(50e-12, 20e-12, shift[i][j]));
-            table.sources[i].push_back(buildSource(table.waveforms[i][j], table.resistance[i], table.loads[j], "t"));
-        }
-    }
+    DriverTable table = shiftedTable({10e-12, 100e-12, 1000e-12}, {1e-15, 10e-15, 100e-15}, {1e3, 2e3, 4e3},
+                                     [&](size_t i, size_t j) { return shift[i][j]; });
     checkTable(table, "test");
     double base = rampWaveform(50e-12, 20e-12).times[12];
 
@@ -118,27 +127,17 @@ TEST_CASE("lumped waveforms interpolate off the grid in slew, load and input tai
     std::cout << "driver: interpolation over the input-shape axis\n";
 
     // Two slews by two loads by three shapes (ramp, 0.6, 1.0), every corner shifted by its own amount
-    DriverTable table;
-    table.cell = "test";
-    table.relatedPin = "A";
-    table.slews = {10e-12, 100e-12};
-    table.loads = {1e-15, 10e-15};
-    table.resistance = {1e3, 2e3};
+    const double shift[3][2][2] = {{{0, 3e-12}, {5e-12, 17e-12}},
+                                   {{41e-12, 53e-12}, {61e-12, 79e-12}},
+                                   {{97e-12, 101e-12}, {113e-12, 131e-12}}};
+    DriverTable table = shiftedTable({10e-12, 100e-12}, {1e-15, 10e-15}, {1e3, 2e3},
+                                     [&](size_t i, size_t j) { return shift[0][i][j]; });
     table.rampTail = 0.25;
     table.shapes = {0.6, 1.0};  // axis values of this test alone
     table.shapedSlews = table.slews;
     table.shapedLoads = table.loads;
-    const double shift[3][2][2] = {{{0, 3e-12}, {5e-12, 17e-12}},
-                                   {{41e-12, 53e-12}, {61e-12, 79e-12}},
-                                   {{97e-12, 101e-12}, {113e-12, 131e-12}}};
     table.shapedWaveforms.resize(2);
     for (size_t i = 0; i < 2; ++i) {
-        table.sources.emplace_back();
-        table.waveforms.emplace_back();
-        for (size_t j = 0; j < 2; ++j) {
-            table.waveforms[i].push_back(rampWaveform(50e-12, 20e-12, shift[0][i][j]));
-            table.sources[i].push_back(buildSource(table.waveforms[i][j], table.resistance[i], table.loads[j], "t"));
-        }
         for (size_t s = 0; s < 2; ++s) {
             table.shapedWaveforms[s].emplace_back();
             for (size_t j = 0; j < 2; ++j)
@@ -197,20 +196,8 @@ TEST_CASE("a shaped grid on coarser axes interpolates on its own axes", "[driver
     std::cout << "driver: shaped grid on every other slew and load\n";
 
     // Ramp grid of three slews by three loads, all zero shift; shaped grid on the end points only
-    DriverTable table;
-    table.cell = "test";
-    table.relatedPin = "A";
-    table.slews = {10e-12, 100e-12, 1000e-12};
-    table.loads = {1e-15, 10e-15, 100e-15};
-    table.resistance = {1e3, 2e3, 4e3};
-    for (size_t i = 0; i < 3; ++i) {
-        table.sources.emplace_back();
-        table.waveforms.emplace_back();
-        for (size_t j = 0; j < 3; ++j) {
-            table.waveforms[i].push_back(rampWaveform(50e-12, 20e-12));
-            table.sources[i].push_back(buildSource(table.waveforms[i][j], table.resistance[i], table.loads[j], "t"));
-        }
-    }
+    DriverTable table = shiftedTable({10e-12, 100e-12, 1000e-12}, {1e-15, 10e-15, 100e-15}, {1e3, 2e3, 4e3},
+                                     [](size_t, size_t) { return 0.0; });
     table.rampTail = 1.0 / 6.0;
     table.shapes = {0.5};
     table.shapedSlews = {10e-12, 1000e-12};
