@@ -67,12 +67,12 @@ interval, worst first, and ``dewl char`` prints their count and the worst one's 
 negative for a strong cell with a slow input, so only slews and capacitances are range-checked. A run that fails, or
 a measure that never triggers, stops the command with the deck's path.
 
-While it runs, ``dewl char`` prints one line per step (limits and leakage, grids, each refinement round, receiver
-points, fit nets, and the fit of R_T and match levels) with the points or runs done, their total where it is known
-beforehand, and the time so far. On a terminal the line is refreshed in place. Where the output is not a terminal,
-as in a CI log, a line is printed every 10 s at most, and a last line gives each step's count and time. A failure
-ends the open line and prints the error, which names the deck or the arc, below it. The lines per cell, per arc and
-per candidate go to the output folder:
+While it runs, ``dewl char`` prints one line per step (limits and leakage, grids, each refinement round, shaped
+inputs, receiver points, fit nets, and the fit of R_T and match levels) with the points or runs done, their total
+where it is known beforehand, and the time so far. On a terminal the line is refreshed in place. Where the output is
+not a terminal, as in a CI log, a line is printed every 10 s at most, and a last line gives each step's count and
+time. A failure ends the open line and prints the error, which names the deck or the arc, below it. The lines per
+cell, per arc and per candidate go to the output folder:
 
 .. list-table::
    :header-rows: 1
@@ -150,19 +150,20 @@ knot as a share of it.
 Shaped inputs
 ~~~~~~~~~~~~~
 
-A cell inside a path is not driven by a ramp but by the far end of the wire before it. That waveform approaches
-the rail slowly, and a cell whose output switches late in that tail gives a later and slower output edge than a
-ramp of the same 20-80 % time would. dewl therefore characterises every arc a second time, on its final grid, with
-a shaped input: the far end of an open distributed RC line driven by a ramp of 0.01 line time constants, stretched
-so that its 20-80 % time is the grid point's slew. An input's shape is told by its tail ratio (t90 - t80) / (t80 - t20), which is 1/6 for a straight ramp, 1/2 for an
-exponential and 0.497 for the shaped input. The lumped waveforms of the ramp and of the shaped input are
-interpolated linearly in the tail ratio, as in slew and load, and the source is built from the result. The tail
-ratio is held inside that axis. At or below the ramp's it is taken as the ramp, which is what a single net's input
-is, and past the shaped input's it is taken as the shaped input, because no input with a longer tail is
-characterised (a weak driver on a long wire gives 0.50 to 0.52). The tail is measured at 90 % rather than closer to
-the rail because the driver model's far end settles less exactly than it crosses 80 %. ``lumped.json`` and
-``drivers.json`` keep the shaped input's crossing times beside the ramp's, with the tail ratios. The Liberty file
-holds the ramp tables alone.
+A cell inside a path is not driven by a ramp but by the far end of the wire before it. That waveform approaches the
+rail slowly, and a cell whose output switches late in that tail gives a later and slower output edge than a ramp of
+the same 20-80 % time would. dewl therefore characterises every arc a second time, on every other slew and load of
+its final grid (the ends kept), with a shaped input: the far end of an open distributed RC line driven by a ramp of
+0.01 line time constants, stretched so that its 20-80 % time is the grid point's slew. An input's shape is told by
+its tail ratio (t90 - t80) / (t80 - t20), which is 1/6 for a straight ramp, 1/2 for an exponential and 0.497 for the
+shaped input. The lumped waveforms of the ramp and of the shaped input are interpolated linearly in the tail ratio,
+as in slew and load, and the source is built from the result. The tail ratio is held inside that axis. At or below
+the ramp's it is taken as the ramp, which is what a single net's input is, and past the shaped input's it is taken
+as the shaped input, because no input with a longer tail is characterised (a weak driver on a long wire gives 0.50
+to 0.52). The tail is measured at 90 % rather than closer to the rail because the driver model's far end settles
+less exactly than it crosses 80 %. ``lumped.json``, ``drivers.json`` and the cell model files keep the shaped
+input's crossing times and axes beside the ramp's, with the tail ratios. The Liberty file holds the ramp tables
+alone.
 
 Nets and paths
 --------------
