@@ -140,6 +140,9 @@ by working cases through it, with the results below.
        the two cancel to 1.1 %. The printed source comes from the delay solve alone.
      - medium
      - Still open. The far-end gates hold; the budget terms are printed by ``dewl verify nets`` but not bounded.
+       Since the second receiver window (E4) the playback's single source is further from what dewl times: the
+       nets bench at tt now reads 17.9 % (driver model) and 18.7 % (line) on the slew of iso1_sleep_m3_175, input
+       falling, which cancel to 2.6 %.
      - ``review:driver_budget`` in ``signoff/pending``
    * - D2
      - clkinvkapwr_2 on 5300 um of met2 (35 % more resistive than the top knot, inside max_capacitance) took the
