@@ -286,8 +286,8 @@ case that showed the fault and the test or run that now covers it.
        into the copy's library and prints each step's time.
      - ``test_library_folder.cpp`` (a library written at once equals one built by adding a cell); two real runs
        of adding inputiso1p_1 gave files byte-identical to a full run's; ``signoff run --only faults``:
-       ``driver_nmos_length`` still fails ``spec:net_delay_error`` (6.83), its build 831 s against the whole
-       characterisation before
+       ``driver_nmos_length`` still fails ``spec:net_delay_error`` (6.83); on two cores its build took 755 s
+       against 1043 s for the three cells (two-core CI run of 4d2f4ca)
    * - P1
      - On ``iso4sleep_m3_clkinv2_m2_iso1_m1`` with a falling first input, stage 2 (clkinvkapwr_2 A rise to Y fall,
        900 um of met2) read 384.3 ps of far-end slew against 421.7 ps at transistor level, while the whole path was
@@ -310,8 +310,9 @@ case that showed the fault and the test or run that now covers it.
        14 ps late), and the axis has the two end shapes alone. Two held-out paths were then added and run once,
        unseen: their worst stage reads 445.8 ps against 425.6 ps (+4.7 %, 0.95 of the bound), on
        ``clkinv2_m2_iso4sleep_m1_clkinv2_m3_iso1`` rising, stage 2, whose input tail (0.52) lies past the shaped
-       input's and is held there. The stage above now reads 418.6 ps, and ``slew_error_ratio`` is 0.948 over the
-       four paths at tt, with the whole-path delay within 3.3 %. The row ``path_slew_error`` now bounds it.
+       input's and is held there. With the shaped grid then thinned to every other slew and load, the two-core CI run
+       of 4d2f4ca reads 417.2 ps on the stage above, ``slew_error_ratio`` 0.948 over the four paths at tt and the
+       whole-path delay within 3.19 %. The row ``path_slew_error`` now bounds it.
      - the ``paths`` bench and its spec row ``path_slew_error``; unit tests of the interpolation in slew, load and
        tail ratio (off the grid on all three axes, both shape intervals, held ends), of the tail ratio against hand
        values (ramp, exponential, the line's step response), of the shaped input, of a net that moves only through

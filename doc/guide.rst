@@ -308,8 +308,9 @@ CI if one does.
 Results
 -------
 
-The figures below come from one ``bash .ci/run`` on a fresh clone of commit be796a6, with an empty HOME, on an
-8-core machine; the spec figures are those that ``signoff run signoff/dewl.toml`` took from the benches.
+The figures below come from one ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 4d2f4ca, with an empty
+HOME, pinned to two cores of an 8-core machine; the spec figures are those that ``signoff run signoff/dewl.toml``
+took from the benches. It ended with ``SIGNOFF PASS`` after 40 min 28 s, against CI's 60 min.
 
 .. list-table::
    :header-rows: 1
@@ -333,14 +334,34 @@ The figures below come from one ``bash .ci/run`` on a fresh clone of commit be79
      - 0.545
      - none
    * - ``paths.delay_error_pct``
-     - 3.08 %
+     - 3.19 %
      - 10 %
+   * - ``paths.slew_error_ratio``
+     - 0.948
+     - 1
    * - ``netlist.agreement_delay_error_pct`` and ``_slew_error_pct``
      - 0 %
      - 0.1 %
    * - ``dewl net`` on your example against one ngspice run (``bench/net_time.sh``)
-     - 0.37 s against 6.52 s
+     - 0.38 s against 8.79 s
      - none
 
-The same run took 55 s to build, 259 s to characterise the three cells with the driver fit, 15 s of unit tests and
-about 75 s of sign-off before the planted faults.
+.. list-table:: Step times of the same run on two cores
+   :header-rows: 1
+
+   * - step
+     - time
+   * - packages and build
+     - 208 s
+   * - characterisation of the three cells, shaped inputs and driver fit
+     - 1043 s
+   * - unit tests (162 ctest cases)
+     - 29 s
+   * - Yosys mapping, benchmark and pending list
+     - 10 s
+   * - ``signoff run`` whole (of which the spec benches 205 s, and the three planted faults 928 s, the
+       ``driver_nmos_length`` build rebuilding dewl in 48 s and characterising isobufsrc_4 alone in 707 s)
+     - 1134 s
+
+The planted faults were caught as before: ``eq1_cos_sin`` by ``spec:pole_error`` (100 %), ``rt_kohm_as_ohm`` and
+``driver_nmos_length`` by ``spec:net_delay_error`` (18.3 and 6.83 of the bound).
