@@ -10,6 +10,7 @@
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <unistd.h>
 
 #include "kit/corner.hpp"
 #include "kit/techlef.hpp"
@@ -30,8 +31,11 @@ const std::string kIsobuf = "sky130_fd_sc_hd__lpflow_isobufsrc_4";
 const std::string kInputiso = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
 const std::string kClkinv = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
 
+// Give each test process its own folder, because ctest runs the cases of this file at once and one case rewriting
+// the netlist that another reads left it empty for a moment
 std::string scratch(const std::string& name) {
-    std::string folder = (std::filesystem::temp_directory_path() / "dewl_test_verify").string();
+    std::string folder =
+        (std::filesystem::temp_directory_path() / ("dewl_test_verify_" + std::to_string(getpid()))).string();
     std::filesystem::create_directories(folder);
     return folder + "/" + name;
 }
