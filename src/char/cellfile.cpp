@@ -203,13 +203,14 @@ CellRecord parseCellJson(const std::string& text, const std::string& what) {
             edge.transition = read.grid(entry.at("transition"), rows, columns, name + " transition");
             edge.energy = read.grid(entry.at("energy"), rows, columns, name + " energy");
             edge.inputCharge = read.grid(entry.at("input_charge"), rows, columns, name + " input_charge");
-            auto crossingGrid = [&](const json& crossings, const std::string& field, size_t rows, size_t columns) {
+            auto crossingGrid = [&](const json& crossings, const std::string& field, size_t gridRows,
+                                    size_t gridColumns) {
                 std::vector<std::vector<std::vector<double>>> result;
-                if (!crossings.is_array() || crossings.size() != rows)
-                    read.fail(field + " must hold " + std::to_string(rows) + " rows");
+                if (!crossings.is_array() || crossings.size() != gridRows)
+                    read.fail(field + " must hold " + std::to_string(gridRows) + " rows");
                 for (const json& row : crossings) {
-                    if (!row.is_array() || row.size() != columns)
-                        read.fail(field + " must hold " + std::to_string(columns) + " columns");
+                    if (!row.is_array() || row.size() != gridColumns)
+                        read.fail(field + " must hold " + std::to_string(gridColumns) + " columns");
                     result.emplace_back();
                     for (const json& point : row) {
                         result.back().push_back(read.list(point, field));

@@ -15,8 +15,8 @@
 #include "kit/corner.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
-#include "views/liberty.hpp"
 #include "util/units.hpp"
+#include "views/liberty.hpp"
 
 namespace dewl::characterise {
 
@@ -44,8 +44,6 @@ std::vector<std::string> jsonCells(const std::string& path, const std::string& c
     }
     return names;
 }
-
-double ratioOf(const RemainingMiss& miss) { return miss.tolerance > 0.0 ? miss.predicted / miss.tolerance : 0.0; }
 
 }  // namespace
 
@@ -168,14 +166,14 @@ std::string missReport(const std::vector<CellRecord>& cells) {
     std::vector<RemainingMiss> misses;
     for (const CellRecord& record : cells) misses.insert(misses.end(), record.misses.begin(), record.misses.end());
     std::stable_sort(misses.begin(), misses.end(),
-                     [](const RemainingMiss& a, const RemainingMiss& b) { return ratioOf(a) > ratioOf(b); });
+                     [](const RemainingMiss& a, const RemainingMiss& b) { return missRatio(a) > missRatio(b); });
     std::string text = "# Table intervals that refinement left predicted to miss bilinear interpolation by more than "
                        "1 % or 0.5 ps, worst first\n";
     text += "# " + std::to_string(misses.size()) + " intervals in " + std::to_string(cells.size()) + " cells\n";
     for (const RemainingMiss& miss : misses)
         text += miss.cell + " " + miss.arc + " " + miss.table + " " + miss.interval + ": predicted " +
                 fixed(miss.predicted * 1e12, 3) + " ps against " + fixed(miss.tolerance * 1e12, 3) + " ps, " +
-                fixed(ratioOf(miss), 2) + " times\n";
+                fixed(missRatio(miss), 2) + " times\n";
     return text;
 }
 
@@ -202,11 +200,13 @@ void missingCell(const std::string& role, const std::string& cell, const std::st
     throw Error(role + ": " + cell + " is not characterised in " + folder + "; add it with " + add);
 }
 
+double missRatio(const RemainingMiss& miss) { return miss.tolerance > 0.0 ? miss.predicted / miss.tolerance : 0.0; }
+
 const RemainingMiss* worstMiss(const std::vector<CellRecord>& cells) {
     const RemainingMiss* worst = nullptr;
     for (const CellRecord& record : cells)
         for (const RemainingMiss& miss : record.misses)
-            if (!worst || ratioOf(miss) > ratioOf(*worst)) worst = &miss;
+            if (!worst || missRatio(miss) > missRatio(*worst)) worst = &miss;
     return worst;
 }
 

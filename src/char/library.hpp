@@ -51,6 +51,9 @@ std::string missReport(const std::vector<CellRecord>& cells);
 void requireKitCell(const std::string& cell);
 
 // The worst remaining miss of the cells, or null when none is left
+// Predicted miss over its bound; 0 for a miss without a bound
+double missRatio(const RemainingMiss& miss);
+
 const RemainingMiss* worstMiss(const std::vector<CellRecord>& cells);
 
 }  // namespace dewl::characterise

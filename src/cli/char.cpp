@@ -47,9 +47,8 @@ void appendLog(const std::string& folder, const std::string& text) {
 
 // Characterise the named cells, fit their drivers and write the library of every cell into the folder
 void characteriseInto(const characterise::Options& options, const std::string& command,
-                      const std::vector<characterise::CellRecord>& kept, Progress& progress) {
-    std::vector<std::string> carried;
-    for (const auto& record : kept) carried.push_back(record.model.name);
+                      const std::vector<characterise::CellRecord>& kept, const std::vector<std::string>& carried,
+                      Progress& progress) {
     if (!carried.empty())
         progress.say("char: keeping " + std::to_string(carried.size()) + " cells of " + options.out + " as they are: " +
                      join(carried));
@@ -99,7 +98,7 @@ void characteriseInto(const characterise::Options& options, const std::string& c
         text.setf(std::ios::fixed);
         text.precision(2);
         text << "char: " << count << " table intervals are predicted to miss after refinement, the worst "
-             << worst->predicted / worst->tolerance << " times its bound (" << worst->cell << " " << worst->arc << " "
+             << characterise::missRatio(*worst) << " times its bound (" << worst->cell << " " << worst->arc << " "
              << worst->table << "); listed in " << report;
         progress.say(text.str());
     }
@@ -176,7 +175,7 @@ void addChar(CLI::App& app) {
         if (!carried.empty()) log << "char: carried over unchanged: " << join(carried) << "\n";
         try {
             Progress progress(std::cout, Progress::isTerminal(1), &log);
-            characteriseInto(*options, line.str(), kept, progress);
+            characteriseInto(*options, line.str(), kept, carried, progress);
         } catch (const std::exception& error) {
             log << "char: stopped: " << error.what() << "\n";
             appendLog(options->out, log.str());
