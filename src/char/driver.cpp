@@ -649,7 +649,7 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
 
     // Stop before writing anything when a fit net is past 3 %
     if (!misses.empty()) {
-        std::string text = "fit: " + std::to_string(misses.size()) + " fit nets past 3 %, no drivers.json written";
+        std::string text = "fit: " + std::to_string(misses.size()) + " fit nets past 3 %, no driver model written";
         for (const std::string& miss : misses) text += "\n  " + miss;
         throw Error(text);
     }

@@ -6,16 +6,15 @@
 #include <cstdio>
 #include <filesystem>
 #include <map>
-#include <nlohmann/json.hpp>
 #include <set>
 
-#include "char/lumped.hpp"
 #include "kit/cells.hpp"
 #include "kit/cellsize.hpp"
 #include "kit/corner.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
 #include "util/units.hpp"
+#include "views/drivers.hpp"
 #include "views/liberty.hpp"
 
 namespace dewl::characterise {
@@ -29,20 +28,6 @@ size_t catalogueIndex(const std::string& name, const std::string& what) {
     for (size_t i = 0; i < cells.size(); ++i)
         if (cells[i].name == name) return i;
     throw Error(what + ": " + name + " is not in dewl's cell catalogue");
-}
-
-// Cell names and corner of a lumped.json or drivers.json
-std::vector<std::string> jsonCells(const std::string& path, const std::string& corner) {
-    std::vector<std::string> names;
-    try {
-        nlohmann::json document = nlohmann::json::parse(readFile(path));
-        std::string written = document.at("corner").get<std::string>();
-        if (written != corner) throw Error(path + ": written for corner " + written + ", not " + corner);
-        for (const auto& cell : document.at("cells")) names.push_back(cell.at("cell").get<std::string>());
-    } catch (const nlohmann::json::exception& error) {
-        throw Error(path + ": garbled file (" + std::string(error.what()) + ")");
-    }
-    return names;
 }
 
 }  // namespace
@@ -59,12 +44,11 @@ std::vector<CellRecord> readFolder(const std::string& folder, const std::string&
                                    const std::vector<std::string>& replaced) {
     const kit::Corner& corner = kit::corner(cornerName);
     std::string liberty = libertyPath(folder, corner.name);
-    std::string lumped = folder + "/lumped.json";
-    std::string drivers = folder + "/drivers.json";
     std::string models = folder + "/cells";
+    std::string drivers = folder + "/drivers";
     std::error_code code;
     bool hasModels = fs::is_directory(models, code);
-    if (!fs::exists(liberty, code) && !fs::exists(lumped, code) && !fs::exists(drivers, code) && !hasModels) return {};
+    if (!fs::exists(liberty, code) && !fs::exists(drivers, code) && !hasModels) return {};
 
     // Read every model file, each of this corner
     std::vector<CellRecord> records;
@@ -93,28 +77,34 @@ std::vector<CellRecord> readFolder(const std::string& folder, const std::string&
     }
 
     // Every file of the folder must name the same cells
-    auto require = [&](const std::string& path) {
-        if (!fs::exists(path, code))
-            throw Error(folder + ": " + fs::path(path).filename().string() +
-                        " is missing beside the library's other files");
-    };
-    require(liberty);
-    require(lumped);
-    require(drivers);
-    std::vector<std::pair<std::string, std::set<std::string>>> listed;
+    if (!fs::exists(liberty, code))
+        throw Error(folder + ": " + fs::path(liberty).filename().string() + " is missing beside the library's other files");
+    if (!fs::is_directory(drivers, code))
+        throw Error(folder + ": drivers/ is missing beside the library's other files");
     std::set<std::string> libertyNames;
     for (const auto& [name, pins] : views::readLibertyPins(liberty)) libertyNames.insert(name);
-    listed.push_back({liberty, libertyNames});
-    auto lumpedNames = jsonCells(lumped, corner.name);
-    listed.push_back({lumped, {lumpedNames.begin(), lumpedNames.end()}});
-    auto driverNames = jsonCells(drivers, corner.name);
-    listed.push_back({drivers, {driverNames.begin(), driverNames.end()}});
-    for (const auto& [path, names] : listed) {
-        for (const std::string& name : names)
-            if (!modelNames.count(name) && std::find(replaced.begin(), replaced.end(), name) == replaced.end())
-                throw Error(path + " holds " + name + ", but its model " + cellFilePath(folder, name) + " is missing");
-        for (const std::string& name : modelNames)
-            if (!names.count(name)) throw Error(cellFilePath(folder, name) + ": " + name + " is not in " + path);
+    std::set<std::string> driverNames;
+    for (const auto& entry : fs::directory_iterator(drivers))
+        if (entry.path().extension() == ".bin") driverNames.insert(entry.path().stem().string());
+    auto isReplaced = [&](const std::string& name) {
+        return std::find(replaced.begin(), replaced.end(), name) != replaced.end();
+    };
+    for (const std::string& name : libertyNames)
+        if (!modelNames.count(name) && !isReplaced(name))
+            throw Error(liberty + " holds " + name + ", but its model " + cellFilePath(folder, name) + " is missing");
+    for (const std::string& name : driverNames)
+        if (!modelNames.count(name) && !isReplaced(name))
+            throw Error(views::driverFilePath(folder, name) + " is there, but the model " + cellFilePath(folder, name) +
+                        " is missing");
+    for (const std::string& name : modelNames) {
+        if (!libertyNames.count(name)) throw Error(cellFilePath(folder, name) + ": " + name + " is not in " + liberty);
+        std::string path = views::driverFilePath(folder, name);
+        if (!driverNames.count(name)) throw Error(cellFilePath(folder, name) + ": " + name + "'s driver model " + path +
+                                                  " is missing");
+        views::DriverCell cell = views::readDriverCell(path);
+        if (cell.cell != name) throw Error(path + ": holds cell " + cell.cell + ", not " + name);
+        if (cell.corner != corner.name)
+            throw Error(path + ": " + name + " was fitted at corner " + cell.corner + ", not " + corner.name);
     }
 
     std::sort(records.begin(), records.end(), [](const CellRecord& a, const CellRecord& b) {
@@ -141,11 +131,7 @@ std::vector<CellRecord> mergeCells(const std::vector<CellRecord>& kept, const st
 void writeLibrary(const LibraryWrite& write) {
     LibraryModel library = write.library;
     library.cells.clear();
-    std::vector<std::string> order;
-    for (const CellRecord& record : write.cells) {
-        library.cells.push_back(record.model);
-        order.push_back(record.model.name);
-    }
+    for (const CellRecord& record : write.cells) library.cells.push_back(record.model);
     std::set<std::string> carried(write.carried.begin(), write.carried.end());
 
     // Make every text first, so a failure leaves the folder as it was
@@ -153,12 +139,22 @@ void writeLibrary(const LibraryWrite& write) {
     for (const CellRecord& record : write.cells)
         if (!carried.count(record.model.name))
             files.push_back({cellFilePath(write.folder, record.model.name), cellJson(record)});
-    std::string drivers = write.folder + "/drivers.json";
-    files.push_back({write.folder + "/lumped.json", lumpedJson(library)});
-    files.push_back({drivers, views::driversText(write.drivers, order, drivers, write.carried)});
+    for (const views::DriverCell& cell : views::driverCells(write.drivers)) {
+        if (carried.count(cell.cell)) throw Error(cell.cell + " is both carried over and fitted");
+        files.push_back({views::driverFilePath(write.folder, cell.cell), views::driverCellBytes(cell)});
+    }
+    for (const CellRecord& record : write.cells) {
+        bool fitted = false;
+        for (const views::DriverEntry& entry : write.drivers.entries)
+            fitted = fitted || entry.table.cell == record.model.name;
+        if (!carried.count(record.model.name) && !fitted)
+            throw Error(record.model.name + ": characterised, but no driver model was fitted");
+    }
     files.push_back({write.folder + "/misses.txt", missReport(write.cells)});
     files.push_back({libertyPath(write.folder, library.corner),
                      views::libertyText(library, write.command, write.carried)});
+    makeFolders(write.folder + "/drivers");
+    makeFolders(write.folder + "/cells");
     for (const auto& [path, text] : files) writeFileAtomic(path, text);
 }
 

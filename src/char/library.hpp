@@ -14,7 +14,7 @@ std::string libertyPath(const std::string& folder, const std::string& corner);
 std::string cellFilePath(const std::string& folder, const std::string& cell);
 
 // Cells that a run keeps from a folder: one record per file under FOLDER/cells whose cell is not `replaced`, in the
-// catalogue's order. A folder holding none of the Liberty, lumped.json, drivers.json and cells/ has none. Each kept
+// catalogue's order. A folder holding none of the Liberty, drivers/ and cells/ has none. Each kept
 // cell must stand in every file, so a kept cell missing from one, a file missing beside the others, a kept cell of
 // another corner or a garbled file is an error naming it. The replaced cells need no model file.
 std::vector<CellRecord> readFolder(const std::string& folder, const std::string& corner,
@@ -33,8 +33,8 @@ struct LibraryWrite {
     views::DriverFile drivers;            // the driver models fitted in this run
 };
 
-// Write the model files of the cells not carried over, then lumped.json, drivers.json, misses.txt and the Liberty of
-// every cell, each atomically
+// Write the model and driver model files of the cells not carried over, then misses.txt and the Liberty of every
+// cell, each atomically
 void writeLibrary(const LibraryWrite& write);
 
 // misses.txt: the table intervals that refinement left predicted to miss, worst first by their share of the bound

@@ -83,8 +83,8 @@ void characteriseInto(const characterise::Options& options, const std::string& c
     write.drivers = drivers;
     characterise::writeLibrary(write);
     std::string liberty = characterise::libertyPath(options.out, result.library.corner);
-    progress.say("char: wrote " + liberty + ", lumped.json, drivers.json and the cell models in " + options.out +
-                 "/cells for " + std::to_string(write.cells.size()) + " cells");
+    progress.say("char: wrote " + liberty + " and the driver and cell models in " + options.out + "/drivers and " +
+                 options.out + "/cells for " + std::to_string(write.cells.size()) + " cells");
 
     // Name the remaining misses and the worst of them
     std::string report = options.out + "/misses.txt";
@@ -109,7 +109,7 @@ void characteriseInto(const characterise::Options& options, const std::string& c
 }  // namespace
 
 void addChar(CLI::App& app) {
-    auto* command = app.add_subcommand("char", "characterise cells into Liberty and lumped.json");
+    auto* command = app.add_subcommand("char", "characterise cells into Liberty and driver models");
     auto options = std::make_shared<characterise::Options>();
     auto cellList = std::make_shared<std::string>();
     command->add_option("--cells", *cellList, "cells, comma separated")->required();

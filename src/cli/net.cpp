@@ -31,13 +31,11 @@ struct NetOptions : TimingOptions {
 
 void runNet(const NetOptions& options) {
     const kit::Corner& corner = kit::corner(options.corner);
-    characterise::requireKitCell(options.driver);
-    characterise::requireKitCell(options.load);
     double length = parseLengthUm(options.length);
     double slew = parseTime(options.slew);
     if (options.loads < 1) throw Error("loads: the count must be at least 1");
     double loadOutput = loadOutputOf(options);
-    timing::Models models = loadModels(options, corner);
+    timing::Models models = loadModels(options, corner, {options.driver}, {options.load});
     std::string library = libraryFolder(options, corner);
     if (!models.hasCell(options.driver)) characterise::missingCell("driver", options.driver, library, corner.name);
     if (!models.hasCell(options.load)) characterise::missingCell("load", options.load, library, corner.name);

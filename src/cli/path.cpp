@@ -50,13 +50,12 @@ void runPath(const PathOptions& options) {
     std::vector<std::string> pins = options.pins.empty() ? std::vector<std::string>(cells.size(), "A")
                                                          : splitList(options.pins, "pins");
     if (pins.size() != cells.size()) throw Error("pins: one pin per cell is needed");
-    for (const std::string& name : cells) characterise::requireKitCell(name);
     double slew = parseTime(options.slew);
     std::vector<bool> edges = {true, false};
     if (options.edge == "rise") edges = {true};
     else if (options.edge == "fall") edges = {false};
     else if (!options.edge.empty()) throw Error("edge: '" + options.edge + "' is neither rise nor fall");
-    timing::Models models = loadModels(options, corner);
+    timing::Models models = loadModels(options, corner, {cells.begin(), cells.end() - 1}, {cells.back()});
     std::string library = libraryFolder(options, corner);
     for (const std::string& name : cells)
         if (!models.hasCell(name)) characterise::missingCell("cells", name, library, corner.name);

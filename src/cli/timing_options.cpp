@@ -11,7 +11,7 @@ namespace dewl::cli {
 void addTimingOptions(CLI::App* command, TimingOptions& options, const std::string& loadOutputHelp) {
     command->add_option("--load-output", options.loadOutput, loadOutputHelp);
     command->add_option("--corner", options.corner, "corner");
-    command->add_option("--lib", options.library, "folder of dewl's Liberty and drivers.json (build/lib/CORNER)");
+    command->add_option("--lib", options.library, "folder of dewl's Liberty and driver models (build/lib/CORNER)");
 }
 
 double loadOutputOf(const TimingOptions& options) {
@@ -25,8 +25,9 @@ std::string libraryFolder(const TimingOptions& options, const kit::Corner& corne
     return options.library.empty() ? "build/lib/" + corner.name : options.library;
 }
 
-timing::Models loadModels(const TimingOptions& options, const kit::Corner& corner) {
-    return timing::Models::load(libraryFolder(options, corner), corner.name);
+timing::Models loadModels(const TimingOptions& options, const kit::Corner& corner,
+                          const std::vector<std::string>& drivers, const std::vector<std::string>& loads) {
+    return timing::Models::load(libraryFolder(options, corner), corner.name, drivers, loads);
 }
 
 std::string number(double value, int digits) {

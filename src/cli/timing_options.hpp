@@ -26,8 +26,9 @@ double loadOutputOf(const TimingOptions& options);
 // The folder of --lib, or build/lib/CORNER without it
 std::string libraryFolder(const TimingOptions& options, const kit::Corner& corner);
 
-// The models of that folder
-timing::Models loadModels(const TimingOptions& options, const kit::Corner& corner);
+// The models of the named drivers and loads in that folder
+timing::Models loadModels(const TimingOptions& options, const kit::Corner& corner,
+                          const std::vector<std::string>& drivers, const std::vector<std::string>& loads);
 
 // A value with `digits` decimals
 std::string number(double value, int digits);

@@ -21,7 +21,7 @@ void addVerify(CLI::App& app) {
     netsCommand->add_option("--cases", nets->cases, "held-out nets")->capture_default_str();
     netsCommand->add_option("--fit-nets", nets->fitNets, "fit nets the held-out set must avoid")
         ->capture_default_str();
-    netsCommand->add_option("--lib", nets->models, "folder of the Liberty and drivers.json (build/lib/CORNER)");
+    netsCommand->add_option("--lib", nets->models, "folder of the Liberty and driver models (build/lib/CORNER)");
     netsCommand->add_option("-j", nets->jobs, "ngspice runs at once")->capture_default_str()->check(
         CLI::PositiveNumber);
     netsCommand->callback([nets]() { verify::runNetsBench(*nets, std::cout); });
@@ -31,7 +31,7 @@ void addVerify(CLI::App& app) {
     auto* pathsCommand =
         command->add_subcommand("paths", "whole paths against transistor-level ngspice (a signoff bench)");
     pathsCommand->add_option("--cases", paths->cases, "paths")->capture_default_str();
-    pathsCommand->add_option("--lib", paths->models, "folder of the Liberty and drivers.json (build/lib/CORNER)");
+    pathsCommand->add_option("--lib", paths->models, "folder of the Liberty and driver models (build/lib/CORNER)");
     pathsCommand->add_option("-j", paths->jobs, "ngspice runs at once")->capture_default_str()->check(
         CLI::PositiveNumber);
     pathsCommand->callback([paths]() { verify::runPathsBench(*paths, std::cout); });

@@ -51,12 +51,20 @@ CellSize readCellSize(const std::string& path, const std::string& cellName) {
 }
 
 bool hasMacro(const std::string& path, const std::string& cellName) {
-    std::istringstream lines(readFile(path));
-    std::string line;
-    while (std::getline(lines, line)) {
-        std::istringstream words(line);
-        std::string keyword, name;
-        if (words >> keyword >> name && keyword == "MACRO" && name == cellName) return true;
+    std::string text = readFile(path);
+    auto space = [](char c) { return c == ' ' || c == '\t' || c == '\r' || c == '\n'; };
+
+    // Look at each MACRO keyword that starts a line, and at the word after it
+    for (size_t at = text.find("MACRO"); at != std::string::npos; at = text.find("MACRO", at + 5)) {
+        size_t start = at;
+        while (start > 0 && (text[start - 1] == ' ' || text[start - 1] == '\t')) --start;
+        if (start > 0 && text[start - 1] != '\n') continue;
+        size_t name = at + 5;
+        if (name >= text.size() || !space(text[name]) || text[name] == '\n') continue;
+        while (name < text.size() && (text[name] == ' ' || text[name] == '\t')) ++name;
+        size_t end = name;
+        while (end < text.size() && !space(text[end])) ++end;
+        if (text.compare(name, end - name, cellName) == 0 && end - name == cellName.size()) return true;
     }
     return false;
 }

@@ -55,10 +55,19 @@ double unitScale(const std::string& unit, const std::string& what) {
 LibertyHeader readLibertyHeader(const std::string& path) {
     std::string text = readFile(path);
 
-    // Stop before the first cell group
-    static const std::regex cellStart(R"(\n\s*cell\s*\()");
-    std::smatch cellMatch;
-    if (std::regex_search(text, cellMatch, cellStart)) text = text.substr(0, cellMatch.position(0));
+    // Stop before the first cell group: a line whose first word is cell, followed by an opening parenthesis
+    for (size_t at = text.find("cell"); at != std::string::npos; at = text.find("cell", at + 4)) {
+        size_t start = at;
+        while (start > 0 && std::isspace(static_cast<unsigned char>(text[start - 1])) && text[start - 1] != '\n')
+            --start;
+        if (start == 0 || text[start - 1] != '\n') continue;
+        size_t after = at + 4;
+        while (after < text.size() && std::isspace(static_cast<unsigned char>(text[after]))) ++after;
+        if (after < text.size() && text[after] == '(') {
+            text.resize(start - 1);
+            break;
+        }
+    }
 
     // Collect simple and complex attributes
     std::map<std::string, std::string> simple;

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <memory>
 #include <sstream>
 
 #include "util/error.hpp"
@@ -23,10 +24,22 @@ Source normalise(const Source& source, double timeUnit) {
     return result;
 }
 
+// A line solved for R_T and C_T, shared with the calls just before on this thread, because a net's iterations solve
+// the same line more than once
+std::shared_ptr<const line::Line> solvedLine(double rt, double ct) {
+    thread_local std::vector<std::shared_ptr<const line::Line>> recent;
+    for (const auto& line : recent)
+        if (line->rt() == rt && line->ct() == ct) return line;
+    auto line = std::make_shared<const line::Line>(rt, ct);
+    if (recent.size() >= 8) recent.erase(recent.begin());
+    recent.push_back(line);
+    return line;
+}
+
 // First crossing of each rising level by a line response, on the normalised time scale
 std::vector<double> lineCrossings(const line::Line& line, line::Quantity quantity, const Source& source,
                                   const std::vector<double>& levels, const std::string& net) {
-    auto value = [&](double t) { return sourceResponse(line, quantity, source, t); };
+    SourceResponse value(line, quantity, source);
 
     // Bracket with the source's own breakpoints, then a widening tail past its end
     std::vector<double> probes;
@@ -123,13 +136,74 @@ double sourceResponse(const line::Line& line, line::Quantity quantity, const Sou
     return value;
 }
 
+SourceResponse::SourceResponse(const line::Line& line, line::Quantity quantity, const Source& source)
+    : source_(source), sigmas_(line.sigmas()), residues_(line.residues(quantity)), final_(line.finalValue(quantity)) {
+    size_t count = source.t.size();
+    double before = 0.0;
+    for (size_t j = 0; j < count; ++j) {
+        double slope = j + 1 < count ? (source.v[j + 1] - source.v[j]) / (source.t[j + 1] - source.t[j]) : 0.0;
+        change_.push_back(slope - before);
+        before = slope;
+    }
+
+    // Carry each pole's sum of slope changes times expm1(-sigma age) from one breakpoint to the next, with expm1
+    // over each step so that nothing cancels. Past an exponent of 40 a term has settled, as in sourceResponse, and
+    // since the sigmas rise so has every later pole's.
+    size_t poles = sigmas_.size();
+    decayed_.assign(count * poles, 0.0);
+    double earlier = 0.0;
+    for (size_t j = 1; j < count; ++j) {
+        earlier += change_[j - 1];
+        double step = source.t[j] - source.t[j - 1];
+        const double* previous = decayed_.data() + (j - 1) * poles;
+        double* row = decayed_.data() + j * poles;
+        size_t k = 0;
+        for (; k < poles && sigmas_[k] * step < 40.0; ++k) {
+            double fall = std::expm1(-sigmas_[k] * step);
+            row[k] = (1.0 + fall) * previous[k] + fall * earlier;
+        }
+        for (; k < poles; ++k) row[k] = -earlier;
+    }
+    settledWeight_.assign(poles + 1, 0.0);
+    for (size_t k = poles; k-- > 0;) settledWeight_[k] = settledWeight_[k + 1] + residues_[k] / sigmas_[k];
+}
+
+double SourceResponse::operator()(double t) const {
+    if (source_.t.empty()) return 0.0;
+    if (t <= source_.t.front()) return source_.v.front() * final_;
+    size_t passed = std::upper_bound(source_.t.begin(), source_.t.end(), t) - source_.t.begin();
+
+    // Ramps at their final value, less each pole's decaying part
+    double value = source_.v.front() * final_;
+    double changes = 0.0;
+    for (size_t j = 0; j < passed; ++j) {
+        value += final_ * change_[j] * (t - source_.t[j]);
+        changes += change_[j];
+    }
+    size_t poles = sigmas_.size();
+    const double* decayed = decayed_.data() + (passed - 1) * poles;
+    double age = t - source_.t[passed - 1];
+    size_t k = 0;
+    for (; k < poles && sigmas_[k] * age < 40.0; ++k) {
+        double fall = std::expm1(-sigmas_[k] * age);
+        value -= residues_[k] / sigmas_[k] * ((1.0 + fall) * decayed[k] + fall * changes);
+    }
+
+    // Settled poles take their whole share
+    value += changes * settledWeight_[k];
+    return value;
+}
+
 EdgeResult driveLine(double driverResistance, const Source& source, const Wire& wire, const Thresholds& thresholds) {
     if (!(wire.resistance > 0.0) || !(wire.capacitance > 0.0) || wire.load < 0.0)
         throw Error("net: the wire needs positive R and C and a load that is not negative");
+    auto line = solvedLine(driverResistance / wire.resistance, wire.load / wire.capacitance);
+    return driveLine(*line, driverResistance, source, wire, thresholds);
+}
+
+EdgeResult driveLine(const line::Line& line, double driverResistance, const Source& source, const Wire& wire,
+                     const Thresholds& thresholds) {
     double timeUnit = wire.resistance * wire.capacitance;
-    double rt = driverResistance / wire.resistance;
-    double ct = wire.load / wire.capacitance;
-    line::Line line(rt, ct);
     Source scaled = normalise(source, timeUnit);
     double origin = source.t.front();
 
@@ -146,10 +220,16 @@ EdgeResult driveLine(double driverResistance, const Source& source, const Wire& 
     edge.wireDelay = edge.delay - edge.cellDelay;
     edge.slew = (far[2] - far[0]) * timeUnit;
     edge.farEndTail = origin + far[3] * timeUnit;
+    return edge;
+}
+
+void describeLine(EdgeResult& edge, const Wire& wire) {
+    double timeUnit = wire.resistance * wire.capacitance;
+    double rt = edge.driverResistance / wire.resistance;
+    double ct = wire.load / wire.capacitance;
     edge.t09Exact = line::t09Exact(rt, ct) * timeUnit;
     edge.t09Formula = line::t09Formula(rt, ct) * timeUnit;
     edge.elmore = line::elmore(rt, ct) * timeUnit;
-    return edge;
 }
 
 EdgeResult timeEdge(const DriverTable& table, double inputSlew, const Wire& wire, const Thresholds& thresholds,
@@ -179,7 +259,8 @@ EdgeResult timeEdge(const DriverTable& table, double inputSlew, const Wire& wire
 
     double resistance = driveResistance(table, inputSlew, wire.resistance);
     double timeUnit = wire.resistance * wire.capacitance;
-    line::Line line(resistance / wire.resistance, wire.load / wire.capacitance);
+    auto solved = solvedLine(resistance / wire.resistance, wire.load / wire.capacitance);
+    const line::Line& line = *solved;
 
     // Charge into the line up to the model's match level at a trial Ceff, as a capacitance
     double matchLevel = driveMatchLevel(table, inputSlew, wire.resistance);
@@ -239,7 +320,7 @@ EdgeResult timeEdge(const DriverTable& table, double inputSlew, const Wire& wire
 
     // Drive the exact line with the settled source
     Source source = interpolateSource(table, inputSlew, ceff, resistance, inputTail);
-    EdgeResult edge = driveLine(resistance, source, wire, thresholds);
+    EdgeResult edge = driveLine(line, resistance, source, wire, thresholds);
     edge.source = source;
     edge.inputRising = table.inputRising;
     edge.outputRising = table.outputRising;

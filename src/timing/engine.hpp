@@ -2,6 +2,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "timing/driver_model.hpp"
 #include "timing/net.hpp"
@@ -32,12 +33,35 @@ struct CeffLimits {
 // line::pwlResponse of a source whose times strictly rise, summed so that settled terms cost nothing
 double sourceResponse(const line::Line& line, line::Quantity quantity, const Source& source, double t);
 
+// The same for many times of one source: each pole's slope changes are decayed to every breakpoint once, so that a
+// time costs one term per pole. The line and source must outlive it.
+class SourceResponse {
+public:
+    SourceResponse(const line::Line& line, line::Quantity quantity, const Source& source);
+    double operator()(double t) const;
+
+private:
+    const Source& source_;
+    const std::vector<double>& sigmas_;
+    const std::vector<double>& residues_;
+    double final_;
+    std::vector<double> change_;     // slope change at each breakpoint
+    std::vector<double> decayed_;    // [breakpoint][pole], sum of earlier changes times expm1(-sigma age) there
+    std::vector<double> settledWeight_;  // [pole], residue over sigma summed from that pole on
+};
+
 // Time one edge of a wire driven by one arc's model at the given input slew and tail ratio (0 takes a straight
 // ramp); errors name `net`
 EdgeResult timeEdge(const DriverTable& table, double inputSlew, const Wire& wire, const Thresholds& thresholds,
                     const CeffLimits& limits, const std::string& net, double inputTail = 0.0);
 
-// The same with a fixed R_T and source, skipping Ceff (for playback and tests)
+// The same with a fixed R_T and source, skipping Ceff (for playback and tests), and on a line already solved for
+// R_T and the wire. Neither fills the step-response figures that describeLine adds.
 EdgeResult driveLine(double driverResistance, const Source& source, const Wire& wire, const Thresholds& thresholds);
+EdgeResult driveLine(const line::Line& line, double driverResistance, const Source& source, const Wire& wire,
+                     const Thresholds& thresholds);
+
+// Fill an edge's t0.9 (exact and by equation (4)) and Elmore delay for its R_T on the wire
+void describeLine(EdgeResult& edge, const Wire& wire);
 
 }  // namespace dewl::timing

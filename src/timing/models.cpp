@@ -1,6 +1,7 @@
 // Timing models of one corner
 #include "timing/models.hpp"
 
+#include <algorithm>
 #include <filesystem>
 
 #include "kit/corner.hpp"
@@ -11,20 +12,32 @@
 
 namespace dewl::timing {
 
-Models Models::load(const std::string& libraryDir, const std::string& cornerName) {
+Models Models::load(const std::string& libraryDir, const std::string& cornerName,
+                    const std::vector<std::string>& drivers, const std::vector<std::string>& loads) {
     const kit::Corner& corner = kit::corner(cornerName);
     std::string liberty = libraryDir + "/dewl_lpflow_" + corner.name + ".lib";
-    std::string drivers = libraryDir + "/drivers.json";
     if (!std::filesystem::exists(liberty)) throw Error(liberty + ": no Liberty file for corner " + corner.name);
-    if (!std::filesystem::exists(drivers)) throw Error(drivers + ": no driver models for corner " + corner.name);
 
+    // Read the named cells' pins, and the drivers' models, alone
     Models models;
-    views::DriverFile file = views::readDrivers(drivers);
-    if (file.corner != corner.name)
-        throw Error(drivers + ": written for corner " + file.corner + ", not " + corner.name);
-    models.setCorner(corner.name, file.vdd);
-    for (const views::DriverEntry& entry : file.entries) models.addDriver(entry.table);
-    models.setPins(views::readLibertyPins(liberty));
+    std::vector<std::string> cells = drivers;
+    cells.insert(cells.end(), loads.begin(), loads.end());
+    models.setPins(views::readLibertyPins(liberty, cells));
+    models.setCorner(corner.name, corner.vdd);
+    bool first = true;
+    for (const auto& [name, pins] : models.pins_) {
+        if (!drivers.empty() && std::find(drivers.begin(), drivers.end(), name) == drivers.end()) continue;
+        std::string path = views::driverFilePath(libraryDir, name);
+        if (!std::filesystem::exists(path))
+            throw Error(path + ": no driver model of " + name + " beside the Liberty of corner " + corner.name);
+        views::DriverCell cell = views::readDriverCell(path);
+        if (cell.corner != corner.name) throw Error(path + ": written for corner " + cell.corner + ", not " + corner.name);
+        if (cell.cell != name) throw Error(path + ": holds cell " + cell.cell + ", not " + name);
+        if (!first && cell.vdd != models.vdd_) throw Error(path + ": written at another supply than its neighbours");
+        models.setCorner(corner.name, cell.vdd);
+        first = false;
+        for (const model::DriverTable& table : cell.arcs) models.addDriver(table);
+    }
 
     // Take the thresholds from the Liberty header, as shares of each edge's own swing
     kit::LibertyHeader header = kit::readLibertyHeader(liberty);

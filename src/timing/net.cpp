@@ -122,6 +122,7 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
         settled = free;
     }
     result.edge = lower;
+    describeLine(result.edge, Wire{result.wireResistance, result.wireCapacitance, lower.loadCapacitance});
     result.edge.slew = settled.slew;
     result.edge.farEndTail = lower.delay + upperEnd;
     result.edge.tail = model::inputTail(-lower.slew, upper.slew, upperEnd);

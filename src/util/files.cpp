@@ -4,7 +4,6 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
-#include <sstream>
 #include <unistd.h>
 
 #include "util/error.hpp"
@@ -12,12 +11,24 @@
 namespace dewl {
 
 std::string readFile(const std::string& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw Error(path + ": cannot be read");
-    std::ostringstream text;
-    text << in.rdbuf();
-    if (in.bad()) throw Error(path + ": read failed");
-    return text.str();
+    std::FILE* file = std::fopen(path.c_str(), "rb");
+    if (!file) throw Error(path + ": cannot be read");
+
+    // Read at the size the file gives, then on in blocks for a file that grows or tells no size
+    std::string text;
+    std::error_code code;
+    auto size = std::filesystem::file_size(path, code);
+    if (!code && size > 0) {
+        text.resize(size);
+        text.resize(std::fread(text.data(), 1, size, file));
+    }
+    char block[1 << 16];
+    size_t got;
+    while ((got = std::fread(block, 1, sizeof block, file)) > 0) text.append(block, got);
+    bool failed = std::ferror(file) != 0;
+    std::fclose(file);
+    if (failed) throw Error(path + ": read failed");
+    return text;
 }
 
 void writeFileAtomic(const std::string& path, const std::string& text) {

@@ -1,6 +1,7 @@
-// drivers.json
+// Driver model files
 #pragma once
 
+#include <cstdint>
 #include <string>
 #include <vector>
 
@@ -28,22 +29,40 @@ struct DriverEntry {
     std::vector<FitSlew> fit;
 };
 
+// What the driver fit of one run gives: every arc of its cells
 struct DriverFile {
     std::string corner;
     double vdd = 0.0;
     std::vector<DriverEntry> entries;
 };
 
-// R_T is written in kilohms (Liberty's pulling_resistance_unit), times in ns and loads in pF
-void writeDrivers(const std::string& path, const DriverFile& file);
+// The driver model of one cell at one corner, as drivers/CELL.bin keeps it
+struct DriverCell {
+    std::string corner;
+    double vdd = 0.0;
+    std::string cell;
+    std::vector<model::DriverTable> arcs;
+};
 
-// The text of drivers.json: the file's arcs, and the arcs of the carried cells copied unchanged from the drivers.json
-// at previousPath. Cells follow `order`, or the order met when it is empty. A carried cell that file lacks, a file of
-// another corner or an order that does not name every cell once is an error.
-std::string driversText(const DriverFile& file, const std::vector<std::string>& order = {},
-                        const std::string& previousPath = "", const std::vector<std::string>& carried = {});
+// drivers/CELL.bin in a library folder
+std::string driverFilePath(const std::string& folder, const std::string& cell);
 
-// A missing, garbled or inconsistent file is an error naming it
-DriverFile readDrivers(const std::string& path);
+// The bytes of a driver model file. Numbers are stored as the machine's doubles, so they read back exactly: R_T in
+// kilohms (Liberty's pulling_resistance_unit), times in ns, loads in pF and sources as shares of the swing. Each
+// table's lumped waveforms are worked out here from its sources, so a reader need not. An arc of another cell, or an
+// arc whose table does not check, is an error.
+std::string driverCellBytes(const DriverCell& cell);
+
+// The cells of a fit, one DriverCell each in the order met
+std::vector<DriverCell> driverCells(const DriverFile& file);
+
+// Write atomically
+void writeDriverCell(const std::string& path, const DriverCell& cell);
+
+// A missing, cut, garbled or inconsistent file is an error naming it
+DriverCell readDriverCell(const std::string& path);
+
+// The checksum that ends a driver model file, over the bytes before it
+uint64_t driverChecksum(const std::string& bytes);
 
 }  // namespace dewl::views

@@ -277,7 +277,9 @@ struct Group {
 
 class Parser {
 public:
-    Parser(const std::string& text, const std::string& path) : text_(text), path_(path) {}
+    // Cell groups not in `wanted` are skipped unread; a null `wanted` reads every cell
+    Parser(const std::string& text, const std::string& path, const std::set<std::string>* wanted = nullptr)
+        : text_(text), path_(path), wanted_(wanted) {}
 
     std::unique_ptr<Group> library() {
         skipSpace();
@@ -296,7 +298,34 @@ public:
 private:
     const std::string& text_;
     std::string path_;
+    const std::set<std::string>* wanted_;
     size_t position_ = 0;
+
+    // Step over a group's body up to its closing brace, minding strings and comments
+    void skipGroup(const std::string& name) {
+        int depth = 1;
+        while (position_ < text_.size()) {
+            char c = text_[position_];
+            if (c == '"') {
+                size_t end = text_.find('"', position_ + 1);
+                if (end == std::string::npos) fail("unclosed string");
+                position_ = end + 1;
+            } else if (text_.compare(position_, 2, "/*") == 0) {
+                size_t end = text_.find("*/", position_ + 2);
+                if (end == std::string::npos) fail("unclosed comment");
+                position_ = end + 2;
+            } else {
+                ++position_;
+                if (c == '{') ++depth;
+                if (c == '}' && --depth == 0) {
+                    skipSpace();
+                    if (position_ < text_.size() && text_[position_] == ';') ++position_;
+                    return;
+                }
+            }
+        }
+        fail("group " + name + " is not closed");
+    }
 
     [[noreturn]] void fail(const std::string& what) {
         size_t line = 1;
@@ -403,6 +432,11 @@ private:
                 skipSpace();
                 if (position_ < text_.size() && text_[position_] == '{') {
                     ++position_;
+                    if (wanted_ && group.name == "library" && name == "cell" && list.size() == 1 &&
+                        !wanted_->count(list[0])) {
+                        skipGroup(name);
+                        continue;
+                    }
                     auto child = std::make_unique<Group>();
                     child->name = name;
                     child->arguments = list;
@@ -510,9 +544,11 @@ model::ReceiverTable receiverEdge(const Group& receiver, const std::string& edge
 
 }  // namespace
 
-std::map<std::string, std::map<std::string, LibertyPin>> readLibertyPins(const std::string& path) {
+std::map<std::string, std::map<std::string, LibertyPin>> readLibertyPins(const std::string& path,
+                                                                      const std::vector<std::string>& only) {
     std::string text = readFile(path);
-    Parser parser(text, path);
+    std::set<std::string> wanted(only.begin(), only.end());
+    Parser parser(text, path, only.empty() ? nullptr : &wanted);
     auto library = parser.library();
 
     // Capacitance unit, such as 1pf
@@ -555,7 +591,7 @@ std::map<std::string, std::map<std::string, LibertyPin>> readLibertyPins(const s
             pins[child->arguments[0]] = pin;
         }
     }
-    if (cells.empty()) throw Error(path + ": no cell groups");
+    if (cells.empty() && only.empty()) throw Error(path + ": no cell groups");
     return cells;
 }
 

@@ -29,8 +29,9 @@ struct LibertyPin {
     model::ReceiverTable receiverFall;
 };
 
-// cell -> pin -> capacitances; a missing or garbled file, or a receiver_capacitance group without all four
-// tables, is an error naming it
-std::map<std::string, std::map<std::string, LibertyPin>> readLibertyPins(const std::string& path);
+// cell -> pin -> capacitances, of the cells in `only` (every cell when it is empty; the others are skipped unread);
+// a missing or garbled file, or a receiver_capacitance group without all four tables, is an error naming it
+std::map<std::string, std::map<std::string, LibertyPin>> readLibertyPins(const std::string& path,
+                                                                      const std::vector<std::string>& only = {});
 
 }  // namespace dewl::views

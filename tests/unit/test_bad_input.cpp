@@ -62,16 +62,24 @@ TEST_CASE("a length with no unit or not positive is refused", "[input]") {
     }
 }
 
-TEST_CASE("a garbled Liberty or drivers.json is refused", "[input]") {
+TEST_CASE("a garbled Liberty or driver model file is refused", "[input]") {
     std::string folder = scratch("liberty");
     std::string liberty = folder + "/dewl_lpflow_tt.lib";
     dewl::writeFileAtomic(liberty, "library (nokit) {\n  cell (\"x\") { pin (A) {\n");
     CHECK_THROWS_AS(dewl::views::readLibertyPins(liberty), dewl::Error);
-
-    dewl::writeFileAtomic(folder + "/drivers.json", "{ \"cells\": [ }");
     auto outcome = runDewl(netArguments + "--length 1500um --lib " + folder);
     CHECK(outcome.status != 0);
-    CHECK(outcome.output.find(folder) != std::string::npos);
+    CHECK(outcome.output.find(liberty) != std::string::npos);
+
+    // The sample's Liberty beside a driver model cut short
+    std::string cut = scratch("driver_model");
+    std::filesystem::copy_file("build/lib/tt/dewl_lpflow_tt.lib", cut + "/dewl_lpflow_tt.lib");
+    std::string model = "/drivers/sky130_fd_sc_hd__lpflow_isobufsrc_4.bin";
+    std::string bytes = dewl::readFile("build/lib/tt" + model);
+    dewl::writeFileAtomic(cut + model, bytes.substr(0, bytes.size() - 100));
+    outcome = runDewl(netArguments + "--length 1500um --lib " + cut);
+    CHECK(outcome.status != 0);
+    CHECK(outcome.output.find(cut + model) != std::string::npos);
 }
 
 TEST_CASE("a missing ngspice stops characterisation and leaves no library", "[input]") {

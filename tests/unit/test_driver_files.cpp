@@ -1,6 +1,8 @@
-// drivers.json, Liberty pins and fit tests
+// Driver model files, Liberty pins and fit tests
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+#include <cstring>
 #include <filesystem>
 #include <iostream>
 
@@ -11,6 +13,7 @@
 #include "util/files.hpp"
 #include "views/drivers.hpp"
 
+using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinAbs;
 using Catch::Matchers::WithinRel;
 using namespace dewl;
@@ -37,54 +40,116 @@ double fittedResistance(const characterise::LumpedArc& arc) {
     return fitted;
 }
 
-views::DriverFile oneArcFile(double resistance) {
-    views::DriverFile file;
-    file.corner = "tt";
-    file.vdd = 1.8;
-    views::DriverEntry entry;
-    entry.table = characterise::buildTable(linearArc(resistance, arcSlews, arcLoads), {resistance, resistance});
-    file.entries.push_back(entry);
-    return file;
+views::DriverCell oneArcCell(double resistance) {
+    views::DriverCell cell;
+    cell.corner = "tt";
+    cell.vdd = 1.8;
+    cell.arcs.push_back(characterise::buildTable(linearArc(resistance, arcSlews, arcLoads), {resistance, resistance}));
+    cell.cell = cell.arcs[0].cell;
+    return cell;
 }
+
+// Where the bytes of one double first stand in a file, or npos
+size_t findDouble(const std::string& bytes, double value) {
+    std::string pattern(sizeof value, '\0');
+    std::memcpy(pattern.data(), &value, sizeof value);
+    return bytes.find(pattern);
+}
+
+// The bytes before the checksum, with a fresh checksum after them
+std::string resealed(std::string body) {
+    uint64_t sum = views::driverChecksum(body);
+    body.append(reinterpret_cast<const char*>(&sum), sizeof sum);
+    return body;
+}
+
+std::string unsealed(const std::string& bytes) { return bytes.substr(0, bytes.size() - sizeof(uint64_t)); }
 
 }  // namespace
 
-TEST_CASE("R_T is written in kilohms and read back in ohms", "[drivers]") {
-    writeDrivers(folder + "/drivers.json", oneArcFile(4e3));
-    std::string text = readFile(folder + "/drivers.json");
-    CHECK(text.find("\"resistance\":\"kohm\"") != std::string::npos);
-    CHECK(text.find("\"resistance_kohm\"") != std::string::npos);
-    views::DriverFile read = views::readDrivers(folder + "/drivers.json");
-    REQUIRE(read.entries.size() == 1);
-    CHECK_THAT(read.entries[0].table.resistance[0], WithinRel(4e3, 1e-12));
+TEST_CASE("a driver model file reads back exactly, with its lumped waveforms worked out", "[drivers]") {
+    std::cout << "drivers: round trip of one cell\n";
+    views::DriverCell cell = oneArcCell(4e3);
+    views::writeDriverCell(folder + "/round.bin", cell);
+    views::DriverCell back = views::readDriverCell(folder + "/round.bin");
+    CHECK(back.corner == "tt");
+    CHECK(back.vdd == 1.8);
+    CHECK(back.cell == cell.cell);
+    REQUIRE(back.arcs.size() == 1);
+    const timing::DriverTable& written = cell.arcs[0];
+    const timing::DriverTable& read = back.arcs[0];
+    CHECK(read.relatedPin == written.relatedPin);
+    CHECK(read.inputRising == written.inputRising);
+    CHECK(read.outputRising == written.outputRising);
+    REQUIRE(read.sources.size() == written.sources.size());
+    for (size_t i = 0; i < read.slews.size(); ++i) {
+        CHECK_THAT(read.slews[i], WithinRel(written.slews[i], 1e-15));
+        CHECK_THAT(read.resistance[i], WithinRel(written.resistance[i], 1e-15));
+        for (size_t j = 0; j < read.loads.size(); ++j) {
+            REQUIRE(read.sources[i][j].t.size() == written.sources[i][j].t.size());
+            for (size_t k = 0; k < read.sources[i][j].t.size(); ++k) {
+                CHECK_THAT(read.sources[i][j].t[k], WithinRel(written.sources[i][j].t[k], 1e-15));
+                CHECK(read.sources[i][j].v[k] == written.sources[i][j].v[k]);
+            }
+        }
+    }
 
-    // A file written elsewhere with 2.5 kohm reads as 2500 ohm
-    std::string edited = text;
-    size_t at = edited.find("\"resistance_kohm\"");
-    size_t open = edited.find('[', at), close = edited.find(']', at);
-    edited.replace(open, close - open + 1, "[2.5, 2.5]");
-    writeFileAtomic(folder + "/edited.json", edited);
-    CHECK_THAT(views::readDrivers(folder + "/edited.json").entries[0].table.resistance[1], WithinRel(2500.0, 1e-12));
+    // The stored waveforms are those a reader would work out from the stored sources
+    timing::DriverTable recovered = read;
+    recovered.waveforms.clear();
+    timing::recoverWaveforms(recovered);
+    for (size_t i = 0; i < read.slews.size(); ++i)
+        for (size_t j = 0; j < read.loads.size(); ++j) CHECK(read.waveforms[i][j].times == recovered.waveforms[i][j].times);
 }
 
-TEST_CASE("a missing or garbled drivers.json fails", "[drivers]") {
-    writeDrivers(folder + "/good.json", oneArcFile(3e3));
-    std::string text = readFile(folder + "/good.json");
-    CHECK_THROWS_AS(views::readDrivers(folder + "/absent.json"), Error);
+TEST_CASE("R_T is written in kilohms and read back in ohms", "[drivers]") {
+    std::cout << "drivers: R_T in kilohms\n";
+    std::string bytes = views::driverCellBytes(oneArcCell(4e3));
+    CHECK(findDouble(bytes, 4.0) != std::string::npos);
+    CHECK(findDouble(bytes, 4e3) == std::string::npos);
 
-    writeFileAtomic(folder + "/cut.json", text.substr(0, text.size() / 2));
-    CHECK_THROWS_AS(views::readDrivers(folder + "/cut.json"), Error);
+    // A file whose R_T reads 2.5 kohm gives 2500 ohm
+    std::string edited = unsealed(bytes);
+    double kilohms = 2.5;
+    for (size_t at = findDouble(edited, 4.0); at != std::string::npos; at = findDouble(edited, 4.0))
+        std::memcpy(edited.data() + at, &kilohms, sizeof kilohms);
+    writeFileAtomic(folder + "/edited.bin", resealed(edited));
+    CHECK_THAT(views::readDriverCell(folder + "/edited.bin").arcs[0].resistance[1], WithinRel(2500.0, 1e-12));
+}
 
-    std::string ohms = text;
-    ohms.replace(ohms.find("\"kohm\""), 6, "\"ohm\"");
-    writeFileAtomic(folder + "/ohms.json", ohms);
-    CHECK_THROWS_AS(views::readDrivers(folder + "/ohms.json"), Error);
+TEST_CASE("a missing, cut or garbled driver model file fails", "[drivers]") {
+    std::cout << "drivers: broken files\n";
+    std::string bytes = views::driverCellBytes(oneArcCell(3e3));
+    CHECK_THROWS_WITH(views::readDriverCell(folder + "/absent.bin"), ContainsSubstring("absent.bin"));
 
-    std::string shortAxis = text;
-    size_t at = shortAxis.find("\"slews_ns\"");
-    shortAxis.replace(shortAxis.find('[', at), shortAxis.find(']', at) - shortAxis.find('[', at) + 1, "[0.02]");
-    writeFileAtomic(folder + "/short.json", shortAxis);
-    CHECK_THROWS_AS(views::readDrivers(folder + "/short.json"), Error);
+    auto fails = [&](const std::string& name, const std::string& text, const std::string& why) {
+        writeFileAtomic(folder + "/" + name, text);
+        CHECK_THROWS_WITH(views::readDriverCell(folder + "/" + name), ContainsSubstring(name) && ContainsSubstring(why));
+    };
+    fails("cut.bin", bytes.substr(0, bytes.size() / 2), "checksum");
+    fails("stub.bin", bytes.substr(0, 20), "cut short");
+    std::string flipped = bytes;
+    flipped[flipped.size() / 3] ^= 0x01;
+    fails("flipped.bin", flipped, "checksum");
+    fails("text.bin", "{\"corner\": \"tt\"}", "not a dewl driver model file");
+
+    // Consistent checksums around bad contents
+    std::string body = unsealed(bytes);
+    fails("trailing.bin", resealed(body + "x"), "bytes after the last arc");
+    std::string version = body;
+    version[18] = 9;
+    fails("version.bin", resealed(version), "another version");
+    fails("short.bin", resealed(body.substr(0, body.size() - 8)), "cut short");
+}
+
+TEST_CASE("a table that does not check, or an arc of another cell, is never written", "[drivers]") {
+    std::cout << "drivers: refusing bad tables\n";
+    views::DriverCell cell = oneArcCell(3e3);
+    cell.arcs[0].resistance.pop_back();
+    CHECK_THROWS_WITH(views::driverCellBytes(cell), ContainsSubstring("one R_T per slew"));
+    cell = oneArcCell(3e3);
+    cell.cell = "nokit_inv_1";
+    CHECK_THROWS_WITH(views::driverCellBytes(cell), ContainsSubstring("belongs to"));
 }
 
 TEST_CASE("the error ratio uses 5 % or 2 ps, whichever is larger", "[fit]") {

@@ -113,37 +113,35 @@ TEST_CASE("a table with garbled wire knots is refused", "[driver]") {
     CHECK_THROWS_AS(timing::checkTable(table, "rows without knots"), Error);
 }
 
-TEST_CASE("drivers.json keeps R_T along the wire as a share of the slew's R_T", "[drivers]") {
-    views::DriverFile file;
-    file.corner = "tt";
-    file.vdd = 1.8;
-    file.entries.push_back({kneeTable(), {}});
-    views::writeDrivers(folder + "/knots.json", file);
-    std::string text = readFile(folder + "/knots.json");
-    views::DriverFile back = views::readDrivers(folder + "/knots.json");
-    const timing::DriverTable& read = back.entries.at(0).table;
+TEST_CASE("a driver model file keeps R_T along the wire as a share of the slew's R_T", "[drivers]") {
+    std::cout << "drivers: R_T along the wire\n";
+    views::DriverCell cell;
+    cell.corner = "tt";
+    cell.vdd = 1.8;
+    cell.arcs.push_back(kneeTable());
+    cell.cell = cell.arcs[0].cell;
+    views::writeDriverCell(folder + "/knots.bin", cell);
+    const timing::DriverTable read = views::readDriverCell(folder + "/knots.bin").arcs.at(0);
     CHECK_THAT(read.wireResistances[2], WithinRel(3000.0, 1e-12));
+    CHECK_THAT(read.wireLimit, WithinRel(kneeTable().wireLimit, 1e-12));
     CHECK_THAT(timing::driveResistance(read, 700e-12, 2200.0),
                WithinRel(timing::driveResistance(kneeTable(), 700e-12, 2200.0), 1e-12));
     CHECK_THAT(timing::driveMatchLevel(read, 40e-12, 400.0),
                WithinRel(timing::driveMatchLevel(kneeTable(), 40e-12, 400.0), 1e-12));
 
-    // R_T along the wire follows the slew's R_T in kilohms
-    std::string edited = text;
-    size_t at = edited.find("\"resistance_kohm\"");
-    edited.replace(edited.find('[', at), edited.find(']', at) - edited.find('[', at) + 1, "[2.0,4.0,8.0]");
-    writeFileAtomic(folder + "/edited.json", edited);
-    CHECK_THAT(timing::driveResistance(views::readDrivers(folder + "/edited.json").entries.at(0).table, 100e-12, 1000.0),
-               WithinRel(4e3 * 1.3, 1e-12));
+    // R_T along the wire follows the slew's R_T
+    timing::DriverTable doubled = kneeTable();
+    for (double& resistance : doubled.resistance) resistance *= 2;
+    cell.arcs = {doubled};
+    views::writeDriverCell(folder + "/doubled.bin", cell);
+    CHECK_THAT(timing::driveResistance(views::readDriverCell(folder + "/doubled.bin").arcs.at(0), 700e-12, 2200.0),
+               WithinRel(2 * timing::driveResistance(kneeTable(), 700e-12, 2200.0), 1e-12));
 
-    // A row one knot short fails
-    std::string garbled = text;
-    at = garbled.find("\"resistance_scale\"");
-    size_t open = garbled.find('[', at);
-    size_t close = garbled.find("]]", at);
-    garbled.replace(open, close - open + 2, "[[1.9,1.4],[1.7,1.3,1.1],[1.5,1.2,0.9]]");
-    writeFileAtomic(folder + "/garbled.json", garbled);
-    CHECK_THROWS_AS(views::readDrivers(folder + "/garbled.json"), Error);
+    // A row one knot short is never written
+    timing::DriverTable shortRow = kneeTable();
+    shortRow.resistanceScale[0].pop_back();
+    cell.arcs = {shortRow};
+    CHECK_THROWS_AS(views::driverCellBytes(cell), Error);
 }
 
 TEST_CASE("fit nets group by wire resistance within a quarter", "[fit]") {

@@ -5,8 +5,10 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <iostream>
 #include <cstdlib>
 #include <filesystem>
+#include <iostream>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -23,7 +25,7 @@ using namespace dewl::verify;
 
 namespace {
 
-// Find dewl's own Liberty and drivers.json of corner tt, in $DEWL_MODELS if set
+// Find dewl's own Liberty and driver models of corner tt, in $DEWL_MODELS if set
 std::string modelsFolder() {
     const char* folder = std::getenv("DEWL_MODELS");
     return folder && *folder ? folder : "build/lib/tt";
@@ -78,6 +80,22 @@ const HeldOutNet& findNet(const std::vector<HeldOutNet>& nets, const std::string
 }
 
 }  // namespace
+
+TEST_CASE("the models of named cells are read alone", "[heldout]") {
+    std::cout << "models: named driver and load\n";
+    std::string folder = modelsFolder();
+    const std::string driver = "sky130_fd_sc_hd__lpflow_isobufsrc_4";
+    const std::string load = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
+    dewl::timing::Models all = loadModels();
+    dewl::timing::Models named = dewl::timing::Models::load(folder, "tt", {driver}, {load});
+    CHECK(named.hasCell(driver));
+    CHECK(named.hasCell(load));
+    CHECK_FALSE(named.hasCell("sky130_fd_sc_hd__lpflow_clkinvkapwr_2"));
+    CHECK(named.pinCapacitance(load, "A", true) == all.pinCapacitance(load, "A", true));
+    CHECK(named.driver(driver, "A", true).sources[3][4].v == all.driver(driver, "A", true).sources[3][4].v);
+    CHECK_THROWS_AS(named.driver(load, "A", true), dewl::Error);
+    CHECK_FALSE(dewl::timing::Models::load(folder, "tt", {"nokit_inv_1"}, {}).hasCell("nokit_inv_1"));
+}
 
 TEST_CASE("held-out nets cover the drivers, layers, lengths and loads", "[heldout]") {
     std::vector<HeldOutNet> nets = readNetCases("tests/cases/nets.csv");

@@ -184,6 +184,24 @@ TEST_CASE("cell LEF gives the area", "[kit]") {
     CHECK_THROWS_AS(dewl::kit::readCellSize("no_such_dir/missing.lef", "cell_a"), dewl::Error);
 }
 
+TEST_CASE("a macro is found by its whole name at the start of a line", "[kit]") {
+    std::cout << "kit: macro names\n";
+    std::string lef = "# MACRO in_comment\nMACRO cell_a\n  SIZE 1.38 BY 2.72 ;\nEND cell_a\n  MACRO   cell_b12\nEND cell_b12\n"
+                      "MACROcell_c\nPIN MACRO cell_d\nMACRO cell_e";
+    std::string path = scratch("names.lef", lef);
+    CHECK(dewl::kit::hasMacro(path, "cell_a"));
+    CHECK(dewl::kit::hasMacro(path, "cell_b12"));
+    CHECK(dewl::kit::hasMacro(path, "cell_e"));
+    CHECK_FALSE(dewl::kit::hasMacro(path, "cell_b1"));
+    CHECK_FALSE(dewl::kit::hasMacro(path, "cell_b123"));
+    CHECK_FALSE(dewl::kit::hasMacro(path, "in_comment"));
+    CHECK_FALSE(dewl::kit::hasMacro(path, "cell_c"));
+    CHECK_FALSE(dewl::kit::hasMacro(path, "cell_d"));
+    CHECK(dewl::kit::hasMacro(dewl::kit::cellLefPath(), "sky130_fd_sc_hd__lpflow_isobufsrc_4"));
+    CHECK_FALSE(dewl::kit::hasMacro(dewl::kit::cellLefPath(), "nokit_inv_1"));
+    CHECK_THROWS_AS(dewl::kit::hasMacro("no_such_dir/missing.lef", "cell_a"), dewl::Error);
+}
+
 TEST_CASE("a cell's subcircuit is read from any netlist", "[kit]") {
     std::cout << "kit: subcircuit reader\n";
     std::string text = "* two cells\n.SUBCKT other A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"

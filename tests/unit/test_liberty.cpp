@@ -87,6 +87,35 @@ TEST_CASE("the pin reader fails on garbled or missing input", "[liberty]") {
     CHECK_THROWS_AS(dewl::views::readLibertyPins("no_such_dir/missing.lib"), dewl::Error);
 }
 
+TEST_CASE("the pin reader reads named cells alone and skips the others unread", "[liberty]") {
+    std::cout << "liberty: named cells\n";
+    std::string good = dewl::views::libertyText(library(), "dewl char --cells test");
+    auto all = dewl::views::readLibertyPins(scratch("all.lib", good));
+    REQUIRE(!all.empty());
+    std::string name = all.begin()->first;
+
+    // A cell before it, with braces in a string and a comment, and a garbled attribute that is never read
+    std::string other = "  cell (\"nokit_skipped\") {\n    area : \"{ not a number\";\n    /* } */\n"
+                        "    pin (A) { direction : input; capacitance : abc; }\n  }\n";
+    std::string text = good;
+    text.insert(text.find("  cell ("), other);
+    auto named = dewl::views::readLibertyPins(scratch("named.lib", text), {name});
+    REQUIRE(named.size() == 1);
+    CHECK(named.at(name).size() == all.at(name).size());
+    for (const auto& [pin, value] : all.at(name)) {
+        CHECK(named.at(name).at(pin).direction == value.direction);
+        CHECK(named.at(name).at(pin).riseCapacitance == value.riseCapacitance);
+        CHECK(named.at(name).at(pin).receiverFall.slews == value.receiverFall.slews);
+    }
+    CHECK(dewl::views::readLibertyPins(scratch("named.lib", text), {"nokit_absent"}).empty());
+    CHECK_THROWS_AS(dewl::views::readLibertyPins(scratch("named.lib", text)), dewl::Error);
+
+    // A skipped cell left open is still an error
+    std::string open = good;
+    open.insert(open.find("  cell ("), "  cell (\"nokit_open\") {\n    area : 1;\n");
+    CHECK_THROWS_AS(dewl::views::readLibertyPins(scratch("open.lib", open), {name}), dewl::Error);
+}
+
 TEST_CASE("lumped.json carries the keys the driver model reads", "[liberty]") {
     std::cout << "liberty: lumped.json keys\n";
     std::string text = ch::lumpedJson(library());

@@ -54,7 +54,9 @@ std::string folderWithout(const std::string& cell) {
         names.push_back(record.model.name);
         fs::copy_file(ch::cellFilePath("build/lib/tt", record.model.name), ch::cellFilePath(folder, record.model.name));
     }
-    fs::copy_file("build/lib/tt/drivers.json", folder + "/drivers.json");
+    dewl::makeFolders(folder + "/drivers");
+    for (const std::string& name : names)
+        fs::copy_file(dewl::views::driverFilePath("build/lib/tt", name), dewl::views::driverFilePath(folder, name));
 
     const dewl::kit::Corner& corner = dewl::kit::corner("tt");
     ch::LibraryWrite write;

@@ -101,11 +101,41 @@ TEST_CASE("the summed source response equals the line's own", "[net]") {
     }
 }
 
+TEST_CASE("the source response for many times equals the summed one", "[net]") {
+    std::cout << "net: source response prepared for many times\n";
+    using dewl::line::Quantity;
+
+    // Many close breakpoints, as a characterised source has, and the sparse one above. Both sums cancel ramps far
+    // larger than the response on a slow line, so they agree to rounding of those ramps.
+    Source dense;
+    for (int k = 0; k <= 120; ++k) {
+        double share = k / 120.0;
+        dense.t.push_back(0.02 + 1.6 * share * share);
+        dense.v.push_back(share < 0.9 ? share * 1.04 : 0.936 + (share - 0.9) * 0.64);
+    }
+    Source sparse{{0.0, 0.05, 0.4, 0.5, 2.0, 3.5}, {0.0, 0.1, 0.9, 1.3, 1.05, 1.0}};
+    for (const auto& [rt, ct] : {std::pair{2.5, 0.3}, std::pair{0.01, 0.0}, std::pair{50.0, 20.0}}) {
+        dewl::line::Line wire(rt, ct);
+        for (const Source* source : {&dense, &sparse}) {
+            for (auto quantity : {Quantity::FarVoltage, Quantity::NearVoltage, Quantity::NearCharge}) {
+                dewl::timing::SourceResponse prepared(wire, quantity, *source);
+                std::vector<double> times = {-1.0, 0.0, 0.02, 0.021, 0.3, 0.45, 0.5, 1.0, 1.62, 2.5, 10.0, 400.0};
+                times.insert(times.end(), source->t.begin(), source->t.end());
+                for (double t : times) {
+                    double summed = sourceResponse(wire, quantity, *source, t);
+                    CHECK_THAT(prepared(t), WithinAbs(summed, 1e-12) || WithinRel(summed, 1e-10));
+                }
+            }
+        }
+    }
+}
+
 TEST_CASE("Elmore delay and t0.9 of one net match a hand calculation", "[net]") {
     // R_T = 2 kohm, R = 1 kohm, C = 100 fF, C_L = 10 fF, so RC = 100 ps, rt = 2, ct = 0.1
     Wire wire{1e3, 100e-15, 10e-15};
     Source step{{0.0, 1e-15}, {0.0, 1.0}};
     EdgeResult edge = driveLine(2e3, step, wire, Thresholds{});
+    describeLine(edge, wire);
 
     // Elmore: R_T (C + C_L) + R (C/2 + C_L) = 220 ps + 60 ps
     CHECK_THAT(edge.elmore, WithinRel(280e-12, 1e-9));
