@@ -2,8 +2,8 @@
 # Net timing speed against transistor level
 #
 # Times `dewl net` on the user's example net beside one transistor-level ngspice run of the same net (driver and
-# load from build/extracted, the wire as a 30-stage pi ladder of dewl's R and C). Delays are printed for reference
-# only; accuracy is judged by `dewl verify nets`.
+# load from build/extracted, the wire as a 30-stage pi ladder of dewl's R and C), five pairs on one core, and prints
+# the ratio of the medians. Delays are printed for reference only; accuracy is judged by `dewl verify nets`.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -15,17 +15,14 @@ driver=sky130_fd_sc_hd__lpflow_isobufsrc_4
 load=sky130_fd_sc_hd__lpflow_inputiso1p_1
 : "${PDK_ROOT:?PDK_ROOT must be set}"
 
-for file in "$dewl" "$library/drivers.json" "$netlists/$driver.spice" "$netlists/$load.spice"; do
+for file in "$dewl" "$library/drivers/$driver.bin" "$netlists/$driver.spice" "$netlists/$load.spice"; do
     [ -e "$file" ] || { echo "net_time: $file is missing" >&2; exit 1; }
 done
 mkdir -p "$work"
 
-# Time dewl net
+# Print dewl net's own output once
 echo "net_time: dewl net $driver met2 1500um into $load"
-start=$(date +%s.%N)
 "$dewl" net --driver $driver --layer met2 --length 1500um --load $load --lib "$library" > "$work/dewl_net.txt"
-end=$(date +%s.%N)
-dewl_seconds=$(echo "$end - $start" | bc -l)
 cat "$work/dewl_net.txt"
 
 # Take the wire as dewl reads it from the technology LEF
@@ -61,16 +58,34 @@ echo "bench_delay_ps $&delay"
 .end
 DECK
 
-# Time one ngspice run of it
-echo "net_time: ngspice on the same net"
-start=$(date +%s.%N)
-(cd "$work" && ngspice -b net_time.sp > net_time.log 2>&1) || { echo "net_time: ngspice failed, see $work/net_time.log" >&2; exit 1; }
-end=$(date +%s.%N)
-ngspice_seconds=$(echo "$end - $start" | bc -l)
+# Pair five runs of each on one core, one after the other, and compare the medians
+core=${DEWL_BENCH_CORE:-0}
+pin=""
+command -v taskset >/dev/null && pin="taskset -c $core"
+runs=5
+dewl_times=()
+ngspice_times=()
+for run in $(seq 1 $runs); do
+    start=$EPOCHREALTIME
+    $pin "$dewl" net --driver $driver --layer met2 --length 1500um --load $load --lib "$library" > /dev/null
+    end=$EPOCHREALTIME
+    dewl_times+=("$(echo "$end - $start" | bc -l)")
+
+    start=$EPOCHREALTIME
+    (cd "$work" && $pin ngspice -b net_time.sp > net_time.log 2>&1) ||
+        { echo "net_time: ngspice failed, see $work/net_time.log" >&2; exit 1; }
+    end=$EPOCHREALTIME
+    ngspice_times+=("$(echo "$end - $start" | bc -l)")
+    printf "net_time: pair %d of %d, dewl net %.4f s, ngspice %.2f s\n" "$run" "$runs" "${dewl_times[-1]}" "${ngspice_times[-1]}"
+done
+median() { printf '%s\n' "$@" | sort -g | sed -n "$(( ($# + 1) / 2 ))p"; }
+dewl_seconds=$(median "${dewl_times[@]}")
+ngspice_seconds=$(median "${ngspice_times[@]}")
 delay=$(awk '$1 == "bench_delay_ps" { printf "%.2f", $2 * 1e12 }' "$work/net_time.log")
 [ -n "$delay" ] || { echo "net_time: no delay in $work/net_time.log" >&2; exit 1; }
 
 echo "transistor_level_rise_delay_ps = $delay"
-printf "dewl_net_seconds = %.3f\n" "$dewl_seconds"
-printf "ngspice_seconds = %.3f\n" "$ngspice_seconds"
-printf "speedup = %.1f\n" "$(echo "$ngspice_seconds / $dewl_seconds" | bc -l)"
+if [ -n "$pin" ]; then echo "pinned_core = $core"; else echo "pinned_core = none (no taskset)"; fi
+printf "dewl_net_median_seconds = %.4f\n" "$dewl_seconds"
+printf "ngspice_median_seconds = %.3f\n" "$ngspice_seconds"
+printf "ratio = %.0f\n" "$(echo "$ngspice_seconds / $dewl_seconds" | bc -l)"
