@@ -31,7 +31,7 @@ pi or T stages about 2.3 % is recomputed at R_T = C_T = 0 by the unit tests: 27.
 Characterisation
 ----------------
 
-``dewl char`` characterises cells at one corner into a Liberty file, ``lumped.json`` and ``drivers.json``:
+``dewl char`` characterises cells at one corner into a Liberty file and a driver model file per cell:
 
     build/dewl char --cells sky130_fd_sc_hd__lpflow_isobufsrc_4,sky130_fd_sc_hd__lpflow_inputiso1p_1,\
     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 --corner tt --netlist-dir build/extracted --out build/lib/tt -j 8
@@ -81,10 +81,9 @@ cell, per arc and per candidate go to the output folder:
      - contents
    * - ``dewl_lpflow_tt.lib``
      - the Liberty file, whose first comment names the command that wrote it
-   * - ``lumped.json``
-     - the output crossing times on lumped loads at every grid point, read by the driver fit
-   * - ``drivers.json``
-     - the driver models, with each fit net's error per slew
+   * - ``drivers/CELL.bin``
+     - each cell's driver models, the lumped waveforms their sources give and the shaped-input waveforms (see
+       below)
    * - ``cells/CELL.json``
      - each cell's whole characterised model in SI units (tables, crossings, receiver tables, leakage, area and
        limits), its corner and its remaining predicted misses
@@ -102,8 +101,9 @@ Adding a cell
 
 ``dewl char`` adds to the library already in its output folder. The cells you name are characterised and their
 driver models fitted, and every other cell of the folder is kept exactly as its model file in ``cells/`` holds it.
-The Liberty file, ``lumped.json`` and ``drivers.json`` are then written anew for all cells, in the order of dewl's
-cell catalogue, each through a temporary file, and the kept cells' entries of ``drivers.json`` are copied unchanged.
+The Liberty file is then written anew for all cells, in the order of dewl's cell catalogue, through a temporary
+file, and the named cells' model and driver model files are written beside the kept cells' files, which are left as
+they are.
 The Liberty file's first comment names the cells that were carried over. For example, the second command below
 adds the input isolation cell to the library that the first one wrote:
 
@@ -144,8 +144,16 @@ on which R_T hardly matters (short met3) from wandering. A net is timed at R_T a
 in its wire resistance. A wire shorter than the first knot takes the first knot's values, where R_T hardly
 matters, and a wire more resistive than the most resistive fit net is an error, because the model is never
 extrapolated. A fit that leaves any fit net past 3 % (or 1.2 ps) stops the command and names the arc, slew and
-net. ``drivers.json`` stores R_T per slew in kilohms, as Liberty's ``pulling_resistance_unit``, and R_T at each
-knot as a share of it.
+net. Each fit net's error per slew is written to ``char.log``.
+
+The driver model file ``drivers/CELL.bin`` keeps R_T per slew in kilohms, as Liberty's ``pulling_resistance_unit``,
+R_T at each knot as a share of it, times in ns and loads in pF, all as the machine's own doubles so that they read
+back exactly. It also keeps the lumped waveform each source gives on its grid load, worked out when the file is
+written, so a command that times a net reads the stored numbers and computes nothing before it starts. The file
+begins with a title line and ends with a checksum, and a file that is cut short, altered or written by another
+version of dewl is refused with its path. ``dewl net`` and ``dewl path`` read the driver model files of their
+driving cells alone and the Liberty groups of the cells they name, skipping every other cell group unread, so their
+start-up time does not grow with the library.
 
 Shaped inputs
 ~~~~~~~~~~~~~
@@ -161,8 +169,8 @@ as in slew and load, and the source is built from the result. The tail ratio is 
 the ramp's it is taken as the ramp, which is what a single net's input is, and past the shaped input's it is taken
 as the shaped input, because no input with a longer tail is characterised (a weak driver on a long wire gives 0.50
 to 0.52). The tail is measured at 90 % rather than closer to the rail because the driver model's far end settles
-less exactly than it crosses 80 %. ``lumped.json``, ``drivers.json`` and the cell model files keep the shaped
-input's crossing times and axes beside the ramp's, with the tail ratios. The Liberty file holds the ramp tables
+less exactly than it crosses 80 %. The driver model files and the cell model files keep the shaped input's crossing
+times and axes beside the ramp's, with the tail ratios. The Liberty file holds the ramp tables
 alone.
 
 Nets and paths
@@ -286,7 +294,7 @@ above against the locked specification rows, and plants each fault of ``tests/fa
      - cos and sin swapped in D(x)
      - ``spec:pole_error``
    * - ``rt_kohm_as_ohm``
-     - R_T read from ``drivers.json`` in kilohms as ohms
+     - R_T read from the driver model file in kilohms as ohms
      - ``spec:net_delay_error``
    * - ``driver_nmos_length``
      - the isobufsrc driver's NMOS length doubled where dewl reads the netlist, then isobufsrc_4 alone characterised

@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 bash scripts/setup.sh
-[ -s build/lib/tt/drivers.json ] || bash scripts/characterise.sh
+[ -s build/lib/tt/drivers/sky130_fd_sc_hd__lpflow_isobufsrc_4.bin ] || bash scripts/characterise.sh
 
 # Time the example net
 build/dewl net --driver sky130_fd_sc_hd__lpflow_isobufsrc_4 --layer met2 --length 1500um \

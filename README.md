@@ -23,7 +23,7 @@ This runs every test and the sign-off, exactly as CI does:
 | command | prints or writes |
 |---|---|
 | `dewl pole --rt 0.1 --ct 0.5` | sigma1 and C1 of equation (1); `--poles N` gives the first N poles and residues |
-| `dewl char --cells C1,C2 --corner tt --out build/lib/tt` | adds the cells to the library in `--out`, or replaces them there: the Liberty file, `lumped.json`, `drivers.json`, each cell's model in `cells/CELL.json`, the remaining predicted misses in `misses.txt` and the run's detail in `char.log` |
+| `dewl char --cells C1,C2 --corner tt --out build/lib/tt` | adds the cells to the library in `--out`, or replaces them there: the Liberty file, each cell's driver model in `drivers/CELL.bin` and its whole model in `cells/CELL.json`, the remaining predicted misses in `misses.txt` and the run's detail in `char.log` |
 | `dewl net --driver CELL --layer met2 --length 1500um --load CELL` | 50 % delay (cell and wire parts), 20-80 % slew, t0.9 exact and by equation (4), Elmore delay, for both edges |
 | `dewl path --cells C1,C2,C3 --wires met1:800um,met2:1500um` | each stage and the whole path delay |
 | `dewl verify poles\|nets\|paths` | the project's own comparisons, as signoff benches |
