@@ -79,13 +79,12 @@ std::vector<CellRecord> readFolder(const std::string& folder, const std::string&
     // Every file of the folder must name the same cells
     if (!fs::exists(liberty, code))
         throw Error(folder + ": " + fs::path(liberty).filename().string() + " is missing beside the library's other files");
-    if (!fs::is_directory(drivers, code))
-        throw Error(folder + ": drivers/ is missing beside the library's other files");
     std::set<std::string> libertyNames;
     for (const auto& [name, pins] : views::readLibertyPins(liberty)) libertyNames.insert(name);
     std::set<std::string> driverNames;
-    for (const auto& entry : fs::directory_iterator(drivers))
-        if (entry.path().extension() == ".bin") driverNames.insert(entry.path().stem().string());
+    if (fs::is_directory(drivers, code))
+        for (const auto& entry : fs::directory_iterator(drivers))
+            if (entry.path().extension() == ".bin") driverNames.insert(entry.path().stem().string());
     auto isReplaced = [&](const std::string& name) {
         return std::find(replaced.begin(), replaced.end(), name) != replaced.end();
     };

@@ -365,7 +365,8 @@ TEST_CASE("a folder whose files disagree or hold another corner is an error nami
                       ContainsSubstring("drivers/" + clkinv + ".bin") && ContainsSubstring("is missing"));
     std::string noDrivers = prepared("nodrivers");
     fs::remove_all(noDrivers + "/drivers");
-    CHECK_THROWS_WITH(ch::readFolder(noDrivers, "tt"), ContainsSubstring("drivers/ is missing"));
+    CHECK_THROWS_WITH(ch::readFolder(noDrivers, "tt"), ContainsSubstring(".bin is missing"));
+    CHECK(ch::readFolder(noDrivers, "tt", {isobufsrc, clkinv}).empty());
     std::string stray = prepared("stray");
     fs::copy_file(stray + "/drivers/" + clkinv + ".bin", stray + "/drivers/" + inputiso + ".bin");
     CHECK_THROWS_WITH(ch::readFolder(stray, "tt"),
