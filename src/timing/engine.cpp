@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <memory>
 #include <sstream>
 
@@ -149,23 +150,25 @@ SourceResponse::SourceResponse(const line::Line& line, line::Quantity quantity, 
     // Carry each pole's sum of slope changes times expm1(-sigma age) from one breakpoint to the next, with expm1
     // over each step so that nothing cancels. Past an exponent of 40 a term has settled, as in sourceResponse, and
     // since the sigmas rise so has every later pole's.
+    // Keep each breakpoint's live poles alone: a settled pole's sum is minus the changes before the breakpoint
     size_t poles = sigmas_.size();
-    decayed_.assign(count * poles, 0.0);
-    double earlier = 0.0;
+    rowStart_.assign(count + 1, 0);
+    earlier_.assign(count, 0.0);
     for (size_t j = 1; j < count; ++j) {
-        earlier += change_[j - 1];
+        earlier_[j] = earlier_[j - 1] + change_[j - 1];
         double step = source.t[j] - source.t[j - 1];
-        const double* previous = decayed_.data() + (j - 1) * poles;
-        double* row = decayed_.data() + j * poles;
         size_t k = 0;
         for (; k < poles && sigmas_[k] * step < 40.0; ++k) {
             double fall = std::expm1(-sigmas_[k] * step);
-            row[k] = (1.0 + fall) * previous[k] + fall * earlier;
+            decayed_.push_back((1.0 + fall) * decayed(j - 1, k) + fall * earlier_[j]);
         }
-        for (; k < poles; ++k) row[k] = -earlier;
+        rowStart_[j + 1] = decayed_.size();
     }
     settledWeight_.assign(poles + 1, 0.0);
     for (size_t k = poles; k-- > 0;) settledWeight_[k] = settledWeight_[k + 1] + residues_[k] / sigmas_[k];
+    summedChange_.assign(count, 0.0);
+    for (size_t j = 0; j < count; ++j) summedChange_[j] = (j ? summedChange_[j - 1] : 0.0) + change_[j];
+    atBreakpoint_.assign(count, std::numeric_limits<double>::quiet_NaN());
 }
 
 double SourceResponse::operator()(double t) const {
@@ -173,20 +176,27 @@ double SourceResponse::operator()(double t) const {
     if (t <= source_.t.front()) return source_.v.front() * final_;
     size_t passed = std::upper_bound(source_.t.begin(), source_.t.end(), t) - source_.t.begin();
 
-    // Ramps at their final value, less each pole's decaying part
-    double value = source_.v.front() * final_;
-    double changes = 0.0;
-    for (size_t j = 0; j < passed; ++j) {
-        value += final_ * change_[j] * (t - source_.t[j]);
-        changes += change_[j];
-    }
-    size_t poles = sigmas_.size();
-    const double* decayed = decayed_.data() + (passed - 1) * poles;
+    // The ramps at their final value sum to the source itself, less each pole's decaying part
+    double value = final_ * model::sourceValue(source_, t);
+    double changes = summedChange_[passed - 1];
     double age = t - source_.t[passed - 1];
+    size_t poles = sigmas_.size();
+    size_t last = passed - 1;
+
+    // Sum the poles' parts at a breakpoint itself once, since the probes of a crossing search fall there
+    if (age == 0.0) {
+        double& part = atBreakpoint_[last];
+        if (std::isnan(part)) {
+            size_t live = rowStart_[last + 1] - rowStart_[last];
+            part = -earlier_[last] * settledWeight_[live];
+            for (size_t k = 0; k < live; ++k) part += residues_[k] / sigmas_[k] * decayed_[rowStart_[last] + k];
+        }
+        return value - part;
+    }
     size_t k = 0;
     for (; k < poles && sigmas_[k] * age < 40.0; ++k) {
         double fall = std::expm1(-sigmas_[k] * age);
-        value -= residues_[k] / sigmas_[k] * ((1.0 + fall) * decayed[k] + fall * changes);
+        value -= residues_[k] / sigmas_[k] * ((1.0 + fall) * decayed(last, k) + fall * changes);
     }
 
     // Settled poles take their whole share

@@ -46,8 +46,17 @@ private:
     const std::vector<double>& residues_;
     double final_;
     std::vector<double> change_;     // slope change at each breakpoint
-    std::vector<double> decayed_;    // [breakpoint][pole], sum of earlier changes times expm1(-sigma age) there
+    std::vector<double> decayed_;    // live poles of each breakpoint, sum of earlier changes times expm1(-sigma age)
+    std::vector<size_t> rowStart_;   // [breakpoint], where its live poles start in decayed_
+    std::vector<double> earlier_;    // [breakpoint], slope changes before it
+
+    double decayed(size_t breakpoint, size_t pole) const {
+        size_t at = rowStart_[breakpoint] + pole;
+        return at < rowStart_[breakpoint + 1] ? decayed_[at] : -earlier_[breakpoint];
+    }
     std::vector<double> settledWeight_;  // [pole], residue over sigma summed from that pole on
+    mutable std::vector<double> atBreakpoint_;  // [breakpoint], the poles' part there, NaN until asked for
+    std::vector<double> summedChange_;   // [breakpoint], slope changes up to and with it
 };
 
 // Time one edge of a wire driven by one arc's model at the given input slew and tail ratio (0 takes a straight
