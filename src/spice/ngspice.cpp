@@ -160,4 +160,13 @@ std::string number(double value) {
     return text;
 }
 
+std::string exact(double value) {
+    char text[64];
+    for (int digits = 1; digits <= 17; ++digits) {
+        std::snprintf(text, sizeof text, "%.*g", digits, value);
+        if (std::strtod(text, nullptr) == value) break;
+    }
+    return text;
+}
+
 }  // namespace dewl::spice

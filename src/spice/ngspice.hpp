@@ -40,4 +40,8 @@ void runAll(const std::vector<std::function<void()>>& jobs, int parallel);
 // Number a double for a deck, with full precision
 std::string number(double value);
 
+// The shortest number that reads back as the same double. Times and values that a deck once computed from its
+// parameters take it, since rounding a source's breakpoint moves the run's time steps.
+std::string exact(double value);
+
 }  // namespace dewl::spice

@@ -9,6 +9,7 @@
 #include "char/characterise.hpp"
 #include "char/grid.hpp"
 #include "kit/cells.hpp"
+#include "spice/ngspice.hpp"
 #include "util/error.hpp"
 
 using Catch::Matchers::WithinAbs;
@@ -236,4 +237,13 @@ TEST_CASE("the shaped grid takes every other point with both ends", "[char]") {
     CHECK(everyOther({1, 2, 3, 4}) == std::vector<double>{1, 3, 4});
     CHECK(everyOther({1, 2}) == std::vector<double>{1, 2});
     CHECK_THROWS_AS(everyOther({1}), dewl::Error);
+}
+
+TEST_CASE("an exact deck number reads back as the same double", "[char]") {
+    std::printf("char: exact deck numbers\n");
+    CHECK(dewl::spice::exact(1e-11) == "1e-11");
+    CHECK(dewl::spice::exact(0.0) == "0");
+    for (double value : {0.1 + 0.2, 1e-11 + 5e-12 / 0.6, -2.5e-9 / 3.0, 1.8})
+        CHECK(std::stod(dewl::spice::exact(value)) == value);
+    CHECK(std::stod(dewl::spice::number(1e-11 + 5e-12 / 0.6)) != 1e-11 + 5e-12 / 0.6);
 }
