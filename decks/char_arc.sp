@@ -1,11 +1,10 @@
 * dewl characterisation of {{cell}}, {{related}} {{edge}} to {{pin}}
 {{header}}
 {{subckt}}
-.param slew={{slew}} load={{load}} tstart={{tstart}}
 Vsupply vdd 0 {vdd}
 {{sources}}
 Xdut {{connections}} {{cell}}
-Cload {{output}} 0 {load}
+Cload {{output}} 0 {{load}}
 .control
 set num_threads=1
 {{points}}

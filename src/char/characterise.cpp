@@ -236,10 +236,27 @@ InputShape lineShape(double rampTime, double slewLower, double slewUpper) {
     return shape;
 }
 
-std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, bool inputRising,
-                                      const std::vector<std::pair<double, double>>& points, double maxCapacitance,
-                                      double slewLimit, const std::string& folder, const std::string& deckName,
-                                      bool fineInput, const InputShape* shape) {
+std::vector<double> switchWave(double slew, double share, double vdd, bool inputRising, const InputShape* shape) {
+    if (!(slew > 0.0) || !(share > 0.0)) throw Error("switching input: slew and ramp share must be positive");
+    double from = inputRising ? 0.0 : vdd;
+    double to = inputRising ? vdd : 0.0;
+    std::vector<double> wave = {0.0, from};
+    if (shape) {
+        for (size_t k = 0; k < shape->times.size(); ++k) {
+            double value = inputRising ? shape->values[k] : 1.0 - shape->values[k];
+            wave.push_back(startTime + slew * shape->times[k]);
+            wave.push_back(vdd * value);
+        }
+    } else {
+        wave.insert(wave.end(), {startTime, from, startTime + slew / share, to});
+    }
+    return wave;
+}
+
+EdgeDeck edgeDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
+                  const std::vector<std::pair<double, double>>& points, double maxCapacitance, double slewLimit,
+                  bool fineInput, const InputShape* shape) {
+    if (points.empty()) throw Error(bench.cell->name + ": an edge deck needs one or more points");
     const kit::Cell& cell = *bench.cell;
     std::map<std::string, int> state = arc.sideState;
     state[arc.relatedPin] = inputRising ? 1 : 0;
@@ -250,35 +267,27 @@ std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, b
     double vdd = bench.vdd;
     double share = rampShare(bench.header, inputRising);
 
-    // Drive the switching ramp and hold the side inputs
+    // Drive the switching input at the first point's slew and hold the side inputs
     std::ostringstream sources;
-    std::string low = "0";
-    std::string high = "{vdd}";
-    if (shape) {
-        sources << "Vswitch " << node(arc.relatedPin) << " 0 PWL(0 " << (inputRising ? low : high);
-        for (size_t k = 0; k < shape->times.size(); ++k) {
-            double value = inputRising ? shape->values[k] : 1.0 - shape->values[k];
-            sources << "\n+ {tstart+slew*" << spice::number(shape->times[k]) << "} {vdd*" << spice::number(value)
-                    << "}";
-        }
-        sources << ")\n";
-    } else {
-        sources << "Vswitch " << node(arc.relatedPin) << " 0 PWL(0 " << (inputRising ? low : high) << " {tstart} "
-                << (inputRising ? low : high) << " {tstart+slew/" << spice::number(share) << "} "
-                << (inputRising ? high : low) << ")\n";
+    std::vector<double> firstWave = switchWave(points.front().first, share, vdd, inputRising, shape);
+    sources << "Vswitch " << node(arc.relatedPin) << " 0 PWL(";
+    for (size_t k = 0; k < firstWave.size(); k += 2) {
+        if (shape && k > 0) sources << "\n+";
+        sources << (k > 0 ? " " : "") << spice::exact(firstWave[k]) << " " << spice::exact(firstWave[k + 1]);
     }
+    sources << ")\n";
     for (const auto& pin : cell.inputs) {
         if (pin == arc.relatedPin) continue;
         auto side = arc.sideState.find(pin);
         if (side == arc.sideState.end()) throw Error(cell.name + ": arc " + arc.relatedPin + " has no side state for " + pin);
-        sources << "Vside_" << node(pin) << " " << node(pin) << " 0 " << (side->second ? high : low) << "\n";
+        sources << "Vside_" << node(pin) << " " << node(pin) << " 0 " << (side->second ? "{vdd}" : "0") << "\n";
     }
 
-    // Measure each point
-    std::vector<double> levels = measuredLevels(bench.header, outputRising);
+    // Measure each point, its load and input set by alter, since a reset would read the model library again
+    EdgeDeck deck;
+    deck.levels = measuredLevels(bench.header, outputRising);
     double inputThreshold = (inputRising ? bench.header.inputRise : bench.header.inputFall) / 100.0 * vdd;
     std::ostringstream commands;
-    std::vector<double> stops;
     ReceiverWindows windows = receiverWindows(bench.header, inputRising);
     for (size_t k = 0; k < points.size(); ++k) {
         double slew = points[k].first;
@@ -288,17 +297,18 @@ std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, b
 
         // Run a shaped input until it has settled; its breakpoints set the time points along the edge
         if (shape) window.stop += shape->span * slew;
-        stops.push_back(window.stop);
+        deck.stops.push_back(window.stop);
         commands << "echo \"POINT " << k << " 0\"\n"
-                 << "alterparam slew=" << spice::number(slew) << "\n"
-                 << "alterparam load=" << spice::number(load) << "\n"
-                 << "reset\n"
+                 << "alter cload = " << spice::exact(load) << "\n"
+                 << "alter @vswitch[pwl] = [";
+        for (double value : switchWave(slew, share, vdd, inputRising, shape)) commands << " " << spice::exact(value);
+        commands << " ]\n"
                  << "tran " << spice::number(window.maxStep) << " " << spice::number(window.stop) << " 0 "
                  << spice::number(window.maxStep) << "\n"
                  << "meas tran tin when v(" << node(arc.relatedPin) << ")=" << spice::number(inputThreshold) << " "
                  << (inputRising ? "rise" : "fall") << "=1\n";
-        for (size_t l = 0; l < levels.size(); ++l) {
-            double volts = (outputRising ? levels[l] : 1.0 - levels[l]) * vdd;
+        for (size_t l = 0; l < deck.levels.size(); ++l) {
+            double volts = (outputRising ? deck.levels[l] : 1.0 - deck.levels[l]) * vdd;
             commands << "meas tran c" << l << " when v(" << node(cell.output) << ")=" << spice::number(volts) << " "
                      << (outputRising ? "rise" : "fall") << "=1\n";
         }
@@ -320,16 +330,22 @@ std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, b
         {"pin", arc.pin},
         {"header", bench.modelLines.empty() ? kit::modelHeader(*bench.corner) : bench.modelLines},
         {"subckt", bench.subcircuit.text},
-        {"slew", spice::number(points.front().first)},
-        {"load", spice::number(points.front().second)},
-        {"tstart", spice::number(startTime)},
+        {"load", spice::exact(points.front().second)},
         {"sources", sources.str()},
         {"connections", connections(cell, bench.subcircuit)},
         {"output", node(cell.output)},
         {"points", commands.str()},
     };
-    std::string deck = spice::fillTemplate(spice::loadTemplate("char_arc"), fields, "char_arc");
-    spice::RunOutput output = spice::run(folder, deckName, deck);
+    deck.text = spice::fillTemplate(spice::loadTemplate("char_arc"), fields, "char_arc");
+    return deck;
+}
+
+std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, bool inputRising,
+                                      const std::vector<std::pair<double, double>>& points, double maxCapacitance,
+                                      double slewLimit, const std::string& folder, const std::string& deckName,
+                                      bool fineInput, const InputShape* shape) {
+    EdgeDeck deck = edgeDeck(bench, arc, inputRising, points, maxCapacitance, slewLimit, fineInput, shape);
+    spice::RunOutput output = spice::run(folder, deckName, deck.text);
 
     // Read every point back
     auto blocks = pointRecords(output.log, "POINT");
@@ -340,13 +356,13 @@ std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, b
         const auto& values = found->second;
         PointResult point;
         point.inputTime = need(values, "tin", output.deckPath);
-        for (size_t l = 0; l < levels.size(); ++l)
+        for (size_t l = 0; l < deck.levels.size(); ++l)
             point.crossings.push_back(need(values, "c" + std::to_string(l), output.deckPath));
         point.supplyCharge = need(values, "qsupply", output.deckPath);
         point.inputCharge = need(values, "qinput", output.deckPath);
         point.firstCharge = need(values, "qfirst", output.deckPath);
         point.secondCharge = need(values, "qsecond", output.deckPath);
-        point.stop = stops[k];
+        point.stop = deck.stops[k];
 
         results.push_back(point);
     }

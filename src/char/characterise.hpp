@@ -141,6 +141,20 @@ std::vector<double> everyOther(const std::vector<double>& axis);
 // The shape for a ramp of `rampTime` line time constants, with the slew measured between the given shares
 InputShape lineShape(double rampTime, double slewLower, double slewUpper);
 
+// Times and levels of the switching input's PWL at one slew, alternating from time zero, in volts
+std::vector<double> switchWave(double slew, double rampShare, double vdd, bool inputRising, const InputShape* shape);
+
+// Deck of points of one arc and edge, with each point's stop time and the output levels it measures. The first
+// point's load and input are written into the circuit, and every point sets its own by alter before its run.
+struct EdgeDeck {
+    std::string text;
+    std::vector<double> stops;
+    std::vector<double> levels;
+};
+EdgeDeck edgeDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
+                  const std::vector<std::pair<double, double>>& points, double maxCapacitance, double slewLimit,
+                  bool fineInput = false, const InputShape* shape = nullptr);
+
 // Simulate points of one arc and edge in one ngspice process; `fineInput` holds the step to inputStep as well. With
 // a shape, the input takes it in place of the straight ramp, stretched to each point's slew.
 std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, bool inputRising,

@@ -2,6 +2,9 @@
 #include <cmath>
 #include <cstdio>
 #include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
@@ -237,6 +240,114 @@ TEST_CASE("the shaped grid takes every other point with both ends", "[char]") {
     CHECK(everyOther({1, 2, 3, 4}) == std::vector<double>{1, 3, 4});
     CHECK(everyOther({1, 2}) == std::vector<double>{1, 2});
     CHECK_THROWS_AS(everyOther({1}), dewl::Error);
+}
+
+namespace {
+
+// Bench of the isolation buffer's A arc on a stand-in netlist, with a falling ramp of another share than the rising
+ch::Bench isolationBench() {
+    ch::Bench bench;
+    bench.cell = &dewl::kit::cell("sky130_fd_sc_hd__lpflow_isobufsrc_4");
+    bench.corner = &dewl::kit::corner("tt");
+    bench.vdd = 1.8;
+    bench.subcircuit.name = bench.cell->name;
+    bench.subcircuit.ports = {"A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"};
+    bench.subcircuit.text = ".subckt " + bench.cell->name + " A SLEEP VGND VNB VPB VPWR X\n.ends\n";
+    auto& header = bench.header;
+    header.inputRise = header.inputFall = header.outputRise = header.outputFall = 50;
+    header.slewLowerRise = 20;
+    header.slewUpperRise = 80;
+    header.slewLowerFall = 30;
+    header.slewUpperFall = 70;
+    return bench;
+}
+
+std::vector<double> numbers(const std::string& text) {
+    std::vector<double> values;
+    std::istringstream words(text);
+    std::string word;
+    while (words >> word)
+        if (word != "+") values.push_back(std::stod(word));
+    return values;
+}
+
+// The switching source's PWL in the circuit, and per point the load and PWL given to alter
+struct DeckInputs {
+    std::vector<double> circuitWave;
+    double circuitLoad = 0.0;
+    std::vector<double> loads;
+    std::vector<std::vector<double>> waves;
+    size_t resets = 0;
+};
+
+DeckInputs readDeck(const std::string& deck) {
+    DeckInputs inputs;
+    size_t open = deck.find("Vswitch a 0 PWL(");
+    REQUIRE(open != std::string::npos);
+    open = deck.find('(', open) + 1;
+    inputs.circuitWave = numbers(deck.substr(open, deck.find(')', open) - open));
+    std::istringstream lines(deck);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.rfind("Cload x 0 ", 0) == 0) inputs.circuitLoad = std::stod(line.substr(10));
+        if (line == "reset" || line.rfind("alterparam", 0) == 0) ++inputs.resets;
+        if (line.rfind("echo \"POINT", 0) == 0) inputs.waves.emplace_back();
+        if (line.rfind("alter cload = ", 0) == 0) inputs.loads.push_back(std::stod(line.substr(14)));
+        const std::string wave = "alter @vswitch[pwl] = [";
+        if (line.rfind(wave, 0) == 0) {
+            REQUIRE(!inputs.waves.empty());
+            REQUIRE(line.back() == ']');
+            inputs.waves.back() = numbers(line.substr(wave.size(), line.size() - wave.size() - 1));
+        }
+    }
+    return inputs;
+}
+
+void checkWave(const std::vector<double>& wave, const std::vector<double>& expected) {
+    REQUIRE(wave.size() == expected.size());
+    for (size_t k = 0; k < wave.size(); ++k) CHECK_THAT(wave[k], WithinRel(expected[k], 1e-15));
+}
+
+}  // namespace
+
+TEST_CASE("a grid deck sets each point's load and input ramp by alter, never by reset", "[char]") {
+    std::printf("char: grid deck point commands\n");
+    ch::Bench bench = isolationBench();
+    const auto& arc = bench.cell->arcs.front();
+    std::vector<std::pair<double, double>> points = {{100e-12, 2e-15}, {300e-12, 7e-15}};
+
+    // Rising ramps over 60 % of the swing, falling over 40 %
+    for (bool rising : {true, false}) {
+        double share = rising ? 0.6 : 0.4;
+        double from = rising ? 0.0 : 1.8;
+        double to = rising ? 1.8 : 0.0;
+        DeckInputs inputs = readDeck(ch::edgeDeck(bench, arc, rising, points, 300e-15, 1.5e-9).text);
+        CHECK(inputs.resets == 0);
+        REQUIRE(inputs.waves.size() == 2);
+        REQUIRE(inputs.loads.size() == 2);
+        CHECK(inputs.circuitWave == inputs.waves[0]);
+        CHECK(inputs.circuitLoad == inputs.loads[0]);
+        for (size_t k = 0; k < points.size(); ++k) {
+            CHECK(inputs.loads[k] == points[k].second);
+            checkWave(inputs.waves[k], {0.0, from, 10e-12, from, 10e-12 + points[k].first / share, to});
+        }
+    }
+
+    // A shaped input is stretched to each point's slew from the same start
+    auto shape = ch::lineShape(0.01, 0.2, 0.8);
+    DeckInputs shaped = readDeck(ch::edgeDeck(bench, arc, true, points, 300e-15, 1.5e-9, false, &shape).text);
+    CHECK(shaped.resets == 0);
+    REQUIRE(shaped.waves.size() == 2);
+    CHECK(shaped.circuitWave == shaped.waves[0]);
+    for (size_t k = 0; k < points.size(); ++k) {
+        REQUIRE(shaped.waves[k].size() == 2 * shape.times.size() + 2);
+        for (size_t j = 0; j < shape.times.size(); ++j) {
+            CHECK_THAT(shaped.waves[k][2 * j + 2], WithinRel(10e-12 + points[k].first * shape.times[j], 1e-15));
+            CHECK_THAT(shaped.waves[k][2 * j + 3], WithinAbs(1.8 * shape.values[j], 1e-15));
+        }
+    }
+
+    CHECK_THROWS_AS(ch::edgeDeck(bench, arc, true, {}, 300e-15, 1.5e-9), dewl::Error);
 }
 
 TEST_CASE("an exact deck number reads back as the same double", "[char]") {
