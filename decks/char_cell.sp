@@ -1,15 +1,13 @@
 * dewl leakage and load limit of {{cell}}
 {{header}}
 {{subckt}}
-.param load={{load}} ramp={{ramp}} half={{half}} tstart={{tstart}}
-.param {{levels}}
 
 * Keep gmin far below the devices' own leakage, which it would otherwise swamp
 .option gmin=1e-15
 Vsupply vdd 0 {vdd}
 {{sources}}
 Xdut {{connections}} {{cell}}
-Cload {{output}} 0 {load}
+Cload {{output}} 0 {{load}}
 
 .control
 set num_threads=1
@@ -18,8 +16,11 @@ set num_threads=1
 {{leakage}}
 
 * Bisect ln(load) for the load whose slower output edge has a 20-80 % slew of {{limit}} s
-{{pulse}}
+{{sides}}
 setplot const
+* Stretch the pulse's high time with the load, which moves its last two times
+compose base values {{pulse}}
+compose stretch values 0 0 0 0 0 0 1 0 1 0
 let lower = {{low_log}}
 let upper = {{high_log}}
 repeat {{steps}}
@@ -29,9 +30,8 @@ repeat {{steps}}
   let half = {{half_base}} + {{half_per_farad}} * cap
   let tstop = {{tstart}} + 2 * ({{ramp}} + half)
   let tmax = tstop / {{steps_per_run}}
-  alterparam load = $&cap
-  alterparam half = $&half
-  reset
+  alter cload = cap
+  alter @{{switch}}[pwl] = base + half * stretch
   tran $&tmax $&tstop 0 $&tmax
   meas tran rise_low when v({{output}})={{low_volts}} rise=1
   meas tran rise_high when v({{output}})={{high_volts}} rise=1

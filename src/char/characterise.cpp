@@ -457,16 +457,19 @@ void runCellDeck(CellRun& cell, const Options& options, Progress& progress) {
     double vdd = cell.bench.vdd;
     double ramp = options.slewLast / rampShare(cell.bench.header, true);
 
-    // Pulse every input, its levels as parameters
+    // PWL of an input that steps from one level to another and back, its high time stretched by the load
+    auto pulseWave = [&](double first, double second, double half) {
+        double times[] = {0.0, startTime, startTime + ramp, startTime + ramp + half, startTime + 2 * ramp + half};
+        double levels[] = {first, first, second, second, first};
+        std::string text;
+        for (int k = 0; k < 5; ++k) text += (k ? " " : "") + spice::exact(times[k]) + " " + spice::exact(levels[k]);
+        return text;
+    };
+
+    // Hold every input low
     std::ostringstream sources;
-    std::ostringstream levels;
-    for (const auto& pin : info.inputs) {
-        std::string v0 = "{v0_" + node(pin) + "*vdd}";
-        std::string v1 = "{v1_" + node(pin) + "*vdd}";
-        sources << "Vin_" << node(pin) << " " << node(pin) << " 0 PWL(0 " << v0 << " {tstart} " << v0
-                << " {tstart+ramp} " << v1 << " {tstart+ramp+half} " << v1 << " {tstart+2*ramp+half} " << v0 << ")\n";
-        levels << "v0_" << node(pin) << "=0 v1_" << node(pin) << "=0 ";
-    }
+    for (const auto& pin : info.inputs)
+        sources << "Vin_" << node(pin) << " " << node(pin) << " 0 PWL(" << pulseWave(0.0, 0.0, 1e-9) << ")\n";
 
     // Find leakage at each input state
     std::ostringstream leakage;
@@ -475,17 +478,17 @@ void runCellDeck(CellRun& cell, const Options& options, Progress& progress) {
         auto state = inputState(info, bits);
         leakage << "echo \"STATE " << bits << " 0\"\n";
         for (const auto& [pin, level] : state)
-            leakage << "alterparam v0_" << node(pin) << "=" << level << "\nalterparam v1_" << node(pin) << "=" << level
-                    << "\n";
-        leakage << "reset\nop\nlet leak = -i(vsupply)\nprint leak\n";
+            leakage << "alter @vin_" << node(pin) << "[pwl] = [ " << pulseWave(level * vdd, level * vdd, 1e-9)
+                    << " ]\n";
+        leakage << "op\nlet leak = -i(vsupply)\nprint leak\n";
     }
 
-    // Pulse the first arc with its side state
-    std::ostringstream pulse;
+    // Hold the first arc's side inputs
+    std::ostringstream sides;
     for (const auto& pin : info.inputs) {
-        int start = pin == arc.relatedPin ? 0 : arc.sideState.at(pin);
-        int end = pin == arc.relatedPin ? 1 : start;
-        pulse << "alterparam v0_" << node(pin) << "=" << start << "\nalterparam v1_" << node(pin) << "=" << end << "\n";
+        if (pin == arc.relatedPin) continue;
+        double level = arc.sideState.at(pin) * vdd;
+        sides << "alter @vin_" << node(pin) << "[pwl] = [ " << pulseWave(level, level, 1e-9) << " ]\n";
     }
 
     double lowLoad = 5e-15;
@@ -497,15 +500,15 @@ void runCellDeck(CellRun& cell, const Options& options, Progress& progress) {
         {"subckt", cell.bench.subcircuit.text},
         {"load", spice::number(lowLoad)},
         {"ramp", spice::number(ramp)},
-        {"half", spice::number(1e-9)},
         {"tstart", spice::number(startTime)},
-        {"levels", levels.str()},
         {"sources", sources.str()},
         {"connections", connections(info, cell.bench.subcircuit)},
         {"output", node(info.output)},
         {"leakage", leakage.str()},
         {"limit", spice::number(options.slewLimit)},
-        {"pulse", pulse.str()},
+        {"sides", sides.str()},
+        {"switch", "vin_" + node(arc.relatedPin)},
+        {"pulse", pulseWave(0.0, vdd, 0.0)},
         {"low_log", spice::number(std::log(lowLoad))},
         {"high_log", spice::number(std::log(highLoad))},
         {"steps", std::to_string(steps)},
