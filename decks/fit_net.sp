@@ -2,17 +2,15 @@
 {{header}}
 {{subckt}}
 
-.param slew=100p rseg=1 cseg=1f cload=2f
-
-* one section of the 30-stage pi ladder
+* one section of the 30-stage pi ladder, written at the first net and altered for the others
 .subckt fit_pi near far
-rwire near far {rseg}
-cnear near 0 {cseg/2}
-cfar far 0 {cseg/2}
+rwire near far {{rseg}}
+cnear near 0 {{chalf}}
+cfar far 0 {{chalf}}
 .ends
 
 vsupply vdd 0 {vdd}
-vinput in 0 pwl(0 {{input_from}} 50p {{input_from}} {50p+slew/0.6} {{input_to}})
+vinput in 0 pwl({{input}})
 {{instance}}
 
 xs1 drv n1 fit_pi
@@ -45,7 +43,7 @@ xs27 n26 n27 fit_pi
 xs28 n27 n28 fit_pi
 xs29 n28 n29 fit_pi
 xs30 n29 far fit_pi
-cload far 0 {cload}
+cload far 0 {{cload}}
 
 .control
 set num_threads=1

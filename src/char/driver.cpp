@@ -396,16 +396,38 @@ EdgeThresholds edgeThresholds(const kit::LibertyHeader& header) {
     return result;
 }
 
-// The .control lines of one transient per fit net and slew, for slews first to last (not included)
+// PWL of the driver's input ramp at one slew
+std::string fitInput(const LumpedArc& arc, double slew, double vdd) {
+    double from = arc.inputRising ? 0.0 : vdd;
+    double to = arc.inputRising ? vdd : 0.0;
+    return "0 " + spice::exact(from) + " 50p " + spice::exact(from) + " " + spice::exact(50e-12 + slew / 0.6) + " " +
+           spice::exact(to);
+}
+
+// Resistance and half capacitance of one ladder section of a fit net
+std::pair<double, double> ladderSection(const timing::Wire& wire) {
+    return {wire.resistance / ladderStages, wire.capacitance / ladderStages / 2};
+}
+
+// The .control lines of one transient per fit net and slew, for slews first to last (not included). Each net's ladder
+// and load and each slew's input are set by alter, since a reset would read the model library again.
 std::string fitRuns(const LumpedArc& arc, const std::vector<FitReference>& references,
                     const timing::Thresholds& thresholds, double inputLevel, double vdd, size_t first, size_t last) {
     auto volts = [&](double share) { return spice::number(arc.outputRising ? share * vdd : (1 - share) * vdd); };
     std::string sense = arc.outputRising ? " rise=1\n" : " fall=1\n";
     std::ostringstream runs;
-    for (size_t i = first; i < last; ++i) {
-        for (size_t n = 0; n < references.size(); ++n) {
-            const timing::Wire& wire = references[n].wire;
+    for (size_t n = 0; n < references.size(); ++n) {
+        const timing::Wire& wire = references[n].wire;
 
+        // Set the ladder's sections and the load of this net
+        auto [resistance, capacitance] = ladderSection(wire);
+        for (int stage = 1; stage <= ladderStages; ++stage)
+            runs << "alter @r.xs" << stage << ".rwire[resistance] = " << spice::exact(resistance) << "\n"
+                 << "alter @c.xs" << stage << ".cnear[capacitance] = " << spice::exact(capacitance) << "\n"
+                 << "alter @c.xs" << stage << ".cfar[capacitance] = " << spice::exact(capacitance) << "\n";
+        runs << "alter cload = " << spice::exact(wire.load) << "\n";
+
+        for (size_t i = first; i < last; ++i) {
             // Stop by count from the lumped settling time at the next grid load and the wire's own RC
             size_t j = std::lower_bound(arc.loads.begin(), arc.loads.end(), wire.capacitance + wire.load) -
                        arc.loads.begin();
@@ -413,11 +435,7 @@ std::string fitRuns(const LumpedArc& arc, const std::vector<FitReference>& refer
             double stop = 100e-12 + arc.slews[i] / 1.2 + 1.5 * settle +
                           5.0 * wire.resistance * (wire.capacitance / 2 + wire.load);
 
-            runs << "alterparam slew=" << spice::number(arc.slews[i]) << "\n"
-                 << "alterparam rseg=" << spice::number(wire.resistance / ladderStages) << "\n"
-                 << "alterparam cseg=" << spice::number(wire.capacitance / ladderStages) << "\n"
-                 << "alterparam cload=" << spice::number(wire.load) << "\n"
-                 << "reset\n"
+            runs << "alter @vinput[pwl] = [ " << fitInput(arc, arc.slews[i], vdd) << " ]\n"
                  << "tran " << spice::number(stop / 5000) << " " << spice::number(stop) << "\n"
                  << "meas tran tin when v(in)=" << spice::number(inputLevel)
                  << (arc.inputRising ? " rise=1\n" : " fall=1\n")
@@ -526,8 +544,10 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
                      {"input_edge", edgeName(arc.inputRising)},
                      {"header", kit::modelHeader(corner)},
                      {"subckt", subcircuit.text},
-                     {"input_from", arc.inputRising ? "0" : spice::number(corner.vdd)},
-                     {"input_to", arc.inputRising ? spice::number(corner.vdd) : "0"},
+                     {"input", fitInput(arc, arc.slews[first], corner.vdd)},
+                     {"rseg", spice::exact(ladderSection(arcReferences[a].front().wire).first)},
+                     {"chalf", spice::exact(ladderSection(arcReferences[a].front().wire).second)},
+                     {"cload", spice::exact(arcReferences[a].front().wire.load)},
                      {"instance", instanceLine(cell, catalogueArc(cell, arc.relatedPin), subcircuit)},
                      {"runs", fitRuns(arc, arcReferences[a], edge, inputLevel, corner.vdd, first, last)}},
                     "fit_net");
