@@ -457,7 +457,7 @@ void runCellDeck(CellRun& cell, const Options& options, Progress& progress) {
     double vdd = cell.bench.vdd;
     double ramp = options.slewLast / rampShare(cell.bench.header, true);
 
-    // PWL of an input that steps from one level to another and back, its high time stretched by the load
+    // PWL of an input that steps from one level to another, holds it for half, and steps back
     auto pulseWave = [&](double first, double second, double half) {
         double times[] = {0.0, startTime, startTime + ramp, startTime + ramp + half, startTime + 2 * ramp + half};
         double levels[] = {first, first, second, second, first};
