@@ -317,3 +317,46 @@ case that showed the fault and the test or run that now covers it.
        tail ratio (off the grid on all three axes, both shape intervals, held ends), of the tail ratio against hand
        values (ramp, exponential, the line's step response), of the shaped input, of a net that moves only through
        its tail, and of the stage slew figure (both orders, just inside and past the bound, a missing stage)
+   * - F8
+     - One ``dewl net`` on the example net took 0.46 s against 9.7 s for one transistor-level ngspice run of the same
+       net, a ratio of 21. About two thirds of it went to parsing ``drivers.json`` (6.1 MB) and ``lumped.json``
+       (1.1 MB), both read whole for three cells, so the cost grew with every cell added.
+     - medium
+     - Each cell's driver model is a file of its own, ``drivers/CELL.bin``, holding the numbers as doubles with the
+       lumped waveforms already worked out, and ending in a checksum. ``dewl net`` and ``dewl path`` read the driver
+       files of their driving cells alone and skip every Liberty cell group they do not name. ``lumped.json`` is no
+       longer kept in the library folder, whose cell model files hold the same data. On the timing side the line's
+       response is prepared once per source for the many times a crossing search asks for, an R_T and wire solved a
+       moment before is not solved again, and t0.9 and the Elmore delay are worked out for the printed edge alone.
+       The output of ``dewl net`` on the example is byte-identical to 74b9b87's. With five paired runs pinned to one
+       core, ``dewl net`` took 0.029 s (median) against 10.4 s, a ratio of 357, where 74b9b87 took 0.58 s, a ratio of
+       17 (whole-process figures, session of 2026-12-20, libraries of the same three cells). The aim of 1000 is not
+       reached. Of the instructions that remain (callgrind, 54.6 million), timing takes 61 % (the line's poles, 200
+       solved for each R_T and C_T the Ceff and receiver iterations visit, 21 %; the crossing searches 19 %), reading
+       the models 32 % (the two Liberty cell groups 13 %, the Liberty header 8 %, the technology LEF 8 %, the driver
+       file 7 %), and start-up the rest.
+     - ``test_driver_files.cpp`` (round trip, R_T in kilohms, cut, altered and foreign files), ``test_liberty.cpp``
+       (named cells read alone, a skipped cell with braces in strings and comments, a skipped cell left open),
+       ``test_net_timing.cpp`` (the prepared response against the summed one on dense and sparse sources and three
+       lines), ``test_heldout.cpp`` (the models of a named driver and load), ``test_library_folder.cpp``; the
+       ``rt_kohm_as_ohm`` fault on the new reader; ``bench/net_time.sh`` prints the ratio of medians in CI
+   * - F9
+     - Each point of a grid deck ran ``alterparam`` and then ``reset``, which reads the circuit and its model
+       library again. On the isobufsrc_4 A-rising grid deck loading took 8.8 s, ten points with ``reset`` 5.0 s more,
+       and the same ten points 0.19 s more with the load changed by ``alter``.
+     - medium
+     - Grid, refinement, shaped-input and receiver decks change the load with ``alter cload`` and the input with
+       ``alter @vswitch[pwl]``, the source's breakpoints computed in C++ and written as the shortest text that reads
+       back as the same double. The cell decks set leakage states and the load-limit pulse the same way, and the fit
+       nets alter their 30 ladder sections and load once per net and the input once per slew. No deck of ``dewl
+       char`` resets. On the isobufsrc_4 A-rising grid deck every crossing is identical to the deck with ``reset``;
+       charges integrated over the whole run move by up to 1.6e-4, which a breakpoint moved by one unit in the last
+       place does to the old deck as well. On this machine a ``reset`` costs about 0.1 s, not 0.5 s, so the grid deck
+       went from 31.6 to 19.3 s and the whole run gained less than hoped. ``dewl char`` of the three cells at tt
+       took 337.7 s before (74b9b87) and 294.6 s after (9b00bfe) with ``-j 8`` on 8 cores, and 917.6 s before and
+       TWOCORE s after under ``taskset -c 0,1`` with ``-j 2`` (session of 2026-12-20, one run each, the machine
+       otherwise lightly loaded). Most of the rest is the fit nets' transients (110 s of the 8-core run), about 1 s
+       each. The fit of R_T and match levels fell from 33.0 to 7.2 s through the prepared line response of F8.
+     - ``test_char_grid.cpp`` (a grid deck has no ``reset``, each point's ``alter`` carries its own load and the
+       ramp of its own slew and edge, the shaped breakpoints); the signoff ``rebuilt`` check of the rebuilt Liberty
+       against the committed sample (0 entries differ); CI

@@ -373,3 +373,45 @@ took from the benches. It ended with ``SIGNOFF PASS`` after 40 min 28 s, against
 
 The planted faults were caught as before: ``eq1_cos_sin`` by ``spec:pole_error`` (100 %), ``rt_kohm_as_ohm`` and
 ``driver_nmos_length`` by ``spec:net_delay_error`` (18.3 and 6.83 of the bound).
+
+Cost of characterisation and of one net
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The times below compare commit 74b9b87 with commit 9b00bfe, which keeps each cell's driver model in a file of its
+own, reads only the cells a command names, and changes each grid point's load and input by ``alter`` instead of
+reading the circuit again with ``reset``. Each was run once on the same 8-core machine in the session of 2026-12-20,
+with ``dewl char`` of the three sample cells at tt from the same extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - 74b9b87
+     - 9b00bfe
+   * - ``dewl char``, ``-j 8`` on 8 cores
+     - 337.7 s
+     - 294.6 s
+   * - ``dewl char``, ``-j 2`` under ``taskset -c 0,1``
+     - 917.6 s
+     - TWOCORE s
+   * - ``dewl net`` on your example, median of five runs pinned to one core
+     - 0.58 s
+     - 0.029 s
+   * - one transistor-level ngspice run of the same net, paired with it
+     - 10.1 s
+     - 10.4 s
+   * - ratio
+     - 17
+     - 357
+
+In the 8-core run the grids, refinement, shaped inputs and receiver points took 176.9 s, the 1024 fit-net
+transients 110.0 s and the fit of R_T and match levels 7.2 s (33.0 s before, when each crossing search summed the
+line's response afresh at every time it tried). A ``reset`` costs about 0.1 s on this machine, so doing without it
+saved about 40 ms a point (the isobufsrc_4 A-rising grid deck went from 31.6 to 19.3 s); the fit nets' transients,
+about 1 s each, are most of what is left.
+
+The ratio falls short of the aim of 1000. Of the 54.6 million instructions one ``dewl net`` now runs (callgrind),
+timing takes 61 %: the line's first 200 poles are solved for each R_T and C_T that the Ceff and receiver iterations
+visit (21 %), and the crossing searches take 19 %. Reading the models takes 32 % (the Liberty groups of the two
+cells 13 %, the Liberty header 8 %, the technology LEF 8 %, the driver model file 7 %), and start-up the rest.
+``bench/net_time.sh`` prints the same pairing in every CI run.
