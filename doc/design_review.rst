@@ -354,7 +354,7 @@ case that showed the fault and the test or run that now covers it.
        place does to the old deck as well. On this machine a ``reset`` costs about 0.1 s, not 0.5 s, so the grid deck
        went from 31.6 to 19.3 s and the whole run gained less than hoped. ``dewl char`` of the three cells at tt
        took 337.7 s before (74b9b87) and 294.6 s after (9b00bfe) with ``-j 8`` on 8 cores, and 917.6 s before and
-       TWOCORE s after under ``taskset -c 0,1`` with ``-j 2`` (session of 2026-12-20, one run each, the machine
+       852.4 s after under ``taskset -c 0,1`` with ``-j 2`` (session of 2026-12-20, one run each, the machine
        otherwise lightly loaded). Most of the rest is the fit nets' transients (110 s of the 8-core run), about 1 s
        each. The fit of R_T and match levels fell from 33.0 to 7.2 s through the prepared line response of F8.
      - ``test_char_grid.cpp`` (a grid deck has no ``reset``, each point's ``alter`` carries its own load and the

@@ -393,7 +393,7 @@ with ``dewl char`` of the three sample cells at tt from the same extracted netli
      - 294.6 s
    * - ``dewl char``, ``-j 2`` under ``taskset -c 0,1``
      - 917.6 s
-     - TWOCORE s
+     - 852.4 s
    * - ``dewl net`` on your example, median of five runs pinned to one core
      - 0.58 s
      - 0.029 s
@@ -404,9 +404,10 @@ with ``dewl char`` of the three sample cells at tt from the same extracted netli
      - 17
      - 357
 
-In the 8-core run the grids, refinement, shaped inputs and receiver points took 176.9 s, the 1024 fit-net
-transients 110.0 s and the fit of R_T and match levels 7.2 s (33.0 s before, when each crossing search summed the
-line's response afresh at every time it tried). A ``reset`` costs about 0.1 s on this machine, so doing without it
+In the 8-core run the grids, refinement, shaped inputs and receiver points took 176.9 s (190.8 s before), the 1024
+fit-net transients 110.0 s (111.1 s) and the fit of R_T and match levels 7.2 s (33.0 s, when each crossing search
+summed the line's response afresh at every time it tried). On two cores the same steps took 484.0 s (521.2 s), 355.6
+s (339.1 s) and 12.4 s (56.9 s). A ``reset`` costs about 0.1 s on this machine, so doing without it
 saved about 40 ms a point (the isobufsrc_4 A-rising grid deck went from 31.6 to 19.3 s); the fit nets' transients,
 about 1 s each, are most of what is left.
 
