@@ -7,6 +7,8 @@ namespace dewl::cli {
 
 // Each adds its subcommand and the callback that runs it
 void addPole(CLI::App& app);
+void addLadder(CLI::App& app);
+void addTable(CLI::App& app);
 void addChar(CLI::App& app);
 void addNet(CLI::App& app);
 void addPath(CLI::App& app);

@@ -8,6 +8,7 @@ int main(int argc, char** argv) {
     CLI::App app{"dewl: wire delay and cell characterisation for sky130 lpflow cells"};
     app.require_subcommand(1);
     dewl::cli::addPole(app);
+    dewl::cli::addLadder(app);
     dewl::cli::addChar(app);
     dewl::cli::addNet(app);
     dewl::cli::addPath(app);

@@ -309,4 +309,41 @@ double elmore(double rt, double ct) {
     return rt + rt * ct + 0.5 + ct;
 }
 
+T09Coefficients fitT09(const std::vector<T09Point>& points) {
+    // Minimise the sum of ((a + b x) / t - 1)^2, a linear fit in 1 / t and x / t
+    double uu = 0.0, uv = 0.0, vv = 0.0, u1 = 0.0, v1 = 0.0;
+    double first = 0.0;
+    bool spread = false;
+    for (size_t k = 0; k < points.size(); ++k) {
+        const T09Point& point = points[k];
+        checkLine(point.rt, point.ct);
+        if (!(point.t09 > 0.0) || !std::isfinite(point.t09)) throw Error("t0.9 fit: a t0.9 is not positive");
+        double x = point.rt + point.ct + point.rt * point.ct;
+        if (k == 0) first = x;
+        else if (x != first) spread = true;
+        double u = 1.0 / point.t09;
+        double v = x / point.t09;
+        uu += u * u;
+        uv += u * v;
+        vv += v * v;
+        u1 += u;
+        v1 += v;
+    }
+    if (!spread) throw Error("t0.9 fit: the points need two distinct values of rt + ct + rt ct");
+    double determinant = uu * vv - uv * uv;
+    return {(u1 * vv - v1 * uv) / determinant, (v1 * uu - u1 * uv) / determinant};
+}
+
+T09Worst worstT09Error(const std::vector<T09Point>& points, const T09Coefficients& coefficients) {
+    if (points.empty()) throw Error("t0.9 fit: no points");
+    T09Worst worst;
+    bool first = true;
+    for (const T09Point& point : points) {
+        double error = t09Formula(point.rt, point.ct, coefficients.a, coefficients.b) / point.t09 - 1.0;
+        if (first || std::fabs(error) > std::fabs(worst.error)) worst = {error, point};
+        first = false;
+    }
+    return worst;
+}
+
 }  // namespace dewl::line

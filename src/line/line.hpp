@@ -77,4 +77,27 @@ double t09Formula(double rt, double ct, double a = 1.02, double b = 2.21);
 // Elmore delay rt + rt ct + 1/2 + ct, in units of CR
 double elmore(double rt, double ct);
 
+// One t0.9 of the line (units of CR) at rt and ct
+struct T09Point {
+    double rt = 0.0;
+    double ct = 0.0;
+    double t09 = 0.0;
+};
+
+struct T09Coefficients {
+    double a = 0.0;
+    double b = 0.0;
+};
+
+// a and b of equation (4) by least squares of its relative error at every point, each point weighted alike. Fewer
+// than two distinct values of rt + ct + rt ct, or a t0.9 that is not positive, is an error.
+T09Coefficients fitT09(const std::vector<T09Point>& points);
+
+// Worst relative error of equation (4) with the given coefficients over the points, signed, and the point it is at
+struct T09Worst {
+    double error = 0.0;
+    T09Point point;
+};
+T09Worst worstT09Error(const std::vector<T09Point>& points, const T09Coefficients& coefficients);
+
 }  // namespace dewl::line
