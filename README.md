@@ -23,10 +23,12 @@ This runs every test and the sign-off, exactly as CI does:
 | command | prints or writes |
 |---|---|
 | `dewl pole --rt 0.1 --ct 0.5` | sigma1 and C1 of equation (1); `--poles N` gives the first N poles and residues |
+| `dewl ladder --rt 0.1 --ct 0 --tol 3%` | the simplest L, pi or T ladder within the REMP tolerance, its REMP and node count, and its 50 % and 90 % step-response times beside the line's; `--spice FILE` with `--layer` and `--length` (or `--r` and `--c`) writes it as a `.subckt` |
+| `dewl table --tol 10%` | the choice over the paper's R_T by C_T grid beside the paper's table 1 (at 10 % and 3 %), the agreements and every disagreement with both REMPs, the REMP histogram, and equation (4)'s coefficients refitted |
 | `dewl char --cells C1,C2 --corner tt --out build/lib/tt` | adds the cells to the library in `--out`, or replaces them there: the Liberty file, each cell's driver model in `drivers/CELL.bin` and its whole model in `cells/CELL.json`, the remaining predicted misses in `misses.txt` and the run's detail in `char.log` |
 | `dewl net --driver CELL --layer met2 --length 1500um --load CELL` | 50 % delay (cell and wire parts), 20-80 % slew, t0.9 exact and by equation (4), Elmore delay, for both edges |
 | `dewl path --cells C1,C2,C3 --wires met1:800um,met2:1500um` | each stage and the whole path delay |
-| `dewl verify poles\|nets\|paths` | the project's own comparisons, as signoff benches |
+| `dewl verify poles\|ladders\|nets\|paths` | the project's own comparisons, as signoff benches |
 
 Lengths need a unit (`1500um`, `1.5mm`). An unknown cell, layer or corner, a length with no unit or not positive, a
 load past the driver's `max_capacitance`, a garbled technology LEF or Liberty, a missing `ngspice` or a failed run
