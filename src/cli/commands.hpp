@@ -9,6 +9,7 @@ namespace dewl::cli {
 void addPole(CLI::App& app);
 void addLadder(CLI::App& app);
 void addTable(CLI::App& app);
+void addTable(CLI::App& app);
 void addChar(CLI::App& app);
 void addNet(CLI::App& app);
 void addPath(CLI::App& app);

@@ -9,6 +9,7 @@ int main(int argc, char** argv) {
     app.require_subcommand(1);
     dewl::cli::addPole(app);
     dewl::cli::addLadder(app);
+    dewl::cli::addTable(app);
     dewl::cli::addChar(app);
     dewl::cli::addNet(app);
     dewl::cli::addPath(app);

@@ -106,3 +106,47 @@ TEST_CASE("a failed ngspice run is an error naming the deck", "[input][ngspice]"
         CHECK(message.find("broken.sp") != std::string::npos);
     }
 }
+
+TEST_CASE("dewl table stands the paper's entries beside its own and fails on a missing or garbled fixture", "[input][ladder]") {
+    auto ten = runDewl("table --tol 10% --paper tests/fixtures/paper_table1.txt");
+    CHECK(ten.status == 0);
+    CHECK(ten.output.find("Agreement: ") != std::string::npos);
+    CHECK(ten.output.find("pi3  REMP -2.2639 %") != std::string::npos);
+    CHECK(ten.output.find("column 6, under the label R_T") != std::string::npos);
+    CHECK(ten.output.find("refit ") != std::string::npos);
+
+    // A tolerance the paper has no table for prints dewl's grid alone
+    auto five = runDewl("table --tol 5% --paper tests/fixtures/paper_table1.txt");
+    CHECK(five.status == 0);
+    CHECK(five.output.find("no paper entry stands beside") != std::string::npos);
+    CHECK(five.output.find("Agreement") == std::string::npos);
+
+    auto missing = runDewl("table --tol 10% --paper " + scratch("table") + "/absent.txt");
+    CHECK(missing.status != 0);
+    CHECK(missing.output.find("absent.txt") != std::string::npos);
+
+    std::string garbled = scratch("table_garbled") + "/table.txt";
+    std::string text = dewl::readFile("tests/fixtures/paper_table1.txt");
+    text.replace(text.find("\t.01\t"), 5, "\t.0l\t");
+    dewl::writeFileAtomic(garbled, text);
+    auto bad = runDewl("table --tol 10% --paper " + garbled);
+    CHECK(bad.status != 0);
+    CHECK(bad.output.find("table.txt") != std::string::npos);
+}
+
+TEST_CASE("dewl ladder refuses bad ratios, tolerances and lines", "[input][ladder]") {
+    for (const char* arguments : {"ladder --rt -1 --ct 0", "ladder --rt 0 --ct x", "ladder --rt 0 --ct 0 --tol 0%",
+                                  "ladder --rt 0 --ct 0 --tol 1e-7", "ladder --rt 0 --ct 0 --spice /tmp/x.sp",
+                                  "ladder --rt 0 --ct 0 --spice /tmp/x.sp --r 1k",
+                                  "ladder --rt 0 --ct 0 --spice /tmp/x.sp --layer met9 --length 10um",
+                                  "ladder --rt 0 --ct 0 --spice /tmp/x.sp --r 1k --c 1fF --layer met1 --length 10um"}) {
+        auto outcome = runDewl(arguments);
+        CHECK(outcome.status != 0);
+        CHECK(outcome.output.find("dewl") != std::string::npos);
+    }
+    std::string folder = scratch("ladder");
+    auto good = runDewl("ladder --rt 0 --ct 0 --tol 3% --spice " + folder + "/pi3.sp --layer met1 --length 100um");
+    CHECK(good.status == 0);
+    CHECK(good.output.find("ladder = pi3") != std::string::npos);
+    CHECK(dewl::readFile(folder + "/pi3.sp").find(".subckt dewl_pi3 near far") != std::string::npos);
+}

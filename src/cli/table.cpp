@@ -31,7 +31,7 @@ int rank(const ladder::Candidate& candidate) {
 
 std::string percent(double share) {
     char text[32];
-    std::snprintf(text, sizeof text, "%+.3f %%", 100.0 * share);
+    std::snprintf(text, sizeof text, "%+.4f %%", 100.0 * share);
     return text;
 }
 
@@ -82,6 +82,27 @@ void printT09() {
     std::printf("  the paper claims 1.1 %% where R_T, C_T <= 1 and 4 %% elsewhere\n");
 }
 
+// Agreements had another of a recognised row's 13 columns been the one left out
+void printOtherAlignments(const ladder::PaperTable& paper, const std::vector<std::vector<ladder::Choice>>& choices) {
+    size_t width = paper.rtValues.size() + 1;
+    std::vector<int> agree(width, 0);
+    for (size_t i = 0; i < paper.ctValues.size(); ++i) {
+        std::vector<std::string> row = paper.entries[i];
+        row.insert(row.begin() + (paper.unalignedColumn - 1), paper.unaligned[i]);
+        for (size_t dropped = 0; dropped < width; ++dropped) {
+            std::vector<std::string> kept = row;
+            kept.erase(kept.begin() + dropped);
+            for (size_t j = 0; j < kept.size(); ++j)
+                if (ladder::candidateName(kept[j]) == choices[i][j].candidate.name()) ++agree[dropped];
+        }
+    }
+    std::printf("  agreements had column N of the recognised rows been left out instead:");
+    for (size_t dropped = 0; dropped < width; ++dropped)
+        std::printf(" %zu: %d%s", dropped + 1, agree[dropped],
+                    static_cast<int>(dropped + 1) == paper.unalignedColumn ? " (the one left out)" : "");
+    std::printf("\n");
+}
+
 void runTable(const TableArguments& arguments) {
     double tol = parseFraction(arguments.tol);
     std::vector<ladder::PaperTable> tables = ladder::readPaperTables(arguments.paper);
@@ -121,16 +142,13 @@ void runTable(const TableArguments& arguments) {
     // Count agreements and explain each disagreement
     if (paper) {
         int agree = 0, readable = 0;
-        std::vector<std::string> unreadable, differ;
+        std::vector<std::string> differ;
         for (size_t i = 0; i < grid.size(); ++i) {
             for (size_t j = 0; j < grid.size(); ++j) {
                 double rt = grid[j], ct = grid[i];
                 std::string where = "R_T = " + axis(rt) + ", C_T = " + axis(ct);
                 std::string name = ladder::candidateName(paper->entries[i][j]);
-                if (name.empty()) {
-                    unreadable.push_back(where + ": the paper's '" + paper->entries[i][j] + "' names no candidate");
-                    continue;
-                }
+                if (name.empty()) continue;
                 ++readable;
                 const ladder::Choice& own = choices[i][j];
                 if (name == own.candidate.name()) {
@@ -142,6 +160,7 @@ void runTable(const TableArguments& arguments) {
                 std::string why;
                 if (!(std::fabs(remp) <= tol)) why = "the paper's entry lies past the tolerance";
                 else if (rank(own.candidate) < rank(theirs)) why = "both lie within; dewl tries its own first";
+                else if (std::fabs(remp) == std::fabs(own.remp)) why = "R and C have equal REMPs here; dewl takes R";
                 else why = "both lie within; of R and C dewl takes the smaller REMP";
                 differ.push_back(where + ": dewl " + own.candidate.name() + " (REMP " + percent(own.remp) +
                                  "), the paper " + name + " (REMP " + percent(remp) + "); " + why);
@@ -149,16 +168,16 @@ void runTable(const TableArguments& arguments) {
         }
         std::printf("\nAgreement: %d of %d readable entries of the paper\n", agree, readable);
         for (const std::string& note : paper->notes) std::printf("  %s\n", note.c_str());
-        for (const std::string& line : unreadable) std::printf("  %s\n", line.c_str());
+        printOtherAlignments(*paper, choices);
         std::printf("Disagreements: %zu\n", differ.size());
         for (const std::string& line : differ) std::printf("  %s\n", line.c_str());
     }
 
     // Show how close dewl's choices come to the tolerance
-    verify::Histogram histogram(-tol, tol, 10);
+    verify::Histogram histogram(-100.0 * tol, 100.0 * tol, 10);
     for (const auto& row : choices)
-        for (const ladder::Choice& choice : row) histogram.add(choice.remp);
-    std::printf("\n%s", histogram.render("REMP of dewl's " + std::to_string(histogram.total()) + " choices").c_str());
+        for (const ladder::Choice& choice : row) histogram.add(100.0 * choice.remp);
+    std::printf("\n%s", histogram.render("REMP of dewl's choices, %").c_str());
     printT09();
 }
 
