@@ -25,8 +25,108 @@ ramps. The near-end voltage and the charge drawn by the line have the same poles
 first N poles and residues. At R_T = C_T = 0 the unit tests hold sigma1 = pi^2/4 and C1 = -4/pi to 1e-9.
 
 dewl prints t0.9 both from the exact line and from equation (4), t0.9 = CR [1.02 + 2.21 (R_T + C_T + R_T C_T)], and
-the Elmore delay CR (R_T + R_T C_T + 1/2 + C_T). The paper's claim that three L stages are about 30 % off and three
-pi or T stages about 2.3 % is recomputed at R_T = C_T = 0 by the unit tests: 27.76 % and 2.26 %.
+the Elmore delay CR (R_T + R_T C_T + 1/2 + C_T).
+
+Ladders and the paper's table
+-----------------------------
+
+A circuit simulator cannot take the distributed line as it is, so the line is replaced by a lumped ladder, and the
+paper measures how good a ladder is by the relative error of its smallest pole against that of equation (1), REMP.
+``dewl ladder`` names the simplest ladder whose REMP lies within a tolerance:
+
+    build/dewl ladder --rt 0.1 --ct 0 --tol 3%
+
+It tries one stage upward, and within a stage count an L, then a pi, then a T ladder, so a pi ladder is named
+wherever a pi and a T ladder of the same size both qualify, as the paper does to save nodes. It prints the REMP with
+its sign (positive for a ladder faster than the line), the ladder's node count and, beyond the paper, the ladder's
+50 % and 90 % step-response times beside the line's, so that you can see what the REMP means in delay. For the
+example above that is pi2 at -2.79 % with three nodes, 0.4515 CR against 0.4534 CR at 50 % and 1.2630 CR against
+1.2418 CR at 90 %. Past 20 stages the command stops and names the best REMP it found. Only ladders are candidates,
+so ``--rt 100 --ct 0 --tol 3%`` names L1. With ``--spice FILE`` and the run's ``--layer`` and ``--length`` (or its
+``--r`` and ``--c``) the chosen ladder is written as ``.subckt dewl_pi2 near far``, which you can place in a deck of
+your own between the driver and the load. R_T and C_T stay outside it.
+
+``dewl table --tol 10%`` (and ``--tol 3%``) prints the choice over the paper's grid of R_T and C_T (0, 0.01, 0.1,
+0.2, 0.5, 1, 2, 5, 10, 20, 50 and 100 on each axis) with the paper's entry of table 1 (section 2) beside each of
+dewl's. Here the paper's lumped entries are candidates too, each judged by its own pole: N keeps neither the line's
+resistance nor its capacitance (R_T into C_T), R keeps its resistance alone (R_T + R into C_T), and C its
+capacitance alone (R_T into C + C_T). They are tried first, N, then R and C with the smaller REMP first, and then
+the ladders. The paper's entries come from ``tests/fixtures/paper_table1.txt``, which
+``tests/fixtures/extract_paper_table.sh`` extracts from the reference copy of the paper with the recognised text
+unchanged. The command also prints the paper's three-stage claims as dewl computes them at R_T = C_T = 0 (L3
+-27.76 %, pi3 and T3 -2.26 %, against the paper's about 30 % and 2.3 %), a histogram of the REMPs of its choices, and
+equation (4) refitted.
+
+The recognised table has 13 entries in each row under a heading of 12 R_T values and the two axis labels, with the
+label R_T standing between 0.5 and 1. dewl aligns the heading's tokens one for one with a row's entries, drops the
+labels, and leaves out the column under the label R_T, which has no value. The comparison says so, names the two
+entries recognised as a bare ``P`` (no stage count) in part a, and prints how many entries would agree had each
+other column been the one left out.
+
+The figures below come from ``dewl table --tol 10%`` and ``--tol 3%`` on the branch that added the command, in the
+session of 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tolerance
+     - agreements
+     - disagreements
+     - the paper's entry past the tolerance by dewl's REMP
+     - best agreement with another column left out
+   * - 10 %
+     - 126 of 142 readable entries
+     - 16
+     - 12
+     - 134, leaving out the 10th recognised entry of each row
+   * - 3 %
+     - 114 of 144
+     - 30
+     - 30
+     - 124, leaving out the 11th, 12th or 13th
+
+Every disagreement is listed with both REMPs, and each falls in one of three groups:
+
+* The paper's entry would miss its own tolerance by dewl's REMP. At 10 % these are 12 entries, eight of them in the
+  columns R_T = 2 and 5 (C at R_T = 2, C_T = 0.01 to 0.5 gives REMPs of 17 to 25 %), where the paper's choices fit
+  the next column to the right: leaving out an entry further right than the label raises the agreements, so the
+  recognised rows most likely hold one entry too many there rather than under the label. Of the other four, three
+  are N (R_T = 50 and 100 at C_T = 10, and R_T = C_T = 20, with REMPs of +10.01 to +12.01 %) and one is R at R_T = 1,
+  C_T = 5 (+11.85 %), where dewl names L1.
+* Both lie within the tolerance and dewl tries its own entry first: none at either tolerance.
+* R and C both lie within and dewl takes the smaller REMP: four at 10 % (R_T = 10 with C_T = 10 to 100), where the
+  paper took C. At R_T = C_T the two have equal REMPs, since (R_T + 1) C_T = R_T (1 + C_T) there, and dewl takes R.
+
+At 3 % all 30 of the paper's entries that differ lie past 3 % by dewl's REMP, by 0.0002 percentage points (N at
+R_T = 100, C_T = 50 and at R_T = 50, C_T = 100, +3.0002 %, so on the boundary to the paper's rounding) to 5.46 points
+(C at R_T = 10, C_T = 5, +8.46 %). Nine of them lie in the column R_T = 10, where the paper names C in eight and R
+in one, and dewl pi1 or L1.
+
+Equation (4) was refitted by least squares of its relative error against dewl's own t0.9 of equation (1), each of
+the 36 grid points with R_T and C_T at most 1 weighted alike:
+
+.. list-table::
+   :header-rows: 1
+
+   * - coefficients
+     - a
+     - b
+     - worst error, R_T and C_T at most 1
+     - worst error elsewhere on the grid (108 points)
+   * - the paper's
+     - 1.02
+     - 2.21
+     - +1.12 % at R_T = C_T = 0.2
+     - -4.02 % at R_T = C_T = 100
+   * - refitted
+     - 1.0206
+     - 2.2128
+     - +1.22 % at R_T = C_T = 0.2
+     - -3.90 % at R_T = C_T = 100
+
+The paper claims 1.1 % and 4 %. Its coefficients hold within 0.02 percentage points of its claims on this grid, and
+the refit, which weights the 36 points alike rather than bounding the worst, trades a slightly larger worst error in
+the region for a smaller one outside it. These figures are compared, not gated.
 
 Characterisation
 ----------------
