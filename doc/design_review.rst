@@ -32,8 +32,10 @@ First review
    * - R3
      - The lumped table entries R, C and N were all the same circuit as L1, so ``dewl table`` could never print them.
      - high
-     - Each lumped entry drops a part of the line (R keeps R alone, C keeps C alone, N keeps nothing).
-     - not yet covered: ``dewl table`` is not built (``unbuilt:table``)
+     - Each lumped entry drops a part of the line (R keeps R alone, C keeps C alone, N keeps nothing) and is judged
+       by its own pole.
+     - ``test_ladder_choice.cpp`` (at R_T = 5, C_T = 1 the poles of R, C, N and L1 are 1/6, 1/10, 1/5 and 1/12,
+       four different REMPs; R against C in both orders); ``dewl table`` prints R, C and N where they win
    * - R4
      - A held-out net past its driver's load limit or off the slew axis would make dewl extrapolate its tables.
      - medium
@@ -111,9 +113,10 @@ Second review
      - Lumped entries tried first would let ``dewl ladder --rt 100 --ct 0 --tol 3%`` name C instead of a ladder,
        and leave the SPEF with no pi ladder to write.
      - medium
-     - Not built yet. ``dewl ladder`` and the SPEF writer must choose among L, pi and T alone; the lumped entries
-       serve ``dewl table`` only.
-     - ``unbuilt:ladder``, ``unbuilt:spef``
+     - ``dewl ladder`` chooses among L, pi and T alone, and the lumped entries serve ``dewl table`` only. The SPEF
+       writer is not built yet and must take its ladder from the same choice.
+     - ``test_ladder_choice.cpp`` (``--rt 100 --ct 0 --tol 3%`` gives L1 where the table's choice gives C, and no
+       lumped choice anywhere on the grid); the SPEF side stays ``unbuilt:spef``
 
 Driver model along the wire
 ---------------------------
