@@ -72,6 +72,10 @@ std::string polesDeck(const std::vector<PzRun>& runs, const std::string& header,
 }
 
 std::vector<PzRun> parsePzLog(const std::string& log, const std::vector<PzRun>& asked) {
+    return parsePzLog(log, asked, [](const PzRun& run) { return expectedPoles(run.rt); });
+}
+
+std::vector<PzRun> parsePzLog(const std::string& log, const std::vector<PzRun>& asked, const PoleCount& count) {
     static const std::regex poleLine(R"(^\s*pole\((\d+)\)\s*=\s*([^,\s]+),(\S+)\s*$)");
 
     // Cut out ngspice's give-up warnings, which arrive on stderr and can split a pole line in two
@@ -97,9 +101,9 @@ std::vector<PzRun> parsePzLog(const std::string& log, const std::vector<PzRun>& 
                         " ct " + spice::number(last.ct) + " scale " + spice::number(last.scale) +
                         ", not the one asked for");
         if (!last.rejected.empty()) return;
-        if (static_cast<int>(last.poles.size()) != expectedPoles(last.rt))
-            last.rejected = std::to_string(last.poles.size()) + " poles, not " +
-                            std::to_string(expectedPoles(last.rt));
+        int expected = count(last);
+        if (static_cast<int>(last.poles.size()) != expected)
+            last.rejected = std::to_string(last.poles.size()) + " poles, not " + std::to_string(expected);
     };
 
     while (std::getline(lines, line)) {

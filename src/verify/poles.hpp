@@ -2,6 +2,7 @@
 #pragma once
 
 #include <cstddef>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -43,6 +44,10 @@ std::string polesDeck(const std::vector<PzRun>& runs, const std::string& header,
 // A run without 30 poles (31 with R_T > 0), all real and negative, is kept but marked rejected. ngspice's
 // warning that it gave up on a run can't be placed, so there must be no more of them than rejected runs.
 std::vector<PzRun> parsePzLog(const std::string& log, const std::vector<PzRun>& asked);
+
+// The same for another circuit, whose usable runs hold `count(run)` poles
+using PoleCount = std::function<int(const PzRun&)>;
+std::vector<PzRun> parsePzLog(const std::string& log, const std::vector<PzRun>& asked, const PoleCount& count);
 
 // sigma1 of one grid point in the line's normalised units, from its first usable run. Every usable run must
 // agree within a relative 1e-6, and a point with none is an error.
