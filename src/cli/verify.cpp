@@ -4,6 +4,7 @@
 
 #include "cli/commands.hpp"
 #include "util/error.hpp"
+#include "verify/ladders.hpp"
 #include "verify/nets.hpp"
 #include "verify/paths.hpp"
 #include "verify/poles.hpp"
@@ -43,6 +44,18 @@ void addVerify(CLI::App& app) {
     polesCommand->add_option("--folder", poles->folder, "run folder ($SIGNOFF_DIR, else build/verify-poles)");
     polesCommand->callback([poles]() {
         int status = verify::runPolesBench(*poles);
+        if (status != 0) throw CLI::RuntimeError(status);
+    });
+
+    // Ladders and the line's step times
+    auto ladders = std::make_shared<verify::LaddersOptions>();
+    auto* laddersCommand = command->add_subcommand(
+        "ladders", "dewl's ladders and the line's step times against ngspice references (a signoff bench)");
+    laddersCommand->add_option("--folder", ladders->folder, "run folder ($SIGNOFF_DIR, else build/verify-ladders)");
+    laddersCommand->add_option("-j", ladders->jobs, "ngspice runs at once")->capture_default_str()->check(
+        CLI::PositiveNumber);
+    laddersCommand->callback([ladders]() {
+        int status = verify::runLaddersBench(*ladders);
         if (status != 0) throw CLI::RuntimeError(status);
     });
 }
