@@ -30,7 +30,7 @@ constexpr int checkFactor = 4;
 // Largest relative shift of a crossing that the time-step check allows
 constexpr double checkLimit = 1e-5;
 
-// Points a transient deck holds at most, so that the 30-stage runs spread over the jobs
+// Points a deck holds at most, so that the runs spread over the jobs
 constexpr size_t deckPoints = 36;
 
 std::string environment(const char* name) {
@@ -437,7 +437,7 @@ int runLaddersBench(const LaddersOptions& options) {
     for (const auto& [key, points] : ladders) {
         auto kind = static_cast<ladder::Kind>(key.first);
         std::string name = "ladder_" + ladder::kindName(kind) + std::to_string(key.second);
-        for (Deck& deck : decksFor(name, kind, key.second, true, points, 1000)) decks.push_back(deck);
+        for (Deck& deck : decksFor(name, kind, key.second, true, points, deckPoints)) decks.push_back(deck);
     }
     std::vector<ReferencePoint> linePoints;
     for (double rt : grid)
