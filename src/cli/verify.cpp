@@ -52,6 +52,7 @@ void addVerify(CLI::App& app) {
     auto* laddersCommand = command->add_subcommand(
         "ladders", "dewl's ladders and the line's step times against ngspice references (a signoff bench)");
     laddersCommand->add_option("--folder", ladders->folder, "run folder ($SIGNOFF_DIR, else build/verify-ladders)");
+    laddersCommand->add_option("--paper", ladders->paper, "the fixture of the paper's table 1 (tests/fixtures/paper_table1.txt)");
     laddersCommand->add_option("-j", ladders->jobs, "ngspice runs at once")->capture_default_str()->check(
         CLI::PositiveNumber);
     laddersCommand->callback([ladders]() {

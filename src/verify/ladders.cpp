@@ -201,7 +201,8 @@ std::string LadderCase::name() const {
     return what + " at " + at(rt, ct) + " (" + origin + ")";
 }
 
-std::vector<LadderCase> ladderCases(const std::vector<double>& grid, const std::vector<double>& tolerances) {
+std::vector<LadderCase> ladderCases(const std::vector<double>& grid, const std::vector<double>& tolerances,
+                                    const std::vector<ladder::PaperTable>& paper) {
     std::vector<LadderCase> cases;
 
     // Take the table's ladders at each tolerance
@@ -220,6 +221,25 @@ std::vector<LadderCase> ladderCases(const std::vector<double>& grid, const std::
                 } catch (const std::exception& error) {
                     entry.failure = error.what();
                 }
+                cases.push_back(entry);
+            }
+        }
+    }
+
+    // Take the paper's own ladder entries where they name one
+    for (const ladder::PaperTable& table : paper) {
+        for (size_t i = 0; i < table.ctValues.size(); ++i) {
+            for (size_t j = 0; j < table.rtValues.size(); ++j) {
+                std::string name = ladder::candidateName(table.entries[i][j]);
+                if (name.empty()) continue;
+                ladder::Candidate candidate = ladder::parseCandidate(name);
+                if (candidate.lumped) continue;
+                LadderCase entry;
+                entry.origin = "paper " + table.part;
+                entry.kind = candidate.kind;
+                entry.stages = candidate.stages;
+                entry.rt = table.rtValues[j];
+                entry.ct = table.ctValues[i];
                 cases.push_back(entry);
             }
         }
@@ -414,7 +434,9 @@ int runLaddersBench(const LaddersOptions& options) {
     if (folder.empty()) folder = "build/verify-ladders";
 
     // List the cases and the points each ladder runs at
-    std::vector<LadderCase> cases = ladderCases(grid, options.tolerances);
+    std::vector<ladder::PaperTable> paper;
+    if (!options.paper.empty()) paper = ladder::readPaperTables(options.paper);
+    std::vector<LadderCase> cases = ladderCases(grid, options.tolerances, paper);
     std::map<std::pair<int, int>, std::vector<ReferencePoint>> ladders;
     std::vector<ReferencePoint> casePoints;
     auto addPoint = [](std::vector<ReferencePoint>& points, double rt, double ct) {

@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "ladder/ladder.hpp"
+#include "ladder/paper.hpp"
 #include "line/line.hpp"
 
 namespace dewl::verify {
@@ -27,6 +28,9 @@ struct LaddersOptions {
 
     // REMP tolerances of the tables whose ladders are checked
     std::vector<double> tolerances{0.10, 0.03};
+
+    // The fixture of the paper's table 1, whose ladder entries are checked too; empty leaves them out
+    std::string paper = "tests/fixtures/paper_table1.txt";
 
     // ngspice runs at once
     int jobs = 2;
@@ -55,7 +59,8 @@ struct LadderCase {
 
 // Every ladder that dewl table names over the grid at each tolerance (the lumped entries R, C and N left out), then
 // L3, pi3 and T3 at R_T = C_T = 0
-std::vector<LadderCase> ladderCases(const std::vector<double>& grid, const std::vector<double>& tolerances);
+std::vector<LadderCase> ladderCases(const std::vector<double>& grid, const std::vector<double>& tolerances,
+                                    const std::vector<ladder::PaperTable>& paper = {});
 
 // Transient steps of a reference run, which are all at most its length over this
 constexpr int transientSteps = 4000;

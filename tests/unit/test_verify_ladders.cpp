@@ -338,3 +338,21 @@ TEST_CASE("the ladders bench runs ngspice on a small grid", "[ladders][ngspice]"
     CHECK_THROWS_AS(dewl::verify::runLaddersBench(options), dewl::Error);
     std::filesystem::remove_all(options.folder);
 }
+
+TEST_CASE("the paper's own ladder entries join the cases, and its lumped entries do not", "[ladders]") {
+    std::cout << "ladders: the paper's entries as cases\n";
+    auto paper = dewl::ladder::readPaperTables("tests/fixtures/paper_table1.txt");
+    auto cases = dewl::verify::ladderCases(dewl::ladder::paperGrid(), {}, paper);
+    size_t fromPaper = 0;
+    bool pi2 = false;
+    for (const auto& entry : cases) {
+        if (entry.origin.rfind("paper", 0) != 0) continue;
+        ++fromPaper;
+        if (entry.origin == "paper a" && entry.rt == 0.0 && entry.ct == 0.0)
+            pi2 = entry.kind == dewl::ladder::Kind::Pi && entry.stages == 2;
+    }
+    CHECK(pi2);
+    CHECK(fromPaper > 100);
+    CHECK(fromPaper < 2 * 144);
+    CHECK(cases.size() == fromPaper + 3);
+}
