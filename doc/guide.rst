@@ -343,6 +343,13 @@ the cells are instantiated from the sign-off netlist with explicit port orders.
    * - ``poles``
      - ngspice ``.pz`` of a 30-stage pi ladder over the paper's 12 by 12 grid of R_T and C_T
      - ``worst_error_pct`` of sigma1, at most 0.1 %
+   * - ``ladders``
+     - ngspice ``.pz`` and transients of each ladder that ``dewl table`` names at 10 % and 3 %, of the paper's own
+       ladder entries and of L3, pi3 and T3 at R_T = C_T = 0, from one deck template per kind; the 30-stage pi ladder
+       over the paper's grid for the line
+     - ``remp_error_pts``, at most 0.2 percentage points; ``delay_error_pct`` (each ladder's 50 % and 90 % times)
+       and ``line_delay_error_pct`` (the line's by equation (2)), at most 0.1 %; ``t09_coefficient_error``, a and b
+       of equation (4) refitted on ngspice's t0.9 against dewl's, at most 0.01
    * - ``nets``
      - transistor-level ngspice of the 29 held-out nets of ``tests/cases/nets.csv``, both edges
      - ``delay_error_ratio`` and ``slew_error_ratio``, the worst error as a share of max(5 %, 2 ps), at most 1
@@ -371,6 +378,16 @@ sides, and a net 2 % past the load limit must make ``dewl net`` fail.
 
 Where the line's own pole search finds no pole at a grid point, the poles bench counts that point as a 100 % miss and
 names it.
+
+The ladders bench runs 263 cases (142 ladders named by ``dewl table`` at the two tolerances, 118 of the paper's and
+the three fixed ones), eight distinct ladders at 88 points, and the line at all 144 grid points. In its run on the
+branch that added it (session of 2026-12-20) ``remp_error_pts`` was 0.022 (pi3 at R_T = C_T = 0, where it is the
+30-stage ladder's own distance from the line), ``delay_error_pct`` 7.2e-5 %, ``line_delay_error_pct`` 0.0138 %
+(R_T = C_T = 0, 90 %) and ``t09_coefficient_error`` 0.00013: ngspice's t0.9 gives a = 1.020725 and b = 2.212749
+where dewl's gives 1.020591 and 2.212799. Each transient's step is at most 1/4000 of its run, and the bench first
+checks that four times as many steps move a 30-stage crossing by less than 0.001 % and that one L section meets ln 2
+and ln 10 as closely (2.5e-5 % and 1.3e-5 % in that run). A case whose choice, pole search
+or crossing fails in dewl is a named 100 % miss; a failed or unreadable ngspice run stops the bench.
 
 The paths bench also prints every stage's far-end 20-80 % slew beside the transistor-level one, their histogram as
 shares of max(5 %, 2 ps), and every stage past that bound by path, stage, cell, arc and edge. Its figure
