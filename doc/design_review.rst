@@ -363,3 +363,15 @@ case that showed the fault and the test or run that now covers it.
      - ``test_char_grid.cpp`` (a grid deck has no ``reset``, each point's ``alter`` carries its own load and the
        ramp of its own slew and edge, the shaped breakpoints); the signoff ``rebuilt`` check of the rebuilt Liberty
        against the committed sample (0 entries differ); CI
+   * - F10
+     - After F8 the planted ``rt_kohm_as_ohm`` fault (R_T read in kilohms as ohms) no longer pushed a delay past its
+       bound. In its build on a clean clone of 03ff64c ``nets.delay_error_ratio`` read 0.796 and
+       ``paths.delay_error_pct`` 4.01 %, while ``nets.slew_error_ratio`` read 5.69 and ``paths.slew_error_ratio``
+       4.69. Before F8 the reader rebuilt every lumped waveform from its source with the misread R_T, which moved the
+       delays (18.3 of the bound); now the waveforms are stored as written, and the Ceff match holds the 50 % point
+       whatever R_T is, so only the shielded part of the edge, the slew, moves.
+     - medium
+     - None in the design, which is not made weaker to catch a fault. The ``[[fault]]`` still names
+       ``spec:net_delay_error``, and the miss stands in ``signoff/pending`` as ``dewl:faults:rt_kohm_as_ohm`` with
+       these figures, so the sign-off reads OPEN until a delay row catches it.
+     - signoff's ``faults`` check in every CI run, listed
