@@ -409,7 +409,10 @@ above against the locked specification rows, and plants each fault of ``tests/fa
      - must fail
    * - ``eq1_cos_sin``
      - cos and sin swapped in D(x)
-     - ``spec:pole_error``
+     - ``spec:line_delay_error``
+   * - ``ladder_pi_to_l``
+     - all of a ladder's capacitance moved to its far node, so that a pi ladder becomes an L
+     - ``spec:ladder_delay_error``
    * - ``rt_kohm_as_ohm``
      - R_T read from the driver model file in kilohms as ohms
      - ``spec:net_delay_error``
@@ -417,6 +420,9 @@ above against the locked specification rows, and plants each fault of ``tests/fa
      - the isobufsrc driver's NMOS length doubled where dewl reads the netlist, then isobufsrc_4 alone characterised
        again into the copy's library
      - ``spec:net_delay_error``
+
+The ``rt_kohm_as_ohm`` fault is caught in slew but no longer in delay (design review F10), so it stands in
+``signoff/pending`` and the sign-off reads OPEN rather than PASS while it does.
 
 The ``driver_nmos_length`` fault's build rebuilds dewl and adds isobufsrc_4 again to the copy's ``build/lib/tt``,
 which keeps the other cells as the clean build wrote them, and it prints the time of each step.
