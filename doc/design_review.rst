@@ -99,10 +99,13 @@ Second review
      - No CI step or spec row holds the SPEF, SDF, ladder, REMP or t0.9 results, so a SPEF written in the wrong
        unit or the pi-to-L fault would pass.
      - high
-     - Not built yet. Each of these parts comes with its own bench and spec row, and the pi-to-L fault is aimed at
-       the OpenSTA path row with the SPEF.
-     - ``unbuilt:spef``, ``unbuilt:sdf``, ``unbuilt:opensta_agreement``, ``unbuilt:ladder_responses``,
-       ``unbuilt:t09_refit``, ``unbuilt:fault_pi_to_l``
+     - Each of these parts comes with its own bench and spec row. The ladders, REMP and t0.9 are held by the
+       ``ladders`` bench and its four rows, and the pi-to-L fault (``ladder_pi_to_l``) fails
+       ``spec:ladder_delay_error``. SPEF and SDF are not built yet, and the same fault must then fail the OpenSTA
+       path row with the SPEF too.
+     - the ``ladders`` bench (``ladder_remp_error``, ``ladder_delay_error``, ``line_delay_error``,
+       ``t09_coefficient_error``) and the faults ``ladder_pi_to_l`` and ``eq1_cos_sin``; ``unbuilt:spef``,
+       ``unbuilt:sdf``, ``unbuilt:opensta_agreement``
    * - S2
      - References that take wire R and C from dewl's own technology LEF reader would hide an error in that reader.
      - high

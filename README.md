@@ -34,6 +34,36 @@ Lengths need a unit (`1500um`, `1.5mm`). An unknown cell, layer or corner, a len
 load past the driver's `max_capacitance`, a garbled technology LEF or Liberty, a missing `ngspice` or a failed run
 stops the command with a message that names the input, and no output file is left half written.
 
+## Ladders
+
+`dewl ladder` names the simplest ladder for a line behind R_T and loaded by C_T, and can write it for your own deck:
+
+    $ build/dewl ladder --rt 0.1 --ct 0 --tol 3% --spice pi2.sp --layer met2 --length 1500um
+    rt = 0.1, ct = 0, tolerance 3 %
+    ladder = pi2
+    remp = -2.7875 %
+    nodes = 3
+
+    step response     ladder (CR)     line (CR)   difference
+    50 %                0.451522      0.453374     -0.408 %
+    90 %                1.263046      1.241755     +1.715 %
+
+    wrote pi2.sp (.subckt dewl_pi2 near far)
+
+`dewl table --tol 3%` sets dewl's choice at every point of the paper's grid beside table 1 of the paper, run from
+the repository's root because it reads `tests/fixtures/paper_table1.txt` (or give `--paper FILE`). Its output
+begins with the paper's three-stage claims as dewl computes them and ends with the agreement count, every
+disagreement with both REMPs, a histogram of REMPs and equation (4) refitted:
+
+    The paper's claims at R_T = C_T = 0 (section 2), as dewl computes them
+      L3   REMP -27.7555 % (the paper: about 30 %)
+      pi3  REMP -2.2639 % (the paper: about 2.3 %)
+      T3   REMP -2.2639 % (the paper: about 2.3 %)
+    ...
+    Agreement: 114 of 144 readable entries of the paper
+
+The user guide explains each disagreement.
+
 ## Tools
 
 dewl needs these tools on the machine, besides the Debian packages that `scripts/setup.sh` installs (cmake, g++,
