@@ -7,6 +7,7 @@
 #include "char/library.hpp"
 #include "cli/commands.hpp"
 #include "cli/timing_options.hpp"
+#include "cli/views_out.hpp"
 #include "kit/cells.hpp"
 #include "kit/corner.hpp"
 #include "timing/models.hpp"
@@ -18,7 +19,7 @@ namespace dewl::cli {
 
 namespace {
 
-struct NetOptions : TimingOptions {
+struct NetOptions : TimingOptions, ViewOptions {
     std::string driver;
     std::string pin = "A";
     std::string layer;
@@ -101,6 +102,21 @@ void runNet(const NetOptions& options) {
     row("t0.9 equation (4) (ps)", [](const timing::NetResult& r) { return number(r.edge.t09Formula * 1e12, 2); });
     row("t0.9 exact line (ps)", [](const timing::NetResult& r) { return number(r.edge.t09Exact * 1e12, 2); });
     row("Elmore (ps)", [](const timing::NetResult& r) { return number(r.edge.elmore * 1e12, 2); });
+
+    // Write the views, loads on their own output ports
+    views::Design design;
+    design.top = "dewl_net";
+    design.program = "dewl net";
+    design.instances.push_back(viewInstance("u_driver", driver, options.pin, "in", "wire_1"));
+    std::vector<std::string> loadNames;
+    for (int k = 1; k <= options.loads; ++k) {
+        std::string index = std::to_string(k);
+        design.instances.push_back(viewInstance("u_load_" + index, load, options.loadPin, "wire_1", "out_" + index));
+        loadNames.push_back("u_load_" + index);
+        design.outputs.push_back("out_" + index);
+    }
+    design.wires.push_back(viewWire("wire_1", "u_driver", loadNames, results[0], results[1]));
+    writeViews(options, design);
 }
 
 }  // namespace
@@ -118,6 +134,7 @@ void addNet(CLI::App& app) {
     command->add_option("--slew", options->slew, "driver input 20-80 % transition (100ps)");
     addTimingOptions(command, *options,
                      "capacitance on each load cell's own output (2fF; the smallest grid load by default)");
+    addViewOptions(command, *options, "build/views/net");
     command->callback([options]() { runNet(*options); });
 }
 

@@ -8,6 +8,7 @@
 #include "char/library.hpp"
 #include "cli/commands.hpp"
 #include "cli/timing_options.hpp"
+#include "cli/views_out.hpp"
 #include "kit/cells.hpp"
 #include "kit/corner.hpp"
 #include "timing/models.hpp"
@@ -19,7 +20,7 @@ namespace dewl::cli {
 
 namespace {
 
-struct PathOptions : TimingOptions {
+struct PathOptions : TimingOptions, ViewOptions {
     std::string cells;
     std::string wires;
     std::string pins;
@@ -79,10 +80,16 @@ void runPath(const PathOptions& options) {
     // Put the option's load on the last cell's own output
     stages.back().loadOutput = loadOutputOf(options);
 
+    // Time both input edges, as the views need both, and print those asked for
+    std::vector<timing::PathResult> paths;
+    for (bool rising : {true, false}) {
+        stages.front().inputRising = rising;
+        paths.push_back(timing::timePath(models, stages));
+    }
+
     std::cout << "corner " << corner.name << ", input slew " << number(slew * 1e12, 1) << " ps\n";
     for (bool rising : edges) {
-        stages.front().inputRising = rising;
-        timing::PathResult path = timing::timePath(models, stages);
+        const timing::PathResult& path = paths[rising ? 0 : 1];
         std::cout << "\npath input " << (rising ? "rise" : "fall") << "\n";
         char line[256];
         std::snprintf(line, sizeof line, "%-6s %-40s %-14s %-5s %10s %8s %10s %10s %10s %10s %8s\n", "stage", "driver",
@@ -106,6 +113,28 @@ void runPath(const PathOptions& options) {
                   << " passes\n";
         std::cout << "path delay (ps) = " << number(path.delay * 1e12, 2) << "\n";
     }
+
+    // Write the views, each wire's edges by its load pin's edge
+    views::Design design;
+    design.top = "dewl_path";
+    design.program = "dewl path";
+    size_t count = cells.size();
+    for (size_t k = 0; k < count; ++k) {
+        std::string inputNet = k == 0 ? "in" : "wire_" + std::to_string(k);
+        std::string outputNet = k + 1 == count ? "out" : "wire_" + std::to_string(k + 1);
+        design.instances.push_back(
+            viewInstance("u_" + std::to_string(k + 1), kit::cell(cells[k]), pins[k], inputNet, outputNet));
+    }
+    design.outputs = {"out"};
+    for (size_t k = 0; k + 1 < count; ++k) {
+        const timing::NetResult& first = paths[0].results[k];
+        const timing::NetResult& second = paths[1].results[k];
+        bool firstRises = first.edge.outputRising;
+        design.wires.push_back(viewWire("wire_" + std::to_string(k + 1), "u_" + std::to_string(k + 1),
+                                        {"u_" + std::to_string(k + 2)}, firstRises ? first : second,
+                                        firstRises ? second : first));
+    }
+    writeViews(options, design);
 }
 
 }  // namespace
@@ -120,6 +149,7 @@ void addPath(CLI::App& app) {
     command->add_option("--edge", options->edge, "first input edge, rise or fall (both by default)");
     addTimingOptions(command, *options,
                      "capacitance on the last cell's own output (the smallest grid load by default)");
+    addViewOptions(command, *options, "build/views/path");
     command->callback([options]() { runPath(*options); });
 }
 
