@@ -13,7 +13,11 @@ read_spef $spef
 dewl_report_paths
 
 # Report each wire as read
-foreach net [lsort [get_full_name [get_nets wire_*]]] {
+set nets {}
+foreach object [get_nets wire_*] {
+  lappend nets [get_full_name $object]
+}
+foreach net [lsort $nets] {
   puts "dewl sta: net $net"
   report_net -digits 6 $net
 }

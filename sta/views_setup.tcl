@@ -35,7 +35,11 @@ set_load $::env(DEWL_LOAD) [all_outputs]
 
 # Report both input edges to every output
 proc dewl_report_paths {} {
-  foreach port [lsort [get_full_name [all_outputs]]] {
+  set ports {}
+  foreach object [all_outputs] {
+    lappend ports [get_full_name $object]
+  }
+  foreach port [lsort $ports] {
     foreach edge {rise fall} {
       puts "dewl sta: in $edge to $port"
       report_checks -${edge}_from [get_ports in] -to [get_ports $port] -path_delay max \
