@@ -107,11 +107,12 @@ void runNet(const NetOptions& options) {
     views::Design design;
     design.top = "dewl_net";
     design.program = "dewl net";
-    design.instances.push_back(viewInstance("u_driver", driver, options.pin, "in", "wire_1"));
+    design.instances.push_back(views::timedInstance("u_driver", driver, options.pin, "in", "wire_1"));
     std::vector<std::string> loadNames;
     for (int k = 1; k <= options.loads; ++k) {
         std::string index = std::to_string(k);
-        design.instances.push_back(viewInstance("u_load_" + index, load, options.loadPin, "wire_1", "out_" + index));
+        design.instances.push_back(
+            views::timedInstance("u_load_" + index, load, options.loadPin, "wire_1", "out_" + index));
         loadNames.push_back("u_load_" + index);
         design.outputs.push_back("out_" + index);
     }

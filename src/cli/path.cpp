@@ -123,7 +123,7 @@ void runPath(const PathOptions& options) {
         std::string inputNet = k == 0 ? "in" : "wire_" + std::to_string(k);
         std::string outputNet = k + 1 == count ? "out" : "wire_" + std::to_string(k + 1);
         design.instances.push_back(
-            viewInstance("u_" + std::to_string(k + 1), kit::cell(cells[k]), pins[k], inputNet, outputNet));
+            views::timedInstance("u_" + std::to_string(k + 1), kit::cell(cells[k]), pins[k], inputNet, outputNet));
     }
     design.outputs = {"out"};
     for (size_t k = 0; k + 1 < count; ++k) {

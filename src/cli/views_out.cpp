@@ -17,23 +17,6 @@ void addViewOptions(CLI::App* command, ViewOptions& options, const std::string& 
     command->add_option("--tol", options.tol, "REMP tolerance of the SPEF pi ladders (3%)");
 }
 
-views::Instance viewInstance(const std::string& name, const kit::Cell& cell, const std::string& pin,
-                             const std::string& inputNet, const std::string& outputNet) {
-    for (const kit::Arc& arc : cell.arcs) {
-        if (arc.relatedPin != pin || arc.pin != cell.output) continue;
-        views::Instance item{name, cell.name, pin, inputNet, cell.output, outputNet, {}};
-        for (const std::string& input : cell.inputs) {
-            if (input == pin) continue;
-            auto side = arc.sideState.find(input);
-            if (side == arc.sideState.end())
-                throw Error(cell.name + ": the arc from " + pin + " gives no level for " + input);
-            item.ties[input] = side->second;
-        }
-        return item;
-    }
-    throw Error(cell.name + ": no arc from " + pin + " to " + cell.output);
-}
-
 views::Wire viewWire(const std::string& name, const std::string& driver, const std::vector<std::string>& loads,
                      const timing::NetResult& rise, const timing::NetResult& fall) {
     if (!rise.edge.outputRising || fall.edge.outputRising)

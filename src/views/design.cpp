@@ -28,6 +28,23 @@ void checkEdge(const WireEdge& edge, const std::string& wire, const std::string&
 
 }  // namespace
 
+Instance timedInstance(const std::string& name, const kit::Cell& cell, const std::string& pin,
+                       const std::string& inputNet, const std::string& outputNet) {
+    for (const kit::Arc& arc : cell.arcs) {
+        if (arc.relatedPin != pin || arc.pin != cell.output) continue;
+        Instance item{name, cell.name, pin, inputNet, cell.output, outputNet, {}};
+        for (const std::string& input : cell.inputs) {
+            if (input == pin) continue;
+            auto side = arc.sideState.find(input);
+            if (side == arc.sideState.end())
+                throw Error(cell.name + ": the arc from " + pin + " gives no level for " + input);
+            item.ties[input] = side->second;
+        }
+        return item;
+    }
+    throw Error(cell.name + ": no arc from " + pin + " to " + cell.output);
+}
+
 const Instance& instance(const Design& design, const std::string& name) {
     for (const Instance& item : design.instances)
         if (item.name == name) return item;

@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "kit/cells.hpp"
+
 namespace dewl::views {
 
 // A cell with one timed arc from `input` to `output`; every other input is tied to a constant level
@@ -45,6 +47,11 @@ struct Design {
     std::vector<Wire> wires;
     std::vector<std::string> outputs;
 };
+
+// An instance timed from `pin` to the cell's output, its other inputs tied to the side state of that arc in the
+// cell catalogue; a pin with no arc, or an input the arc gives no level for, is an error
+Instance timedInstance(const std::string& name, const kit::Cell& cell, const std::string& pin,
+                       const std::string& inputNet, const std::string& outputNet);
 
 // A design with no wire, an unknown or unconnected instance, or a figure that is not finite and positive where it
 // must be is an error naming it
