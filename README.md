@@ -26,13 +26,40 @@ This runs every test and the sign-off, exactly as CI does:
 | `dewl ladder --rt 0.1 --ct 0 --tol 3%` | the simplest L, pi or T ladder within the REMP tolerance, its REMP and node count, and its 50 % and 90 % step-response times beside the line's; `--spice FILE` with `--layer` and `--length` (or `--r` and `--c`) writes it as a `.subckt` |
 | `dewl table --tol 10%` | the choice over the paper's R_T by C_T grid beside the paper's table 1 (at 10 % and 3 %), the agreements and every disagreement with both REMPs, the REMP histogram, and equation (4)'s coefficients refitted |
 | `dewl char --cells C1,C2 --corner tt --out build/lib/tt` | adds the cells to the library in `--out`, or replaces them there: the Liberty file, each cell's driver model in `drivers/CELL.bin` and its whole model in `cells/CELL.json`, the remaining predicted misses in `misses.txt` and the run's detail in `char.log` |
-| `dewl net --driver CELL --layer met2 --length 1500um --load CELL` | 50 % delay (cell and wire parts), 20-80 % slew, t0.9 exact and by equation (4), Elmore delay, for both edges |
-| `dewl path --cells C1,C2,C3 --wires met1:800um,met2:1500um` | each stage and the whole path delay |
+| `dewl net --driver CELL --layer met2 --length 1500um --load CELL` | 50 % delay (cell and wire parts), 20-80 % slew, t0.9 exact and by equation (4), Elmore delay, for both edges; writes `dewl_net.v`, `.spef` and `.sdf` into `--out` (build/views/net) |
+| `dewl path --cells C1,C2,C3 --wires met1:800um,met2:1500um` | each stage and the whole path delay; writes `dewl_path.v`, `.spef` and `.sdf` into `--out` (build/views/path) |
 | `dewl verify poles\|ladders\|nets\|paths` | the project's own comparisons, as signoff benches |
 
 Lengths need a unit (`1500um`, `1.5mm`). An unknown cell, layer or corner, a length with no unit or not positive, a
 load past the driver's `max_capacitance`, a garbled technology LEF or Liberty, a missing `ngspice` or a failed run
 stops the command with a message that names the input, and no output file is left half written.
+
+## Views for OpenSTA
+
+`dewl net` and `dewl path` write the timed net as structural Verilog, SPEF and SDF, so that you can read it into
+OpenSTA beside dewl's Liberty. The Verilog has the input port `in`, the wires `wire_1`, `wire_2` ... and one output
+port per last cell (`out_1` ... for dewl net, `out` for dewl path), with every side input such as SLEEP tied to the
+level that sensitises the timed arc. The SPEF is in ns, fF and ohm and gives each wire its own resistance and
+capacitance as the smallest pi ladder whose REMP lies within `--tol` (3 % by default) at the R_T and C_T of both
+edges. Pin capacitances are left to the Liberty. The SDF is in ps with four decimals and carries dewl's cell delay of
+each driver as an IOPATH and its wire delay to each load pin as an INTERCONNECT, rise and fall by output edge.
+
+`sta/spef.tcl` reads the Liberty, the Verilog and the SPEF, so OpenSTA computes the delays itself, and `sta/sdf.tcl`
+reads the SDF instead, so the path carries dewl's own delays. Both take their inputs from the environment, and both
+report in ns and pF. For the example net, you run:
+
+    build/dewl net --driver sky130_fd_sc_hd__lpflow_isobufsrc_4 --layer met2 --length 1500um \
+        --load sky130_fd_sc_hd__lpflow_inputiso1p_1 --out build/views/net
+    export DEWL_LIBERTY=build/lib/tt/dewl_lpflow_tt.lib DEWL_DIR=build/views/net DEWL_TOP=dewl_net
+    export DEWL_SLEW=0.1 DEWL_LOAD=0.0005
+    sta -no_init -exit sta/spef.tcl
+    sta -no_init -exit sta/sdf.tcl
+
+DEWL_SLEW is the `--slew` you gave dewl (in ns), and DEWL_LOAD is the load cell output that dewl net prints (in pF).
+Each script prints `report_checks` from `in` rising and falling to every output, and the SPEF script also prints
+`report_net` of each wire. Compare the arrival time at the load pin (`u_load_1/A`) with dewl's delay. The cell after
+it is timed by OpenSTA from the Liberty in both scripts, and in the SDF script it sees the driver's slew, because
+SDF carries no slew.
 
 ## Tools
 
@@ -45,7 +72,7 @@ Eigen, CLI11, nlohmann-json and Catch2):
 | the sky130A kit under `$PDK_ROOT` | device models, technology LEF, cell layouts and the Liberty headers |
 | `signoff` | the project's sign-off, and the extraction of the cells' layouts (`signoff extract`) |
 | Yosys | mapping a small design onto every Liberty dewl writes |
-| OpenSTA (`sta`) | reading the Liberty files, inside `signoff run` |
+| OpenSTA (`sta`) | reading the Liberty files, inside `signoff run`, and the scripts in `sta/` |
 
 The sign-off is `signoff run signoff/dewl.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. What is
 not built or not met yet is listed in `signoff/pending`, which the test command prints.
@@ -59,5 +86,6 @@ not built or not met yet is listed in `signoff/pending`, which the test command 
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, the project's own cases, planted faults |
 | `synth/` | the Yosys mapping check |
+| `sta/` | OpenSTA scripts for the views of dewl net and dewl path |
 | `doc/` | the user guide and the design review |
 | `lib/` | a small Liberty sample, generated by `dewl char` |
