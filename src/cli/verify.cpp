@@ -8,6 +8,7 @@
 #include "verify/nets.hpp"
 #include "verify/paths.hpp"
 #include "verify/poles.hpp"
+#include "verify/sta.hpp"
 
 namespace dewl::cli {
 
@@ -36,6 +37,21 @@ void addVerify(CLI::App& app) {
     pathsCommand->add_option("-j", paths->jobs, "ngspice runs at once")->capture_default_str()->check(
         CLI::PositiveNumber);
     pathsCommand->callback([paths]() { verify::runPathsBench(*paths, std::cout); });
+
+    // OpenSTA on the written views
+    auto sta = std::make_shared<verify::StaOptions>();
+    auto* staCommand = command->add_subcommand(
+        "sta", "OpenSTA on dewl's Liberty, SPEF and SDF against ngspice and dewl (a signoff bench)");
+    staCommand->add_option("--nets", sta->nets, "held-out nets, of which the bench takes one a driver, pin and layer")
+        ->capture_default_str();
+    staCommand->add_option("--paths", sta->paths, "held-out paths")->capture_default_str();
+    staCommand->add_option("--lib", sta->models, "folder of the Liberty and driver models (build/lib/CORNER)");
+    staCommand->add_option("--spef-script", sta->spefScript, "OpenSTA script on Liberty, Verilog and SPEF")
+        ->capture_default_str();
+    staCommand->add_option("--sdf-script", sta->sdfScript, "OpenSTA script on Liberty, Verilog and SDF")
+        ->capture_default_str();
+    staCommand->add_option("-j", sta->jobs, "ngspice runs at once")->capture_default_str()->check(CLI::PositiveNumber);
+    staCommand->callback([sta]() { verify::runStaBench(*sta, std::cout); });
 
     // Poles of equation (1)
     auto poles = std::make_shared<verify::PolesOptions>();

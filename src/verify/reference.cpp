@@ -69,6 +69,17 @@ std::string measures(const ReferenceCase& reference, bool inputRising, double vd
              << edgeWord(outputRising) << "=1\n";
         stageInputRising = outputRising;
     }
+
+    // Reach through the first load cell's wrapper to its output
+    if (reference.loadOutput) {
+        if (reference.loads.empty() || reference.lumpedPins > 0.0)
+            throw Error(reference.name + ": the load cell output needs a load cell");
+        const ReferenceLoad& load = reference.loads.front();
+        bool outputRising = referenceArc(load.cell, load.pin).inverting ? !stageInputRising : stageInputRising;
+        text << "meas tran " << (inputRising ? "output_r" : "output_f") << " trig v(in) val=" << half << " "
+             << edgeWord(inputRising) << "=1 targ v(xload1.out) val=" << half << " " << edgeWord(outputRising)
+             << "=1\n";
+    }
     return text.str();
 }
 
@@ -120,6 +131,7 @@ ReferenceEdge readEdge(const std::map<std::string, double>& values, const Refere
         double high = figure(values, measureName("high", i, inputRising), deck);
         edge.slew.push_back(std::fabs(high - low));
     }
+    if (reference.loadOutput) edge.loadOutput = figure(values, inputRising ? "output_r" : "output_f", deck);
     return edge;
 }
 

@@ -71,6 +71,7 @@ struct ReferenceCase {
     int sections = 30;           // pi sections per wire, 30 or 60
     double maxStep = 1e-12;      // transient maximum step
     double lumpedPins = 0.0;     // F, a capacitor in place of the load cells when positive
+    bool loadOutput = false;     // also measure the first load cell's own output
 };
 
 // Crossings of one input edge, seconds from the input's 50 % point
@@ -79,6 +80,7 @@ struct ReferenceEdge {
     std::vector<double> cellDelay;  // stage input 50 % to the stage cell's output 50 %
     std::vector<double> arrival;    // path input 50 % to each stage's far end 50 %
     std::vector<double> slew;       // 20-80 % at each stage's far end
+    double loadOutput = 0.0;        // path input 50 % to the first load cell's output 50 %, when measured
     double delay() const { return arrival.back(); }
     double farSlew() const { return slew.back(); }
 };
