@@ -520,13 +520,15 @@ void runStaBench(const StaOptions& options, std::ostream& out) {
 
     // Compare every case and edge
     std::vector<StaComparison> spefRows, sdfRows, rcRows, arnoldiRows, stageRows, arnoldiStageRows;
+    std::vector<size_t> portRows;  // the row of each case and edge that the table shows
     char line[256];
     out << "OpenSTA " << "on dewl's Liberty and written views at corner " << inputs.corner << "\n"
         << "The SPEF route is timed to each output port, the load cell's own output on "
         << format("%.1f fF", kOutputLoad * 1e15) << ", and compared with\n"
         << "ngspice at that cell's output. The SDF route is timed to each stage's load pin and compared with dewl's\n"
         << "own arrival there, because the load cell past the last pin has no SDF entry.\n\n";
-    std::snprintf(line, sizeof line, "%-40s %-4s %-9s %10s %10s %10s %10s\n", "case", "in", "port", "ngspice",
+    out << "Delay to the output port (ps), the worst of several equal ports shown, every port gated\n";
+    std::snprintf(line, sizeof line, "%-40s %-4s %-11s %10s %10s %10s %10s\n", "case", "in", "port", "ngspice",
                   "spef", "arnoldi", "error %");
     out << line;
     for (size_t i = 0; i < cases.size(); ++i) {
@@ -537,17 +539,22 @@ void runStaBench(const StaOptions& options, std::ostream& out) {
             const std::vector<timing::NetResult>& stages = predicted[2 * i + (rising ? 0 : 1)];
             std::string what = item.name + " " + edgeName(rising);
 
-            // Output ports against the load cell's output in ngspice
+            // Output ports against the load cell's output in ngspice, one table row for the worst port
+            size_t shown = spefRows.size();
             for (const std::string& port : item.outputs) {
                 const StaPath& spef = findPath(results[i].spef, port, rising, folder + "/spef.log");
                 const StaPath& arnoldi = findPath(results[i].arnoldi, port, rising, folder + "/arnoldi.log");
                 spefRows.push_back({what + " at " + port, spef.arrival, reference.loadOutput});
                 arnoldiRows.push_back({what + " at " + port, arnoldi.arrival, reference.loadOutput});
-                std::snprintf(line, sizeof line, "%-40s %-4s %-9s %10.2f %10.2f %10.2f %10.3f\n", item.name.c_str(),
-                              edgeName(rising).c_str(), port.c_str(), reference.loadOutput * 1e12,
-                              spef.arrival * 1e12, arnoldi.arrival * 1e12, spefRows.back().pct());
-                out << line;
+                if (spefRows.back().pct() > spefRows[shown].pct()) shown = spefRows.size() - 1;
             }
+            portRows.push_back(shown);
+            std::string port = spefRows[shown].what.substr(what.size() + 4);
+            if (item.outputs.size() > 1) port += " of " + std::to_string(item.outputs.size());
+            std::snprintf(line, sizeof line, "%-40s %-4s %-11s %10.2f %10.2f %10.2f %10.3f\n", item.name.c_str(),
+                          edgeName(rising).c_str(), port.c_str(), reference.loadOutput * 1e12,
+                          spefRows[shown].value * 1e12, arnoldiRows[shown].value * 1e12, spefRows[shown].pct());
+            out << line;
 
             // Each stage's load pin: SDF arrivals and SPEF stage delays against dewl's
             const StaPath& sdf = findPath(results[i].sdf, item.outputs.front(), rising, folder + "/sdf.log");
@@ -614,8 +621,10 @@ void runStaBench(const StaOptions& options, std::ostream& out) {
     // Whole delays against ngspice, both calculators
     Histogram portDefault(-10.0, 10.0, 10);
     Histogram portArnoldi(-10.0, 10.0, 10);
-    for (const StaComparison& row : spefRows) portDefault.add(signedPct(row.value, row.base));
-    for (const StaComparison& row : arnoldiRows) portArnoldi.add(signedPct(row.value, row.base));
+    for (size_t row : portRows) {
+        portDefault.add(signedPct(spefRows[row].value, spefRows[row].base));
+        portArnoldi.add(signedPct(arnoldiRows[row].value, arnoldiRows[row].base));
+    }
     out << "\n" << portDefault.render("Delay to the output port, (OpenSTA default calculator - ngspice) / ngspice, %");
     out << "\n" << portArnoldi.render("Delay to the output port, (OpenSTA arnoldi - ngspice) / ngspice, %");
 
@@ -643,8 +652,8 @@ void runStaBench(const StaOptions& options, std::ostream& out) {
     out << "spef_stage_diff_pct = " << format("%.3f", stageFigure) << "\n";
     out << "arnoldi_stage_diff_pct = " << format("%.3f", arnoldiStageFigure) << "\n";
     out << "spef_delay_error_pct = " << format("%.3f", spefFigure) << "\n";
-    out << "sdf_delay_error_pct = " << format("%.4f", sdfFigure) << "\n";
-    out << "spef_rc_error_pct = " << format("%.4f", rcFigure) << "\n";
+    out << "sdf_delay_error_pct = " << format("%.5f", sdfFigure) << "\n";
+    out << "spef_rc_error_pct = " << format("%.6f", rcFigure) << "\n";
 }
 
 }  // namespace dewl::verify
