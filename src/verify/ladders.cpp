@@ -488,7 +488,9 @@ int runLaddersBench(const LaddersOptions& options) {
     if (!pzRuns.empty())
         jobs.push_back([&]() {
             std::string name = "pi30_pz";
-            auto output = spice::run(folder + "/" + name, name, polesDeck(pzRuns, "", ""));
+            // Include the sign-off netlist as the poles bench does, so the run belongs to this circuit; its
+            // subcircuits are never placed, so the model library is left out
+            auto output = spice::run(folder + "/" + name, name, polesDeck(pzRuns, "", environment("SIGNOFF_NETLIST")));
             std::vector<PzRun> measured;
             try {
                 measured = parsePzLog(output.log, pzRuns);
