@@ -101,11 +101,13 @@ Second review
      - high
      - Each of these parts comes with its own bench and spec row. The ladders, REMP and t0.9 are held by the
        ``ladders`` bench and its four rows, and the pi-to-L fault (``ladder_pi_to_l``) fails
-       ``spec:ladder_delay_error``. SPEF and SDF are not built yet, and the same fault must then fail the OpenSTA
-       path row with the SPEF too.
+       ``spec:ladder_delay_error``. The SPEF, SDF and OpenSTA's reading of them are held by the ``sta`` bench and
+       its three rows; a SPEF in picofarads under a femtofarad unit would move ``sta.spef_rc_error_pct`` by a
+       factor of 1000. What the pi-to-L fault does to the OpenSTA rows is row F11.
      - the ``ladders`` bench (``ladder_remp_error``, ``ladder_delay_error``, ``line_delay_error``,
-       ``t09_coefficient_error``) and the faults ``ladder_pi_to_l`` and ``eq1_cos_sin``; ``unbuilt:spef``,
-       ``unbuilt:sdf``, ``unbuilt:opensta_agreement``
+       ``t09_coefficient_error``), the ``sta`` bench (``sta_spef_delay_error``, ``sta_sdf_delay_error``,
+       ``sta_spef_rc_error``), the faults ``ladder_pi_to_l`` and ``eq1_cos_sin``, and ``test_views.cpp`` (the SPEF
+       of 100 um of met1 against the technology LEF, the SDF of one net with set delays)
    * - S2
      - References that take wire R and C from dewl's own technology LEF reader would hide an error in that reader.
      - high
@@ -117,9 +119,10 @@ Second review
        and leave the SPEF with no pi ladder to write.
      - medium
      - ``dewl ladder`` chooses among L, pi and T alone, and the lumped entries serve ``dewl table`` only. The SPEF
-       writer is not built yet and must take its ladder from the same choice.
+       writer takes the smallest pi ladder within ``--tol`` at both edges, never a lumped entry.
      - ``test_ladder_choice.cpp`` (``--rt 100 --ct 0 --tol 3%`` gives L1 where the table's choice gives C, and no
-       lumped choice anywhere on the grid); the SPEF side stays ``unbuilt:spef``
+       lumped choice anywhere on the grid); ``test_views.cpp`` (100 um of met1 behind 4 kohm into 2 fF is written
+       as a pi ladder with its resistance)
 
 Driver model along the wire
 ---------------------------
@@ -216,9 +219,11 @@ solves, one per window. This change was reviewed on its own by working cases thr
        it, so OpenSTA with a SPEF will time the pins at their plain capacitance (3.0 % and 4.5 % from dewl on an
        eight-load net).
      - medium
-     - Not built yet: the OpenSTA comparison must hold the SPEF route to the transistor-level reference with its own
-       measured bound, not to dewl's own sum.
-     - ``unbuilt:opensta_agreement``
+     - The OpenSTA comparison holds the SPEF route to the transistor-level reference, not to dewl's own sum, with its
+       own bound of 10 % (``sta_spef_delay_error``); the SPEF route's difference from dewl is printed beside it,
+       stage by stage, and not gated.
+     - the ``sta`` bench: ``sta.spef_delay_error_pct`` 4.63 % over 15 nets and 4 paths, both edges; the stage
+       differences from dewl reach -10.75 % on inner path stages (guide, Views and OpenSTA)
 
 First review of what landed
 ---------------------------
@@ -366,6 +371,17 @@ case that showed the fault and the test or run that now covers it.
      - ``test_char_grid.cpp`` (a grid deck has no ``reset``, each point's ``alter`` carries its own load and the
        ramp of its own slew and edge, the shaped breakpoints); the signoff ``rebuilt`` check of the rebuilt Liberty
        against the committed sample (0 entries differ); CI
+   * - F11
+     - The planted pi-to-L patch changes how ``src/ladder/`` builds a pi ladder, but the SPEF writer splits each
+       wire into pi sections of its own and only takes the stage count from the ladder choice, so the patch cannot
+       move the SPEF's delays. Run against the OpenSTA rows, it made the pi ladders look like L ladders to the
+       choice, whose REMP then stays above 3 % up to 20 stages on ``iso4_sleep_m2_2300`` (3.28 % at 20), so ``dewl
+       net`` refused to write that net's SPEF and the ``sta`` bench stopped there with the reason, giving no figure.
+     - low
+     - The ``[[fault]]`` keeps pointing at ``spec:ladder_delay_error`` (34.3 % in the ladders bench), which it
+       moves by a figure. The OpenSTA rows fail under it only because their bench cannot run, so the fault is not
+       pointed at them.
+     - a run of ``dewl verify sta`` on a copy with the patch applied (session of 2026-12-20)
    * - F10
      - After F8 the planted ``rt_kohm_as_ohm`` fault (R_T read in kilohms as ohms) no longer pushed a delay past its
        bound. In its build on a clean clone of 03ff64c ``nets.delay_error_ratio`` read 0.796 and

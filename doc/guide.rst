@@ -325,6 +325,88 @@ load pin is read at the next stage's Ceff. The whole chain is timed again until 
 within 20 passes, and then once more with the limits checked. The last load is read at the smallest grid load unless
 you give ``--load-output``.
 
+Views and OpenSTA
+-----------------
+
+``dewl net`` and ``dewl path`` hand their results to the tools timing engineers already use. Each writes, into
+``--out`` (``build/views/net`` or ``build/views/path`` by default), structural Verilog, SPEF and SDF of the net or of
+every net of the path, under the top module ``dewl_net`` or ``dewl_path``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - contents
+   * - Verilog
+     - the driver and load instances (``u_driver``, ``u_load_1`` ... or ``u_1`` ... ``u_n``), the input port
+       ``in``, an output port for each last cell's output, and every side input such as SLEEP tied to the level
+       that sensitises the timed arc; power pins are left to the Liberty's ``pg_pin`` groups
+   * - SPEF
+     - units ns, fF and ohm, ``*PORTS``, and one ``*D_NET`` a wire with its total capacitance, ``*CONN`` (the driver
+       pin and every load pin with their directions), and ``*CAP`` and ``*RES`` of the smallest pi ladder whose
+       REMP lies within ``--tol`` (3 % by default) at the R_T and C_T of both edges; never a lumped entry, so 100 um
+       of met1 behind 4 kohm into 2 fF still gets its resistance
+   * - SDF
+     - ``TIMESCALE 1ps``, the ``IOPATH`` of each driving cell at the cell delay dewl computes for it on this net and
+       an ``INTERCONNECT`` from the driver pin to each load pin at dewl's wire delay, rise and fall by output edge,
+       with four decimals
+
+``sta/spef.tcl`` reads dewl's Liberty, the Verilog and the SPEF, so OpenSTA works the delays out itself, and
+``sta/sdf.tcl`` reads the SDF instead, so the path carries dewl's own delays. The README shows how you run them on
+the files of your own ``dewl net``. Both set a virtual clock with input and output delays on the ports, because
+``report_checks`` finds no path between ports without one, and the input transition and output loads of the case.
+
+The ``sta`` bench holds both routes to account over the four held-out paths and 15 held-out nets (the first in
+file order for each driver, pin and layer whose loads are all one cell, so every driver arc and every layer is
+there), both edges. The SPEF route is timed to each output port, the load cell's own output, and compared with
+transistor-level ngspice at that cell's output, from the reference decks of the nets and paths benches. The SDF
+route is timed to each stage's load pin and compared with dewl's own arrival there, because the cell past the last
+load pin has no SDF entry. The total R and C of each net are read back from OpenSTA (C as ``report_net`` gives it,
+R from OpenSTA's Elmore delay to each load pin, which for equal pi sections is R (C/2 + C_pin)) and compared with
+dewl's. Any OpenSTA warning or error, a report that cannot be parsed or a path that is not found stops the bench.
+
+The figures below come from ``signoff sim signoff/dewl.toml sta --corner tt`` on the branch that added the views,
+in the session of 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+     - worst case
+   * - ``sta.spef_delay_error_pct``
+     - 4.63 %
+     - 10 %
+     - ``iso4_sleep_m2_2300``, input rising, 861.5 ps in OpenSTA against 823.4 ps in ngspice
+   * - ``sta.sdf_delay_error_pct``
+     - 0.041 %
+     - 0.5 %
+     - ``iso4_sleep_m1_500``, input rising, at the load pin
+   * - ``sta.spef_rc_error_pct``
+     - 1.3e-5 %
+     - 0.1 %
+     - ``iso4_a_m1_150``, capacitance
+   * - OpenSTA's ``arnoldi`` calculator with the SPEF against ngspice (printed only)
+     - 13.41 %
+     - none
+     - the same net and edge, 933.8 ps
+   * - stage delays, OpenSTA's default calculator with the SPEF against dewl (printed only)
+     - 30 of 52 within 0 to +2 %, the worst -10.75 %
+     - none
+     - stage 2 of ``iso1sleep_m1_clkinv2_m3_iso4_m2``, falling
+   * - the same with ``arnoldi`` (printed only)
+     - the worst +14.50 %
+     - none
+     - ``iso4_sleep_m2_2300``, rising
+
+The SPEF route differs from dewl most on the inner stages of paths, where OpenSTA is up to 10.75 % faster than dewl.
+There the stage's input is the far end of a long wire, whose slow tail dewl takes into account through its shaped
+inputs (design review P1) while OpenSTA drives every cell with a ramp, and OpenSTA times each load pin at its plain
+capacitance because none of its delay calculators uses the ``receiver_capacitance`` groups it reads (design review
+E3). Over whole paths to the output port the two effects stay within 3.83 % of transistor level with the default
+calculator.
+
 Verification
 ------------
 
@@ -350,6 +432,11 @@ the cells are instantiated from the sign-off netlist with explicit port orders.
      - ``remp_error_pts``, at most 0.2 percentage points; ``delay_error_pct`` (each ladder's 50 % and 90 % times)
        and ``line_delay_error_pct`` (the line's by equation (2)), at most 0.1 %; ``t09_coefficient_error``, a and b
        of equation (4) refitted on ngspice's t0.9 against dewl's, at most 0.01
+   * - ``sta``
+     - OpenSTA on dewl's Liberty with the SPEF, against transistor-level ngspice; with the SDF, against dewl's own
+       delays; the R and C it reads from the SPEF, against dewl's
+     - ``spef_delay_error_pct``, at most 10 %; ``sdf_delay_error_pct``, at most 0.5 %; ``spef_rc_error_pct``, at
+       most 0.1 %
    * - ``nets``
      - transistor-level ngspice of the 29 held-out nets of ``tests/cases/nets.csv``, both edges
      - ``delay_error_ratio`` and ``slew_error_ratio``, the worst error as a share of max(5 %, 2 ps), at most 1

@@ -28,7 +28,7 @@ This runs every test and the sign-off, exactly as CI does:
 | `dewl char --cells C1,C2 --corner tt --out build/lib/tt` | adds the cells to the library in `--out`, or replaces them there: the Liberty file, each cell's driver model in `drivers/CELL.bin` and its whole model in `cells/CELL.json`, the remaining predicted misses in `misses.txt` and the run's detail in `char.log` |
 | `dewl net --driver CELL --layer met2 --length 1500um --load CELL` | 50 % delay (cell and wire parts), 20-80 % slew, t0.9 exact and by equation (4), Elmore delay, for both edges; writes `dewl_net.v`, `.spef` and `.sdf` into `--out` (build/views/net) |
 | `dewl path --cells C1,C2,C3 --wires met1:800um,met2:1500um` | each stage and the whole path delay; writes `dewl_path.v`, `.spef` and `.sdf` into `--out` (build/views/path) |
-| `dewl verify poles\|ladders\|nets\|paths` | the project's own comparisons, as signoff benches |
+| `dewl verify poles\|ladders\|nets\|paths\|sta` | the project's own comparisons, as signoff benches |
 
 Lengths need a unit (`1500um`, `1.5mm`). An unknown cell, layer or corner, a length with no unit or not positive, a
 load past the driver's `max_capacitance`, a garbled technology LEF or Liberty, a missing `ngspice` or a failed run
