@@ -135,11 +135,13 @@ TEST_CASE("dewl table stands the paper's entries beside its own and fails on a m
 }
 
 TEST_CASE("dewl ladder refuses bad ratios, tolerances and lines", "[input][ladder]") {
-    for (const char* arguments : {"ladder --rt -1 --ct 0", "ladder --rt 0 --ct x", "ladder --rt 0 --ct 0 --tol 0%",
-                                  "ladder --rt 0 --ct 0 --tol 1e-7", "ladder --rt 0 --ct 0 --spice /tmp/x.sp",
-                                  "ladder --rt 0 --ct 0 --spice /tmp/x.sp --r 1k",
-                                  "ladder --rt 0 --ct 0 --spice /tmp/x.sp --layer met9 --length 10um",
-                                  "ladder --rt 0 --ct 0 --spice /tmp/x.sp --r 1k --c 1fF --layer met1 --length 10um"}) {
+    std::string spice = " --spice " + scratch("ladder_refused") + "/x.sp";
+    for (const std::string& arguments :
+         {std::string("ladder --rt -1 --ct 0"), std::string("ladder --rt 0 --ct x"),
+          std::string("ladder --rt 0 --ct 0 --tol 0%"), std::string("ladder --rt 0 --ct 0 --tol 1e-7"),
+          "ladder --rt 0 --ct 0" + spice, "ladder --rt 0 --ct 0" + spice + " --r 1k",
+          "ladder --rt 0 --ct 0" + spice + " --layer met9 --length 10um",
+          "ladder --rt 0 --ct 0" + spice + " --r 1k --c 1fF --layer met1 --length 10um"}) {
         auto outcome = runDewl(arguments);
         CHECK(outcome.status != 0);
         CHECK(outcome.output.find("dewl") != std::string::npos);
