@@ -49,6 +49,8 @@ std::string folderWithout(const std::string& cell) {
     fs::remove_all(folder);
     dewl::makeFolders(folder + "/cells");
     std::vector<ch::CellRecord> kept = ch::readFolder("build/lib/tt", "tt", {cell});
+    INFO("the sample library build/lib/tt must be characterised first");
+    REQUIRE(!kept.empty());
     std::vector<std::string> names;
     for (const auto& record : kept) {
         names.push_back(record.model.name);
