@@ -406,16 +406,18 @@ std::vector<ReferencePoint> parseTimesLog(const std::string& log, const std::vec
 
 double rempErrorPoints(double remp, double ladderSigma, double pi30Sigma) {
     if (!(ladderSigma > 0.0) || !(pi30Sigma > 0.0)) throw Error("ladders: a reference pole is not positive");
+    if (!std::isfinite(remp)) throw Error("ladders: dewl's REMP is not finite");
     return std::fabs(100.0 * remp - 100.0 * (ladderSigma - pi30Sigma) / pi30Sigma);
 }
 
 double timeErrorPercent(double value, double reference) {
     if (!(reference > 0.0)) throw Error("ladders: a reference time is not positive");
+    if (!std::isfinite(value)) throw Error("ladders: dewl's time is not finite");
     return 100.0 * std::fabs(value / reference - 1.0);
 }
 
 void NamedErrors::add(const std::string& name, double error) {
-    if (std::isnan(error)) throw Error("ladders: the error at " + name + " is not a number");
+    if (!std::isfinite(error)) throw Error("ladders: the error at " + name + " is not finite");
     names.push_back(name);
     errors.push_back(error);
 }
@@ -605,8 +607,11 @@ int runLaddersBench(const LaddersOptions& options) {
         try {
             line::T09Coefficients dewlFit = line::fitT09(dewlT09);
             std::printf(", dewl a %.6f b %.6f\n", dewlFit.a, dewlFit.b);
-            coefficients.add("a", std::fabs(dewlFit.a - spiceFit.a));
-            coefficients.add("b", std::fabs(dewlFit.b - spiceFit.b));
+            double a = std::fabs(dewlFit.a - spiceFit.a);
+            double b = std::fabs(dewlFit.b - spiceFit.b);
+            if (!std::isfinite(a) || !std::isfinite(b)) throw Error("dewl's coefficients are not finite");
+            coefficients.add("a", a);
+            coefficients.add("b", b);
         } catch (const std::exception& error) {
             std::printf(", dewl none (%s)\n", error.what());
             coefficients.add("a and b, dewl's fit failed", failedMiss);

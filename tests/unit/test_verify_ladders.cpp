@@ -1,6 +1,7 @@
 // Ladders bench tests
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <filesystem>
 #include <iostream>
 #include <string>
@@ -242,6 +243,9 @@ TEST_CASE("the figures' errors come from hand numbers", "[ladders]") {
     CHECK_THAT(dewl::verify::rempErrorPoints(0.05, 1.05, 1.0), WithinAbs(0.0, 1e-12));
     CHECK_THAT(dewl::verify::rempErrorPoints(0.05, 1.06, 1.0), WithinAbs(1.0, 1e-9));
     CHECK_THROWS_AS(dewl::verify::rempErrorPoints(0.05, 0.0, 1.0), dewl::Error);
+    CHECK_THROWS_AS(dewl::verify::rempErrorPoints(std::numeric_limits<double>::infinity(), 1.0, 1.0), dewl::Error);
+    CHECK_THROWS_AS(dewl::verify::rempErrorPoints(std::nan(""), 1.0, 1.0), dewl::Error);
+    CHECK_THROWS_AS(dewl::verify::timeErrorPercent(std::numeric_limits<double>::infinity(), 1.0), dewl::Error);
     CHECK_THAT(dewl::verify::timeErrorPercent(1.001, 1.0), WithinAbs(0.1, 1e-9));
     CHECK_THAT(dewl::verify::timeErrorPercent(0.999, 1.0), WithinAbs(0.1, 1e-9));
     CHECK_THROWS_AS(dewl::verify::timeErrorPercent(1.0, 0.0), dewl::Error);
