@@ -378,7 +378,7 @@ case that showed the fault and the test or run that now covers it.
        choice, whose REMP then stays above 3 % up to 20 stages on ``iso4_sleep_m2_2300`` (3.28 % at 20), so ``dewl
        net`` refused to write that net's SPEF and the ``sta`` bench stopped there with the reason, giving no figure.
      - low
-     - The ``[[fault]]`` keeps pointing at ``spec:ladder_delay_error`` (34.3 % in the ladders bench), which it
+     - The ``[[fault]]`` keeps pointing at ``spec:ladder_delay_error`` (82.7 % in the CI run of 112bb8c), which it
        moves by a figure. The OpenSTA rows fail under it only because their bench cannot run, so the fault is not
        pointed at them.
      - a run of ``dewl verify sta`` on a copy with the patch applied (session of 2026-12-20)

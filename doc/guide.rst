@@ -526,9 +526,12 @@ CI if one does.
 Results
 -------
 
-The figures below come from one ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 4d2f4ca, with an empty
-HOME, pinned to two cores of an 8-core machine; the spec figures are those that ``signoff run signoff/dewl.toml``
-took from the benches. It ended with ``SIGNOFF PASS`` after 40 min 28 s, against CI's 60 min.
+The figures below come from one ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 112bb8c, with an empty
+HOME, pinned to two cores of an 8-core machine that ran a second CI job on its other cores; the spec figures are
+those that ``signoff run signoff/dewl.toml`` took from the benches, and a run of the same commit on six cores gave
+the same figures. It ended with ``SIGNOFF OPEN`` after 37 min 27 s, against CI's 60 min: every check passed but the
+``rt_kohm_as_ohm`` fault, which is caught in slew but not in delay and stands in ``signoff/pending`` (design review
+F10).
 
 .. list-table::
    :header-rows: 1
@@ -542,26 +545,44 @@ took from the benches. It ended with ``SIGNOFF PASS`` after 40 min 28 s, against
    * - ``poles.worst_error_pct``
      - 0.0228 %
      - 0.1 %
+   * - ``ladders.remp_error_pts``
+     - 0.0223
+     - 0.2
+   * - ``ladders.delay_error_pct``
+     - 7.2e-5 %
+     - 0.1 %
+   * - ``ladders.line_delay_error_pct``
+     - 0.0138 %
+     - 0.1 %
+   * - ``ladders.t09_coefficient_error``
+     - 0.00013
+     - 0.01
    * - ``nets.delay_error_ratio``
      - 0.210
      - 1
    * - ``nets.slew_error_ratio``
      - 0.508
      - 1
-   * - ``nets.cell_delay_error_ratio`` (driver output, printed only)
-     - 0.545
-     - none
    * - ``paths.delay_error_pct``
      - 3.19 %
      - 10 %
    * - ``paths.slew_error_ratio``
      - 0.948
      - 1
+   * - ``sta.spef_delay_error_pct``
+     - 4.63 %
+     - 10 %
+   * - ``sta.sdf_delay_error_pct``
+     - 0.041 %
+     - 0.5 %
+   * - ``sta.spef_rc_error_pct``
+     - 1.3e-5 %
+     - 0.1 %
    * - ``netlist.agreement_delay_error_pct`` and ``_slew_error_pct``
      - 0 %
      - 0.1 %
-   * - ``dewl net`` on your example against one ngspice run (``bench/net_time.sh``)
-     - 0.38 s against 8.79 s
+   * - ``dewl net`` on your example against one ngspice run (``bench/net_time.sh``, medians of five pairs)
+     - 0.033 s against 9.91 s, a ratio of 296
      - none
 
 .. list-table:: Step times of the same run on two cores
@@ -570,19 +591,21 @@ took from the benches. It ended with ``SIGNOFF PASS`` after 40 min 28 s, against
    * - step
      - time
    * - packages and build
-     - 208 s
-   * - characterisation of the three cells, shaped inputs and driver fit
-     - 1043 s
-   * - unit tests (162 ctest cases)
-     - 29 s
+     - 252 s
+   * - extraction and characterisation of the three cells, shaped inputs and driver fit
+     - 965 s
+   * - unit tests (213 ctest cases)
+     - 31 s
    * - Yosys mapping, benchmark and pending list
-     - 10 s
-   * - ``signoff run`` whole (of which the spec benches 205 s, and the three planted faults 928 s, the
-       ``driver_nmos_length`` build rebuilding dewl in 48 s and characterising isobufsrc_4 alone in 707 s)
-     - 1134 s
+     - 50 s
+   * - ``signoff run`` whole (its checks partly at once: the spec benches 265 s, the ``arcs`` check 250 s and the
+       four planted faults 679 s, the ``driver_nmos_length`` build rebuilding dewl in 37 s and characterising
+       isobufsrc_4 alone in 420 s)
+     - 945 s
 
-The planted faults were caught as before: ``eq1_cos_sin`` by ``spec:pole_error`` (100 %), ``rt_kohm_as_ohm`` and
-``driver_nmos_length`` by ``spec:net_delay_error`` (18.3 and 6.83 of the bound).
+The planted faults ``eq1_cos_sin`` (``spec:line_delay_error``, 100 %), ``ladder_pi_to_l``
+(``spec:ladder_delay_error``, 82.7 %) and ``driver_nmos_length`` (``spec:net_delay_error``, 6.83 of the bound) were
+caught; ``rt_kohm_as_ohm`` was not caught by its row, as above.
 
 Cost of characterisation and of one net
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
