@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "util/error.hpp"
+#include "util/text.hpp"
 #include "util/files.hpp"
 
 namespace dewl::kit {
@@ -15,14 +16,6 @@ namespace {
 std::string lower(std::string text) {
     for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return text;
-}
-
-std::vector<std::string> words(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> list;
-    std::string word;
-    while (stream >> word) list.push_back(word);
-    return list;
 }
 
 }  // namespace
@@ -49,7 +42,7 @@ Subcircuit readSubcircuit(const std::string& path, const std::string& cellName) 
     bool inside = false;
     std::ostringstream body;
     for (const std::string& joined : lines) {
-        auto list = words(joined);
+        auto list = splitWords(joined);
         if (list.empty()) {
             if (inside) body << "\n";
             continue;

@@ -6,19 +6,12 @@
 #include <sstream>
 
 #include "util/error.hpp"
+#include "util/text.hpp"
 #include "util/units.hpp"
 
 namespace dewl::ladder {
 
 namespace {
-
-std::vector<std::string> tokens(const std::string& line) {
-    std::istringstream in(line);
-    std::vector<std::string> result;
-    std::string token;
-    while (in >> token) result.push_back(token);
-    return result;
-}
 
 std::string text(double value) {
     std::ostringstream out;
@@ -134,7 +127,7 @@ std::vector<PaperTable> readPaperTables(const std::string& path) {
         ++lineNumber;
         std::string where = path + ":" + std::to_string(lineNumber);
         if (!line.empty() && line[0] == '#') continue;
-        std::vector<std::string> fields = tokens(line);
+        std::vector<std::string> fields = splitWords(line);
 
         // Close a part at a blank line
         if (fields.empty()) {

@@ -15,20 +15,13 @@
 
 #include "timing/models.hpp"
 #include "util/error.hpp"
+#include "util/text.hpp"
 #include "util/files.hpp"
 #include "verify/histogram.hpp"
 
 namespace dewl::verify {
 
 namespace {
-
-std::vector<std::string> words(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> list;
-    std::string word;
-    while (stream >> word) list.push_back(word);
-    return list;
-}
 
 // A whole word that reads as a finite number, or an error
 double readNumber(const std::string& text, const std::string& where) {
@@ -99,7 +92,7 @@ std::vector<StaPath> parseReportChecks(const std::string& text, const std::strin
         // Start a path at its startpoint and name its end
         if (startsWith(content, "Startpoint:")) {
             if (open) throw Error(at + ": path from " + paths.back().startpoint + " has no arrival line");
-            std::vector<std::string> parts = words(content);
+            std::vector<std::string> parts = splitWords(content);
             if (parts.size() < 2) throw Error(at + ": startpoint without a name");
             paths.emplace_back();
             paths.back().startpoint = parts[1];
@@ -110,7 +103,7 @@ std::vector<StaPath> parseReportChecks(const std::string& text, const std::strin
         if (!open) continue;
         StaPath& path = paths.back();
         if (startsWith(content, "Endpoint:")) {
-            std::vector<std::string> parts = words(content);
+            std::vector<std::string> parts = splitWords(content);
             if (parts.size() < 2) throw Error(at + ": endpoint without a name");
             path.endpoint = parts[1];
             continue;
@@ -123,7 +116,7 @@ std::vector<StaPath> parseReportChecks(const std::string& text, const std::strin
 
         // Close the path at its arrival time
         if (content.size() > 17 && content.compare(content.size() - 17, 17, "data arrival time") == 0) {
-            std::vector<std::string> parts = words(content);
+            std::vector<std::string> parts = splitWords(content);
             if (parts.size() != 4) throw Error(at + ": arrival line '" + content + "' does not read");
             path.arrival = readNumber(parts[0], at) * 1e-9;
             if (path.points.empty()) throw Error(at + ": path to " + path.endpoint + " lists no pin");
@@ -137,7 +130,7 @@ std::vector<StaPath> parseReportChecks(const std::string& text, const std::strin
         }
 
         // Keep every pin with an edge mark: numbers, then ^ or v, then the pin and its cell
-        std::vector<std::string> parts = words(content);
+        std::vector<std::string> parts = splitWords(content);
         auto mark = std::find_if(parts.begin(), parts.end(),
                                  [](const std::string& word) { return word == "^" || word == "v"; });
         if (mark == parts.end()) continue;
@@ -184,7 +177,7 @@ std::map<std::string, StaNetCaps> parseReportNet(const std::string& text, const 
         std::string content = trimmed(line);
         if (startsWith(content, "Net ")) {
             close(at);
-            std::vector<std::string> parts = words(content);
+            std::vector<std::string> parts = splitWords(content);
             if (parts.size() != 2) throw Error(at + ": net line '" + content + "' does not read");
             if (nets.count(parts[1])) throw Error(at + ": net " + parts[1] + " is reported twice");
             current = &nets[parts[1]];
@@ -223,7 +216,7 @@ std::vector<StaLoadRc> parseRcQuery(const std::string& text, const std::string& 
     int lineNumber = 0;
     while (std::getline(stream, line)) {
         ++lineNumber;
-        std::vector<std::string> parts = words(line);
+        std::vector<std::string> parts = splitWords(line);
         if (parts.empty() || parts[0] != "dewl_rc") continue;
         std::string at = where + ":" + std::to_string(lineNumber);
         if (parts.size() != 8) throw Error(at + ": query line '" + trimmed(line) + "' needs 8 fields");
