@@ -9,10 +9,10 @@ namespace dewl::cli {
 void addPole(CLI::App& app);
 void addLadder(CLI::App& app);
 void addTable(CLI::App& app);
-void addTable(CLI::App& app);
 void addChar(CLI::App& app);
 void addNet(CLI::App& app);
 void addPath(CLI::App& app);
+void addRing(CLI::App& app);
 void addVerify(CLI::App& app);
 
 }  // namespace dewl::cli

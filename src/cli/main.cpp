@@ -13,6 +13,7 @@ int main(int argc, char** argv) {
     dewl::cli::addChar(app);
     dewl::cli::addNet(app);
     dewl::cli::addPath(app);
+    dewl::cli::addRing(app);
     dewl::cli::addVerify(app);
     try {
         app.parse(argc, argv);

@@ -1,7 +1,6 @@
 // dewl path
 #include <cstdio>
 #include <iostream>
-#include <sstream>
 #include <string>
 #include <vector>
 
@@ -27,18 +26,6 @@ struct PathOptions : TimingOptions, ViewOptions {
     std::string slew = "100ps";
     std::string edge;
 };
-
-std::vector<std::string> splitList(const std::string& text, const std::string& what) {
-    std::vector<std::string> items;
-    std::stringstream stream(text);
-    std::string item;
-    while (std::getline(stream, item, ',')) {
-        if (item.empty()) throw Error(what + ": empty entry in '" + text + "'");
-        items.push_back(item);
-    }
-    if (items.empty()) throw Error(what + ": no entries");
-    return items;
-}
 
 void runPath(const PathOptions& options) {
     const kit::Corner& corner = kit::corner(options.corner);

@@ -2,6 +2,7 @@
 #include "cli/timing_options.hpp"
 
 #include <cstdio>
+#include <sstream>
 
 #include "util/error.hpp"
 #include "util/units.hpp"
@@ -28,6 +29,18 @@ std::string libraryFolder(const TimingOptions& options, const kit::Corner& corne
 timing::Models loadModels(const TimingOptions& options, const kit::Corner& corner,
                           const std::vector<std::string>& drivers, const std::vector<std::string>& loads) {
     return timing::Models::load(libraryFolder(options, corner), corner.name, drivers, loads);
+}
+
+std::vector<std::string> splitList(const std::string& text, const std::string& what) {
+    std::vector<std::string> items;
+    std::stringstream stream(text);
+    std::string item;
+    while (std::getline(stream, item, ',')) {
+        if (item.empty()) throw Error(what + ": empty entry in '" + text + "'");
+        items.push_back(item);
+    }
+    if (items.empty()) throw Error(what + ": no entries");
+    return items;
 }
 
 std::string number(double value, int digits) {

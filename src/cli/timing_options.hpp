@@ -2,6 +2,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include <CLI/CLI.hpp>
 
@@ -29,6 +30,9 @@ std::string libraryFolder(const TimingOptions& options, const kit::Corner& corne
 // The models of the named drivers and loads in that folder
 timing::Models loadModels(const TimingOptions& options, const kit::Corner& corner,
                           const std::vector<std::string>& drivers, const std::vector<std::string>& loads);
+
+// Comma-separated entries of an option; an empty entry or list is an error naming `what`
+std::vector<std::string> splitList(const std::string& text, const std::string& what);
 
 // A value with `digits` decimals
 std::string number(double value, int digits);

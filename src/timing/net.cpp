@@ -58,7 +58,9 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
         std::string what = name + ": load " + load.cell + " pin " + load.pin;
         const ReceiverTable& pin = models.receiver(load.cell, load.pin, table.outputRising);
         checkReceiver(pin, what);
-        double output = spec.loadOutput > 0.0 ? spec.loadOutput : pin.loads.front();
+        if (!(load.output >= 0.0) || !std::isfinite(load.output))
+            throw Error(what + ": the load cell's output load must not be negative");
+        double output = load.output > 0.0 ? load.output : spec.loadOutput > 0.0 ? spec.loadOutput : pin.loads.front();
         receivers.push_back({&pin, load.count, output, what});
         lowest = std::max(lowest, pin.slews.front());
         highest = std::min(highest, pin.slews.back());
@@ -145,6 +147,8 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
 }  // namespace
 
 NetResult timeNet(const Models& models, const NetSpec& spec) { return solveNet(models, spec, true); }
+
+NetResult guessNet(const Models& models, const NetSpec& spec) { return solveNet(models, spec, false); }
 
 PathResult timePath(const Models& models, std::vector<NetSpec> stages, const PathLimits& limits) {
     if (stages.empty()) throw Error("path: no stages");

@@ -13,6 +13,7 @@ struct Load {
     std::string cell;
     std::string pin;
     int count = 1;
+    double output = 0.0;  // F on these load cells' own output; 0 takes the net's loadOutput
 };
 
 // One driver, one wire of one layer, and its loads
@@ -83,6 +84,10 @@ class Models;
 // at the far-end slew and the load cells' own output load. Limits are checked once on the settled slew. Errors name
 // the net.
 NetResult timeNet(const Models& models, const NetSpec& spec);
+
+// Time a net inside an iteration: its input slew and receiver loads are held on the tables and no axis or limit is
+// checked, so that an early guess never refuses the net
+NetResult guessNet(const Models& models, const NetSpec& spec);
 
 // Time a path: stage k + 1 takes its input slew and edge from the far end of stage k, and stage k's load pin is read
 // at stage k + 1's Ceff. The last stage keeps its own loadOutput.
