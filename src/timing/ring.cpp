@@ -134,8 +134,9 @@ RingResult timeRing(const Models& models, const RingSpec& ring, const RingLimits
                 worst = std::max(worst, relativeChange(result.specs[step].loadOutput, next));
                 result.specs[step].loadOutput = next;
             }
+            // Judge the guesses from their second pass, since the first compares with the starting values alone
             result.lastChange = worst;
-            settled = passes > 1 && worst <= limits.tolerance;
+            settled = (strict || passes > 1) && worst <= limits.tolerance;
         }
     }
 
