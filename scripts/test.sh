@@ -33,6 +33,10 @@ step "yosys mapping"
 bash bench/net_time.sh
 step "net benchmark"
 
+# Print the benchmark of dewl ring beside the transistor-level run of the user's ring; a figure, never a gate
+bash bench/ring_time.sh
+step "ring benchmark"
+
 # Print the open items and refuse accuracy gates among them
 bash scripts/pending-gate.sh signoff/pending
 step "pending list"

@@ -144,6 +144,18 @@ void runRing(const RingOptions& options) {
     }
     std::cout << "(delay and slew in ps, by the far end's edge: a stage's delay runs from its cell's input 50 % to the "
                  "next cell's input 50 %)\n\n";
+
+    // Print each wire once as dewl reads it from the technology LEF
+    std::vector<std::string> printed;
+    for (size_t k = 0; k < count; ++k) {
+        const timing::NetResult& stage = result.results[k];
+        std::string wire = ring.stages[k].layer + ":" + number(ring.stages[k].lengthUm, 0) + "um";
+        if (std::find(printed.begin(), printed.end(), wire) != printed.end()) continue;
+        printed.push_back(wire);
+        std::cout << "wire " << wire << ": R = " << number(stage.wireResistance, 2)
+                  << " ohm, C = " << number(stage.wireCapacitance * 1e15, 3) << " fF\n";
+    }
+    std::cout << "\n";
     std::cout << "iterations = " << result.iterations << "\n";
     std::cout << "period (ps) = " << number(result.period * 1e12, 2) << "\n";
     std::cout << "frequency (MHz) = " << number(1e-6 / result.period, 3) << "\n";
