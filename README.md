@@ -10,7 +10,8 @@ C++17 with Eigen, and it drives ngspice 45 in batch mode on decks generated from
 ## Quick start
 
 On a fresh machine, this installs what is missing, builds dewl, characterises the sample cells at tt and times your
-example net (isobufsrc_4 on 1500 um of met2 into one inputiso1p_1):
+example net (isobufsrc_4 on 1500 um of met2 into one inputiso1p_1) and your ring (11 clkinvkapwr_2 on 800 um of
+met1 each):
 
     bash scripts/example.sh
 
@@ -28,7 +29,8 @@ This runs every test and the sign-off, exactly as CI does:
 | `dewl char --cells C1,C2 --corner tt --out build/lib/tt` | adds the cells to the library in `--out`, or replaces them there: the Liberty file, each cell's driver model in `drivers/CELL.bin` and its whole model in `cells/CELL.json`, the remaining predicted misses in `misses.txt` and the run's detail in `char.log` |
 | `dewl net --driver CELL --layer met2 --length 1500um --load CELL` | 50 % delay (cell and wire parts), 20-80 % slew, t0.9 exact and by equation (4), Elmore delay, for both edges; writes `dewl_net.v`, `.spef` and `.sdf` into `--out` (build/views/net) |
 | `dewl path --cells C1,C2,C3 --wires met1:800um,met2:1500um` | each stage and the whole path delay; writes `dewl_path.v`, `.spef` and `.sdf` into `--out` (build/views/path) |
-| `dewl verify poles\|ladders\|nets\|paths\|sta` | the project's own comparisons, as signoff benches |
+| `dewl ring --cell CELL --stages 11 --wire met1:800um` | the period and frequency of a ring oscillator, with each stage's rising and falling delay and far-end slew; `--cells` and `--wires` for mixed rings, `--tap CELL` for the cell that brings the ring out |
+| `dewl verify poles\|ladders\|nets\|paths\|sta\|ring` | the project's own comparisons, as signoff benches |
 
 Lengths need a unit (`1500um`, `1.5mm`). An unknown cell, layer or corner, a length with no unit or not positive, a
 load past the driver's `max_capacitance`, a garbled technology LEF or Liberty, a missing `ngspice` or a failed run
@@ -63,6 +65,52 @@ disagreement with both REMPs, a histogram of REMPs and equation (4) refitted:
     Agreement: 114 of 144 readable entries of the paper
 
 The user guide explains each disagreement.
+
+## Rings
+
+`dewl ring` times a ring oscillator whose stages are each a cell driving its own wire into the next stage's cell.
+For your ring of 11 clkinvkapwr_2 on 800 um of met1 each, you run:
+
+    $ build/dewl ring --cell sky130_fd_sc_hd__lpflow_clkinvkapwr_2 --stages 11 --wire met1:800um
+    ring of 11 stages (11 inverting), corner tt
+
+    stage  cell                                         wire                 rise  rise slew       fall  fall slew
+    1      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
+    2      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
+    3      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
+    4      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
+    5      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
+    6      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
+    7      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
+    8      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
+    9      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
+    10     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
+    11     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
+    (delay and slew in ps, by the far end's edge: a stage's delay runs from its cell's input 50 % to the next cell's input 50 %)
+
+    wire met1:800um: R = 714.29 ohm, C = 67.794 fF
+
+    iterations = 5
+    period (ps) = 8122.52
+    frequency (MHz) = 123.114
+
+Each stage is timed as a net whose load pin is the next cell, read at that cell's own output load, and its input
+slew is the far-end slew of the stage before. These slews are iterated round the ring until none moves by more than
+a relative 1e-4, within 50 passes, and `iterations` gives the passes taken. The period is the sum of every stage's
+rising and falling delay.
+
+A ring of mixed cells takes one cell per stage in `--cells`, where `NAME*COUNT` repeats a cell, and one wire for
+every stage in `--wire` or one per stage in `--wires`. `--pins` gives each cell's input in the ring (A by default).
+`--tap CELL` puts one more load pin on the far end of the last stage, or of the stage that `--tap-stage` names, with
+`--load-output` on the tap cell's own output (its smallest grid load by default). A ring of four buffers closed by
+one inverter, tapped, is:
+
+    build/dewl ring --cells 'sky130_fd_sc_hd__lpflow_isobufsrc_4*4,sky130_fd_sc_hd__lpflow_clkinvkapwr_2' \
+        --wires met2:1500um --tap sky130_fd_sc_hd__lpflow_inputiso1p_1 --load-output 2fF
+
+Quote the list, because the shell expands `*` where a file matches. An even count of inverting stages, fewer than
+three stages, a cell with no inverting or non-inverting arc from its ring input to its output, a cell not in the
+library and a wire past a driver's limits each stop the command with a message that names it.
 
 ## Views for OpenSTA
 
