@@ -325,6 +325,33 @@ load pin is read at the next stage's Ceff. The whole chain is timed again until 
 within 20 passes, and then once more with the limits checked. The last load is read at the smallest grid load unless
 you give ``--load-output``.
 
+Rings
+-----
+
+``dewl ring`` times a ring oscillator, a closed chain in which each stage is a cell driving its own wire into the
+next stage's cell and the last stage drives the first:
+
+    build/dewl ring --cell sky130_fd_sc_hd__lpflow_clkinvkapwr_2 --stages 11 --wire met1:800um
+
+Each stage is timed as a net whose one load pin is the next cell's ring input, read at that cell's own output load,
+which is the Ceff of the stage it drives. A rising edge launched at the first stage's input goes round the ring once
+and comes back falling, since the count of inverting stages is odd, so dewl times two laps: each stage once for a
+rising and once for a falling far end. Every stage takes the far-end slew and tail ratio of the stage before as its
+input's, the first stage of each lap the last stage's of the other lap. The two laps are timed again and again until
+no input slew, tail ratio or load-cell output load moves by more than a relative 1e-4 from one pass to the next,
+first with the guesses held on the tables as in a path, then with every limit checked. The ring fails when that
+takes more than 50 passes. The period is the sum of every stage's rising and falling delay, and a stage's delay runs
+from its cell's input 50 % to the next cell's input 50 %. The printout gives each stage's delay and far-end slew by
+the edge at its far end, each wire's R and C, the passes taken, the period and the frequency.
+
+``--cells`` times a ring of mixed cells, one per stage (``NAME*COUNT`` repeats one), with ``--wire`` for every stage
+or ``--wires`` per stage, and ``--pins`` gives each cell's input in the ring (A by default). A stage's sense comes
+from its driver model: its arc must give a rising output for one input edge and a falling one for the other. A ring
+needs at least three stages and an odd count of inverting ones. ``--tap CELL`` adds one load pin to the far end of
+the last stage, or of the stage ``--tap-stage`` names, and that stage is timed with both pins. The tap cell's own
+output takes ``--load-output``, or its smallest grid load when you give none. Every limit of a net applies to each
+stage, and an error names the stage and its far-end edge.
+
 Views and OpenSTA
 -----------------
 
