@@ -8,6 +8,7 @@
 #include "verify/nets.hpp"
 #include "verify/paths.hpp"
 #include "verify/poles.hpp"
+#include "verify/ring.hpp"
 #include "verify/sta.hpp"
 
 namespace dewl::cli {
@@ -37,6 +38,16 @@ void addVerify(CLI::App& app) {
     pathsCommand->add_option("-j", paths->jobs, "ngspice runs at once")->capture_default_str()->check(
         CLI::PositiveNumber);
     pathsCommand->callback([paths]() { verify::runPathsBench(*paths, std::cout); });
+
+    // Whole rings
+    auto ring = std::make_shared<verify::RingOptions>();
+    auto* ringCommand = command->add_subcommand(
+        "ring", "ring periods and stages against transistor-level ngspice of each whole ring (a signoff bench)");
+    ringCommand->add_option("--cases", ring->cases, "rings")->capture_default_str();
+    ringCommand->add_option("--lib", ring->models, "folder of the Liberty and driver models (build/lib/CORNER)");
+    ringCommand->add_option("-j", ring->jobs, "ngspice runs at once")->capture_default_str()->check(
+        CLI::PositiveNumber);
+    ringCommand->callback([ring]() { verify::runRingBench(*ring, std::cout); });
 
     // OpenSTA on the written views
     auto sta = std::make_shared<verify::StaOptions>();
