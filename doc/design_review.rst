@@ -392,5 +392,57 @@ case that showed the fault and the test or run that now covers it.
      - medium
      - None in the design, which is not made weaker to catch a fault. The ``[[fault]]`` still names
        ``spec:net_delay_error``, and the miss stands in ``signoff/pending`` as ``dewl:faults:rt_kohm_as_ohm`` with
-       these figures, so the sign-off reads OPEN until a delay row catches it.
-     - signoff's ``faults`` check in every CI run, listed
+       these figures, so the sign-off reads OPEN while it fails. In a ring each stage's far-end slew is the next
+       cell's input, so there the misread R_T reaches the delays: a second entry, ``rt_kohm_as_ohm_ring``, names
+       ``spec:ring_period_error``, and ``clkinv2_m1_3000_x3`` reads 10.68 % under the patch against 5.62 % without
+       it (R1 explains most of that 5.62 %).
+     - signoff's ``faults`` check in every CI run, the first entry listed
+
+Review of the ring
+------------------
+
+``dewl verify ring`` was run on the rings of ``tests/cases/rings.csv`` before the ring was signed off, and each stage
+was compared as well as the period. These rows give what it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - In ``clkinv2_m1_3000_x3`` (three clkinvkapwr_2, each on 3000 um of met1, at the edge of the cell's 1.5 ns
+       slew axis) every rising stage reads 1592.1 ps against 1491.3 ps (+6.76 %). Its wire part agrees (349.8 ps
+       against 352.8 ps, ngspice measured at the driver output), its cell part does not (1238.8 ps against 1138.5
+       ps). The cell's input is the far end of a long resistive wire, with a tail ratio of 0.43, which dewl places
+       between the ramp (1044.9 ps for a ramp of the same slew) and the shaped input, the far end of an open line
+       (0.497), linearly in the tail ratio. A far end behind an R_T as large as the line's own R starts sooner than
+       an open line's, so the tail ratio alone does not tell its shape.
+     - medium
+     - None yet. The period stays within its bound (5.62 %), the stage misses are named by the bench, and the row
+       ``review:ring_stages`` in ``signoff/pending`` keeps them. A shaped input set over R_T/R as well as over the
+       tail ratio would address it.
+     - the ``ring`` bench, stage table and stage misses
+   * - R2
+     - In ``clkinv2_long_m3_x5`` the first stage drives 4500 um of met3, 93 % of its load limit. Its far end swings
+       only from 0.048 V to 1.718 V within the half period, so each edge starts short of the rail, while dewl times
+       every edge from the rail. That stage reads +9.73 % falling and +5.20 % rising; dewl net on the same stage and
+       input slew gives 1148.1 ps against 1144.6 ps for an ideal ramp in ngspice, so the engine agrees with a single
+       net and the difference is the swing.
+     - medium
+     - None yet. The ring's period is off by 4.28 %, and the stage misses stand in ``review:ring_stages``. The line
+       is linear, so the last edge's unsettled part could be added to the next edge's response.
+     - the ``ring`` bench, stage table and stage misses
+   * - R3
+     - A ring's transistor-level run could be sized or judged by the prediction under test, and a run stopped
+       before the start-up has passed would measure a cycle that is not yet periodic.
+     - medium
+     - The run's stop time comes from a bound of the bench's own (a fixed delay and drive resistance per cell, and
+       the reference wire), 1.6 to 2.0 times the simulated period. Two rising crossings at stage 1's input are
+       skipped, two whole cycles are measured, and the first and last measured cycles must agree within 0.1 %, or
+       the ring is an error that names it.
+     - ``test_verify_ring.cpp`` (the deck's stop inside the step limit; measured cycles 0.09 % apart read, 0.11 %
+       apart refused as a start-up not passed); the ``ring`` bench, where the cycles agreed within 0.0004 %
