@@ -471,6 +471,9 @@ the cells are instantiated from the sign-off netlist with explicit port orders.
      - transistor-level ngspice of the whole chains of ``tests/cases/paths.csv``
      - ``delay_error_pct``, at most 10 %; ``slew_error_ratio``, the worst far-end slew of any stage as a share of
        max(5 %, 2 ps), at most 1
+   * - ``ring``
+     - transistor-level ngspice of each whole ring of ``tests/cases/rings.csv``, started from an initial condition
+     - ``period_error_pct``, at most 10 %; each stage's delay and slew are printed beside it and not gated
    * - ``netlist``
      - one point simulated through dewl's netlist reader and on the sign-off netlist
      - ``agreement_delay_error_pct`` and ``agreement_slew_error_pct``, at most 0.1 %
@@ -507,6 +510,26 @@ The paths bench also prints every stage's far-end 20-80 % slew beside the transi
 shares of max(5 %, 2 ps), and every stage past that bound by path, stage, cell, arc and edge. Its figure
 ``slew_error_ratio`` is bounded by the spec row ``path_slew_error``.
 
+The ring bench simulates every ring of ``tests/cases/rings.csv`` whole: each cell from the sign-off netlist and
+each wire a 30-stage pi ladder with the reference decks' own R and C, and a tap cell with its output on 2 fF, as
+dewl is told. Every driver output starts at its logic level through ``.ic``, with stage 1's against its own input,
+and ngspice releases them after the operating point, so that the ring starts from that conflict. The first two
+rising 50 % crossings at stage 1's input are left out as start-up, the period is taken over the next two whole
+cycles, and those two cycles must agree within 0.1 %, or the ring is an error that names it. The run lasts five
+times a bound of the bench's own on the period (a fixed delay and drive resistance per cell with the reference
+wire), never dewl's prediction, at a maximum step of 1 ps. Each stage's delay runs from the 50 % crossing at its
+cell's input to the next one at the next cell's input, and its slew is the far end's 20-80 % time around that
+crossing, both for a rising and for a falling far end within the measured cycles. The bench prints each ring's
+stages and period beside dewl's, histograms of the stage delay errors and of the stage slew errors (as shares of
+max(5 %, 2 ps)), and every miss by name: a period past 10 %, which fails the row, and a stage past max(5 %, 2 ps),
+which is reported only.
+
+The seven rings cover 3 to 11 stages, all three layers and wires from 100 um to the edge of a driver's limits: your
+ring of 11 clkinvkapwr_2 on 800 um of met1, three clkinvkapwr_2 on short wires of each layer, three on 3000 um of
+met1 (whose far-end slew lies near the 1.5 ns edge of the slew axis), five with 4500 um of met3 in one stage (93 %
+of the load limit), six isobufsrc_4 buffers closed by one clkinvkapwr_2, four inputiso1p_1 closed by one
+clkinvkapwr_2, and nine clkinvkapwr_2 with an inputiso1p_1 tap on stage 5.
+
 Sign-off
 --------
 
@@ -530,13 +553,18 @@ above against the locked specification rows, and plants each fault of ``tests/fa
    * - ``rt_kohm_as_ohm``
      - R_T read from the driver model file in kilohms as ohms
      - ``spec:net_delay_error``
+   * - ``rt_kohm_as_ohm_ring``
+     - the same patch
+     - ``spec:ring_period_error``
    * - ``driver_nmos_length``
      - the isobufsrc driver's NMOS length doubled where dewl reads the netlist, then isobufsrc_4 alone characterised
        again into the copy's library
      - ``spec:net_delay_error``
 
-The ``rt_kohm_as_ohm`` fault is caught in slew but no longer in delay (design review F10), so it stands in
-``signoff/pending`` and the sign-off reads OPEN rather than PASS while it does.
+The ``rt_kohm_as_ohm`` entry fails, because on a single net or a short path the misread R_T moves the slew but
+not the delay past its bound (design review F10), so it stands in ``signoff/pending`` and the sign-off reads OPEN
+rather than PASS while it does. In a ring every stage's slew is the next cell's input, so the same patch reaches the
+period, and the ``rt_kohm_as_ohm_ring`` entry holds it there.
 
 The ``driver_nmos_length`` fault's build rebuilds dewl and adds isobufsrc_4 again to the copy's ``build/lib/tt``,
 which keeps the other cells as the clean build wrote them, and it prints the time of each step.
@@ -544,7 +572,8 @@ which keeps the other cells as the clean build wrote them, and it prints the tim
 Besides the sign-off, ``scripts/test.sh`` maps a small design (``synth/small.v``) onto every Liberty written with
 Yosys, through ABC's ``map`` script because the library has no buffer cell, and fails when a generic cell is left.
 It also prints ``bench/net_time.sh``, the time of ``dewl net`` on your example net beside one transistor-level
-ngspice run of the same net; that figure is printed, never gated.
+ngspice run of the same net, and ``bench/ring_time.sh``, the time of ``dewl ring`` on your ring beside one
+transistor-level run of the whole ring; those figures are printed, never gated.
 
 ``signoff/pending`` lists every part of the requirements that is not built or not met yet, with its reason. The
 kit median, the direct runs, the held-out nets and the paths never stand there; ``scripts/pending-gate.sh`` fails
