@@ -14,6 +14,7 @@
 
 #include "kit/corner.hpp"
 #include "kit/techlef.hpp"
+#include "bench_scratch.hpp"
 #include "util/error.hpp"
 #include "verify/histogram.hpp"
 #include "verify/nets.hpp"
@@ -31,30 +32,13 @@ const std::string kIsobuf = "sky130_fd_sc_hd__lpflow_isobufsrc_4";
 const std::string kInputiso = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
 const std::string kClkinv = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
 
-// Give each test process its own folder, because ctest runs the cases of this file at once and one case rewriting
-// the netlist that another reads left it empty for a moment
-std::string scratch(const std::string& name) {
-    std::string folder =
-        (std::filesystem::temp_directory_path() / ("dewl_test_verify_" + std::to_string(getpid()))).string();
-    std::filesystem::create_directories(folder);
-    return folder + "/" + name;
-}
+std::string scratch(const std::string& name) { return dewl::test::processScratch("dewl_test_verify", name); }
 
 std::string writeScratch(const std::string& name, const std::string& text) {
-    std::string path = scratch(name);
-    std::ofstream(path) << text;
-    return path;
+    return dewl::test::writeProcessScratch("dewl_test_verify", name, text);
 }
 
-// Set the signoff variables to readable scratch files
-void setBenchEnvironment() {
-    std::string header = writeScratch("header.spice", ".lib \"models.lib\" tt\n.temp 25\n.param vdd=1.8\n");
-    std::string netlist = writeScratch("cells.spice", ".subckt cell A Y\n.ends cell\n");
-    setenv("SIGNOFF_DIR", scratch("run").c_str(), 1);
-    setenv("SIGNOFF_HEADER", header.c_str(), 1);
-    setenv("SIGNOFF_NETLIST", netlist.c_str(), 1);
-    setenv("SIGNOFF_CORNER", "tt", 1);
-}
+void setBenchEnvironment() { dewl::test::setBenchEnvironment("dewl_test_verify"); }
 
 const std::string kNetHeader = "name,driver,pin,layer,length_um,loads,input_slew_ps,knot\n";
 

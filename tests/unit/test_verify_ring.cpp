@@ -14,6 +14,7 @@
 #include <string>
 #include <unistd.h>
 
+#include "bench_scratch.hpp"
 #include "util/error.hpp"
 #include "verify/reference.hpp"
 #include "verify/ring.hpp"
@@ -30,27 +31,13 @@ const std::string kInputiso = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
 const std::string kClkinv = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
 const std::string kHeader = "ring,stage,cell,pin,layer,length_um,tap\n";
 
-std::string scratch(const std::string& name) {
-    std::string folder =
-        (std::filesystem::temp_directory_path() / ("dewl_test_ring_" + std::to_string(getpid()))).string();
-    std::filesystem::create_directories(folder);
-    return folder + "/" + name;
-}
+std::string scratch(const std::string& name) { return dewl::test::processScratch("dewl_test_ring", name); }
 
 std::string writeScratch(const std::string& name, const std::string& text) {
-    std::string path = scratch(name);
-    std::ofstream(path) << text;
-    return path;
+    return dewl::test::writeProcessScratch("dewl_test_ring", name, text);
 }
 
-void setBenchEnvironment() {
-    std::string header = writeScratch("header.spice", ".lib \"models.lib\" tt\n.temp 25\n.param vdd=1.8\n");
-    std::string netlist = writeScratch("cells.spice", ".subckt cell A Y\n.ends cell\n");
-    setenv("SIGNOFF_DIR", scratch("run").c_str(), 1);
-    setenv("SIGNOFF_HEADER", header.c_str(), 1);
-    setenv("SIGNOFF_NETLIST", netlist.c_str(), 1);
-    setenv("SIGNOFF_CORNER", "tt", 1);
-}
+void setBenchEnvironment() { dewl::test::setBenchEnvironment("dewl_test_ring"); }
 
 std::string row(const std::string& ring, int stage, const std::string& cell, const std::string& layer = "met1",
                 const std::string& length = "800", const std::string& tap = "", const std::string& pin = "A") {
