@@ -156,13 +156,13 @@ TEST_CASE("a three-stage ring of linear stages has the period of equation (2)", 
     double rc = 1e3 * 200e-15;
     double rise = halfTime(2.0, 0.05) * rc;
     double fall = halfTime(1.0, 0.06) * rc;
-    double hand = 3.0 * (rise + fall);
-    std::printf("ring: by hand t50 rise %.3f ps, fall %.3f ps, period %.3f ps\n", rise * 1e12, fall * 1e12,
-                hand * 1e12);
+    double expected = 3.0 * (rise + fall);
+    std::printf("ring: equation (2) gives t50 rise %.3f ps, fall %.3f ps, period %.3f ps\n", rise * 1e12, fall * 1e12,
+                expected * 1e12);
 
     RingResult ring = timeRing(linearModels(), ringOf({"inv", "inv", "inv"}));
     std::printf("ring: dewl period %.3f ps in %d passes\n", ring.period * 1e12, ring.iterations);
-    CHECK_THAT(ring.period, WithinRel(hand, 2e-3));
+    CHECK_THAT(ring.period, WithinRel(expected, 2e-3));
     for (size_t k = 0; k < 3; ++k) {
         CHECK_THAT(ring.farEnd(k, true).edge.delay, WithinRel(rise, 2e-3));
         CHECK_THAT(ring.farEnd(k, false).edge.delay, WithinRel(fall, 2e-3));
@@ -176,10 +176,11 @@ TEST_CASE("a three-stage ring of linear stages has the period of equation (2)", 
 TEST_CASE("a ring of buffers closed by one inverter sums each stage's own edges", "[ring]") {
     // Two buffers and the inverter: a rising far end of a buffer has rt 1.5, a falling one rt 0.8
     double rc = 200e-12;
-    double hand = 2.0 * (halfTime(1.5, 0.05) + halfTime(0.8, 0.06)) * rc + (halfTime(2.0, 0.05) + halfTime(1.0, 0.06)) * rc;
+    double expected =
+        (2.0 * (halfTime(1.5, 0.05) + halfTime(0.8, 0.06)) + halfTime(2.0, 0.05) + halfTime(1.0, 0.06)) * rc;
     RingResult ring = timeRing(linearModels(), ringOf({"buf", "inv", "buf"}));
-    std::printf("ring: mixed ring %.3f ps, by hand %.3f ps\n", ring.period * 1e12, hand * 1e12);
-    CHECK_THAT(ring.period, WithinRel(hand, 2e-3));
+    std::printf("ring: mixed ring %.3f ps, equation (2) %.3f ps\n", ring.period * 1e12, expected * 1e12);
+    CHECK_THAT(ring.period, WithinRel(expected, 2e-3));
     CHECK(ring.invertingStages == 1);
     CHECK_THAT(ring.farEnd(0, true).edge.delay, WithinRel(halfTime(1.5, 0.05) * rc, 2e-3));
     CHECK_THAT(ring.farEnd(1, true).edge.delay, WithinRel(halfTime(2.0, 0.05) * rc, 2e-3));
@@ -195,7 +196,7 @@ TEST_CASE("a tap adds its pin to its own stage alone", "[ring]") {
     double rc = 200e-12;
     double plain = (halfTime(2.0, 0.05) + halfTime(1.0, 0.06)) * rc;
     double tapped = (halfTime(2.0, 0.10) + halfTime(1.0, 0.12)) * rc;
-    std::printf("ring: tapped ring %.3f ps, by hand %.3f ps\n", ring.period * 1e12, (2 * plain + tapped) * 1e12);
+    std::printf("ring: tapped ring %.3f ps, equation (2) %.3f ps\n", ring.period * 1e12, (2 * plain + tapped) * 1e12);
     CHECK_THAT(ring.period, WithinRel(2.0 * plain + tapped, 2e-3));
     CHECK_THAT(ring.farEnd(1, true).edge.delay, WithinRel(halfTime(2.0, 0.10) * rc, 2e-3));
     CHECK_THAT(ring.farEnd(0, true).edge.delay, WithinRel(halfTime(2.0, 0.05) * rc, 2e-3));
