@@ -18,12 +18,24 @@ First review
      - fix
      - covered by
    * - R1
-     - A ramp behind R_T cannot match an lpflow output: the ratio (t80 - t50) / (t50 - t20) of the cells spans 0.77
-       to 1.45 where a ramp through an RC gives 1 to 1.95, and a step behind R_T already has too much slew at 90 fF.
-     - high
-     - The source is piecewise linear, v + R_T C dv/dt of each lumped-load run, and R_T is fitted per arc and input
-       slew on fit nets disjoint from the held-out nets.
-     - ``dewl verify nets`` (the ``nets`` bench of ``signoff run``); driver playback unit test
+     - In ``clkinv2_m1_3000_x3`` (three clkinvkapwr_2, each on 3000 um of met1, at the edge of the cell's 1.5 ns
+       slew axis) every rising stage reads 1592.1 ps against 1491.3 ps (+6.76 %), and in your ring every stage reads
+       2.6 to 2.9 % long. The wire part agrees (349.8 ps against 352.8 ps, ngspice measured at the driver output),
+       the cell part does not (1238.8 ps against 1138.5 ps). The cell's input is the far end of the stage before,
+       whose shape dewl hands on as its tail ratio. Transistor-level decks of your ring's first stage, written for
+       this review and not committed, gave these cell delays for a falling input of the ring's own 302.5 ps: a ramp
+       317.8 ps, the shaped input (tail ratio 0.497) 387.7 ps, an open line's far end stretched to the ring's own
+       tail ratio of 0.284, 338.0 ps, and the ring's own waveform 341.4 ps. Interpolating linearly in the tail ratio
+       at 0.284 gives 342.7 ps, so the interpolation holds. The tail ratio dewl gives the far end does not: about
+       0.36 in the ring against 0.284, and 0.407 against 0.352 on the same stage driven by a ramp (far-end slew
+       283.9 ps against 280.1 ps). The driver model settles Ceff through R_T, while the cell settles the whole load
+       through its on-resistance, which would make the modelled approach to the rail slow; that cause is not yet
+       shown.
+     - medium
+     - None yet. The period stays within its bound (5.62 %), the stage misses are named by the bench, and the row
+       ``review:ring_stages`` in ``signoff/pending`` keeps them. The far end's 80-90 % part needs a model of its
+       own, held to the far-end tail ratio in the nets bench.
+     - the ``ring`` bench, stage table and stage misses
    * - R2
      - A held-out miss put on the pending list would let ``signoff run`` end OPEN and CI pass.
      - high
