@@ -20,7 +20,7 @@ First review
    * - R1
      - In ``clkinv2_m1_3000_x3`` (three clkinvkapwr_2, each on 3000 um of met1, at the edge of the cell's 1.5 ns
        slew axis) every rising stage reads 1592.1 ps against 1491.3 ps (+6.76 %), and in your ring every stage reads
-       2.6 to 2.9 % long. The wire part agrees (349.8 ps against 352.8 ps, ngspice measured at the driver output),
+       2.2 to 2.9 % long. The wire part agrees (349.8 ps against 352.8 ps, ngspice measured at the driver output),
        the cell part does not (1238.8 ps against 1138.5 ps). The cell's input is the far end of the stage before,
        whose shape dewl hands on as its tail ratio. Transistor-level decks of your ring's first stage, written for
        this review and not committed, gave these cell delays for a falling input of the ring's own 302.5 ps: a ramp
