@@ -16,6 +16,28 @@ namespace dewl::timing {
 
 namespace {
 
+// The far end's time from its upper slew threshold to model::tailLevel. Near the rail the cell is a plain
+// resistance to the supply, lower than the R_T fitted on the 50 % point and the 20-80 % slew, which would settle the
+// whole load too slowly. That resistance is the time constant of the lumped waveform's 95 to 99 % part at the net's
+// total load, divided by that load, and the source rebuilt behind it drives the line.
+double settlingPart(const DriverTable& table, double inputSlew, double inputTail, const Wire& wire,
+                    const Thresholds& thresholds, const std::string& name) {
+    double load = std::clamp(wire.capacitance + wire.load, table.loads.front(), table.loads.back());
+    Waveform lumped = interpolateWaveform(table, inputSlew, load, inputTail);
+    auto timeAt = [&](double level) {
+        for (size_t k = 0; k < lumped.levels.size(); ++k)
+            if (std::fabs(lumped.levels[k] - level) < 1e-12) return lumped.times[k];
+        throw Error(name + ": the driver's lumped waveform has no level " + std::to_string(level));
+    };
+    double resistance = (timeAt(0.99) - timeAt(0.95)) / std::log(5.0) / load;
+    if (!(resistance > 0.0) || !std::isfinite(resistance))
+        throw Error(name + ": the driver's lumped waveform gives no settling resistance");
+    Source source = buildSource(lumped, resistance, load, name);
+    Thresholds upperPart{thresholds.slewUpper, thresholds.slewLower, thresholds.slewUpper};
+    EdgeResult settled = driveLine(resistance, source, wire, upperPart);
+    return settled.farEndTail - settled.delay;
+}
+
 // Time a net. A guess, inside the path iteration, has its input slew and receiver loads moved onto the tables and
 // checks no axis, so that an early value never refuses the net.
 NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues) {
@@ -91,7 +113,6 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
     EdgeResult upper;
     ReceiverValue pins;
     bool held = true;
-    double upperEnd = 0.0;
     auto solve = [&](double slew) {
         pins = receiverLoads(std::clamp(slew, lowest, highest), false);
         double first = held ? std::min(pins.first, ceiling) : pins.first;
@@ -110,7 +131,6 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
         Source source = buildSource(switched, upper.driverResistance, upper.ceff, name);
         EdgeResult driven = driveLine(upper.driverResistance, source, upperWire, secondWindow);
         upper.slew = driven.slew;
-        upperEnd = driven.farEndTail - driven.delay;
         upper.source = source;
         return lower.slew + upper.slew;
     };
@@ -126,6 +146,11 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
     result.edge = lower;
     describeLine(result.edge, Wire{result.wireResistance, result.wireCapacitance, lower.loadCapacitance});
     result.edge.slew = settled.slew;
+
+    // Take the far end past its upper threshold from the cell's settling resistance
+    double upperEnd = upper.slew + settlingPart(table, inputSlew, spec.inputTail,
+                                                Wire{result.wireResistance, result.wireCapacitance, pins.second},
+                                                thresholds, name);
     result.edge.farEndTail = lower.delay + upperEnd;
     result.edge.tail = model::inputTail(-lower.slew, upper.slew, upperEnd);
     result.edge.receiverLower = pins.first;

@@ -31,7 +31,7 @@ const double pinFall = 12e-15;
 // A linear stage: a unit step at the input's 50 % time behind R_T, whatever the input slew or shape, or with
 // `followsInput` a ramp half as long as the input's, 20 ps late, so that each stage's slew depends on the one before
 DriverTable stepTable(const std::string& cell, bool inputRising, bool outputRising, double resistance,
-                      bool followsInput = false) {
+                      bool followsInput = false, double tableResistance = 0.0) {
     DriverTable table;
     table.cell = cell;
     table.relatedPin = "A";
@@ -40,7 +40,7 @@ DriverTable stepTable(const std::string& cell, bool inputRising, bool outputRisi
     table.outputRising = outputRising;
     table.slews = {5e-12, 500e-12, 3e-9};
     table.loads = {1e-15, 50e-15, 100e-15, 200e-15, 400e-15};
-    table.resistance.assign(table.slews.size(), resistance);
+    table.resistance.assign(table.slews.size(), tableResistance > 0.0 ? tableResistance : resistance);
     for (size_t i = 0; i < table.slews.size(); ++i) {
         table.sources.emplace_back();
         table.waveforms.emplace_back();
@@ -51,7 +51,7 @@ DriverTable stepTable(const std::string& cell, bool inputRising, bool outputRisi
             for (double level : waveform.levels) waveform.times.push_back(-tau * std::log(1.0 - level));
             if (followsInput) waveform = dewl::test::linearCell(0.5 * table.slews[i], resistance, load);
             table.waveforms.back().push_back(waveform);
-            table.sources.back().push_back(buildSource(waveform, resistance, load, cell));
+            table.sources.back().push_back(buildSource(waveform, table.resistance[i], load, cell));
         }
     }
     table.shapes = {0.5};
@@ -68,7 +68,7 @@ dewl::model::ReceiverTable flatReceiver(double capacitance) {
 
 // Linear cells of input A and output Y: "inv" inverts with R_T 2 kohm rising and 1 kohm falling, "buf" does not
 // and has 1.5 and 0.8 kohm, "same" gives a rising output on both input edges, "half" has a rising input's model
-// only, and "slow" is "inv" following its input's ramp
+// only, "slow" is "inv" following its input's ramp, and "lazy" is "inv" with an R_T twice its waveforms' own
 Models linearModels(double maxCapacitance = 1e-12) {
     Models models;
     models.setCorner("tt", 1.8);
@@ -82,12 +82,14 @@ Models linearModels(double maxCapacitance = 1e-12) {
     models.addDriver(stepTable("half", true, false, 1e3));
     models.addDriver(stepTable("slow", true, false, 1e3, true));
     models.addDriver(stepTable("slow", false, true, 2e3, true));
+    models.addDriver(stepTable("lazy", true, false, 1e3, false, 2e3));
+    models.addDriver(stepTable("lazy", false, true, 2e3, false, 4e3));
     auto input = dewl::test::inputPin(pinRise, pinFall, flatReceiver(pinRise), flatReceiver(pinFall));
     dewl::views::LibertyPin output;
     output.direction = "output";
     output.maxCapacitance = maxCapacitance;
     std::map<std::string, std::map<std::string, dewl::views::LibertyPin>> pins;
-    for (const char* cell : {"inv", "buf", "same", "half", "slow"}) pins[cell] = {{"A", input}, {"Y", output}};
+    for (const char* cell : {"inv", "buf", "same", "half", "slow", "lazy"}) pins[cell] = {{"A", input}, {"Y", output}};
     models.setPins(pins);
     models.setLayer("met1", testLayer);
     return models;
@@ -110,8 +112,8 @@ double denominatorSlope(double x, double rt, double ct) {
 }
 
 // Equation (2): the far end's step response 1 + sum of C_k exp(-x_k^2 t), C_k = 2 / (x_k D'(x_k)), with one root in
-// each branch ((k - 1/2) pi, (k + 1/2) pi], and its 50 % time in units of RC by bisection
-double halfTime(double rt, double ct) {
+// each branch ((k - 1/2) pi, (k + 1/2) pi], and the time it reaches `level` in units of RC by bisection
+double stepTime(double rt, double ct, double level) {
     std::vector<double> roots;
     std::vector<double> residues;
     for (int k = 0; k < 400; ++k) {
@@ -133,10 +135,12 @@ double halfTime(double rt, double ct) {
     double low = 1e-6, high = 50.0;
     for (int i = 0; i < 200; ++i) {
         double middle = 0.5 * (low + high);
-        (response(middle) >= 0.5 ? high : low) = middle;
+        (response(middle) >= level ? high : low) = middle;
     }
     return 0.5 * (low + high);
 }
+
+double halfTime(double rt, double ct) { return stepTime(rt, ct, 0.5); }
 
 std::string refusal(const Models& models, const RingSpec& ring, const RingLimits& limits = RingLimits{}) {
     try {
@@ -249,4 +253,22 @@ TEST_CASE("the stage slews must settle within the pass limit", "[ring]") {
                ContainsSubstring("did not settle to a relative 0.0001 within " + std::to_string(settled.iterations - 1)));
     CHECK_THAT(refusal(models, spec, RingLimits{0, 1e-4}), ContainsSubstring("limit must be at least 1"));
     CHECK_THAT(refusal(models, spec, RingLimits{50, 0.0}), ContainsSubstring("tolerance must be positive"));
+}
+
+TEST_CASE("a far end settles through the cell's own resistance past its upper threshold", "[ring][net]") {
+    // The lazy cell's waveforms settle through 1 kohm rising and 2 kohm falling, while its R_T reads twice that. The
+    // far end's 80 to 90 % part must follow the waveforms, as equation (2) gives it for rt 1 and 2 (ct 0.05, 0.06).
+    double rc = 200e-12;
+    RingResult ring = timeRing(linearModels(), ringOf({"lazy", "lazy", "lazy"}));
+    for (bool rising : {true, false}) {
+        double rt = rising ? 2.0 : 1.0;
+        double ct = rising ? 0.05 : 0.06;
+        double expected = (stepTime(rt, ct, 0.9) - stepTime(rt, ct, 0.8)) * rc;
+        const EdgeResult& edge = ring.farEnd(0, rising).edge;
+        double settling = edge.tail * edge.slew;
+        std::printf("ring: lazy far end %s settles 80 to 90 %% in %.3f ps, equation (2) %.3f ps (R_T's own %.3f ps)\n",
+                    rising ? "rising" : "falling", settling * 1e12, expected * 1e12,
+                    (stepTime(2 * rt, ct, 0.9) - stepTime(2 * rt, ct, 0.8)) * rc * 1e12);
+        CHECK_THAT(settling, WithinRel(expected, 5e-3));
+    }
 }
