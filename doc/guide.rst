@@ -268,8 +268,17 @@ shaped input. The lumped waveforms of the ramp and of the shaped input are inter
 as in slew and load, and the source is built from the result. The tail ratio is held inside that axis. At or below
 the ramp's it is taken as the ramp, which is what a single net's input is, and past the shaped input's it is taken
 as the shaped input, because no input with a longer tail is characterised (a weak driver on a long wire gives 0.50
-to 0.52). The tail is measured at 90 % rather than closer to the rail because the driver model's far end settles
-less exactly than it crosses 80 %. The driver model files and the cell model files keep the shaped input's crossing
+to 0.52). The tail is measured at 90 % rather than closer to the rail, where the far end of a long wire moves slowly.
+
+The tail ratio that a stage hands to the next is its far end's, and the part of it past the upper slew threshold is
+not taken from R_T. R_T is fitted on the 50 % point and the 20-80 % slew, where the cell's output transistors are
+still saturated, and it is larger than the resistance with which the cell settles the whole load near the rail. A
+far end driven through R_T alone reaches 90 % late. dewl therefore takes the cell's settling resistance from its own
+lumped waveform at the net's total load, as the time constant of its 95 to 99 % part divided by that load, rebuilds
+the source behind it, and times the far end's 80-90 % part from that solve, while the delay and the 20-80 % slew keep
+R_T. On clkinvkapwr_2 with 800 um of met1 into one clkinvkapwr_2 (its output on 20 fF) and a 302.5 ps falling ramp,
+``test_settling.cpp`` gives 97.8 ps for that part against 102.0 ps from ngspice, where R_T alone gave 117.1 ps. The
+far end's tail ratio there reads 0.342 instead of 0.410. The driver model files and the cell model files keep the shaped input's crossing
 times and axes beside the ramp's, with the tail ratios. The Liberty file holds the ramp tables
 alone.
 
