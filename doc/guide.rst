@@ -570,10 +570,9 @@ above against the locked specification rows, and plants each fault of ``tests/fa
        again into the copy's library
      - ``spec:net_delay_error``
 
-The ``rt_kohm_as_ohm`` entry fails, because on a single net or a short path the misread R_T moves the slew but
-not the delay past its bound (design review F10), so it stands in ``signoff/pending`` and the sign-off reads OPEN
-rather than PASS while it does. In a ring every stage's slew is the next cell's input, so the same patch reaches the
-period, and the ``rt_kohm_as_ohm_ring`` entry holds it there.
+Both R_T entries fail, because the misread R_T moves the far-end slews past their bound but no delay and no ring's
+period (design review F10). They stand in ``signoff/pending``, and the sign-off reads OPEN rather than PASS while
+they do.
 
 The ``driver_nmos_length`` fault's build rebuilds dewl and adds isobufsrc_4 again to the copy's ``build/lib/tt``,
 which keeps the other cells as the clean build wrote them, and it prints the time of each step.
