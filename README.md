@@ -75,24 +75,24 @@ For your ring of 11 clkinvkapwr_2 on 800 um of met1 each, you run:
     ring of 11 stages (11 inverting), corner tt
 
     stage  cell                                         wire                 rise  rise slew       fall  fall slew
-    1      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
-    2      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
-    3      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
-    4      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
-    5      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
-    6      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
-    7      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
-    8      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
-    9      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
-    10     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
-    11     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         380.56     313.51     357.85     305.65
+    1      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
+    2      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
+    3      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
+    4      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
+    5      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
+    6      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
+    7      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
+    8      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
+    9      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
+    10     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
+    11     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
     (delay and slew in ps, by the far end's edge: a stage's delay runs from its cell's input 50 % to the next cell's input 50 %)
 
     wire met1:800um: R = 714.29 ohm, C = 67.794 fF
 
     iterations = 5
-    period (ps) = 8122.52
-    frequency (MHz) = 123.114
+    period (ps) = 7854.22
+    frequency (MHz) = 127.320
 
 Each stage is timed as a net whose load pin is the next cell, read at that cell's own output load, and its input
 slew is the far-end slew of the stage before. These slews are iterated round the ring until none moves by more than
