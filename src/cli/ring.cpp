@@ -8,7 +8,6 @@
 #include "char/library.hpp"
 #include "cli/commands.hpp"
 #include "cli/timing_options.hpp"
-#include "kit/cells.hpp"
 #include "kit/corner.hpp"
 #include "timing/models.hpp"
 #include "timing/ring.hpp"
@@ -87,14 +86,13 @@ void runRing(const RingOptions& options) {
     // Build the ring, the tap on the last stage unless told
     timing::RingSpec ring;
     for (size_t k = 0; k < cells.size(); ++k) {
-        const kit::Cell& cell = kit::cell(cells[k]);
         size_t colon = wires[k].find(':');
         if (colon == std::string::npos) throw Error("wires: '" + wires[k] + "' must be written LAYER:LENGTH");
-        ring.stages.push_back({cell.name, pins[k], wires[k].substr(0, colon), parseLengthUm(wires[k].substr(colon + 1))});
+        ring.stages.push_back({cells[k], pins[k], wires[k].substr(0, colon), parseLengthUm(wires[k].substr(colon + 1))});
     }
     double tapOutput = loadOutputOf(options);
     if (!options.tap.empty()) {
-        ring.tapCell = kit::cell(options.tap).name;
+        ring.tapCell = options.tap;
         int stage = options.tapStage == 0 ? static_cast<int>(cells.size()) : options.tapStage;
         if (stage < 1 || stage > static_cast<int>(cells.size()))
             throw Error("tap-stage: " + std::to_string(stage) + " is not a stage of this " +
@@ -113,7 +111,8 @@ void runRing(const RingOptions& options) {
     timing::Models models = loadModels(options, corner, names, names);
     std::string library = libraryFolder(options, corner);
     for (const std::string& name : names)
-        if (!models.hasCell(name)) characterise::missingCell(name == ring.tapCell ? "tap" : "cells", name, library, corner.name);
+        if (!models.hasCell(name))
+            characterise::missingCell(name == ring.tapCell ? "tap" : "cells", name, library, corner.name);
 
     timing::RingResult result = timing::timeRing(models, ring);
 

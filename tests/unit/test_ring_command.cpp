@@ -87,9 +87,11 @@ TEST_CASE("dewl ring refuses a ring that cannot oscillate or be timed", "[ring][
     refused("--cell " + clkinv + " --stages 2 --wire met1:100um", "2 stages, and a ring needs at least three");
     refused("--cell " + clkinv + " --stages 3 --wire met1:100um --pins KAPWR",
             "has no inverting or non-inverting arc from KAPWR");
-    refused("--cells " + clkinv + "*2,sky130_fd_sc_hd__lpflow_clkinvkapwr_1 --wire met1:100um",
-            "sky130_fd_sc_hd__lpflow_clkinvkapwr_1");
-    refused("--cell nokit_inv_1 --stages 3 --wire met1:100um", "nokit_inv_1");
+    refused("--cells " + clkinv + "*2,sky130_fd_sc_hd__lpflow_isobufsrc_8 --wire met1:100um",
+            "sky130_fd_sc_hd__lpflow_isobufsrc_8 is a kit cell, but it is not characterised");
+    refused("--cells " + clkinv + "*3 --wire met1:100um --tap sky130_fd_sc_hd__lpflow_isobufsrc_8",
+            "tap: sky130_fd_sc_hd__lpflow_isobufsrc_8 is a kit cell, but it is not characterised");
+    refused("--cell nokit_inv_1 --stages 3 --wire met1:100um", "unknown cell 'nokit_inv_1'");
     refused("--cell " + clkinv + " --stages 3 --wire met1:6000um", "lies past");
     refused("--cell " + clkinv + " --stages 3 --wire met9:100um", "met9");
 }
