@@ -40,8 +40,9 @@ std::vector<std::string> expandList(const std::string& text, const std::string& 
         }
         std::string name = entry.substr(0, star);
         std::string count = entry.substr(star + 1);
-        if (name.empty() || count.empty() || count.find_first_not_of("0123456789") != std::string::npos ||
-            std::stoul(count) < 1 || std::stoul(count) > 1000)
+        if (name.empty() || count.empty() || count.size() > 4 ||
+            count.find_first_not_of("0123456789") != std::string::npos || std::stoul(count) < 1 ||
+            std::stoul(count) > 1000)
             throw Error(what + ": '" + entry + "' must be written NAME or NAME*COUNT, with COUNT from 1 to 1000");
         items.insert(items.end(), std::stoul(count), name);
     }

@@ -55,7 +55,7 @@ TEST_CASE("an unknown corner is an error naming it", "[input]") {
 }
 
 TEST_CASE("a length with no unit or not positive is refused", "[input]") {
-    for (const std::string& length : {"1500", "0um", "-20um"}) {
+    for (std::string length : {"1500", "0um", "-20um"}) {
         auto outcome = runDewl(netArguments + "--length " + length + " --lib " + scratch("length"));
         CHECK(outcome.status != 0);
         CHECK(outcome.output.find("length") != std::string::npos);

@@ -101,6 +101,8 @@ TEST_CASE("dewl ring refuses garbled options", "[ring][command]") {
     refused("--cell " + clkinv + " --wire met1:100um", "--cell needs --stages");
     refused("--cells " + clkinv + "*0 --wire met1:100um", "NAME*COUNT");
     refused("--cells " + clkinv + "*x --wire met1:100um", "NAME*COUNT");
+    refused("--cells " + clkinv + "*1001 --wire met1:100um", "NAME*COUNT");
+    refused("--cells " + clkinv + "*99999999999999999999999 --wire met1:100um", "NAME*COUNT");
     refused("--cells " + clkinv + "*3 --wires met1:100um,met1:200um", "3 stages need one entry or 3, got 2");
     refused("--cells " + clkinv + "*3 --wire met1:100um --wires met1:100um", "give --wire or --wires, not both");
     refused("--cells " + clkinv + "*3", "give --wire or --wires");

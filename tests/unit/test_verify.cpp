@@ -300,8 +300,8 @@ TEST_CASE("report names misses and prints the worst figures", "[verify]") {
 }
 
 TEST_CASE("path report takes the worst path in either order", "[verify]") {
-    PathComparison small{"small", true, {100e-12, 200e-12}, {100e-12, 195e-12}, {50e-12, 60e-12}, {50e-12, 60e-12}};
-    PathComparison large{"large", false, {100e-12, 240e-12}, {100e-12, 200e-12}, {50e-12, 60e-12}, {50e-12, 60e-12}};
+    PathComparison small{"small", true, {100e-12, 200e-12}, {100e-12, 195e-12}, {50e-12, 60e-12}, {50e-12, 60e-12}, {}};
+    PathComparison large{"large", false, {100e-12, 240e-12}, {100e-12, 200e-12}, {50e-12, 60e-12}, {50e-12, 60e-12}, {}};
     for (bool largeFirst : {false, true}) {
         std::ostringstream out;
         printPathsReport("tt", largeFirst ? std::vector<PathComparison>{large, small}
@@ -315,8 +315,8 @@ TEST_CASE("path report takes the worst path in either order", "[verify]") {
 
 TEST_CASE("stage slew figure takes the worst stage of any path in either order", "[verify]") {
     // 60 ps against 50 ps is 20 % off, four times the 5 % bound; 41.9 ps against 40 ps is 4.75 %, 0.95 of it
-    PathComparison close{"close", true, {100e-12, 200e-12}, {100e-12, 200e-12}, {40e-12, 41.9e-12}, {40e-12, 40e-12}};
-    PathComparison wide{"wide", false, {100e-12, 200e-12}, {100e-12, 200e-12}, {60e-12, 80e-12}, {50e-12, 80e-12}};
+    PathComparison close{"close", true, {100e-12, 200e-12}, {100e-12, 200e-12}, {40e-12, 41.9e-12}, {40e-12, 40e-12}, {}};
+    PathComparison wide{"wide", false, {100e-12, 200e-12}, {100e-12, 200e-12}, {60e-12, 80e-12}, {50e-12, 80e-12}, {}};
     wide.stageArcs = {"cellA A rise to output fall", "cellB A fall to output rise"};
     for (bool wideFirst : {false, true}) {
         std::vector<PathComparison> rows = wideFirst ? std::vector<PathComparison>{wide, close}
@@ -333,7 +333,7 @@ TEST_CASE("stage slew figure takes the worst stage of any path in either order",
     }
 
     INFO("just inside and just past the bound, and the 2 ps floor of a fast edge");
-    PathComparison edge{"edge", true, {1e-12}, {1e-12}, {41.9e-12}, {40e-12}};
+    PathComparison edge{"edge", true, {1e-12}, {1e-12}, {41.9e-12}, {40e-12}, {}};
     CHECK(worstStageSlewRatio({edge}) < 1.0);
     edge.predictedSlew = {42.1e-12};
     CHECK(worstStageSlewRatio({edge}) > 1.0);
@@ -342,7 +342,7 @@ TEST_CASE("stage slew figure takes the worst stage of any path in either order",
     CHECK_THAT(worstStageSlewRatio({edge}), WithinRel(0.95, 1e-9));
 
     INFO("a stage without its simulated slew fails");
-    PathComparison missing{"missing", true, {1e-12, 2e-12}, {1e-12, 2e-12}, {40e-12, 50e-12}, {40e-12}};
+    PathComparison missing{"missing", true, {1e-12, 2e-12}, {1e-12, 2e-12}, {40e-12, 50e-12}, {40e-12}, {}};
     CHECK_THROWS_AS(worstStageSlewRatio({missing}), dewl::Error);
     CHECK_THROWS_AS(worstStageSlewRatio({}), dewl::Error);
 }
