@@ -18,28 +18,12 @@ First review
      - fix
      - covered by
    * - R1
-     - In ``clkinv2_m1_3000_x3`` (three clkinvkapwr_2, each on 3000 um of met1, at the edge of the cell's 1.5 ns
-       slew axis) every rising stage read 1592.1 ps against 1491.3 ps (+6.76 %), and in your ring every stage read
-       2.2 to 2.9 % long. The wire part agreed (349.8 ps against 352.8 ps, ngspice measured at the driver output),
-       the cell part did not (1238.8 ps against 1138.5 ps). The cell's input is the far end of the stage before,
-       whose shape dewl hands on as its tail ratio. Transistor-level decks of your ring's first stage, written for
-       this review and not committed, gave these cell delays for a falling input of the ring's own 302.5 ps: a ramp
-       317.8 ps, the shaped input (tail ratio 0.497) 387.7 ps, an open line's far end stretched to the ring's own
-       tail ratio of 0.284, 338.0 ps, and the ring's own waveform 341.4 ps. Interpolating linearly in the tail ratio
-       at 0.284 gives 342.7 ps, so the interpolation holds. The tail ratio dewl gave the far end did not: about
-       0.36 in the ring against 0.284. R_T, fitted on the 50 % point and the 20-80 % slew, is larger than the
-       resistance with which the cell settles the whole load near the rail, so the far end driven through it
-       reached 90 % late.
+     - A ramp behind R_T cannot match an lpflow output: the ratio (t80 - t50) / (t50 - t20) of the cells spans 0.77
+       to 1.45 where a ramp through an RC gives 1 to 1.95, and a step behind R_T already has too much slew at 90 fF.
      - high
-     - The far end's part from the upper slew threshold to 90 % is timed from a second solve, through the cell's
-       settling resistance: the time constant of its lumped waveform's 95 to 99 % part at the net's total load,
-       divided by that load. Delays and 20-80 % slews keep R_T. Your ring's stages now read -0.99 % rising and
-       -0.63 % falling, its period -0.815 % (was +2.57 %), ``clkinv2_m1_3000_x3`` +0.607 % (was +5.62 %), the worst
-       stage slew 0.843 of the bound (was 1.58), and in the paths bench ``delay_error_pct`` 0.759 % (was 3.19 %) and
-       ``slew_error_ratio`` 0.590 (was 0.948); the nets and OpenSTA figures are unchanged.
-     - ``test_settling.cpp`` (that part of clkinvkapwr_2 on 800 um of met1 against ngspice: 97.8 ps against 102.0
-       ps, R_T alone 117.1 ps); ``test_ring.cpp`` (a cell whose R_T is twice its waveforms' resistance settles as
-       equation (2) gives for the waveforms'); the ``ring`` and ``paths`` benches in signoff sim on 5c91fa8
+     - The source is piecewise linear, v + R_T C dv/dt of each lumped-load run, and R_T is fitted per arc and input
+       slew on fit nets disjoint from the held-out nets.
+     - ``dewl verify nets`` (the ``nets`` bench of ``signoff run``); driver playback unit test
    * - R2
      - A held-out miss put on the pending list would let ``signoff run`` end OPEN and CI pass.
      - high
@@ -410,7 +394,7 @@ case that showed the fault and the test or run that now covers it.
        ``spec:net_delay_error``, and the miss stands in ``signoff/pending`` as ``dewl:faults:rt_kohm_as_ohm`` with
        these figures, so the sign-off reads OPEN while it fails. A second entry, ``rt_kohm_as_ohm_ring``, names
        ``spec:ring_period_error``: while the far end's last part followed R_T, the misread R_T changed the tail ratio
-       each stage hands on, and ``clkinv2_m1_3000_x3`` read 10.68 % under the patch. Since R1 the far end settles
+       each stage hands on, and ``clkinv2_m1_3000_x3`` read 10.68 % under the patch. Since G1 the far end settles
        through the cell's own resistance, the ring's period stays within 2.67 % under the patch, and that entry
        fails as well and is listed as ``dewl:faults:rt_kohm_as_ohm_ring``.
      - signoff's ``faults`` check in every CI run, both entries listed
@@ -418,8 +402,9 @@ case that showed the fault and the test or run that now covers it.
 Review of the ring
 ------------------
 
-``dewl verify ring`` was run on the rings of ``tests/cases/rings.csv`` before the ring was signed off, and each stage
-was compared as well as the period. These rows give what it showed.
+``dewl verify ring`` was run on the rings of ``tests/cases/rings.csv`` while ``dewl ring`` was built, and each stage
+was compared as well as the period. These rows give what it showed. Their ids start with G to keep them apart from
+the first review's.
 
 .. list-table::
    :header-rows: 1
@@ -430,30 +415,40 @@ was compared as well as the period. These rows give what it showed.
      - severity
      - fix
      - covered by
-   * - R1
+   * - G1
      - In ``clkinv2_m1_3000_x3`` (three clkinvkapwr_2, each on 3000 um of met1, at the edge of the cell's 1.5 ns
-       slew axis) every rising stage reads 1592.1 ps against 1491.3 ps (+6.76 %). Its wire part agrees (349.8 ps
-       against 352.8 ps, ngspice measured at the driver output), its cell part does not (1238.8 ps against 1138.5
-       ps). The cell's input is the far end of a long resistive wire, with a tail ratio of 0.43, which dewl places
-       between the ramp (1044.9 ps for a ramp of the same slew) and the shaped input, the far end of an open line
-       (0.497), linearly in the tail ratio. A far end behind an R_T as large as the line's own R starts sooner than
-       an open line's, so the tail ratio alone does not tell its shape.
-     - medium
-     - None yet. The period stays within its bound (5.62 %), the stage misses are named by the bench, and the row
-       ``review:ring_stages`` in ``signoff/pending`` keeps them. A shaped input set over R_T/R as well as over the
-       tail ratio would address it.
-     - the ``ring`` bench, stage table and stage misses
-   * - R2
+       slew axis) every rising stage read 1592.1 ps against 1491.3 ps (+6.76 %), and in your ring every stage read
+       2.2 to 2.9 % long. The wire part agreed (349.8 ps against 352.8 ps, ngspice measured at the driver output),
+       the cell part did not (1238.8 ps against 1138.5 ps). The cell's input is the far end of the stage before,
+       whose shape dewl hands on as its tail ratio. Transistor-level decks of your ring's first stage, written for
+       this review and not committed, gave these cell delays for a falling input of the ring's own 302.5 ps: a ramp
+       317.8 ps, the shaped input (tail ratio 0.497) 387.7 ps, an open line's far end stretched to the ring's own
+       tail ratio of 0.284, 338.0 ps, and the ring's own waveform 341.4 ps. Interpolating linearly in the tail ratio
+       at 0.284 gives 342.7 ps, so the interpolation holds. The tail ratio dewl gave the far end did not: about
+       0.36 in the ring against 0.284. R_T, fitted on the 50 % point and the 20-80 % slew, is larger than the
+       resistance with which the cell settles the whole load near the rail, so the far end driven through it
+       reached 90 % late.
+     - high
+     - The far end's part from the upper slew threshold to 90 % is timed from a second solve, through the cell's
+       settling resistance: the time constant of its lumped waveform's 95 to 99 % part at the net's total load,
+       divided by that load. Delays and 20-80 % slews keep R_T. Your ring's stages now read -0.99 % rising and
+       -0.63 % falling, its period -0.815 % (was +2.57 %), ``clkinv2_m1_3000_x3`` +0.607 % (was +5.62 %), the worst
+       stage slew 0.843 of the bound (was 1.58), and in the paths bench ``delay_error_pct`` 0.759 % (was 3.19 %) and
+       ``slew_error_ratio`` 0.590 (was 0.948); the nets and OpenSTA figures are unchanged.
+     - ``test_settling.cpp`` (that part of clkinvkapwr_2 on 800 um of met1 against ngspice: 97.8 ps against 102.0
+       ps, R_T alone 117.1 ps); ``test_ring.cpp`` (a cell whose R_T is twice its waveforms' resistance settles as
+       equation (2) gives for the waveforms'); the ``ring`` and ``paths`` benches in signoff sim on 5c91fa8
+   * - G2
      - In ``clkinv2_long_m3_x5`` the first stage drives 4500 um of met3, 93 % of its load limit. Its far end swings
        only from 0.048 V to 1.718 V within the half period, so each edge starts short of the rail, while dewl times
-       every edge from the rail. That stage reads +9.57 % falling and +4.98 % rising (after R1); dewl net on the same stage and
-       input slew gives 1148.1 ps against 1144.6 ps for an ideal ramp in ngspice, so the engine agrees with a single
-       net and the difference is the swing.
+       every edge from the rail. That stage reads +9.57 % falling and +4.98 % rising (after G1). dewl net on the
+       same stage and input slew gives 1148.1 ps against 1144.6 ps for an ideal ramp in ngspice, so the engine
+       agrees with a single net and the difference is the swing.
      - medium
      - None yet. The ring's period is off by 2.80 %, and the stage miss stands in ``review:ring_stages``. The line
        is linear, so the last edge's unsettled part could be added to the next edge's response.
      - the ``ring`` bench, stage table and stage misses
-   * - R3
+   * - G3
      - A ring's transistor-level run could be sized or judged by the prediction under test, and a run stopped
        before the start-up has passed would measure a cycle that is not yet periodic.
      - medium

@@ -361,6 +361,64 @@ the last stage, or of the stage ``--tap-stage`` names, and that stage is timed w
 output takes ``--load-output``, or its smallest grid load when you give none. Every limit of a net applies to each
 stage, and an error names the stage and its far-end edge.
 
+Ring figures
+~~~~~~~~~~~~
+
+The ring bench (described under Verification) held every ring of ``tests/cases/rings.csv`` to transistor-level
+ngspice of the whole ring. The figures below come from the sign-off of the CI run on a fresh clone of commit 0a320a1
+pinned to two cores, described under Results; a second run of the same commit on six cores gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - stages
+     - ngspice (ps)
+     - dewl (ps)
+     - error
+   * - ``clkinv2_m1_800_x11`` (your ring)
+     - 11
+     - 7918.75
+     - 7854.22
+     - -0.815 %
+   * - ``clkinv2_short_x3``
+     - 3
+     - 566.79
+     - 573.44
+     - +1.172 %
+   * - ``clkinv2_m1_3000_x3``
+     - 3
+     - 8626.96
+     - 8679.35
+     - +0.607 %
+   * - ``clkinv2_long_m3_x5``
+     - 5
+     - 5946.11
+     - 6112.67
+     - +2.801 %
+   * - ``iso4_x6_clkinv2``
+     - 7
+     - 7692.88
+     - 7712.71
+     - +0.258 %
+   * - ``clkinv2_x9_tap_iso1``
+     - 9
+     - 6609.52
+     - 6608.89
+     - -0.010 %
+   * - ``iso1_x4_clkinv2``
+     - 5
+     - 7088.12
+     - 7102.03
+     - +0.196 %
+
+The worst period error, ``ring.period_error_pct``, is 2.801 % against the specification's 10 %. Of the 86 stage
+delays (each stage's rising and falling far end), 82 lie within 2 % of ngspice and one misses max(5 %, 2 ps): stage 1
+of ``clkinv2_long_m3_x5``, which drives 4500 um of met3, falls in 1154.8 ps against 1053.9 ps (+9.57 %). Its far end
+swings only from 0.048 V to 1.718 V within the half period, while dewl times every edge from the rail (design review
+G2), so the miss stands in ``signoff/pending``. The worst stage slew is 0.843 of max(5 %, 2 ps). The start-up
+window of every ring gave two whole cycles within 0.0004 % of each other.
+
 Views and OpenSTA
 -----------------
 
@@ -590,12 +648,13 @@ CI if one does.
 Results
 -------
 
-The figures below come from one ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 112bb8c, with an empty
-HOME, pinned to two cores of an 8-core machine that ran a second CI job on its other cores; the spec figures are
-those that ``signoff run signoff/dewl.toml`` took from the benches, and a run of the same commit on six cores gave
-the same figures. It ended with ``SIGNOFF OPEN`` after 37 min 27 s, against CI's 60 min: every check passed but the
-``rt_kohm_as_ohm`` fault, which is caught in slew but not in delay and stands in ``signoff/pending`` (design review
-F10).
+The figures below come from one ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 0a320a1, with an empty
+HOME, pinned to two cores of an 8-core machine that ran a second CI job of the same commit on its other six cores
+(whose two benchmarks were pinned to core 0 while this run characterised); the spec figures are those that
+``signoff run signoff/dewl.toml`` took from the benches, and the six-core run gave the same figures. It ended with
+``SIGNOFF OPEN`` after 50 min 55 s, against CI's 60 min: every check passed but the two ``rt_kohm_as_ohm`` fault
+entries, which are caught in slew but not in delay or period and stand in ``signoff/pending`` (design review F10 and
+G1).
 
 .. list-table::
    :header-rows: 1
@@ -628,11 +687,14 @@ F10).
      - 0.508
      - 1
    * - ``paths.delay_error_pct``
-     - 3.19 %
+     - 0.759 %
      - 10 %
    * - ``paths.slew_error_ratio``
-     - 0.948
+     - 0.590
      - 1
+   * - ``ring.period_error_pct``
+     - 2.80 %
+     - 10 %
    * - ``sta.spef_delay_error_pct``
      - 4.63 %
      - 10 %
@@ -646,7 +708,11 @@ F10).
      - 0 %
      - 0.1 %
    * - ``dewl net`` on your example against one ngspice run (``bench/net_time.sh``, medians of five pairs)
-     - 0.033 s against 9.91 s, a ratio of 296
+     - 0.034 s against 10.5 s, a ratio of 314
+     - none
+   * - ``dewl ring`` on your ring against one transistor-level run of the whole ring (``bench/ring_time.sh``, one
+       pair)
+     - 0.29 s against 81.6 s, a ratio of 280
      - none
 
 .. list-table:: Step times of the same run on two cores
@@ -655,21 +721,23 @@ F10).
    * - step
      - time
    * - packages and build
-     - 252 s
+     - 359 s
    * - extraction and characterisation of the three cells, shaped inputs and driver fit
-     - 965 s
-   * - unit tests (213 ctest cases)
-     - 31 s
-   * - Yosys mapping, benchmark and pending list
-     - 50 s
-   * - ``signoff run`` whole (its checks partly at once: the spec benches 265 s, the ``arcs`` check 250 s and the
-       four planted faults 679 s, the ``driver_nmos_length`` build rebuilding dewl in 37 s and characterising
-       isobufsrc_4 alone in 420 s)
-     - 945 s
+     - 1085 s
+   * - unit tests (232 ctest cases)
+     - 36 s
+   * - Yosys mapping, both benchmarks and pending list
+     - 135 s
+   * - ``signoff run`` whole (its checks partly at once: the spec benches 380 s, the ``arcs`` check 303 s and the
+       five planted faults 1054 s, the ``driver_nmos_length`` build rebuilding dewl in 28 s and characterising
+       isobufsrc_4 alone in 503 s)
+     - 1435 s
 
 The planted faults ``eq1_cos_sin`` (``spec:line_delay_error``, 100 %), ``ladder_pi_to_l``
 (``spec:ladder_delay_error``, 82.7 %) and ``driver_nmos_length`` (``spec:net_delay_error``, 6.83 of the bound) were
-caught; ``rt_kohm_as_ohm`` was not caught by its row, as above.
+caught. Neither R_T entry was caught by its row: under ``rt_kohm_as_ohm`` the held-out nets read a delay ratio of
+0.796 and a slew ratio of 5.69, and under ``rt_kohm_as_ohm_ring`` the rings read a worst period error of 2.67 %, a
+worst stage delay error of 10.7 % and a stage slew ratio of 5.13.
 
 Cost of characterisation and of one net
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
