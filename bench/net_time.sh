@@ -59,33 +59,10 @@ echo "bench_delay_ps $&delay"
 DECK
 
 # Pair five runs of each on one core, one after the other, and compare the medians
-core=${DEWL_BENCH_CORE:-0}
-pin=""
-command -v taskset >/dev/null && pin="taskset -c $core"
-runs=5
-dewl_times=()
-ngspice_times=()
-for run in $(seq 1 $runs); do
-    start=$EPOCHREALTIME
-    $pin "$dewl" net --driver $driver --layer met2 --length 1500um --load $load --lib "$library" > /dev/null
-    end=$EPOCHREALTIME
-    dewl_times+=("$(echo "$end - $start" | bc -l)")
-
-    start=$EPOCHREALTIME
-    (cd "$work" && $pin ngspice -b net_time.sp > net_time.log 2>&1) ||
-        { echo "net_time: ngspice failed, see $work/net_time.log" >&2; exit 1; }
-    end=$EPOCHREALTIME
-    ngspice_times+=("$(echo "$end - $start" | bc -l)")
-    printf "net_time: pair %d of %d, dewl net %.4f s, ngspice %.2f s\n" "$run" "$runs" "${dewl_times[-1]}" "${ngspice_times[-1]}"
-done
-median() { printf '%s\n' "$@" | sort -g | sed -n "$(( ($# + 1) / 2 ))p"; }
-dewl_seconds=$(median "${dewl_times[@]}")
-ngspice_seconds=$(median "${ngspice_times[@]}")
+. "$root/bench/pairing.sh"
+pair_runs net_time net 5 net_time "$dewl" net --driver $driver --layer met2 --length 1500um --load $load --lib "$library"
 delay=$(awk '$1 == "bench_delay_ps" { printf "%.2f", $2 * 1e12 }' "$work/net_time.log")
 [ -n "$delay" ] || { echo "net_time: no delay in $work/net_time.log" >&2; exit 1; }
 
 echo "transistor_level_rise_delay_ps = $delay"
-if [ -n "$pin" ]; then echo "pinned_core = $core"; else echo "pinned_core = none (no taskset)"; fi
-printf "dewl_net_median_seconds = %.4f\n" "$dewl_seconds"
-printf "ngspice_median_seconds = %.3f\n" "$ngspice_seconds"
-printf "ratio = %.0f\n" "$(echo "$ngspice_seconds / $dewl_seconds" | bc -l)"
+print_pairing net

@@ -74,34 +74,11 @@ period=$(sed -n 's/^period (ps) = \([0-9.]*\)$/\1/p' "$work/dewl_ring.txt")
 } > "$work/ring_time.sp"
 
 # Pair the runs of each on one core, one after the other, and compare the medians
-core=${DEWL_BENCH_CORE:-0}
-pin=""
-command -v taskset >/dev/null && pin="taskset -c $core"
-runs=${DEWL_BENCH_RUNS:-1}
-dewl_times=()
-ngspice_times=()
-for run in $(seq 1 $runs); do
-    start=$EPOCHREALTIME
-    $pin "${ring_command[@]}" > /dev/null
-    end=$EPOCHREALTIME
-    dewl_times+=("$(echo "$end - $start" | bc -l)")
-
-    start=$EPOCHREALTIME
-    (cd "$work" && $pin ngspice -b ring_time.sp > ring_time.log 2>&1) ||
-        { echo "ring_time: ngspice failed, see $work/ring_time.log" >&2; exit 1; }
-    end=$EPOCHREALTIME
-    ngspice_times+=("$(echo "$end - $start" | bc -l)")
-    printf "ring_time: pair %d of %d, dewl ring %.4f s, ngspice %.2f s\n" "$run" "$runs" "${dewl_times[-1]}" "${ngspice_times[-1]}"
-done
-median() { printf '%s\n' "$@" | sort -g | sed -n "$(( ($# + 1) / 2 ))p"; }
-dewl_seconds=$(median "${dewl_times[@]}")
-ngspice_seconds=$(median "${ngspice_times[@]}")
+. "$root/bench/pairing.sh"
+pair_runs ring_time ring "${DEWL_BENCH_RUNS:-1}" ring_time "${ring_command[@]}"
 simulated=$(awk '$1 == "bench_period_ps" { printf "%.2f", $2 * 1e12 }' "$work/ring_time.log")
 [ -n "$simulated" ] || { echo "ring_time: no period in $work/ring_time.log" >&2; exit 1; }
 
 echo "dewl_period_ps = $period"
 echo "transistor_level_period_ps = $simulated"
-if [ -n "$pin" ]; then echo "pinned_core = $core"; else echo "pinned_core = none (no taskset)"; fi
-printf "dewl_ring_median_seconds = %.4f\n" "$dewl_seconds"
-printf "ngspice_median_seconds = %.3f\n" "$ngspice_seconds"
-printf "ratio = %.0f\n" "$(echo "$ngspice_seconds / $dewl_seconds" | bc -l)"
+print_pairing ring
