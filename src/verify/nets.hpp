@@ -156,7 +156,7 @@ void printNetsReport(const NetsReport& report, std::ostream& out, bool withFigur
 struct NetsOptions {
     std::string cases = "tests/cases/nets.csv";
     std::string fitNets = "tests/cases/fit_nets.csv";
-    std::string models;  // folder of dewl_lpflow_CORNER.lib and drivers.json
+    std::string models;  // folder of dewl_lpflow_CORNER.lib and drivers/CELL.bin
     int jobs = 2;
 };
 

@@ -50,7 +50,7 @@ void printPathsReport(const std::string& corner, const std::vector<PathCompariso
 
 struct PathsOptions {
     std::string cases = "tests/cases/paths.csv";
-    std::string models;  // folder of dewl_lpflow_CORNER.lib and drivers.json
+    std::string models;  // folder of dewl_lpflow_CORNER.lib and drivers/CELL.bin
     int jobs = 2;
 };
 

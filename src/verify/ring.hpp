@@ -113,7 +113,7 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
 
 struct RingOptions {
     std::string cases = "tests/cases/rings.csv";
-    std::string models;  // folder of dewl_lpflow_CORNER.lib and drivers.json
+    std::string models;  // folder of dewl_lpflow_CORNER.lib and drivers/CELL.bin
     int jobs = 2;
 };
 

@@ -144,7 +144,7 @@ std::string runOpenSta(const StaRun& run);
 struct StaOptions {
     std::string nets = "tests/cases/nets.csv";
     std::string paths = "tests/cases/paths.csv";
-    std::string models;  // folder of dewl_lpflow_CORNER.lib and drivers.json
+    std::string models;  // folder of dewl_lpflow_CORNER.lib and drivers/CELL.bin
     std::string spefScript = "sta/spef.tcl";
     std::string sdfScript = "sta/sdf.tcl";
     int jobs = 3;
