@@ -110,6 +110,25 @@ double worstStageSlewRatio(const std::vector<PathComparison>& rows, std::string*
     return worst.value();
 }
 
+double stageDelay(const std::vector<double>& arrival, size_t k) {
+    if (k >= arrival.size()) throw Error("paths: no arrival at stage " + std::to_string(k + 1));
+    return k == 0 ? arrival[0] : arrival[k] - arrival[k - 1];
+}
+
+double worstStageDelayRatio(const std::vector<PathComparison>& rows, std::string* where) {
+    Worst worst;
+    for (const PathComparison& row : rows) {
+        if (row.predictedArrival.size() != row.referenceArrival.size() || row.referenceArrival.empty())
+            throw Error("paths: " + row.path + " has " + std::to_string(row.predictedArrival.size()) +
+                        " predicted and " + std::to_string(row.referenceArrival.size()) + " simulated stage arrivals");
+        for (size_t k = 0; k < row.referenceArrival.size(); ++k)
+            worst.consider(errorRatio(stageDelay(row.predictedArrival, k), stageDelay(row.referenceArrival, k)),
+                           row.path + " " + edgeName(row.inputRising) + " stage " + std::to_string(k + 1));
+    }
+    if (where) *where = worst.what();
+    return worst.value();
+}
+
 void printPathsReport(const std::string& corner, const std::vector<PathComparison>& rows, std::ostream& out) {
     if (rows.empty()) throw Error("paths: nothing was compared");
     out << "Paths at corner " << corner << ", dewl against transistor-level ngspice of the whole chain\n";
@@ -136,6 +155,30 @@ void printPathsReport(const std::string& corner, const std::vector<PathCompariso
     out << "\nMisses past 10 %: " << misses.size() << "\n";
     for (const std::string& miss : misses) out << "  miss: " << miss << "\n";
     out << "Worst path: " << worst.what() << ".\n\n";
+
+    // Stage delays, each from its cell's input to its load pin, signed, as shares of the bound
+    Histogram delays(-1.5, 1.5, 12);
+    std::vector<std::string> delayMisses;
+    for (const PathComparison& row : rows) {
+        for (size_t k = 0; k < row.referenceArrival.size() && k < row.predictedArrival.size(); ++k) {
+            double predicted = stageDelay(row.predictedArrival, k);
+            double reference = stageDelay(row.referenceArrival, k);
+            double ratio = errorRatio(predicted, reference);
+            delays.add(predicted < reference ? -ratio : ratio);
+            if (ratio <= 1.0) continue;
+            std::string arc = k < row.stageArcs.size() ? row.stageArcs[k] : "stage " + std::to_string(k + 1);
+            std::snprintf(line, sizeof line, "%.1f ps against %.1f ps (%+.2f %%, %.2f of the bound)", predicted * 1e12,
+                          reference * 1e12, 100.0 * (predicted / reference - 1.0), ratio);
+            delayMisses.push_back("path " + row.path + ", input " + edgeName(row.inputRising) + ", stage " +
+                                  std::to_string(k + 1) + " (" + arc + "), corner " + corner + ": delay " + line);
+        }
+    }
+    out << delays.render("Stage delay error, cell input to load pin, as a share of max(5 %, 2 ps), signed");
+    out << "Stage delay misses past the bound: " << delayMisses.size() << "\n";
+    for (const std::string& miss : delayMisses) out << "  miss: " << miss << "\n";
+    std::string worstDelayStage;
+    double worstStageDelay = worstStageDelayRatio(rows, &worstDelayStage);
+    out << "Worst stage delay: " << worstDelayStage << ".\n\n";
 
     // Stage slews at each load pin, signed, as shares of the bound
     Histogram slews(-1.5, 1.5, 12);
@@ -168,6 +211,8 @@ void printPathsReport(const std::string& corner, const std::vector<PathCompariso
         out << line;
     }
     std::snprintf(line, sizeof line, "delay_error_pct = %.3f\n", worst.value());
+    out << line;
+    std::snprintf(line, sizeof line, "stage_delay_error_ratio = %.4f\n", worstStageDelay);
     out << line;
     std::snprintf(line, sizeof line, "slew_error_ratio = %.4f\n", worstSlew);
     out << line;

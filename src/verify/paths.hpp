@@ -45,7 +45,15 @@ struct PathComparison {
 // Worst far-end 20-80 % slew error over the stages of the rows, as a share of max(5 %, 2 ps); names the stage
 double worstStageSlewRatio(const std::vector<PathComparison>& rows, std::string* where = nullptr);
 
-// Per-stage table, per-path figures and the worst, delay_error_pct, and the worst stage slew, slew_error_ratio
+// Delay of stage k alone, from its cell's input 50 % (the load pin of stage k - 1, or the path input) to its own
+// load pin's 50 %
+double stageDelay(const std::vector<double>& arrival, size_t k);
+
+// Worst stage delay error over the stages of the rows, as a share of max(5 %, 2 ps); names the stage
+double worstStageDelayRatio(const std::vector<PathComparison>& rows, std::string* where = nullptr);
+
+// Per-stage table, per-path figures and the worst, delay_error_pct, the worst stage delay, stage_delay_error_ratio,
+// and the worst stage slew, slew_error_ratio
 void printPathsReport(const std::string& corner, const std::vector<PathComparison>& rows, std::ostream& out);
 
 struct PathsOptions {

@@ -347,6 +347,47 @@ TEST_CASE("stage slew figure takes the worst stage of any path in either order",
     CHECK_THROWS_AS(worstStageSlewRatio({}), dewl::Error);
 }
 
+TEST_CASE("stage delay figure takes each stage alone and the worst of any path in either order", "[verify]") {
+    // Stage 2 of "late" runs 240 - 100 = 140 ps against 200 - 100 = 100 ps, 40 % off, eight times the bound, while its
+    // whole path is 20 % off; "close" has stage 2 at 104.9 ps against 100 ps, 0.98 of it
+    PathComparison close{"close", true, {100e-12, 204.9e-12}, {100e-12, 200e-12}, {50e-12, 50e-12}, {50e-12, 50e-12}, {}};
+    PathComparison late{"late", false, {100e-12, 240e-12}, {100e-12, 200e-12}, {50e-12, 50e-12}, {50e-12, 50e-12}, {}};
+    late.stageArcs = {"cellA A fall to output rise", "cellB A rise to output fall"};
+    for (bool lateFirst : {false, true}) {
+        std::vector<PathComparison> rows = lateFirst ? std::vector<PathComparison>{late, close}
+                                                     : std::vector<PathComparison>{close, late};
+        std::string where;
+        CHECK_THAT(worstStageDelayRatio(rows, &where), WithinRel(8.0, 1e-9));
+        CHECK(where == "late fall stage 2");
+        std::ostringstream out;
+        printPathsReport("tt", rows, out);
+        std::printf("verify: stage delay report, late path %s\n", lateFirst ? "first" : "last");
+        CHECK_THAT(out.str(), ContainsSubstring("stage_delay_error_ratio = 8.0000"));
+        CHECK_THAT(out.str(), ContainsSubstring("miss: path late, input fall, stage 2 (cellB A rise to output fall), "
+                                                "corner tt: delay 140.0 ps against 100.0 ps"));
+        CHECK_THAT(out.str(), ContainsSubstring("Stage delay misses past the bound: 1"));
+    }
+
+    INFO("a stage that is early by as much as another is late counts the same");
+    PathComparison early{"early", true, {100e-12, 160e-12}, {100e-12, 200e-12}, {50e-12, 50e-12}, {50e-12, 50e-12}, {}};
+    CHECK_THAT(worstStageDelayRatio({early}), WithinRel(8.0, 1e-9));
+
+    INFO("just inside and just past the bound, and the 2 ps floor of a short stage");
+    PathComparison edge{"edge", true, {100e-12, 204.9e-12}, {100e-12, 200e-12}, {50e-12, 50e-12}, {50e-12, 50e-12}, {}};
+    CHECK(worstStageDelayRatio({edge}) < 1.0);
+    edge.predictedArrival = {100e-12, 205.1e-12};
+    CHECK(worstStageDelayRatio({edge}) > 1.0);
+    edge.predictedArrival = {100e-12, 121.9e-12};
+    edge.referenceArrival = {100e-12, 120e-12};
+    CHECK_THAT(worstStageDelayRatio({edge}), WithinRel(0.95, 1e-9));
+
+    INFO("a stage without its simulated arrival fails");
+    PathComparison missing{"missing", true, {1e-12, 2e-12}, {1e-12}, {40e-12, 50e-12}, {40e-12, 50e-12}, {}};
+    CHECK_THROWS_AS(worstStageDelayRatio({missing}), dewl::Error);
+    CHECK_THROWS_AS(worstStageDelayRatio({}), dewl::Error);
+    CHECK_THROWS_AS(stageDelay({1e-12}, 1), dewl::Error);
+}
+
 TEST_CASE("playback of a step behind R_T matches the RC charge", "[verify]") {
     setBenchEnvironment();
     BenchInputs inputs = benchInputs();
