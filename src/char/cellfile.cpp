@@ -14,12 +14,21 @@ namespace {
 using nlohmann::json;
 
 const char* formatName = "dewl cell model";
-const int formatVersion = 1;
+const int formatVersion = 2;
 
 std::string edgeName(bool rising) { return rising ? "rise" : "fall"; }
 
 json receiverJson(const ReceiverTable& table) {
-    return {{"slews", table.slews}, {"loads", table.loads}, {"first", table.first}, {"second", table.second}};
+    return {{"slews", table.slews},
+            {"loads", table.loads},
+            {"first", table.first},
+            {"second", table.second},
+            {"ramp_split", table.rampSplit},
+            {"shape_split", table.shapeSplit},
+            {"shaped_slews", table.shapedSlews},
+            {"shaped_loads", table.shapedLoads},
+            {"shaped_first", table.shapedFirst},
+            {"shaped_second", table.shapedSecond}};
 }
 
 // Reading helpers; each names the field it failed on
@@ -74,6 +83,17 @@ struct Reader {
         table.loads = axis(value.at("loads"), field + " loads");
         table.first = grid(value.at("first"), table.slews.size(), table.loads.size(), field + " first");
         table.second = grid(value.at("second"), table.slews.size(), table.loads.size(), field + " second");
+        table.rampSplit = number(value.at("ramp_split"), field + " ramp_split");
+        table.shapeSplit = number(value.at("shape_split"), field + " shape_split");
+        if (table.shapeSplit != 0.0) {
+            table.shapedSlews = axis(value.at("shaped_slews"), field + " shaped_slews");
+            table.shapedLoads = axis(value.at("shaped_loads"), field + " shaped_loads");
+            table.shapedFirst = grid(value.at("shaped_first"), table.shapedSlews.size(), table.shapedLoads.size(),
+                                     field + " shaped_first");
+            table.shapedSecond = grid(value.at("shaped_second"), table.shapedSlews.size(), table.shapedLoads.size(),
+                                      field + " shaped_second");
+        }
+        model::checkReceiver(table, what + " " + field);
         return table;
     }
 };

@@ -125,7 +125,8 @@ void confirmLoadLimit(const std::string& cell, double worstTransition, double sl
 }
 
 Window pointWindow(double slew, double load, double maxCapacitance, double slewLimit, double share) {
-    if (!(slew > 0.0) || !(load > 0.0) || !(maxCapacitance > 0.0)) throw Error("point window: slew and load must be positive");
+    if (!(slew > 0.0) || !(load >= 0.0) || !(maxCapacitance > 0.0))
+        throw Error("point window: the slew must be positive and the load not negative");
     double ramp = slew / share;
     double outputSlew = slewLimit * (load + 0.02 * maxCapacitance) / maxCapacitance;
     Window window;
@@ -181,13 +182,24 @@ double receiverCapacitance(double charge, bool inputRising, double volts) {
 
 std::vector<double> receiverLoads(const std::vector<double>& gridLoads, size_t count) {
     if (gridLoads.size() < 2 || count < 2) throw Error("receiver loads: the grid and the count need two or more loads");
-    if (count >= gridLoads.size()) return gridLoads;
-    std::vector<double> loads;
+    if (!(gridLoads.front() > 0.0)) throw Error("receiver loads: the grid's loads must be positive");
+    std::vector<double> loads = {0.0};
+    if (count >= gridLoads.size()) {
+        loads.insert(loads.end(), gridLoads.begin(), gridLoads.end());
+        return loads;
+    }
     for (size_t i = 0; i < count; ++i) {
         size_t index = (i * (gridLoads.size() - 1) + (count - 1) / 2) / (count - 1);
         loads.push_back(gridLoads[index]);
     }
     return loads;
+}
+
+std::vector<double> openFirst(const std::vector<double>& loads) {
+    if (loads.empty() || !(loads.front() > 0.0)) throw Error("receiver loads: the loads must be positive");
+    std::vector<double> result = {0.0};
+    result.insert(result.end(), loads.begin(), loads.end());
+    return result;
 }
 
 std::vector<double> everyOther(const std::vector<double>& axis) {
@@ -234,6 +246,20 @@ InputShape lineShape(double rampTime, double slewLower, double slewUpper) {
     }
     shape.span = settled / unit;
     return shape;
+}
+
+double shapeCrossing(const InputShape& shape, double level) {
+    if (shape.times.size() < 2 || shape.times.size() != shape.values.size())
+        throw Error("input shape: it needs two or more samples of time and value");
+    if (!(level > shape.values.front()) || !(level < shape.values.back()))
+        throw Error("input shape: level " + std::to_string(level) + " lies outside the shape's swing");
+    for (size_t k = 1; k < shape.values.size(); ++k)
+        if (shape.values[k] >= level) {
+            double before = shape.values[k - 1];
+            return shape.times[k - 1] + (shape.times[k] - shape.times[k - 1]) * (level - before) /
+                                            (shape.values[k] - before);
+        }
+    throw Error("input shape: level " + std::to_string(level) + " is never reached");
 }
 
 std::vector<double> switchWave(double slew, double share, double vdd, bool inputRising, const InputShape* shape) {
@@ -315,12 +341,15 @@ EdgeDeck edgeDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
         commands << "meas tran qsupply integ i(vsupply) from=0 to=" << spice::number(window.stop) << "\n"
                  << "meas tran qinput integ i(vswitch) from=0 to=" << spice::number(window.stop) << "\n";
 
-        // Split the input charge between the slew thresholds at the delay threshold
+        // Split the input charge between the slew thresholds at the delay threshold, where the input crosses them
         double ramp = slew / share;
-        commands << "meas tran qfirst integ i(vswitch) from=" << spice::number(startTime + windows.start * ramp)
-                 << " to=" << spice::number(startTime + windows.middle * ramp) << "\n"
-                 << "meas tran qsecond integ i(vswitch) from=" << spice::number(startTime + windows.middle * ramp)
-                 << " to=" << spice::number(startTime + windows.end * ramp) << "\n";
+        auto windowTime = [&](double level) {
+            return startTime + (shape ? slew * shapeCrossing(*shape, level) : level * ramp);
+        };
+        commands << "meas tran qfirst integ i(vswitch) from=" << spice::number(windowTime(windows.start))
+                 << " to=" << spice::number(windowTime(windows.middle)) << "\n"
+                 << "meas tran qsecond integ i(vswitch) from=" << spice::number(windowTime(windows.middle))
+                 << " to=" << spice::number(windowTime(windows.end)) << "\n";
     }
 
     std::map<std::string, std::string> fields = {
@@ -892,51 +921,62 @@ Result characteriseCells(const Options& options, Progress& progress) {
         progress.end();
     }
 
-    // Simulate the receiver's own slews on the first edge of each pin and direction, and again every grid point of a
-    // receiver load whose step was too coarse for the input ramp, because a heavy output lengthens the grid's step
-    // past the receiver windows of a fast input
+    // Simulate the receiver's own slews and its open output on the first edge of each pin and direction, and again
+    // every grid point of a receiver load whose step was too coarse for the input ramp, because a heavy output
+    // lengthens the grid's step past the receiver windows of a fast input. The shaped input takes the same points
+    // on the shaped grid's slews and loads.
     jobs.clear();
-    std::vector<std::map<std::pair<double, double>, PointResult>> receiverRuns;
     std::vector<std::pair<CellRun*, const EdgeRun*>> receiverEdges;
     for (auto& cell : cells) {
         std::set<std::pair<std::string, bool>> seen;
         for (const auto& edge : cell.edges)
             if (seen.insert({edge.arc->relatedPin, edge.inputRising}).second) receiverEdges.push_back({&cell, &edge});
     }
-    receiverRuns.resize(receiverEdges.size());
-    std::vector<std::vector<std::pair<double, double>>> receiverPointLists(receiverEdges.size());
+    struct ReceiverRuns {
+        std::vector<std::pair<double, double>> points;
+        std::map<std::pair<double, double>, PointResult> results;
+    };
+    std::vector<ReceiverRuns> rampRuns(receiverEdges.size());
+    std::vector<ReceiverRuns> shapedRuns(receiverEdges.size());
     size_t receiverPoints = 0;
     for (size_t k = 0; k < receiverEdges.size(); ++k) {
         auto [cell, edge] = receiverEdges[k];
         double share = rampShare(cell->bench.header, edge->inputRising);
-        std::vector<double> loads = receiverLoads(edge->loads, options.receiverLoadCount);
-        auto& points = receiverPointLists[k];
-        for (double slew : edge->slews)
-            for (double load : loads)
-                if (pointWindow(slew, load, cell->model.maxCapacitance, cell->model.maxTransition, share).maxStep >
-                    inputStep(slew / share))
-                    points.push_back({slew, load});
-        for (double slew : options.receiverSlews) {
-            if (!(slew > edge->slews.back())) throw Error("char: receiver slews must lie past the grid's");
-            for (double load : loads) points.push_back({slew, load});
-        }
-        receiverPoints += points.size();
+        auto coarse = [&](double slew, double load) {
+            return load == 0.0 || pointWindow(slew, load, cell->model.maxCapacitance, cell->model.maxTransition,
+                                               share).maxStep > inputStep(slew / share);
+        };
+        auto collect = [&](const std::vector<double>& gridSlews, const std::vector<double>& loads, ReceiverRuns& runs) {
+            for (double slew : gridSlews)
+                for (double load : loads)
+                    if (coarse(slew, load)) runs.points.push_back({slew, load});
+            for (double slew : options.receiverSlews) {
+                if (!(slew > edge->slews.back())) throw Error("char: receiver slews must lie past the grid's");
+                for (double load : loads) runs.points.push_back({slew, load});
+            }
+            receiverPoints += runs.points.size();
+        };
+        collect(edge->slews, receiverLoads(edge->loads, options.receiverLoadCount), rampRuns[k]);
+        if (!edge->shapedSlews.empty()) collect(edge->shapedSlews, openFirst(edge->shapedLoads), shapedRuns[k]);
     }
     progress.begin("char: receiver points", receiverPoints, "points");
     for (size_t k = 0; k < receiverEdges.size(); ++k) {
-        jobs.push_back([&, k]() {
-            auto [cell, edge] = receiverEdges[k];
-            const auto& points = receiverPointLists[k];
-            if (points.empty()) return;
-            std::string folder = cell->folder + "/" + edge->label;
-            std::string log = watchDeck(progress, folder, "char_receiver", "POINT", true);
-            auto results = simulateEdge(cell->bench, *edge->arc, edge->inputRising, points,
-                                        cell->model.maxCapacitance, cell->model.maxTransition, folder,
-                                        "char_receiver", true);
-            progress.unwatch(log);
-            progress.add(points.size());
-            for (size_t i = 0; i < points.size(); ++i) receiverRuns[k][points[i]] = results[i];
-        });
+        for (bool underShape : {false, true}) {
+            jobs.push_back([&, k, underShape]() {
+                auto [cell, edge] = receiverEdges[k];
+                ReceiverRuns& runs = underShape ? shapedRuns[k] : rampRuns[k];
+                if (runs.points.empty()) return;
+                std::string deckName = underShape ? "char_shaped_receiver" : "char_receiver";
+                std::string folder = cell->folder + "/" + edge->label;
+                std::string log = watchDeck(progress, folder, deckName, "POINT", true);
+                auto results = simulateEdge(cell->bench, *edge->arc, edge->inputRising, runs.points,
+                                            cell->model.maxCapacitance, cell->model.maxTransition, folder, deckName,
+                                            true, underShape ? &edge->shape : nullptr);
+                progress.unwatch(log);
+                progress.add(runs.points.size());
+                for (size_t i = 0; i < runs.points.size(); ++i) runs.results[runs.points[i]] = results[i];
+            });
+        }
     }
     spice::runAll(jobs, options.jobs);
     progress.end();
@@ -969,42 +1009,66 @@ Result characteriseCells(const Options& options, Progress& progress) {
             ReceiverWindows windows = receiverWindows(header, edge.inputRising);
             ReceiverTable& receiver = edge.inputRising ? pin.receiverRise : pin.receiverFall;
             if (receiver.slews.empty()) {
-                receiver.loads = receiverLoads(tables.loads, options.receiverLoadCount);
-                const std::map<std::pair<double, double>, PointResult>* own = nullptr;
-                for (size_t k = 0; k < receiverEdges.size(); ++k)
-                    if (receiverEdges[k].second == &edge) own = &receiverRuns[k];
-                if (!own) throw Error(cell.model.name + ": pin " + edge.arc->relatedPin + " has no receiver runs");
-                auto pointAt = [&](double each, double load) {
-                    auto found = own->find({each, load});
-                    return found != own->end() ? &found->second : &edge.points.at({each, load});
+                size_t index = 0;
+                while (index < receiverEdges.size() && receiverEdges[index].second != &edge) ++index;
+                if (index == receiverEdges.size())
+                    throw Error(cell.model.name + ": pin " + edge.arc->relatedPin + " has no receiver runs");
+                auto pointAt = [](const ReceiverRuns& runs, const std::map<std::pair<double, double>, PointResult>& grid,
+                                  double each, double load) {
+                    auto found = runs.results.find({each, load});
+                    return found != runs.results.end() ? &found->second : &grid.at({each, load});
                 };
-                std::vector<std::pair<double, std::vector<const PointResult*>>> rows;
                 std::vector<double> rowSlews = tables.slews;
                 rowSlews.insert(rowSlews.end(), options.receiverSlews.begin(), options.receiverSlews.end());
+
+                // Take the window charges of each point as capacitances
+                auto windowsOf = [&](const PointResult& point, double each, double load) {
+                    double first = receiverCapacitance(point.firstCharge, edge.inputRising,
+                                                       (windows.middle - windows.start) * corner.vdd);
+                    double second = receiverCapacitance(point.secondCharge, edge.inputRising,
+                                                        (windows.end - windows.middle) * corner.vdd);
+                    for (double value : {first, second})
+                        if (!(value > 0.0) || value > cell.model.maxCapacitance)
+                            throw Error(cell.model.name + ": pin " + edge.arc->relatedPin + " " +
+                                        edgeWord(edge.inputRising) + " receiver capacitance " +
+                                        spice::number(value) + " F at slew " + spice::number(each) +
+                                        " s and output load " + spice::number(load) + " F is out of range");
+                    return std::pair{first, second};
+                };
+                receiver.loads = receiverLoads(tables.loads, options.receiverLoadCount);
+                receiver.rampSplit = model::inputSplit(windows.start, windows.middle, windows.end);
                 for (double each : rowSlews) {
-                    rows.push_back({each, {}});
-                    for (double load : receiver.loads) rows.back().second.push_back(pointAt(each, load));
-                }
-                for (const auto& [each, points] : rows) {
                     receiver.slews.push_back(each);
                     receiver.first.emplace_back();
                     receiver.second.emplace_back();
-                    for (size_t j = 0; j < points.size(); ++j) {
-                        double first = receiverCapacitance(points[j]->firstCharge, edge.inputRising,
-                                                           (windows.middle - windows.start) * corner.vdd);
-                        double second = receiverCapacitance(points[j]->secondCharge, edge.inputRising,
-                                                            (windows.end - windows.middle) * corner.vdd);
-                        for (double value : {first, second})
-                            if (!(value > 0.0) || value > cell.model.maxCapacitance)
-                                throw Error(cell.model.name + ": pin " + edge.arc->relatedPin + " " +
-                                            edgeWord(edge.inputRising) + " receiver capacitance " +
-                                            spice::number(value) + " F at slew " + spice::number(each) +
-                                            " s and output load " + spice::number(receiver.loads[j]) +
-                                            " F is out of range");
+                    for (double load : receiver.loads) {
+                        auto [first, second] = windowsOf(*pointAt(rampRuns[index], edge.points, each, load), each, load);
                         receiver.first.back().push_back(first);
                         receiver.second.back().push_back(second);
                     }
                 }
+
+                // Take the same under the shaped input, on the shaped grid with the open output
+                if (!edge.shapedSlews.empty()) {
+                    receiver.shapeSplit =
+                        model::inputSplit(shapeCrossing(edge.shape, windows.start),
+                                          shapeCrossing(edge.shape, windows.middle), shapeCrossing(edge.shape, windows.end));
+                    receiver.shapedSlews = edge.shapedSlews;
+                    receiver.shapedSlews.insert(receiver.shapedSlews.end(), options.receiverSlews.begin(),
+                                                options.receiverSlews.end());
+                    receiver.shapedLoads = openFirst(edge.shapedLoads);
+                    for (double each : receiver.shapedSlews) {
+                        receiver.shapedFirst.emplace_back();
+                        receiver.shapedSecond.emplace_back();
+                        for (double load : receiver.shapedLoads) {
+                            auto [first, second] =
+                                windowsOf(*pointAt(shapedRuns[index], edge.shapedPoints, each, load), each, load);
+                            receiver.shapedFirst.back().push_back(first);
+                            receiver.shapedSecond.back().push_back(second);
+                        }
+                    }
+                }
+                model::checkReceiver(receiver, cell.model.name + " pin " + edge.arc->relatedPin);
                 auto span = [](const Grid& values) {
                     double low = values.front().front(), high = low;
                     for (const auto& row : values)
@@ -1019,6 +1083,12 @@ Result characteriseCells(const Options& options, Progress& progress) {
                               " before the delay threshold, " + span(receiver.second) + " after, over " +
                               std::to_string(receiver.slews.size()) + " slews and " +
                               std::to_string(receiver.loads.size()) + " output loads");
+                if (receiver.shapeSplit > 0.0)
+                    progress.note("char: " + cell.model.name + " " + edge.arc->relatedPin + " " +
+                                  edgeWord(edge.inputRising) + " receiver capacitance under the shaped input (split " +
+                                  fixed(receiver.shapeSplit, 3) + " against the ramp's " +
+                                  fixed(receiver.rampSplit, 3) + ") " + span(receiver.shapedFirst) + " before, " +
+                                  span(receiver.shapedSecond) + " after");
             }
 
             std::string arcName = edge.arc->relatedPin + " " + edgeWord(edge.inputRising) + " -> " + edge.arc->pin +

@@ -121,8 +121,12 @@ ReceiverWindows receiverWindows(const kit::LibertyHeader& header, bool inputRisi
 // either edge
 double receiverCapacitance(double charge, bool inputRising, double volts);
 
-// `count` loads spread over the grid's by index, always holding its first and last
+// Output loads of the receiver tables: an open output (0), then `count` loads spread over the grid's by index, always
+// holding its first and last
 std::vector<double> receiverLoads(const std::vector<double>& gridLoads, size_t count);
+
+// An open output (0) ahead of positive loads
+std::vector<double> openFirst(const std::vector<double>& loads);
 
 // Input edge shaped as the far end of an open distributed RC line driven by a short ramp. Times are in units of
 // the edge's own slew (its crossings of the slew thresholds lie 1 apart) from the start of the edge, values in
@@ -140,6 +144,10 @@ std::vector<double> everyOther(const std::vector<double>& axis);
 
 // The shape for a ramp of `rampTime` line time constants, with the slew measured between the given shares
 InputShape lineShape(double rampTime, double slewLower, double slewUpper);
+
+// First time (in units of the slew, from the start of the edge) at which a shape's samples, joined by straight lines
+// as the PWL source joins them, reach `level`; a level outside the shape's swing is an error
+double shapeCrossing(const InputShape& shape, double level);
 
 // Times and levels of the switching input's PWL at one slew, alternating from time zero, in volts
 std::vector<double> switchWave(double slew, double rampShare, double vdd, bool inputRising, const InputShape* shape);

@@ -16,6 +16,7 @@
 #include "util/units.hpp"
 #include "views/drivers.hpp"
 #include "views/liberty.hpp"
+#include "views/receivers.hpp"
 
 namespace dewl::characterise {
 
@@ -149,11 +150,18 @@ void writeLibrary(const LibraryWrite& write) {
         if (!carried.count(record.model.name) && !fitted)
             throw Error(record.model.name + ": characterised, but no driver model was fitted");
     }
+    for (const CellRecord& record : write.cells) {
+        views::ReceiverShapes shapes{library.corner, record.model.name, {}};
+        for (const auto& [pin, capacitance] : record.model.pins)
+            shapes.pins[pin] = {capacitance.receiverRise, capacitance.receiverFall};
+        files.push_back({views::receiverFilePath(write.folder, record.model.name), views::receiverText(shapes)});
+    }
     files.push_back({write.folder + "/misses.txt", missReport(write.cells)});
     files.push_back({libertyPath(write.folder, library.corner),
                      views::libertyText(library, write.command, write.carried)});
     makeFolders(write.folder + "/drivers");
     makeFolders(write.folder + "/cells");
+    makeFolders(write.folder + "/receivers");
     for (const auto& [path, text] : files) writeFileAtomic(path, text);
 }
 

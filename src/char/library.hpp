@@ -33,8 +33,8 @@ struct LibraryWrite {
     views::DriverFile drivers;            // the driver models fitted in this run
 };
 
-// Write the model and driver model files of the cells not carried over, then misses.txt and the Liberty of every
-// cell, each atomically
+// Write the model and driver model files of the cells not carried over, then the receiver files, misses.txt and the
+// Liberty of every cell, each atomically
 void writeLibrary(const LibraryWrite& write);
 
 // misses.txt: the table intervals that refinement left predicted to miss, worst first by their share of the bound

@@ -75,8 +75,7 @@ void runNet(const NetOptions& options) {
     std::cout << driver.name << " " << options.pin << " on " << options.layer << " " << number(length, 1) << " um into "
               << options.loads << " x " << load.name << " " << options.loadPin << "\n"
               << "corner " << corner.name << ", input slew " << number(slew * 1e12, 1) << " ps\n"
-              << "load cell output on " << number(first.edge.loadOutput * 1e15, 2) << " fF"
-              << (options.loadOutput.empty() ? " (smallest grid load)" : "") << "\n"
+              << "load cell output " << outputText(first.edge.loadOutput, options) << "\n"
               << "R = " << number(first.wireResistance, 2) << " ohm, C = " << number(first.wireCapacitance * 1e15, 3)
               << " fF\n\n";
 
@@ -134,7 +133,7 @@ void addNet(CLI::App& app) {
     command->add_option("--load-pin", options->loadPin, "the load cell's input pin");
     command->add_option("--slew", options->slew, "driver input 20-80 % transition (100ps)");
     addTimingOptions(command, *options,
-                     "capacitance on each load cell's own output (2fF; the smallest grid load by default)");
+                     "capacitance on each load cell's own output (2fF, or open; by default the receiver tables' smallest load, open)");
     addViewOptions(command, *options, "build/views/net");
     command->callback([options]() { runNet(*options); });
 }

@@ -95,9 +95,8 @@ void runPath(const PathOptions& options) {
                           number(edge.tail, 3).c_str());
             std::cout << line;
         }
-        std::cout << "last load cell output on " << number(path.results.back().edge.loadOutput * 1e15, 2) << " fF"
-                  << (options.loadOutput.empty() ? " (smallest grid load)" : "") << ", " << path.iterations
-                  << " passes\n";
+        std::cout << "last load cell output " << outputText(path.results.back().edge.loadOutput, options) << ", "
+                  << path.iterations << " passes\n";
         std::cout << "path delay (ps) = " << number(path.delay * 1e12, 2) << "\n";
     }
 
@@ -135,7 +134,7 @@ void addPath(CLI::App& app) {
     command->add_option("--slew", options->slew, "first input's 20-80 % transition (100ps)");
     command->add_option("--edge", options->edge, "first input edge, rise or fall (both by default)");
     addTimingOptions(command, *options,
-                     "capacitance on the last cell's own output (the smallest grid load by default)");
+                     "capacitance on the last cell's own output (2fF, or open; by default the receiver tables' smallest load, open)");
     addViewOptions(command, *options, "build/views/path");
     command->callback([options]() { runPath(*options); });
 }

@@ -174,7 +174,7 @@ void addRing(CLI::App& app) {
     command->add_option("--pins", options->pins, "input pin of each cell in the ring (A)");
     command->add_option("--tap", options->tap, "a cell on one stage's far end that brings the ring out");
     command->add_option("--tap-stage", options->tapStage, "the stage whose far end carries the tap (the last)");
-    addTimingOptions(command, *options, "capacitance on the tap cell's own output (its smallest grid load)");
+    addTimingOptions(command, *options, "capacitance on the tap cell's own output (2fF, or open; by default its receiver tables' smallest load, open)");
     command->callback([options]() { runRing(*options); });
 }
 

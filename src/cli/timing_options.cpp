@@ -16,10 +16,16 @@ void addTimingOptions(CLI::App* command, TimingOptions& options, const std::stri
 }
 
 double loadOutputOf(const TimingOptions& options) {
-    if (options.loadOutput.empty()) return 0.0;
+    if (options.loadOutput.empty() || options.loadOutput == "open") return 0.0;
     double loadOutput = parseCapacitance(options.loadOutput);
-    if (!(loadOutput > 0.0)) throw Error("load-output: '" + options.loadOutput + "' must be a positive capacitance");
+    if (!(loadOutput >= 0.0))
+        throw Error("load-output: '" + options.loadOutput + "' must be open or a capacitance that is not negative");
     return loadOutput;
+}
+
+std::string outputText(double loadOutput, const TimingOptions& options) {
+    std::string text = loadOutput == 0.0 ? "open" : "on " + number(loadOutput * 1e15, 2) + " fF";
+    return options.loadOutput.empty() ? text + " (the receiver tables' smallest load)" : text;
 }
 
 std::string libraryFolder(const TimingOptions& options, const kit::Corner& corner) {

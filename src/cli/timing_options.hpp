@@ -21,8 +21,12 @@ struct TimingOptions {
 // Add --load-output, --corner and --lib, in that order
 void addTimingOptions(CLI::App* command, TimingOptions& options, const std::string& loadOutputHelp);
 
-// The --load-output capacitance (F), or 0 when it is not given; anything but a positive capacitance is an error
+// The --load-output capacitance (F), or 0 for `open` or when it is not given; anything but `open` or a capacitance that
+// is not negative is an error
 double loadOutputOf(const TimingOptions& options);
+
+// How a load cell's output was read: "open" or "on 2.00 fF", marked when --load-output was not given
+std::string outputText(double loadOutput, const TimingOptions& options);
 
 // The folder of --lib, or build/lib/CORNER without it
 std::string libraryFolder(const TimingOptions& options, const kit::Corner& corner);

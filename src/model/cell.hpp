@@ -43,13 +43,29 @@ struct LeakageState {
 // each over its own part of the swing
 struct ReceiverTable {
     std::vector<double> slews;   // s
-    std::vector<double> loads;   // F on the cell's own output
+    std::vector<double> loads;   // F on the cell's own output, from an open output (0)
     Grid first;                  // [slew][load], F
     Grid second;                 // [slew][load], F
+
+    // The same windows under a shaped input (the far end of a long wire), whose second window lasts longer, so the
+    // load cell's output moves further inside it. The input's split (see inputSplit) places an edge between the ramp
+    // and the shape. No shaped table when shapeSplit is 0.
+    double rampSplit = 0.5;
+    double shapeSplit = 0.0;
+    std::vector<double> shapedSlews;   // s, spanning slews
+    std::vector<double> shapedLoads;   // F, spanning loads
+    Grid shapedFirst;                  // [shaped slew][shaped load], F
+    Grid shapedSecond;
 };
 
-// A table needs two or more slews and loads, both rising, and a positive value of each window at every point; a
-// garbled table is an error naming `what`
+// Split of an input edge, the share of its time from the lower to the upper slew threshold that lies past the delay
+// threshold, from its crossings of the three; a straight ramp between 20 and 80 % gives 0.5, the far end of a long
+// wire about 0.66. Crossings out of order are an error.
+double inputSplit(double lower, double middle, double upper);
+
+// A table needs two or more slews and loads, both rising from a positive slew and a load that is not negative, and a
+// positive value of each window at every point, and so does its shaped table when it has one, on axes with the same
+// ends and a split past the ramp's; a garbled table is an error naming `what`
 void checkReceiver(const ReceiverTable& table, const std::string& what);
 
 struct PinCapacitance {

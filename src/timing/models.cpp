@@ -9,6 +9,7 @@
 #include "util/error.hpp"
 #include "views/drivers.hpp"
 #include "views/liberty.hpp"
+#include "views/receivers.hpp"
 
 namespace dewl::timing {
 
@@ -37,6 +38,24 @@ Models Models::load(const std::string& libraryDir, const std::string& cornerName
         models.setCorner(corner.name, cell.vdd);
         first = false;
         for (const model::DriverTable& table : cell.arcs) models.addDriver(table);
+    }
+
+    // Give each pin's receiver tables their shaped parts
+    for (auto& [name, pins] : models.pins_) {
+        std::string path = views::receiverFilePath(libraryDir, name);
+        if (!std::filesystem::exists(path))
+            throw Error(path + ": no receiver file of " + name + " beside the Liberty of corner " + corner.name);
+        views::ReceiverShapes shapes = views::readReceiverShapes(path);
+        if (shapes.cell != name) throw Error(path + ": holds cell " + shapes.cell + ", not " + name);
+        if (shapes.corner != corner.name)
+            throw Error(path + ": written for corner " + shapes.corner + ", not " + corner.name);
+        for (auto& [pinName, pin] : pins) {
+            if (pin.direction != "input" || pin.receiverRise.slews.empty()) continue;
+            auto found = shapes.pins.find(pinName);
+            if (found == shapes.pins.end()) throw Error(path + ": no receiver tables of pin " + pinName);
+            views::addShape(pin.receiverRise, found->second.first, path + " pin " + pinName + " rise");
+            views::addShape(pin.receiverFall, found->second.second, path + " pin " + pinName + " fall");
+        }
     }
 
     // Take the thresholds from the Liberty header, as shares of each edge's own swing

@@ -15,9 +15,10 @@ namespace dewl::timing {
 // dewl's own Liberty, the driver model files beside it, and the corner's technology LEF
 class Models {
 public:
-    // Read dewl_lpflow_CORNER.lib and drivers/CELL.bin from the folder: the pins of the named cells and the driver
-    // models of `drivers` alone, or every cell of the Liberty when none is named. A named cell the Liberty lacks is
-    // left out, so hasCell tells. A missing or garbled file is an error naming it.
+    // Read dewl_lpflow_CORNER.lib, receivers/CELL.json and drivers/CELL.bin from the folder: the pins of the named
+    // cells with their shaped receiver tables, and the driver models of `drivers` alone, or every cell of the Liberty
+    // when none is named. A named cell the Liberty lacks is left out, so hasCell tells. A missing or garbled file is
+    // an error naming it.
     static Models load(const std::string& libraryDir, const std::string& corner,
                        const std::vector<std::string>& drivers = {}, const std::vector<std::string>& loads = {});
 

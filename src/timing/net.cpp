@@ -88,11 +88,12 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
         highest = std::min(highest, pin.slews.back());
     }
     if (!(lowest < highest)) throw Error(name + ": the load pins' receiver tables share no slew");
-    auto receiverLoads = [&](double slew, bool strict) {
+    auto receiverLoads = [&](const FarEdge& far, bool strict) {
         ReceiverValue sum;
         for (const Receiver& receiver : receivers) {
-            ReceiverValue value = strict ? receiverAt(*receiver.table, slew, receiver.output, receiver.what)
-                                         : receiverClamped(*receiver.table, slew, receiver.output, receiver.what);
+            ReceiverValue value =
+                strict ? receiverAt(*receiver.table, far.slew, receiver.output, far.split, receiver.what)
+                       : receiverClamped(*receiver.table, far.slew, receiver.output, far.split, receiver.what);
             sum.first += receiver.count * value.first;
             sum.second += receiver.count * value.second;
         }
@@ -113,8 +114,8 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
     EdgeResult upper;
     ReceiverValue pins;
     bool held = true;
-    auto solve = [&](double slew) {
-        pins = receiverLoads(std::clamp(slew, lowest, highest), false);
+    auto solve = [&](const FarEdge& far) {
+        pins = receiverLoads({std::clamp(far.slew, lowest, highest), far.split}, false);
         double first = held ? std::min(pins.first, ceiling) : pins.first;
         double second = held ? std::min(pins.second, ceiling) : pins.second;
         CeffLimits limits;
@@ -132,14 +133,16 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
         EdgeResult driven = driveLine(upper.driverResistance, source, upperWire, secondWindow);
         upper.slew = driven.slew;
         upper.source = source;
-        return lower.slew + upper.slew;
+        return FarEdge{lower.slew + upper.slew, model::inputSplit(0.0, lower.slew, lower.slew + upper.slew)};
     };
 
-    // Iterate the far-end slew with the windows held, then from there with their own loads
-    SettledSlew settled = settleSlew(solve, std::clamp(inputSlew, lowest, highest), ReceiverLimits{}, name);
+    // Iterate the far end's slew and split with the windows held, then from there with their own loads. The first
+    // guess takes the far end as a ramp of the input's slew.
+    FarEdge start{std::clamp(inputSlew, lowest, highest), receivers.front().table->rampSplit};
+    SettledSlew settled = settleSlew(solve, start, ReceiverLimits{}, name);
     if (settledValues) {
         held = false;
-        SettledSlew free = settleSlew(solve, settled.slew, ReceiverLimits{}, name);
+        SettledSlew free = settleSlew(solve, {settled.slew, settled.split}, ReceiverLimits{}, name);
         free.iterations += settled.iterations;
         settled = free;
     }
@@ -153,6 +156,7 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
                                                 thresholds, name);
     result.edge.farEndTail = lower.delay + upperEnd;
     result.edge.tail = model::inputTail(-lower.slew, upper.slew, upperEnd);
+    result.edge.split = settled.split;
     result.edge.receiverLower = pins.first;
     result.edge.receiverUpper = pins.second;
     result.edge.receiverIterations = settled.iterations;
@@ -161,7 +165,7 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
     if (!settledValues) return result;
 
     // Check the settled values once: receiver axes, then each window's Ceff against max_capacitance
-    receiverLoads(settled.slew, true);
+    receiverLoads({settled.slew, settled.split}, true);
     for (const EdgeResult* window : {&lower, &upper})
         if (window->ceff > limit)
             throw Error(name + ": Ceff " + femto(window->ceff) + " of the " + (window == &lower ? "first" : "second") +

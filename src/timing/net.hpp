@@ -40,6 +40,7 @@ struct EdgeResult {
     double slew = 0.0;           // load pin 20-80 %
     double farEndTail = 0.0;     // load pin's crossing of model::tailLevel, of the solve that set it
     double tail = 0.0;           // load pin's tail ratio (model::inputTail), which the next stage takes as its input's
+    double split = 0.0;          // load pin's split (model::inputSplit), at which its receiver capacitance was read
     double t09Exact = 0.0;       // far-end step response to 0.9, exact line with R_T and C_T
     double t09Formula = 0.0;     // the same by equation (4)
     double elmore = 0.0;         // Elmore delay of R_T, the line and C_T

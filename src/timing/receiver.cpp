@@ -18,21 +18,34 @@ size_t intervalOf(const std::vector<double>& axis, double value) {
     return k;
 }
 
-ReceiverValue bilinear(const ReceiverTable& table, double slew, double load) {
-    size_t i = intervalOf(table.slews, slew);
-    size_t j = intervalOf(table.loads, load);
-    double u = std::clamp((slew - table.slews[i]) / (table.slews[i + 1] - table.slews[i]), 0.0, 1.0);
-    double v = std::clamp((load - table.loads[j]) / (table.loads[j + 1] - table.loads[j]), 0.0, 1.0);
+ReceiverValue bilinear(const std::vector<double>& slews, const std::vector<double>& loads, const model::Grid& first,
+                       const model::Grid& second, double slew, double load) {
+    size_t i = intervalOf(slews, slew);
+    size_t j = intervalOf(loads, load);
+    double u = std::clamp((slew - slews[i]) / (slews[i + 1] - slews[i]), 0.0, 1.0);
+    double v = std::clamp((load - loads[j]) / (loads[j + 1] - loads[j]), 0.0, 1.0);
     auto blend = [&](const model::Grid& grid) {
         return (1 - u) * (1 - v) * grid[i][j] + (1 - u) * v * grid[i][j + 1] + u * (1 - v) * grid[i + 1][j] +
                u * v * grid[i + 1][j + 1];
     };
-    return {blend(table.first), blend(table.second)};
+    return {blend(first), blend(second)};
+}
+
+// Blend the ramp's table and the shaped one by the input's split
+ReceiverValue shaped(const ReceiverTable& table, double slew, double load, double split, const std::string& what) {
+    if (!std::isfinite(split)) throw Error(what + ": receiver lookup of a split that is not finite");
+    ReceiverValue ramp = bilinear(table.slews, table.loads, table.first, table.second, slew, load);
+    if (table.shapeSplit == 0.0) return ramp;
+    double weight = std::clamp((split - table.rampSplit) / (table.shapeSplit - table.rampSplit), 0.0, 1.0);
+    if (weight == 0.0) return ramp;
+    ReceiverValue line =
+        bilinear(table.shapedSlews, table.shapedLoads, table.shapedFirst, table.shapedSecond, slew, load);
+    return {ramp.first + weight * (line.first - ramp.first), ramp.second + weight * (line.second - ramp.second)};
 }
 
 }  // namespace
 
-ReceiverValue receiverAt(const ReceiverTable& table, double slew, double load, const std::string& what) {
+ReceiverValue receiverAt(const ReceiverTable& table, double slew, double load, double split, const std::string& what) {
     checkReceiver(table, what);
     auto outside = [](const std::vector<double>& axis, double value) {
         return !std::isfinite(value) || value < axis.front() * (1 - 1e-9) || value > axis.back() * (1 + 1e-9);
@@ -49,34 +62,38 @@ ReceiverValue receiverAt(const ReceiverTable& table, double slew, double load, c
              << table.loads.front() * 1e15 << " to " << table.loads.back() * 1e15 << " fF";
         throw Error(text.str());
     }
-    return bilinear(table, slew, load);
+    return shaped(table, slew, load, split, what);
 }
 
-ReceiverValue receiverClamped(const ReceiverTable& table, double slew, double load, const std::string& what) {
+ReceiverValue receiverClamped(const ReceiverTable& table, double slew, double load, double split,
+                              const std::string& what) {
     checkReceiver(table, what);
     if (!std::isfinite(slew) || !std::isfinite(load)) throw Error(what + ": receiver lookup of a value that is not finite");
-    return bilinear(table, std::clamp(slew, table.slews.front(), table.slews.back()),
-                    std::clamp(load, table.loads.front(), table.loads.back()));
+    return shaped(table, std::clamp(slew, table.slews.front(), table.slews.back()),
+                  std::clamp(load, table.loads.front(), table.loads.back()), split, what);
 }
 
-SettledSlew settleSlew(const std::function<double(double)>& solve, double start, const ReceiverLimits& limits,
-                       const std::string& net) {
-    if (!(start > 0.0)) throw Error(net + ": the receiver iteration needs a positive starting slew");
+SettledSlew settleSlew(const std::function<FarEdge(const FarEdge&)>& solve, const FarEdge& start,
+                       const ReceiverLimits& limits, const std::string& net) {
+    if (!(start.slew > 0.0)) throw Error(net + ": the receiver iteration needs a positive starting slew");
     SettledSlew settled;
-    double slew = start;
+    FarEdge edge = start;
     while (settled.iterations < limits.maxIterations) {
         ++settled.iterations;
-        double next = solve(slew);
-        if (!(next > 0.0) || !std::isfinite(next)) throw Error(net + ": the far-end slew is not positive");
-        if (std::fabs(next - slew) <= limits.tolerance * next) {
-            settled.slew = next;
+        FarEdge next = solve(edge);
+        if (!(next.slew > 0.0) || !std::isfinite(next.slew)) throw Error(net + ": the far-end slew is not positive");
+        if (!(next.split > 0.0 && next.split < 1.0)) throw Error(net + ": the far-end split lies outside 0 to 1");
+        if (std::fabs(next.slew - edge.slew) <= limits.tolerance * next.slew &&
+            std::fabs(next.split - edge.split) <= limits.tolerance * next.split) {
+            settled.slew = next.slew;
+            settled.split = next.split;
             return settled;
         }
-        slew = next;
+        edge = next;
     }
     std::ostringstream text;
-    text << net << ": the far-end slew did not settle to a relative " << limits.tolerance << " within "
-         << limits.maxIterations << " iterations (last " << slew * 1e12 << " ps)";
+    text << net << ": the far-end slew and split did not settle to a relative " << limits.tolerance << " within "
+         << limits.maxIterations << " iterations (last " << edge.slew * 1e12 << " ps, split " << edge.split << ")";
     throw Error(text.str());
 }
 

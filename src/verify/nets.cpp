@@ -123,7 +123,8 @@ std::vector<HeldOutNet> readNetCases(const std::string& path) {
     std::vector<HeldOutNet> nets;
     std::set<std::string> names;
     for (const CsvRow& row :
-         readCsv(path, {"name", "driver", "pin", "layer", "length_um", "loads", "input_slew_ps", "knot"})) {
+         readCsv(path, {"name", "driver", "pin", "layer", "length_um", "loads", "input_slew_ps", "knot",
+                        "load_output_ff"})) {
         std::string where = path + ":" + std::to_string(row.line);
         HeldOutNet net;
         net.name = row.fields[0];
@@ -140,6 +141,10 @@ std::vector<HeldOutNet> readNetCases(const std::string& path) {
         if (row.fields[7] != "apart" && row.fields[7] != "near")
             throw Error(where + ": knot '" + row.fields[7] + "' must be apart or near");
         net.nearKnot = row.fields[7] == "near";
+        double output = parseNumber(row.fields[8], where + ": load_output_ff");
+        if (!(output >= 0.0) || !std::isfinite(output))
+            throw Error(where + ": load_output_ff '" + row.fields[8] + "' must be a capacitance that is not negative");
+        net.loadOutput = output * 1e-15;
         nets.push_back(net);
     }
     return nets;
@@ -307,7 +312,7 @@ timing::NetSpec netSpec(const HeldOutNet& net, bool inputRising) {
     spec.loads = net.loads;
     spec.inputSlew = net.inputSlew;
     spec.inputRising = inputRising;
-    spec.loadOutput = kOutputLoad;
+    spec.loadOutput = net.loadOutput;
     return spec;
 }
 
@@ -317,6 +322,7 @@ ReferenceCase referenceCase(const HeldOutNet& net) {
     reference.stages = {{net.driver, net.pin, net.layer, net.lengthUm}};
     for (const timing::Load& load : net.loads) reference.loads.push_back({load.cell, load.pin, load.count});
     reference.inputSlew = net.inputSlew;
+    reference.outputLoad = net.loadOutput;
     return reference;
 }
 

@@ -24,6 +24,7 @@ struct HeldOutNet {
     std::vector<timing::Load> loads;
     double inputSlew = 0.0;  // s
     bool nearKnot = false;   // marked as lying near a knot on purpose
+    double loadOutput = kOutputLoad;  // F on each load cell's own output, 0 for an open output
 };
 
 // One row of tests/cases/fit_nets.csv

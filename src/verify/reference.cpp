@@ -243,8 +243,9 @@ std::string referenceDeck(const ReferenceCase& reference, const BenchInputs& inp
     double steps = stop / reference.maxStep;
     if (steps > 200000.0) throw Error(reference.name + ": more than 200000 transient steps");
 
+    if (!(reference.outputLoad >= 0.0)) throw Error(reference.name + ": the load cells' output load is negative");
     std::string cells = spice::fillTemplate(spice::loadTemplate("ref_cells"),
-                                            {{"output_load", spice::number(kOutputLoad)}}, "ref_cells");
+                                            {{"output_load", spice::number(reference.outputLoad)}}, "ref_cells");
     std::map<std::string, std::string> fields = {
         {"name", reference.name},
         {"header", inputs.header},

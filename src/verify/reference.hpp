@@ -72,6 +72,7 @@ struct ReferenceCase {
     double maxStep = 1e-12;      // transient maximum step
     double lumpedPins = 0.0;     // F, a capacitor in place of the load cells when positive
     bool loadOutput = false;     // also measure the first load cell's own output
+    double outputLoad = 2e-15;   // F on every load cell's own output (kOutputLoad), 0 for an open output
 };
 
 // Crossings of one input edge, seconds from the input's 50 % point

@@ -303,7 +303,8 @@ StaCase staCase(const HeldOutNet& net) {
                           "--loads", std::to_string(count),
                           "--load-pin", net.loads.front().pin,
                           "--slew", format("%.17g", net.inputSlew * 1e12) + "ps",
-                          "--load-output", format("%.17g", kOutputLoad * 1e15) + "fF"};
+                          "--load-output", format("%.17g", net.loadOutput * 1e15) + "fF"};
+    item.loadOutput = net.loadOutput;
     for (int k = 1; k <= count; ++k) {
         item.outputs.push_back("out_" + std::to_string(k));
         item.wireLoads.push_back(pinName("u_load_" + std::to_string(k), net.loads.front().pin));
@@ -474,7 +475,7 @@ void runStaBench(const StaOptions& options, std::ostream& out) {
             throw Error(folder + "/dewl.log: dewl " + item.dewlArguments.front() + " failed for " + item.name);
         checkViews(views, item.top);
 
-        StaRun run{options.spefScript, liberty, views, item.top, item.inputSlew, kOutputLoad, folder + "/spef.log"};
+        StaRun run{options.spefScript, liberty, views, item.top, item.inputSlew, item.loadOutput, folder + "/spef.log"};
         std::string spefText = runOpenSta(run);
         results[i].spef = parseReportChecks(spefText, run.log);
         results[i].caps = parseReportNet(spefText, run.log);

@@ -108,6 +108,7 @@ struct StaCase {
     std::string top;                       // dewl_net or dewl_path
     std::vector<std::string> dewlArguments;
     double inputSlew = 0.0;                // s
+    double loadOutput = kOutputLoad;       // F on each last load cell's own output
     std::vector<std::string> outputs;      // output ports
     std::vector<std::string> stageInputs;  // switching input pin of each stage's driver
     std::vector<std::string> stageLoads;   // load pin of each stage that the report passes

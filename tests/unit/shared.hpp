@@ -27,6 +27,17 @@ inline std::string scratch(const std::string& folder, const std::string& name, c
 
 // Unit ramp of duration `rise` through a first-order lag tau, in closed form. The tail is written with
 // exp((rise - t) / tau) because exp(rise / tau) overflows for a slow ramp into a small load.
+// A receiver table taken under ramps alone
+inline model::ReceiverTable rampReceiver(std::vector<double> slews, std::vector<double> loads, model::Grid first,
+                                         model::Grid second) {
+    model::ReceiverTable table;
+    table.slews = std::move(slews);
+    table.loads = std::move(loads);
+    table.first = std::move(first);
+    table.second = std::move(second);
+    return table;
+}
+
 inline double rampThroughLag(double t, double rise, double tau) {
     if (t <= 0.0) return 0.0;
     if (t <= rise) return (t - tau * (1.0 - std::exp(-t / tau))) / rise;

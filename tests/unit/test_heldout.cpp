@@ -343,9 +343,9 @@ TEST_CASE("a garbled knot mark or a driver without knots fails", "[heldout]") {
     std::filesystem::create_directories(folder);
     for (const char* mark : {"yes", "Near", "", "near apart"}) {
         std::string path = (folder / "nets.csv").string();
-        std::ofstream(path) << "name,driver,pin,layer,length_um,loads,input_slew_ps,knot\n"
+        std::ofstream(path) << "name,driver,pin,layer,length_um,loads,input_slew_ps,knot,load_output_ff\n"
                             << "n1,sky130_fd_sc_hd__lpflow_isobufsrc_4,A,met2,1500,"
-                            << "sky130_fd_sc_hd__lpflow_inputiso1p_1/A,100," << mark << "\n";
+                            << "sky130_fd_sc_hd__lpflow_inputiso1p_1/A,100," << mark << ",2\n";
         std::printf("heldout: knot mark '%s'\n", mark);
         CHECK_THROWS_AS(readNetCases(path), dewl::Error);
     }

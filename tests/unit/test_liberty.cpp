@@ -21,14 +21,14 @@ std::string scratch(const std::string& name, const std::string& text) {
 }
 
 ch::LibraryModel library() {
-    return dewl::test::inverterLibrary({{5e-12, 100e-12, 1.5e-9},
+    return dewl::test::inverterLibrary(dewl::test::rampReceiver({5e-12, 100e-12, 1.5e-9},
                                         {0.5e-15, 100e-15},
                                         {{3.9e-15, 3.6e-15}, {4.1e-15, 3.8e-15}, {4.2e-15, 3.7e-15}},
-                                        {{5.1e-15, 4.6e-15}, {5.3e-15, 4.5e-15}, {5.6e-15, 4.9e-15}}},
-                                       {{5e-12, 100e-12, 1.5e-9},
+                                        {{5.1e-15, 4.6e-15}, {5.3e-15, 4.5e-15}, {5.6e-15, 4.9e-15}}),
+                                       dewl::test::rampReceiver({5e-12, 100e-12, 1.5e-9},
                                         {0.5e-15, 100e-15},
                                         {{4.0e-15, 3.5e-15}, {4.4e-15, 3.9e-15}, {4.3e-15, 3.4e-15}},
-                                        {{5.0e-15, 4.4e-15}, {5.2e-15, 4.7e-15}, {5.7e-15, 4.8e-15}}});
+                                        {{5.0e-15, 4.4e-15}, {5.2e-15, 4.7e-15}, {5.7e-15, 4.8e-15}}));
 }
 
 }  // namespace

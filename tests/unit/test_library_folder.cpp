@@ -41,7 +41,8 @@ ch::Grid grid(size_t rows, size_t columns, double base) {
 }
 
 ch::ReceiverTable receiver(double base) {
-    return {{5e-12, 1e-10 / 3.0, 1.5e-9}, {0.5e-15, 7e-15, 1e-13 / 7.0}, grid(3, 3, base), grid(3, 3, 1.3 * base)};
+    return dewl::test::rampReceiver({5e-12, 1e-10 / 3.0, 1.5e-9}, {0.5e-15, 7e-15, 1e-13 / 7.0}, grid(3, 3, base),
+                                    grid(3, 3, 1.3 * base));
 }
 
 // A cell of the catalogue with every table the Liberty writer needs, its values set by `seed`
@@ -240,7 +241,7 @@ TEST_CASE("a missing, garbled or inconsistent cell model file is an error naming
         REQUIRE(at != std::string::npos);
         return text.replace(at, from.size(), to);
     };
-    bad("version.json", replaced("\"version\": 1", "\"version\": 2"), "version 2");
+    bad("version.json", replaced("\"version\": 2", "\"version\": 1"), "version 1");
     bad("units.json", replaced("\"time\": \"s\"", "\"time\": \"ns\""), "units");
     bad("noedges.json", replaced("\"edges\"", "\"edgez\""), "garbled");
     bad("word.json", replaced("\"max_capacitance\": ", "\"max_capacitance\": \"x\", \"unused\": "), "max_capacitance");
@@ -256,6 +257,16 @@ TEST_CASE("a missing, garbled or inconsistent cell model file is an error naming
     ch::CellRecord descending = record(inputiso, 1.0);
     std::swap(descending.model.edges[0].slews[0], descending.model.edges[0].slews[1]);
     bad("axis.json", ch::cellJson(descending), "does not ascend");
+
+    // A shaped receiver table whose split does not lie past the ramp's
+    ch::CellRecord shaped = record(inputiso, 1.0);
+    dewl::model::ReceiverTable& receiver = shaped.model.pins.begin()->second.receiverRise;
+    receiver.shapeSplit = 0.4;
+    receiver.shapedSlews = receiver.slews;
+    receiver.shapedLoads = receiver.loads;
+    receiver.shapedFirst = receiver.first;
+    receiver.shapedSecond = receiver.second;
+    bad("split.json", ch::cellJson(shaped), "past the ramp's");
 }
 
 TEST_CASE("a library written at once equals one written by adding a cell to the others", "[library]") {

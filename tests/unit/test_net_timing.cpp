@@ -50,14 +50,11 @@ DriverTable linearTable(double resistance, bool outputRising, const std::vector<
 }
 
 Models syntheticModels() {
-    dewl::model::ReceiverTable rise = {{5e-12, 2e-9},
-                                       {0.5e-15, 150e-15},
-                                       {{2e-15, 2e-15}, {2e-15, 2e-15}},
-                                       {{2e-15, 2e-15}, {2e-15, 2e-15}}};
-    dewl::model::ReceiverTable fall = {{5e-12, 2e-9},
-                                       {0.5e-15, 150e-15},
-                                       {{2.5e-15, 2.5e-15}, {2.5e-15, 2.5e-15}},
-                                       {{2.5e-15, 2.5e-15}, {2.5e-15, 2.5e-15}}};
+    dewl::model::ReceiverTable rise = dewl::test::rampReceiver(
+        {5e-12, 2e-9}, {0.5e-15, 150e-15}, {{2e-15, 2e-15}, {2e-15, 2e-15}}, {{2e-15, 2e-15}, {2e-15, 2e-15}});
+    dewl::model::ReceiverTable fall = dewl::test::rampReceiver({5e-12, 2e-9}, {0.5e-15, 150e-15},
+                                                               {{2.5e-15, 2.5e-15}, {2.5e-15, 2.5e-15}},
+                                                               {{2.5e-15, 2.5e-15}, {2.5e-15, 2.5e-15}});
     auto input = dewl::test::inputPin(2e-15, 2.5e-15, rise, fall);
     return dewl::test::selfLoadModels(linearTable(3e3, true), linearTable(3e3, false), input, 150e-15, {1.0, 0.1e-15});
 }
@@ -272,8 +269,8 @@ TEST_CASE("a shaped input moves a net only through its tail ratio", "[net]") {
         for (auto& row : table->shapedWaveforms[0])
             for (Waveform& waveform : row)
                 for (double& time : waveform.times) time *= 1.5;
-    dewl::model::ReceiverTable pins = {{5e-12, 2e-9}, {0.5e-15, 150e-15}, {{2e-15, 2e-15}, {2e-15, 2e-15}},
-                                       {{2e-15, 2e-15}, {2e-15, 2e-15}}};
+    dewl::model::ReceiverTable pins = dewl::test::rampReceiver(
+        {5e-12, 2e-9}, {0.5e-15, 150e-15}, {{2e-15, 2e-15}, {2e-15, 2e-15}}, {{2e-15, 2e-15}, {2e-15, 2e-15}});
     Models shaped = dewl::test::selfLoadModels(rising, falling, dewl::test::inputPin(2e-15, 2e-15, pins, pins),
                                                150e-15, {1.0, 0.1e-15});
     Models plain = syntheticModels();

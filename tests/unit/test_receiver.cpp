@@ -33,10 +33,10 @@ namespace {
 
 // Every value differs, the windows shrink as the output load grows, and the second falls then rises with the slew
 ReceiverTable unevenTable() {
-    return {{10e-12, 100e-12, 1e-9},
-            {0.5e-15, 10e-15, 100e-15},
-            {{2.0e-15, 1.8e-15, 1.5e-15}, {2.6e-15, 2.3e-15, 1.9e-15}, {3.5e-15, 3.1e-15, 2.4e-15}},
-            {{4.0e-15, 3.6e-15, 2.9e-15}, {3.1e-15, 2.8e-15, 2.2e-15}, {5.2e-15, 4.4e-15, 3.3e-15}}};
+    return dewl::test::rampReceiver(
+        {10e-12, 100e-12, 1e-9}, {0.5e-15, 10e-15, 100e-15},
+        {{2.0e-15, 1.8e-15, 1.5e-15}, {2.6e-15, 2.3e-15, 1.9e-15}, {3.5e-15, 3.1e-15, 2.4e-15}},
+        {{4.0e-15, 3.6e-15, 2.9e-15}, {3.1e-15, 2.8e-15, 2.2e-15}, {5.2e-15, 4.4e-15, 3.3e-15}});
 }
 
 // The same value at every output load
@@ -57,10 +57,10 @@ std::string scratch(const std::string& name, const std::string& text) {
 }
 
 ch::LibraryModel smallLibrary() {
-    return dewl::test::inverterLibrary(unevenTable(), {{10e-12, 100e-12, 1e-9},
+    return dewl::test::inverterLibrary(unevenTable(), dewl::test::rampReceiver({10e-12, 100e-12, 1e-9},
                                                        {0.5e-15, 100e-15},
                                                        {{1.5e-15, 1.2e-15}, {1.7e-15, 1.3e-15}, {1.6e-15, 1.1e-15}},
-                                                       {{6e-15, 5.1e-15}, {6.5e-15, 5.4e-15}, {7e-15, 5.2e-15}}});
+                                                       {{6e-15, 5.1e-15}, {6.5e-15, 5.4e-15}, {7e-15, 5.2e-15}}));
 }
 
 // Replace the first `from` after `anchor` in the text
@@ -120,79 +120,84 @@ TEST_CASE("receiver tables interpolate off the grid in both axes and in the last
     ReceiverTable table = unevenTable();
 
     // Halfway along the first interval of each axis
-    ReceiverValue middle = receiverAt(table, 55e-12, 5.25e-15, "uneven");
+    ReceiverValue middle = receiverAt(table, 55e-12, 5.25e-15, 0.5, "uneven");
     CHECK_THAT(middle.first, WithinRel(2.175e-15, 1e-12));
     CHECK_THAT(middle.second, WithinRel(3.375e-15, 1e-12));
 
     // Two thirds along the last slew interval and three quarters along the last load interval
-    ReceiverValue late = receiverAt(table, 700e-12, 77.5e-15, "uneven");
+    ReceiverValue late = receiverAt(table, 700e-12, 77.5e-15, 0.5, "uneven");
     CHECK_THAT(late.first, WithinRel((2.3 / 12 + 1.9 / 4 + 3.1 / 6 + 2.4 / 2) * 1e-15, 1e-12));
     CHECK_THAT(late.second, WithinRel((2.8 / 12 + 2.2 / 4 + 4.4 / 6 + 3.3 / 2) * 1e-15, 1e-12));
 
     // The first slew interval with the last load interval, and the reverse
-    CHECK_THAT(receiverAt(table, 55e-12, 77.5e-15, "uneven").first,
+    CHECK_THAT(receiverAt(table, 55e-12, 77.5e-15, 0.5, "uneven").first,
                WithinRel((0.125 * 1.8 + 0.375 * 1.5 + 0.125 * 2.3 + 0.375 * 1.9) * 1e-15, 1e-12));
-    CHECK_THAT(receiverAt(table, 700e-12, 5.25e-15, "uneven").second,
+    CHECK_THAT(receiverAt(table, 700e-12, 5.25e-15, 0.5, "uneven").second,
                WithinRel((3.1 / 6 + 2.8 / 6 + 5.2 / 3 + 4.4 / 3) * 1e-15, 1e-12));
 
     // The far corner and a breakpoint
-    ReceiverValue end = receiverAt(table, 1e-9, 100e-15, "uneven");
+    ReceiverValue end = receiverAt(table, 1e-9, 100e-15, 0.5, "uneven");
     CHECK_THAT(end.first, WithinRel(2.4e-15, 1e-12));
     CHECK_THAT(end.second, WithinRel(3.3e-15, 1e-12));
-    CHECK_THAT(receiverAt(table, 100e-12, 10e-15, "uneven").second, WithinRel(2.8e-15, 1e-12));
+    CHECK_THAT(receiverAt(table, 100e-12, 10e-15, 0.5, "uneven").second, WithinRel(2.8e-15, 1e-12));
 }
 
 TEST_CASE("receiver tables are never extrapolated and a garbled table fails", "[receiver]") {
     std::cout << "receiver: limits and garbled tables\n";
     ReceiverTable table = unevenTable();
-    CHECK_NOTHROW(receiverAt(table, 1e-9 * (1 + 1e-10), 100e-15, "uneven"));
-    CHECK_THROWS_WITH(receiverAt(table, 1.001e-9, 1e-15, "uneven"), ContainsSubstring("slew 1001"));
-    CHECK_THROWS_WITH(receiverAt(table, 9.99e-12, 1e-15, "uneven"), ContainsSubstring("off the receiver"));
-    CHECK_THROWS_WITH(receiverAt(table, 50e-12, 100.1e-15, "uneven"), ContainsSubstring("output load 100.1"));
-    CHECK_THROWS_WITH(receiverAt(table, 50e-12, 0.499e-15, "uneven"), ContainsSubstring("output load"));
+    CHECK_NOTHROW(receiverAt(table, 1e-9 * (1 + 1e-10), 100e-15, 0.5, "uneven"));
+    CHECK_THROWS_WITH(receiverAt(table, 1.001e-9, 1e-15, 0.5, "uneven"), ContainsSubstring("slew 1001"));
+    CHECK_THROWS_WITH(receiverAt(table, 9.99e-12, 1e-15, 0.5, "uneven"), ContainsSubstring("off the receiver"));
+    CHECK_THROWS_WITH(receiverAt(table, 50e-12, 100.1e-15, 0.5, "uneven"), ContainsSubstring("output load 100.1"));
+    CHECK_THROWS_WITH(receiverAt(table, 50e-12, 0.499e-15, 0.5, "uneven"), ContainsSubstring("output load"));
 
     // A guess past either axis end takes the edge of the table
-    ReceiverValue past = receiverClamped(table, 2e-9, 300e-15, "uneven");
+    ReceiverValue past = receiverClamped(table, 2e-9, 300e-15, 0.5, "uneven");
     CHECK_THAT(past.first, WithinRel(2.4e-15, 1e-12));
     CHECK_THAT(past.second, WithinRel(3.3e-15, 1e-12));
-    CHECK_THAT(receiverClamped(table, 1e-12, 0.1e-15, "uneven").second, WithinRel(4.0e-15, 1e-12));
+    CHECK_THAT(receiverClamped(table, 1e-12, 0.1e-15, 0.5, "uneven").second, WithinRel(4.0e-15, 1e-12));
 
     ReceiverTable shortRow = table;
     shortRow.second[1].pop_back();
-    CHECK_THROWS_WITH(receiverAt(shortRow, 50e-12, 1e-15, "short"), ContainsSubstring("row has 2 values"));
-    CHECK_THROWS_AS(receiverClamped(shortRow, 50e-12, 1e-15, "short"), dewl::Error);
+    CHECK_THROWS_WITH(receiverAt(shortRow, 50e-12, 1e-15, 0.5, "short"), ContainsSubstring("row has 2 values"));
+    CHECK_THROWS_AS(receiverClamped(shortRow, 50e-12, 1e-15, 0.5, "short"), dewl::Error);
     ReceiverTable fewRows = table;
     fewRows.first.pop_back();
-    CHECK_THROWS_WITH(receiverAt(fewRows, 50e-12, 1e-15, "rows"), ContainsSubstring("2 rows for 3 slews"));
+    CHECK_THROWS_WITH(receiverAt(fewRows, 50e-12, 1e-15, 0.5, "rows"), ContainsSubstring("2 rows for 3 slews"));
     ReceiverTable falling = table;
     falling.slews[1] = 5e-12;
-    CHECK_THROWS_AS(receiverAt(falling, 50e-12, 1e-15, "falling"), dewl::Error);
+    CHECK_THROWS_AS(receiverAt(falling, 50e-12, 1e-15, 0.5, "falling"), dewl::Error);
     ReceiverTable fallingLoads = table;
     fallingLoads.loads[2] = 5e-15;
-    CHECK_THROWS_WITH(receiverAt(fallingLoads, 50e-12, 1e-15, "loads"), ContainsSubstring("output loads must"));
+    CHECK_THROWS_WITH(receiverAt(fallingLoads, 50e-12, 1e-15, 0.5, "loads"), ContainsSubstring("output loads must"));
     ReceiverTable oneLoad = table;
     oneLoad.loads = {0.5e-15};
     for (auto* grid : {&oneLoad.first, &oneLoad.second})
         for (auto& row : *grid) row.resize(1);
-    CHECK_THROWS_WITH(receiverAt(oneLoad, 50e-12, 0.5e-15, "one load"), ContainsSubstring("two or more output loads"));
+    CHECK_THROWS_WITH(receiverAt(oneLoad, 50e-12, 0.5e-15, 0.5, "one load"), ContainsSubstring("two or more output loads"));
     ReceiverTable negative = table;
     negative.first[2][2] = -1e-15;
-    CHECK_THROWS_AS(receiverAt(negative, 50e-12, 1e-15, "negative"), dewl::Error);
-    CHECK_THROWS_AS(receiverAt(ReceiverTable{}, 50e-12, 1e-15, "empty"), dewl::Error);
+    CHECK_THROWS_AS(receiverAt(negative, 50e-12, 1e-15, 0.5, "negative"), dewl::Error);
+    CHECK_THROWS_AS(receiverAt(ReceiverTable{}, 50e-12, 1e-15, 0.5, "empty"), dewl::Error);
 }
 
-TEST_CASE("receiver loads span the grid from its first load to its last", "[receiver][char]") {
-    std::cout << "receiver: loads taken from the grid\n";
+TEST_CASE("receiver loads span an open output and the grid from its first load to its last", "[receiver][char]") {
+    std::cout << "receiver: loads taken from the grid, after an open output\n";
     std::vector<double> grid = {0.5e-15, 0.6e-15, 1.6e-15, 4e-15, 9e-15, 18e-15, 31e-15, 48e-15, 72e-15, 103e-15, 141e-15};
     std::vector<double> loads = ch::receiverLoads(grid, 6);
-    REQUIRE(loads.size() == 6);
-    CHECK(loads.front() == grid.front());
+    REQUIRE(loads.size() == 7);
+    CHECK(loads.front() == 0.0);
+    CHECK(loads[1] == grid.front());
     CHECK(loads.back() == grid.back());
-    CHECK(loads[2] == grid[4]);
+    CHECK(loads[3] == grid[4]);
     for (size_t j = 1; j < loads.size(); ++j) CHECK(loads[j] > loads[j - 1]);
-    CHECK(ch::receiverLoads({1e-15, 2e-15, 3e-15}, 6).size() == 3);
+    CHECK(ch::receiverLoads({1e-15, 2e-15, 3e-15}, 6).size() == 4);
     CHECK_THROWS_AS(ch::receiverLoads({1e-15}, 6), dewl::Error);
     CHECK_THROWS_AS(ch::receiverLoads(grid, 1), dewl::Error);
+    CHECK_THROWS_AS(ch::receiverLoads({0.0, 1e-15, 2e-15}, 3), dewl::Error);
+    CHECK(ch::openFirst({2e-15, 5e-15}) == std::vector<double>{0.0, 2e-15, 5e-15});
+    CHECK_THROWS_AS(ch::openFirst({}), dewl::Error);
+    CHECK_THROWS_AS(ch::openFirst({0.0, 5e-15}), dewl::Error);
 
     // A heavy output lengthens the grid's step past a fast input ramp, which is then simulated again
     double ramp = 5e-12 / 0.6;
@@ -235,23 +240,29 @@ TEST_CASE("receiver windows follow the header's thresholds for each edge", "[rec
 TEST_CASE("the far-end slew iteration stops at its count limit", "[receiver]") {
     std::cout << "receiver: fixed point count limit\n";
 
-    // slew = slew / 2 + 50 ps settles on 100 ps from 1 ns, each step halving the distance
-    auto halving = [](double slew) { return 0.5 * slew + 50e-12; };
-    SettledSlew settled = settleSlew(halving, 1e-9, ReceiverLimits{}, "halving");
+    // slew = slew / 2 + 50 ps settles on 100 ps from 1 ns, each step halving the distance, and the split follows it
+    auto halving = [](const FarEdge& edge) { return FarEdge{0.5 * edge.slew + 50e-12, 0.5 + edge.slew / 1e-9 * 0.1}; };
+    SettledSlew settled = settleSlew(halving, {1e-9, 0.5}, ReceiverLimits{}, "halving");
     CHECK_THAT(settled.slew, WithinRel(100e-12, 1e-3));
+    CHECK_THAT(settled.split, WithinRel(0.51, 1e-3));
     std::cout << "receiver: settled in " << settled.iterations << " iterations\n";
 
     // Exactly the iterations it needs pass, one fewer fails
     int needed = settled.iterations;
-    CHECK_NOTHROW(settleSlew(halving, 1e-9, ReceiverLimits{needed, 1e-4}, "halving"));
-    CHECK_THROWS_WITH(settleSlew(halving, 1e-9, ReceiverLimits{needed - 1, 1e-4}, "halving"),
+    CHECK_NOTHROW(settleSlew(halving, {1e-9, 0.5}, ReceiverLimits{needed, 1e-4}, "halving"));
+    CHECK_THROWS_WITH(settleSlew(halving, {1e-9, 0.5}, ReceiverLimits{needed - 1, 1e-4}, "halving"),
                       ContainsSubstring("did not settle"));
 
-    // A slew that swings between two values never settles
-    auto swinging = [](double slew) { return slew > 150e-12 ? 100e-12 : 200e-12; };
-    CHECK_THROWS_WITH(settleSlew(swinging, 100e-12, ReceiverLimits{}, "swinging"),
+    // A slew that swings between two values never settles, and neither does a split with a settled slew
+    auto swinging = [](const FarEdge& edge) { return FarEdge{edge.slew > 150e-12 ? 100e-12 : 200e-12, 0.5}; };
+    CHECK_THROWS_WITH(settleSlew(swinging, {100e-12, 0.5}, ReceiverLimits{}, "swinging"),
                       ContainsSubstring("did not settle"));
-    CHECK_THROWS_AS(settleSlew(halving, 0.0, ReceiverLimits{}, "zero"), dewl::Error);
+    auto splitSwing = [](const FarEdge& edge) { return FarEdge{100e-12, edge.split > 0.55 ? 0.5 : 0.6}; };
+    CHECK_THROWS_WITH(settleSlew(splitSwing, {100e-12, 0.5}, ReceiverLimits{}, "split"),
+                      ContainsSubstring("did not settle"));
+    CHECK_THROWS_AS(settleSlew(halving, {0.0, 0.5}, ReceiverLimits{}, "zero"), dewl::Error);
+    auto outside = [](const FarEdge&) { return FarEdge{100e-12, 1.0}; };
+    CHECK_THROWS_WITH(settleSlew(outside, {100e-12, 0.5}, ReceiverLimits{}, "outside"), ContainsSubstring("split"));
 }
 
 TEST_CASE("the Liberty writer and reader agree on receiver tables", "[receiver][liberty]") {
@@ -345,10 +356,11 @@ TEST_CASE("a net takes its delay from the first window and its slew from both", 
 
 namespace {
 
-// Compare clkinvkapwr_2 A rising against the pin current copied into an integrator
-void compareWithIntegrator(double slew, double load, bool fineInput, const std::string& folder) {
-    std::cout << "receiver: clkinvkapwr_2 A rising at " << slew * 1e12 << " ps, output on " << load * 1e15
-              << " fF, against a charge integrator\n";
+// Compare clkinvkapwr_2 A rising against the pin current copied into an integrator, under a ramp or the shaped input
+void compareWithIntegrator(double slew, double load, bool fineInput, const std::string& folder,
+                           const ch::InputShape* shape = nullptr) {
+    std::cout << "receiver: clkinvkapwr_2 A rising at " << slew * 1e12 << " ps" << (shape ? " shaped" : "")
+              << ", output on " << load * 1e15 << " fF, against a charge integrator\n";
     const std::string cellName = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
     std::string netlist = std::string(DEWL_SOURCE_DIR) + "/build/extracted/" + cellName + ".spice";
     REQUIRE(std::filesystem::exists(netlist));
@@ -362,7 +374,7 @@ void compareWithIntegrator(double slew, double load, bool fineInput, const std::
     bench.header = dewl::kit::readLibertyHeader(dewl::kit::kitLibertyPath(corner));
     bench.vdd = corner.vdd;
     auto points = ch::simulateEdge(bench, bench.cell->arcs.front(), true, {{slew, load}}, 400e-15, 1.5e-9,
-                                   "build-test/" + folder + "/char", "char_receiver", fineInput);
+                                   "build-test/" + folder + "/char", "char_receiver", fineInput, shape);
     ch::ReceiverWindows windows = ch::receiverWindows(bench.header, true);
     double first = ch::receiverCapacitance(points.front().firstCharge, true,
                                            (windows.middle - windows.start) * corner.vdd);
@@ -371,9 +383,15 @@ void compareWithIntegrator(double slew, double load, bool fineInput, const std::
 
     // The pin current copied into a 1 pF integrator, read where the pin crosses 20, 50 and 80 % of its swing
     double ramp = slew / 0.6;
+    std::string input = "0 0 100p 0 " + dewl::spice::number(100e-12 + ramp) + " {vdd}";
+    if (shape) {
+        input = "0 0";
+        for (size_t k = 0; k < shape->times.size(); ++k)
+            input += " " + dewl::spice::number(100e-12 + slew * shape->times[k]) + " " +
+                     dewl::spice::number(corner.vdd * shape->values[k]);
+    }
     std::string deck = "* receiver capacitance check of " + cellName + "\n" + dewl::kit::modelHeader(corner) +
-                       bench.subcircuit.text + "\nVsupply vdd 0 {vdd}\n" +
-                       "Vin source 0 PWL(0 0 100p 0 " + dewl::spice::number(100e-12 + ramp) + " {vdd})\n" +
+                       bench.subcircuit.text + "\nVsupply vdd 0 {vdd}\n" + "Vin source 0 PWL(" + input + ")\n" +
                        "Vsense source a 0\nFcopy 0 charge Vsense 1\nCcharge charge 0 1p\nRcharge charge 0 1e15\n" +
                        "Xdut a vdd 0 0 vdd vdd y " + cellName + "\nCload y 0 " + dewl::spice::number(load) + "\n" +
                        ".control\nset num_threads=1\ntran 0.1p 1.5n\n" +
@@ -401,9 +419,16 @@ TEST_CASE("a fast input into a heavily loaded cell agrees with a second simulati
     compareWithIntegrator(20e-12, 100e-15, true, "receiver_heavy");
 }
 
+TEST_CASE("the shaped input's windows agree with a second simulation, at an open output too", "[receiver][ngspice]") {
+    ch::InputShape shape = ch::lineShape(0.01, 0.2, 0.8);
+    compareWithIntegrator(100e-12, 0.5e-15, true, "receiver_shaped", &shape);
+    compareWithIntegrator(100e-12, 0.0, true, "receiver_shaped_open", &shape);
+}
+
 TEST_CASE("load pins are read at their own output load", "[receiver][net]") {
     std::cout << "receiver: lookup at the load cell's output load\n";
-    ReceiverTable rise{{5e-12, 2e-9}, {0.5e-15, 40e-15}, {{2e-15, 1e-15}, {2e-15, 1e-15}}, {{5e-15, 3e-15}, {5e-15, 3e-15}}};
+    ReceiverTable rise = dewl::test::rampReceiver({5e-12, 2e-9}, {0.5e-15, 40e-15}, {{2e-15, 1e-15}, {2e-15, 1e-15}},
+                                                  {{5e-15, 3e-15}, {5e-15, 3e-15}});
     Models models = receiverModels(rise, rise);
     NetSpec spec = receiverNet();
 
@@ -472,8 +497,8 @@ TEST_CASE("eight loads just inside max_capacitance time although an early guess 
 
 TEST_CASE("a path reads each load pin at the next stage's Ceff within its count limit", "[receiver][net]") {
     std::cout << "receiver: path fixed point and its count limit\n";
-    ReceiverTable table{{5e-12, 2e-9}, {0.5e-15, 40e-15}, {{3e-15, 1e-15}, {3.2e-15, 1.1e-15}},
-                        {{6e-15, 2e-15}, {6.5e-15, 2.2e-15}}};
+    ReceiverTable table = dewl::test::rampReceiver({5e-12, 2e-9}, {0.5e-15, 40e-15}, {{3e-15, 1e-15}, {3.2e-15, 1.1e-15}},
+                                                   {{6e-15, 2e-15}, {6.5e-15, 2.2e-15}});
     Models models = receiverModels(table, table);
     std::vector<NetSpec> stages = {receiverNet(), receiverNet()};
     stages[0].lengthUm = 600;

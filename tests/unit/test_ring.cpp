@@ -62,8 +62,8 @@ DriverTable stepTable(const std::string& cell, bool inputRising, bool outputRisi
 }
 
 dewl::model::ReceiverTable flatReceiver(double capacitance) {
-    return {{5e-12, 3e-9}, {0.5e-15, 1e-12}, {{capacitance, capacitance}, {capacitance, capacitance}},
-            {{capacitance, capacitance}, {capacitance, capacitance}}};
+    return dewl::test::rampReceiver({5e-12, 3e-9}, {0.5e-15, 1e-12}, {{capacitance, capacitance}, {capacitance, capacitance}},
+                                    {{capacitance, capacitance}, {capacitance, capacitance}});
 }
 
 // Linear cells of input A and output Y: "inv" inverts with R_T 2 kohm rising and 1 kohm falling, "buf" does not

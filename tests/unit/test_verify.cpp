@@ -40,7 +40,7 @@ std::string writeScratch(const std::string& name, const std::string& text) {
 
 void setBenchEnvironment() { dewl::test::setBenchEnvironment("dewl_test_verify"); }
 
-const std::string kNetHeader = "name,driver,pin,layer,length_um,loads,input_slew_ps,knot\n";
+const std::string kNetHeader = "name,driver,pin,layer,length_um,loads,input_slew_ps,knot,load_output_ff\n";
 
 }  // namespace
 
@@ -96,7 +96,7 @@ TEST_CASE("histogram sorts values into bins with under and overflow", "[verify]"
 TEST_CASE("net cases are read and garbled ones fail", "[verify]") {
     std::string good = writeScratch(
         "nets_good.csv", "# comment\n" + kNetHeader + "n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A*2+" + kClkinv +
-                             "/A,100,apart\n");
+                             "/A,100,apart,2\n");
     std::vector<HeldOutNet> nets = readNetCases(good);
     REQUIRE(nets.size() == 1);
     CHECK(nets[0].lengthUm == 1500);
@@ -104,6 +104,11 @@ TEST_CASE("net cases are read and garbled ones fail", "[verify]") {
     REQUIRE(nets[0].loads.size() == 2);
     CHECK(nets[0].loads[0].count == 2);
     CHECK(nets[0].loads[1].cell == kClkinv);
+    CHECK_THAT(nets[0].loadOutput, WithinRel(2e-15, 1e-12));
+    std::vector<HeldOutNet> open = readNetCases(writeScratch(
+        "nets_open.csv", kNetHeader + "n1," + kIsobuf + ",A,met1,290," + kClkinv + "/A*6,70,near,0\n"));
+    CHECK(open[0].loadOutput == 0.0);
+    CHECK(netSpec(open[0], false).loadOutput == 0.0);
 
     INFO("each garbled file must fail");
     CHECK_THROWS_AS(readNetCases(scratch("no_such_file.csv")), dewl::Error);
@@ -113,18 +118,21 @@ TEST_CASE("net cases are read and garbled ones fail", "[verify]") {
         return writeScratch("nets_bad.csv", kNetHeader + fields + "\n");
     };
     CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,long," + kInputiso + "/A,100,apart")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,-5," + kInputiso + "/A,100,apart")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met7,1500," + kInputiso + "/A,100,apart")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",B,met2,1500," + kInputiso + "/A,100,apart")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1,nokit_inv_1,A,met2,1500," + kInputiso + "/A,100,apart")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A*0,100,apart")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A*2.5,100,apart")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + ",100,apart")), dewl::Error);
-    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/SLEEP,100,apart")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,long," + kInputiso + "/A,100,apart,2")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,-5," + kInputiso + "/A,100,apart,2")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met7,1500," + kInputiso + "/A,100,apart,2")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",B,met2,1500," + kInputiso + "/A,100,apart,2")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1,nokit_inv_1,A,met2,1500," + kInputiso + "/A,100,apart,2")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A*0,100,apart,2")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A*2.5,100,apart,2")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + ",100,apart,2")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/SLEEP,100,apart,2")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A,100,apart,-1")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A,100,apart,open")), dewl::Error);
+    CHECK_THROWS_AS(readNetCases(row("n1," + kIsobuf + ",A,met2,1500," + kInputiso + "/A,100,apart")), dewl::Error);
     CHECK_THROWS_AS(readNetCases(writeScratch("nets_twice.csv", kNetHeader + "n1," + kIsobuf + ",A,met2,1500," +
-                                                                    kInputiso + "/A,100,apart\nn1," + kIsobuf +
-                                                                    ",A,met2,1400," + kInputiso + "/A,100,apart\n")),
+                                                                    kInputiso + "/A,100,apart,2\nn1," + kIsobuf +
+                                                                    ",A,met2,1400," + kInputiso + "/A,100,apart,2\n")),
                     dewl::Error);
 }
 
