@@ -560,6 +560,38 @@ nets, 24 lie apart from every knot and 5 are marked near one, among them ``iso4_
 0.6 % below the met1 300 um fit net. Unit tests hold every rule, with wires 9.9 % and 10.1 % from a knot on both
 sides, and a net 2 % past the load limit must make ``dewl net`` fail.
 
+The nets bench also prints the terms of its error budget, which are not gated. dewl times each net edge with three
+line solves, and the bench plays each of them back in ngspice on the reference wire with its own source, resistance
+and far-end load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - line solve
+     - source and far-end load
+     - what it sets
+   * - first receiver window
+     - the driver's source at Ceff behind R_T, into the first window's receiver capacitance
+     - the delay and the far end's 20-50 % part
+   * - second receiver window
+     - the switched source behind the second window's R_T, into the second window's receiver capacitance
+     - the far end's 50-80 % part
+   * - settling
+     - the source rebuilt behind the cell's settling resistance, into the second window's receiver capacitance
+     - the far end's 80-90 % part
+
+The played-back delay, 20-80 % slew and tail ratio are assembled from these parts as dewl assembles its own. The
+driver model terms (``budget_driver_model_pct``, ``budget_driver_model_slew_pct`` and
+``budget_driver_model_tail_pct``) compare the playback with transistor level, and the line terms
+(``budget_line_pct``, ``budget_line_slew_pct`` and ``budget_line_tail_pct``) compare dewl with the playback. Each is
+the worst share over every net edge and is printed with the net and edge that set it, and the bench lists the tail
+ratio of every net edge at transistor level, in the playback and in dewl. A playback whose far end crosses its levels
+out of order, or whose log lacks a crossing, stops the bench. In the run of ``signoff sim signoff/dewl.toml nets`` on
+the branch that added the three parts (session of 2026-12-20), the line terms read 0.001 % in delay, 0.011 % in slew
+and 0.003 % in tail ratio. The driver model terms read 1.05 % in delay (``iso1_a_m2_600``, input rising), 2.54 % in
+slew (``iso1_sleep_m3_175``, input falling) and 33.0 % in tail ratio (``iso1_sleep_m3_175``, input rising, 0.335
+against 0.252 at transistor level).
+
 Where the line's own pole search finds no pole at a grid point, the poles bench counts that point as a 100 % miss and
 names it.
 

@@ -21,7 +21,7 @@ namespace {
 // whole load too slowly. That resistance is the time constant of the lumped waveform's 95 to 99 % part at the net's
 // total load, divided by that load, and the source rebuilt behind it drives the line.
 double settlingPart(const DriverTable& table, double inputSlew, double inputTail, const Wire& wire,
-                    const Thresholds& thresholds, const std::string& name) {
+                    const Thresholds& thresholds, const std::string& name, LineDrive& drive) {
     double load = std::clamp(wire.capacitance + wire.load, table.loads.front(), table.loads.back());
     Waveform lumped = interpolateWaveform(table, inputSlew, load, inputTail);
     auto timeAt = [&](double level) {
@@ -35,6 +35,7 @@ double settlingPart(const DriverTable& table, double inputSlew, double inputTail
     Source source = buildSource(lumped, resistance, load, name);
     Thresholds upperPart{thresholds.slewUpper, thresholds.slewLower, thresholds.slewUpper};
     EdgeResult settled = driveLine(resistance, source, wire, upperPart);
+    drive = {resistance, source, wire.load};
     return settled.farEndTail - settled.delay;
 }
 
@@ -144,13 +145,14 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
         settled = free;
     }
     result.edge = lower;
+    result.edge.upperDrive = {upper.driverResistance, upper.source, upper.loadCapacitance};
     describeLine(result.edge, Wire{result.wireResistance, result.wireCapacitance, lower.loadCapacitance});
     result.edge.slew = settled.slew;
 
     // Take the far end past its upper threshold from the cell's settling resistance
     double upperEnd = upper.slew + settlingPart(table, inputSlew, spec.inputTail,
                                                 Wire{result.wireResistance, result.wireCapacitance, pins.second},
-                                                thresholds, name);
+                                                thresholds, name, result.edge.settlingDrive);
     result.edge.farEndTail = lower.delay + upperEnd;
     result.edge.tail = model::inputTail(-lower.slew, upper.slew, upperEnd);
     result.edge.receiverLower = pins.first;

@@ -30,6 +30,13 @@ struct NetSpec {
     double inputTail = 0.0;      // tail ratio of the driver input edge (model::inputTail); 0 takes a straight ramp
 };
 
+// One line solve of an edge: a source behind a resistance into the wire and a far-end load
+struct LineDrive {
+    double resistance = 0.0;  // ohm
+    Source source;            // share of the swing, s from the input's 50 %
+    double load = 0.0;        // F at the far end
+};
+
 // Figures of one edge, times in seconds from the driver input's 50 % crossing
 struct EdgeResult {
     bool inputRising = true;
@@ -52,6 +59,8 @@ struct EdgeResult {
     int receiverIterations = 0;     // far-end slew iterations taken
     double loadOutput = 0.0;        // load cells' own output load at which their receiver tables were read, farad
     Source source;                  // settled source behind R_T, share of the swing, s from the input's 50 %
+    LineDrive upperDrive;           // second window's switched source, which sets the slew past the delay threshold
+    LineDrive settlingDrive;        // settling resistance's source, which times the far end past the upper threshold
 };
 
 // The line as dewl saw it, and one edge's figures

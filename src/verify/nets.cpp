@@ -12,6 +12,7 @@
 #include <sstream>
 #include <tuple>
 
+#include "model/driver.hpp"
 #include "timing/models.hpp"
 #include "util/error.hpp"
 #include "util/units.hpp"
@@ -320,6 +321,53 @@ ReferenceCase referenceCase(const HeldOutNet& net) {
     return reference;
 }
 
+std::vector<Playback> edgePlaybacks(const std::string& name, const timing::EdgeResult& edge, const std::string& layer,
+                                    double lengthUm) {
+    timing::LineDrive drives[kPlaybackParts] = {
+        {edge.driverResistance, edge.source, edge.loadCapacitance}, edge.upperDrive, edge.settlingDrive};
+    std::vector<Playback> playbacks;
+    for (size_t part = 0; part < kPlaybackParts; ++part) {
+        const timing::LineDrive& drive = drives[part];
+        std::string what = name + " " + kPlaybackPartNames[part];
+        if (drive.source.t.empty()) throw Error("nets: dewl gave no source for " + what);
+        playbacks.push_back({what, edge.outputRising, drive.resistance, drive.source, layer, lengthUm, drive.load});
+    }
+    return playbacks;
+}
+
+AssembledPlayback assemblePlayback(const PlaybackEdge& first, const PlaybackEdge& second,
+                                   const PlaybackEdge& settling) {
+    double lowerPart = first.delay - first.lower;
+    double upperPart = second.upper - second.delay;
+    double settlingPart = settling.end - settling.upper;
+    for (double part : {lowerPart, upperPart, settlingPart}) {
+        if (!(part > 0.0) || !std::isfinite(part))
+            throw Error("playback: a part's far end crosses its levels out of order");
+    }
+
+    AssembledPlayback edge;
+    edge.delay = first.delay;
+    edge.slew = lowerPart + upperPart;
+    edge.farEndTail = first.delay + upperPart + settlingPart;
+    edge.tail = model::inputTail(-lowerPart, upperPart, upperPart + settlingPart);
+    return edge;
+}
+
+BudgetTerms playbackTerms(const std::vector<NetComparison>& rows) {
+    BudgetTerms terms;
+    auto share = [](double value, double base) { return std::fabs(value - base) / std::fabs(base); };
+    for (const NetComparison& row : rows) {
+        std::string what = row.net + " " + edgeName(row.inputRising);
+        terms.driverDelay.consider(share(row.playbackDelay, row.referenceDelay), what);
+        terms.driverSlew.consider(share(row.playbackSlew, row.referenceSlew), what);
+        terms.driverTail.consider(share(row.playbackTail, row.referenceTail), what);
+        terms.lineDelay.consider(share(row.predictedDelay, row.playbackDelay), what);
+        terms.lineSlew.consider(share(row.predictedSlew, row.playbackSlew), what);
+        terms.lineTail.consider(share(row.predictedTail, row.playbackTail), what);
+    }
+    return terms;
+}
+
 void printNetsReport(const NetsReport& report, std::ostream& out, bool withFigures) {
     if (report.rows.empty()) throw Error("nets: nothing was compared");
 
@@ -376,6 +424,18 @@ void printNetsReport(const NetsReport& report, std::ostream& out, bool withFigur
     out << "Worst delay: " << worstDelay.what() << ". Worst slew: " << worstSlew.what()
         << ". Worst delay at the driver output: " << worstCell.what() << ".\n";
 
+    // Tail ratios of every net and edge
+    if (report.hasBudget) {
+        out << "\nTail ratio (t90 - t80) / (t80 - t20) at the load pin\n";
+        std::snprintf(line, sizeof line, "%-22s %-4s %9s %9s %9s\n", "net", "in", "ngspice", "model", "dewl");
+        out << line;
+        for (const NetComparison& row : report.rows) {
+            std::snprintf(line, sizeof line, "%-22s %-4s %9.4f %9.4f %9.4f\n", row.net.c_str(),
+                          edgeName(row.inputRising).c_str(), row.referenceTail, row.playbackTail, row.predictedTail);
+            out << line;
+        }
+    }
+
     // Budget terms and figures
     out << "\n";
     if (!withFigures) {
@@ -383,13 +443,29 @@ void printNetsReport(const NetsReport& report, std::ostream& out, bool withFigur
         return;
     }
     if (report.hasBudget) {
-        out << "Budget terms: the driver model is its source behind R_T played back in ngspice on the reference wire,\n"
-            << "the line term is dewl against that playback, the load pin term lumps the load cells of net "
-            << report.budget.pinsNet << "\nas dewl's pin capacitance, and table interpolation is not measured here.\n";
-        out << "budget_driver_model_pct = " << format("%.3f", report.budget.driverDelay * 100) << "\n";
-        out << "budget_driver_model_slew_pct = " << format("%.3f", report.budget.driverSlew * 100) << "\n";
-        out << "budget_line_pct = " << format("%.3f", report.budget.lineDelay * 100) << "\n";
-        out << "budget_line_slew_pct = " << format("%.3f", report.budget.lineSlew * 100) << "\n";
+        const BudgetTerms& budget = report.budget;
+        out << "Budget terms: the driver model is every line solve dewl times an edge with, played back in ngspice\n"
+            << "on the reference wire and assembled as dewl assembles its own (the first receiver window's source\n"
+            << "behind R_T for the delay and the slew below it, the second window's switched source for the slew\n"
+            << "above it, and the source behind the settling resistance for the tail ratio). The line term is dewl\n"
+            << "against that playback, the load pin term lumps the load cells of net " << budget.pinsNet << "\n"
+            << "as dewl's pin capacitance, and table interpolation is not measured here.\n";
+        for (const auto& [term, worst] : {std::pair{"driver model, delay", &budget.driverDelay},
+                                          std::pair{"driver model, slew", &budget.driverSlew},
+                                          std::pair{"driver model, tail", &budget.driverTail},
+                                          std::pair{"line, delay", &budget.lineDelay},
+                                          std::pair{"line, slew", &budget.lineSlew},
+                                          std::pair{"line, tail", &budget.lineTail}}) {
+            std::snprintf(line, sizeof line, "  %-20s %8.3f %%  worst on %s\n", term, worst->value() * 100,
+                          worst->what().c_str());
+            out << line;
+        }
+        out << "budget_driver_model_pct = " << format("%.3f", budget.driverDelay.value() * 100) << "\n";
+        out << "budget_driver_model_slew_pct = " << format("%.3f", budget.driverSlew.value() * 100) << "\n";
+        out << "budget_driver_model_tail_pct = " << format("%.3f", budget.driverTail.value() * 100) << "\n";
+        out << "budget_line_pct = " << format("%.3f", budget.lineDelay.value() * 100) << "\n";
+        out << "budget_line_slew_pct = " << format("%.3f", budget.lineSlew.value() * 100) << "\n";
+        out << "budget_line_tail_pct = " << format("%.3f", budget.lineTail.value() * 100) << "\n";
         out << "budget_load_pins_pct = " << format("%.3f", report.budget.pins * 100) << "\n";
         out << "budget_load_pins_slew_pct = " << format("%.3f", report.budget.pinsSlew * 100) << "\n";
         out << "budget_crossing_ps = " << format("%.3f", report.budget.crossing * 1e12) << "\n";
@@ -436,14 +512,14 @@ void runNetsBench(const NetsOptions& options, std::ostream& out) {
     }
     std::cerr << "nets: dewl timed " << predictions.size() << " of " << 2 * nets.size() << " net edges\n";
 
-    // Play back every driver model edge that dewl timed
-    std::vector<Playback> playbacks;
+    // Play back every line solve of every edge that dewl timed, one deck per part
+    std::vector<std::vector<Playback>> playbacks(kPlaybackParts);
     for (const Predicted& predicted : predictions) {
-        const timing::EdgeResult& edge = predicted.result.edge;
         const HeldOutNet& net = nets[predicted.net];
-        if (edge.source.t.empty()) throw Error("nets: dewl gave no driver source for " + net.name);
-        playbacks.push_back({net.name + " " + edgeName(predicted.inputRising), edge.outputRising,
-                             edge.driverResistance, edge.source, net.layer, net.lengthUm, edge.loadCapacitance});
+        std::vector<Playback> parts =
+            edgePlaybacks(net.name + " " + edgeName(predicted.inputRising), predicted.result.edge, net.layer,
+                          net.lengthUm);
+        for (size_t part = 0; part < kPlaybackParts; ++part) playbacks[part].push_back(parts[part]);
     }
 
     // Lump the load cells of the net whose pins weigh most
@@ -465,28 +541,32 @@ void runNetsBench(const NetsOptions& options, std::ostream& out) {
 
     // Simulate each net, and three more for the budget
     std::vector<ReferenceResult> references(nets.size());
-    std::vector<PlaybackEdge> played;
+    std::vector<std::vector<PlaybackEdge>> played(kPlaybackParts);
     ReferenceResult finer;
     ReferenceResult longer;
     ReferenceResult lumped;
     std::mutex lock;
     size_t finished = 0;
-    size_t jobCount = nets.size() + 3 + (playbacks.empty() ? 0 : 1);
+    size_t jobCount = nets.size() + 3 + (predictions.empty() ? 0 : kPlaybackParts);
     auto report = [&](const std::string& what) {
         std::lock_guard<std::mutex> guard(lock);
         std::cerr << "nets: [" << ++finished << "/" << jobCount << "] " << what << " simulated\n";
     };
     std::vector<std::function<void()>> jobs;
-    if (!playbacks.empty()) {
-        jobs.push_back([&]() {
-            played = runPlayback(playbacks, inputs, inputs.folder + "/playback");
-            report("driver model playback");
+    for (size_t part = 0; part < kPlaybackParts && !predictions.empty(); ++part) {
+        jobs.push_back([&, part]() {
+            std::string name = kPlaybackPartNames[part];
+            std::string folder = name;
+            std::replace(folder.begin(), folder.end(), ' ', '_');
+            played[part] = runPlayback(playbacks[part], inputs, inputs.folder + "/playback/" + folder);
+            report("driver model playback, " + name);
         });
     }
     for (size_t i = 0; i < nets.size(); ++i) {
         jobs.push_back([&, i]() {
-            references[i] = runReference(referenceCase(nets[i]), inputs, "ref_net",
-                                         inputs.folder + "/nets/" + nets[i].name);
+            ReferenceCase reference = referenceCase(nets[i]);
+            reference.farTail = true;
+            references[i] = runReference(reference, inputs, "ref_net", inputs.folder + "/nets/" + nets[i].name);
             report(nets[i].name);
         });
     }
@@ -515,7 +595,6 @@ void runNetsBench(const NetsOptions& options, std::ostream& out) {
     result.corner = inputs.corner;
     for (const HeldOutNet& net : nets)
         if (net.nearKnot) result.nearKnots.push_back(net.name + ", " + nearestKnot(net, fitNets, models).describe());
-    BudgetTerms& budget = result.budget;
     for (size_t k = 0; k < predictions.size(); ++k) {
         const Predicted& predicted = predictions[k];
         const HeldOutNet& net = nets[predicted.net];
@@ -533,15 +612,16 @@ void runNetsBench(const NetsOptions& options, std::ostream& out) {
         row.referenceSlew = reference.farSlew();
         row.predictedCellDelay = predicted.result.edge.cellDelay;
         row.referenceCellDelay = reference.cellDelay.front();
-        row.playbackDelay = played.at(k).delay;
-        row.playbackSlew = played.at(k).slew;
-        auto share = [](double value, double base) { return std::fabs(value - base) / std::fabs(base); };
-        budget.driverDelay = std::max(budget.driverDelay, share(row.playbackDelay, row.referenceDelay));
-        budget.driverSlew = std::max(budget.driverSlew, share(row.playbackSlew, row.referenceSlew));
-        budget.lineDelay = std::max(budget.lineDelay, share(row.predictedDelay, row.playbackDelay));
-        budget.lineSlew = std::max(budget.lineSlew, share(row.predictedSlew, row.playbackSlew));
+        row.predictedTail = predicted.result.edge.tail;
+        row.referenceTail = reference.farTail();
+        AssembledPlayback playback = assemblePlayback(played[0].at(k), played[1].at(k), played[2].at(k));
+        row.playbackDelay = playback.delay;
+        row.playbackSlew = playback.slew;
+        row.playbackTail = playback.tail;
         result.rows.push_back(row);
     }
+    result.budget = playbackTerms(result.rows);
+    BudgetTerms& budget = result.budget;
     for (const auto& [base, finerEdge, longerEdge] :
          {std::tuple{references.front().rise, finer.rise, longer.rise},
           std::tuple{references.front().fall, finer.fall, longer.fall}}) {

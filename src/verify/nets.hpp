@@ -124,22 +124,49 @@ struct NetComparison {
     double playbackDelay = 0.0;  // driver model played back in ngspice
     double playbackSlew = 0.0;
     bool nearKnot = false;  // marked as lying near a knot
+    double predictedTail = 0.0;  // tail ratios at the load pin (model::inputTail)
+    double referenceTail = 0.0;
+    double playbackTail = 0.0;
     double delayRatio() const { return errorRatio(predictedDelay, referenceDelay); }
     double slewRatio() const { return errorRatio(predictedSlew, referenceSlew); }
 };
+
+// The line solves of one edge as dewl timed it, in the order it takes them: the first receiver window's source
+// behind R_T, the second window's switched source, and the source behind the settling resistance
+constexpr size_t kPlaybackParts = 3;
+inline constexpr const char* kPlaybackPartNames[kPlaybackParts] = {"first window", "second window", "settling"};
+std::vector<Playback> edgePlaybacks(const std::string& name, const timing::EdgeResult& edge, const std::string& layer,
+                                    double lengthUm);
+
+// An edge assembled from the playbacks of its parts as dewl assembles its own: the delay and the part below it from
+// the first, the part above it from the second, and the far end's time from the upper slew threshold to
+// model::tailLevel from the settling part
+struct AssembledPlayback {
+    double delay = 0.0;
+    double slew = 0.0;
+    double farEndTail = 0.0;
+    double tail = 0.0;  // model::inputTail
+};
+AssembledPlayback assemblePlayback(const PlaybackEdge& first, const PlaybackEdge& second,
+                                   const PlaybackEdge& settling);
 
 // Terms of the error budget that the bench measures, each the largest over what it covers
 struct BudgetTerms {
     double crossing = 0.0;     // s, delay change of the first net at a quarter of the maximum step
     double ladder = 0.0;       // share, delay change of the first net from 30 to 60 sections
-    double driverDelay = 0.0;  // share, playback against transistor level
-    double driverSlew = 0.0;
-    double lineDelay = 0.0;    // share, dewl's line response against the playback
-    double lineSlew = 0.0;
+    Worst driverDelay;         // share, playback against transistor level, with the net and edge that set it
+    Worst driverSlew;
+    Worst driverTail;
+    Worst lineDelay;           // share, dewl's line response against the playback
+    Worst lineSlew;
+    Worst lineTail;
     double pins = 0.0;         // share, delay change with the load cells of one net lumped as dewl's pin capacitance
     double pinsSlew = 0.0;
     std::string pinsNet;       // the net of largest pin share, where that was measured
 };
+
+// The playback terms of the budget over every row
+BudgetTerms playbackTerms(const std::vector<NetComparison>& rows);
 
 struct NetsReport {
     std::string corner;

@@ -7,6 +7,7 @@
 #include <regex>
 #include <sstream>
 
+#include "model/driver.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
 
@@ -40,6 +41,11 @@ std::string wrapperName(const std::string& role, const std::string& cell, const 
 
 std::string edgeWord(bool rising) { return rising ? "rise" : "fall"; }
 
+// Voltage at a share of an edge's swing, a falling edge counted down from the supply
+std::string swingLevel(double share, bool rising, double vdd) {
+    return spice::number(vdd * (rising ? share : 1.0 - share));
+}
+
 std::string measureName(const std::string& quantity, size_t stage, bool inputRising) {
     return quantity + std::to_string(stage + 1) + (inputRising ? "_r" : "_f");
 }
@@ -68,6 +74,14 @@ std::string measures(const ReferenceCase& reference, bool inputRising, double vd
         text << "meas tran " << measureName("high", i, inputRising) << " when v(" << far << ")=" << high << " "
              << edgeWord(outputRising) << "=1\n";
         stageInputRising = outputRising;
+    }
+
+    // Find where the last far end settles to the tail level
+    if (reference.farTail) {
+        std::string far = "far" + std::to_string(reference.stages.size());
+        text << "meas tran " << (inputRising ? "tail_r" : "tail_f") << " when v(" << far
+             << ")=" << swingLevel(model::tailLevel, stageInputRising, vdd) << " " << edgeWord(stageInputRising)
+             << "=1\n";
     }
 
     // Reach through the first load cell's wrapper to its output
@@ -132,6 +146,16 @@ ReferenceEdge readEdge(const std::map<std::string, double>& values, const Refere
         edge.slew.push_back(std::fabs(high - low));
     }
     if (reference.loadOutput) edge.loadOutput = figure(values, inputRising ? "output_r" : "output_f", deck);
+
+    // Take the tail from the later slew crossing, which is the upper threshold of either edge
+    if (reference.farTail) {
+        size_t last = reference.stages.size() - 1;
+        double upper = std::max(figure(values, measureName("low", last, inputRising), deck),
+                                figure(values, measureName("high", last, inputRising), deck));
+        edge.farTailPart = figure(values, inputRising ? "tail_r" : "tail_f", deck) - upper;
+        if (!(edge.farTailPart > 0.0))
+            throw Error(deck + ": the far end reaches the tail level before its upper slew threshold");
+    }
     return edge;
 }
 
@@ -301,9 +325,6 @@ std::vector<PlaybackEdge> runPlayback(const std::vector<Playback>& playbacks, co
 
     std::ostringstream circuit;
     std::ostringstream measureText;
-    std::string half = spice::number(0.5 * inputs.vdd);
-    std::string low = spice::number(0.2 * inputs.vdd);
-    std::string high = spice::number(0.8 * inputs.vdd);
     std::string rcCorner = rcCornerOf(inputs.corner);
     for (size_t i = 0; i < playbacks.size(); ++i) {
         const Playback& playback = playbacks[i];
@@ -325,10 +346,11 @@ std::vector<PlaybackEdge> runPlayback(const std::vector<Playback>& playbacks, co
                 << " ctotal=" << spice::number(wire.capacitance * playback.lengthUm) << "\nCload" << index << " far"
                 << index << " 0 " << spice::number(std::max(playback.load, 1e-18)) << "\n";
 
-        std::string edge = playback.outputRising ? "rise" : "fall";
-        measureText << "meas tran middle" << index << " when v(far" << index << ")=" << half << " " << edge << "=1\n";
-        measureText << "meas tran low" << index << " when v(far" << index << ")=" << low << " " << edge << "=1\n";
-        measureText << "meas tran high" << index << " when v(far" << index << ")=" << high << " " << edge << "=1\n";
+        for (const auto& [measure, share] : {std::pair{"middle", 0.5}, std::pair{"low", 0.2}, std::pair{"high", 0.8},
+                                             std::pair{"end", model::tailLevel}})
+            measureText << "meas tran " << measure << index << " when v(far" << index
+                        << ")=" << swingLevel(share, playback.outputRising, inputs.vdd) << " "
+                        << edgeWord(playback.outputRising) << "=1\n";
     }
 
     std::map<std::string, std::string> fields = {
@@ -342,14 +364,22 @@ std::vector<PlaybackEdge> runPlayback(const std::vector<Playback>& playbacks, co
     };
     spice::RunOutput output =
         spice::run(folder, "ref_playback", spice::fillTemplate(spice::loadTemplate("ref_playback"), fields, "ref_playback"));
+    return readPlayback(output, playbacks.size(), offset);
+}
+
+std::vector<PlaybackEdge> readPlayback(const spice::RunOutput& output, size_t count, double offset) {
     std::map<std::string, double> values = spice::figures(output);
     std::vector<PlaybackEdge> edges;
-    for (size_t i = 0; i < playbacks.size(); ++i) {
+    for (size_t i = 0; i < count; ++i) {
         std::string index = std::to_string(i + 1);
         PlaybackEdge edge;
+        edge.lower = figure(values, "low" + index, output.deckPath) - offset;
         edge.delay = figure(values, "middle" + index, output.deckPath) - offset;
-        edge.slew = std::fabs(figure(values, "high" + index, output.deckPath) -
-                              figure(values, "low" + index, output.deckPath));
+        edge.upper = figure(values, "high" + index, output.deckPath) - offset;
+        edge.end = figure(values, "end" + index, output.deckPath) - offset;
+        if (!(edge.lower < edge.delay && edge.delay < edge.upper && edge.upper < edge.end))
+            throw Error(output.deckPath + ": the far end of playback " + index + " crosses its levels out of order");
+        edge.slew = edge.upper - edge.lower;
         edges.push_back(edge);
     }
     return edges;

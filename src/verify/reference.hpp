@@ -72,6 +72,7 @@ struct ReferenceCase {
     double maxStep = 1e-12;      // transient maximum step
     double lumpedPins = 0.0;     // F, a capacitor in place of the load cells when positive
     bool loadOutput = false;     // also measure the first load cell's own output
+    bool farTail = false;        // also measure the last far end's crossing of model::tailLevel
 };
 
 // Crossings of one input edge, seconds from the input's 50 % point
@@ -81,8 +82,10 @@ struct ReferenceEdge {
     std::vector<double> arrival;    // path input 50 % to each stage's far end 50 %
     std::vector<double> slew;       // 20-80 % at each stage's far end
     double loadOutput = 0.0;        // path input 50 % to the first load cell's output 50 %, when measured
+    double farTailPart = 0.0;       // last far end from its upper slew threshold to model::tailLevel, when measured
     double delay() const { return arrival.back(); }
     double farSlew() const { return slew.back(); }
+    double farTail() const { return farTailPart / farSlew(); }  // tail ratio (model::inputTail)
 };
 
 struct ReferenceResult {
@@ -116,14 +119,21 @@ struct Playback {
     double load = 0.0;              // F
 };
 
-// Far-end 50 % time from the input's 50 % and 20-80 % slew of a playback
+// Far-end crossings of a playback in seconds from the input's 50 %, and its 20-80 % slew
 struct PlaybackEdge {
-    double delay = 0.0;
+    double delay = 0.0;  // 50 %
     double slew = 0.0;
+    double lower = 0.0;  // 20 %
+    double upper = 0.0;  // 80 %
+    double end = 0.0;    // model::tailLevel
 };
 
 // Run every playback in one linear deck in FOLDER
 std::vector<PlaybackEdge> runPlayback(const std::vector<Playback>& playbacks, const BenchInputs& inputs,
                                       const std::string& folder);
+
+// Read `count` playbacks of a finished run whose sources were shifted by `offset`. A missing or non-finite figure,
+// or crossings out of order, is an error naming the deck.
+std::vector<PlaybackEdge> readPlayback(const spice::RunOutput& output, size_t count, double offset);
 
 }  // namespace dewl::verify
