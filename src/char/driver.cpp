@@ -33,7 +33,7 @@ constexpr double fitReportShare = 0.03;
 
 std::string edgeName(bool rising) { return rising ? "rise" : "fall"; }
 
-std::string arcName(const LumpedArc& arc) {
+std::string arcName(const model::DriverTable& arc) {
     return arc.cell + " " + arc.relatedPin + " " + edgeName(arc.inputRising) + " -> " + arc.pin + " " +
            edgeName(arc.outputRising);
 }
@@ -93,16 +93,16 @@ double goldenMinimum(const std::function<double(double)>& cost, double low, doub
 
 }  // namespace
 
-LumpedFile readLumpedWaveforms(const std::string& path) {
+views::DriverFile readLumpedWaveforms(const std::string& path) {
     std::string text = readFile(path);
-    LumpedFile file;
+    views::DriverFile file;
     try {
         json document = json::parse(text);
         file.corner = document.at("corner").get<std::string>();
         file.vdd = document.at("vdd").get<double>();
         for (const json& cell : document.at("cells")) {
             for (const json& entry : cell.at("arcs")) {
-                LumpedArc arc;
+                model::DriverTable arc;
                 arc.cell = cell.at("cell").get<std::string>();
                 arc.relatedPin = entry.at("related_pin").get<std::string>();
                 arc.pin = entry.at("pin").get<std::string>();
@@ -148,13 +148,13 @@ LumpedFile readLumpedWaveforms(const std::string& path) {
                             grid(times, "shaped_times_ns", arc.shapedSlews.size(), arc.shapedLoads.size()));
                 }
                 if (arc.slews.empty() || arc.loads.empty()) throw Error(what + ": empty slew or load axis");
-                file.arcs.push_back(arc);
+                file.entries.push_back({arc, {}});
             }
         }
     } catch (const json::exception& error) {
         throw Error(path + ": garbled lumped waveforms (" + std::string(error.what()) + ")");
     }
-    if (file.arcs.empty()) throw Error(path + ": no arcs");
+    if (file.entries.empty()) throw Error(path + ": no arcs");
     return file;
 }
 
@@ -198,33 +198,25 @@ std::vector<FitNet> readFitNets(const std::string& path) {
     return nets;
 }
 
-timing::DriverTable buildTable(const LumpedArc& arc, const std::vector<double>& resistance, double matchLevel) {
-    timing::DriverTable table;
-    table.cell = arc.cell;
-    table.relatedPin = arc.relatedPin;
-    table.pin = arc.pin;
-    table.inputRising = arc.inputRising;
-    table.outputRising = arc.outputRising;
-    table.slews = arc.slews;
-    table.loads = arc.loads;
+void setResistance(model::DriverTable& table, const std::vector<double>& resistance, double matchLevel) {
+    bool filled = table.waveforms.size() == table.slews.size();
+    for (const auto& row : table.waveforms) filled = filled && row.size() == table.loads.size();
+    if (!filled || resistance.size() != table.slews.size())
+        throw Error(arcName(table) + ": one R_T per slew and a waveform at every grid point are needed");
+
+    // Build each source behind its slew's R_T
     table.resistance = resistance;
     table.matchLevel = matchLevel;
-    for (size_t i = 0; i < arc.slews.size(); ++i) {
+    table.sources.clear();
+    for (size_t i = 0; i < table.slews.size(); ++i) {
         std::vector<timing::Source> row;
-        for (size_t j = 0; j < arc.loads.size(); ++j)
-            row.push_back(timing::buildSource(arc.waveforms[i][j], resistance.at(i), arc.loads[j],
-                                              arcName(arc) + " slew " + std::to_string(i) + " load " +
+        for (size_t j = 0; j < table.loads.size(); ++j)
+            row.push_back(timing::buildSource(table.waveforms[i][j], resistance[i], table.loads[j],
+                                              arcName(table) + " slew " + std::to_string(i) + " load " +
                                                   std::to_string(j)));
         table.sources.push_back(row);
     }
-    table.waveforms = arc.waveforms;
-    table.rampTail = arc.rampTail;
-    table.shapes = arc.shapes;
-    table.shapedSlews = arc.shapedSlews;
-    table.shapedLoads = arc.shapedLoads;
-    table.shapedWaveforms = arc.shapedWaveforms;
-    timing::checkTable(table, arcName(arc));
-    return table;
+    timing::checkTable(table, arcName(table));
 }
 
 double errorRatio(double predicted, double reference) {
@@ -255,11 +247,18 @@ constexpr double highestMatch = 0.95;
 // near the next one instead of wandering to the search bounds
 constexpr double knotPull = 0.01;
 
-// One slew of an arc on its own
-LumpedArc singleSlew(const LumpedArc& arc, size_t slewIndex) {
-    LumpedArc single = arc;
+// One slew of an arc on its own, without R_T, sources or wire knots
+model::DriverTable singleSlew(const model::DriverTable& arc, size_t slewIndex) {
+    model::DriverTable single = arc;
     single.slews.assign(1, arc.slews.at(slewIndex));
     single.waveforms.assign(1, arc.waveforms.at(slewIndex));
+    single.resistance.clear();
+    single.sources.clear();
+    single.wireResistances.clear();
+    single.wireLimit = 0.0;
+    single.resistanceScale.clear();
+    single.matchLevels.clear();
+
     // The fit times ramps alone
     single.shapes.clear();
     single.shapedSlews.clear();
@@ -269,9 +268,10 @@ LumpedArc singleSlew(const LumpedArc& arc, size_t slewIndex) {
 }
 
 // Sum of squared error ratios of far-end delay and slew; a net that cannot be timed costs the most
-double slewCost(const LumpedArc& single, const std::vector<FitReference>& references,
+double slewCost(const model::DriverTable& single, const std::vector<FitReference>& references,
                 const timing::Thresholds& thresholds, double resistance, double matchLevel) {
-    timing::DriverTable table = buildTable(single, {resistance}, matchLevel);
+    model::DriverTable table = single;
+    setResistance(table, {resistance}, matchLevel);
     double sum = 0.0;
     for (const FitReference& reference : references) {
         try {
@@ -289,10 +289,10 @@ double slewCost(const LumpedArc& single, const std::vector<FitReference>& refere
 
 }  // namespace
 
-SlewFit fitResistance(const LumpedArc& arc, size_t slewIndex, const std::vector<FitReference>& references,
+SlewFit fitResistance(const model::DriverTable& arc, size_t slewIndex, const std::vector<FitReference>& references,
                       const timing::Thresholds& thresholds, double matchLevel) {
     if (references.empty()) throw Error(arcName(arc) + ": no fit nets to fit R_T on");
-    LumpedArc single = singleSlew(arc, slewIndex);
+    model::DriverTable single = singleSlew(arc, slewIndex);
     auto cost = [&](double logResistance) {
         return slewCost(single, references, thresholds, std::exp(logResistance), matchLevel);
     };
@@ -341,11 +341,11 @@ std::vector<std::vector<size_t>> wireGroups(const std::vector<FitReference>& ref
     return groups;
 }
 
-KnotFit fitKnot(const LumpedArc& arc, size_t slewIndex, const std::vector<FitReference>& references,
+KnotFit fitKnot(const model::DriverTable& arc, size_t slewIndex, const std::vector<FitReference>& references,
                 const timing::Thresholds& thresholds, const KnotFit& start, const KnotFit* anchor) {
     if (references.empty()) throw Error(arcName(arc) + ": no fit nets at a wire knot");
     if (!(start.resistance > 0.0)) throw Error(arcName(arc) + ": a knot fit needs a positive R_T to start from");
-    LumpedArc single = singleSlew(arc, slewIndex);
+    model::DriverTable single = singleSlew(arc, slewIndex);
     auto cost = [&](double logResistance, double level) {
         double sum = slewCost(single, references, thresholds, std::exp(logResistance), level);
         if (anchor && sum < std::numeric_limits<double>::max()) {
@@ -397,7 +397,7 @@ EdgeThresholds edgeThresholds(const kit::LibertyHeader& header) {
 }
 
 // PWL of the driver's input ramp at one slew
-std::string fitInput(const LumpedArc& arc, double slew, double vdd) {
+std::string fitInput(const model::DriverTable& arc, double slew, double vdd) {
     double from = arc.inputRising ? 0.0 : vdd;
     double to = arc.inputRising ? vdd : 0.0;
     return "0 " + spice::exact(from) + " 50p " + spice::exact(from) + " " + spice::exact(50e-12 + slew / 0.6) + " " +
@@ -411,7 +411,7 @@ std::pair<double, double> ladderSection(const timing::Wire& wire) {
 
 // The .control lines of one transient per fit net and slew, for slews first to last (not included). Each net's ladder
 // and load and each slew's input are set by alter, since a reset would read the model library again.
-std::string fitRuns(const LumpedArc& arc, const std::vector<FitReference>& references,
+std::string fitRuns(const model::DriverTable& arc, const std::vector<FitReference>& references,
                     const timing::Thresholds& thresholds, double inputLevel, double vdd, size_t first, size_t last) {
     auto volts = [&](double share) { return spice::number(arc.outputRising ? share * vdd : (1 - share) * vdd); };
     std::string sense = arc.outputRising ? " rise=1\n" : " fall=1\n";
@@ -451,8 +451,9 @@ std::string fitRuns(const LumpedArc& arc, const std::vector<FitReference>& refer
 
 // Far-end delay and slew of every net at slews first to last (not included) from the run's fitnet lines, into
 // `measured`; a missing or stray one is an error
-void readFitRuns(const spice::RunOutput& output, const LumpedArc& arc, const std::vector<FitReference>& references,
-                 size_t first, size_t last, std::vector<std::vector<FitReference>>& measured) {
+void readFitRuns(const spice::RunOutput& output, const model::DriverTable& arc,
+                 const std::vector<FitReference>& references, size_t first, size_t last,
+                 std::vector<std::vector<FitReference>>& measured) {
     std::vector<std::vector<bool>> seen(arc.slews.size(), std::vector<bool>(references.size(), false));
     for (const auto& row : spice::records(output, "fitnet")) {
         if (row.size() != 7)
@@ -483,9 +484,9 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
                              const std::string& netlistDir, const std::string& outDir, const std::string& cornerName,
                              int parallel, Progress& progress, const std::string& fitNetsPath) {
     const kit::Corner& corner = kit::corner(cornerName);
-    LumpedFile lumped = readLumpedWaveforms(lumpedJsonPath);
-    if (lumped.corner != corner.name)
-        throw Error(lumpedJsonPath + ": written for corner " + lumped.corner + ", not " + corner.name);
+    views::DriverFile file = readLumpedWaveforms(lumpedJsonPath);
+    if (file.corner != corner.name)
+        throw Error(lumpedJsonPath + ": written for corner " + file.corner + ", not " + corner.name);
     EdgeThresholds thresholds = edgeThresholds(kit::readLibertyHeader(libertyPath));
     auto pins = views::readLibertyPins(libertyPath);
     std::vector<FitNet> nets =
@@ -494,11 +495,11 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
     std::string deckTemplate = spice::loadTemplate("fit_net");
 
     // Take the fit nets of each driver that lie inside its limit
-    std::vector<std::vector<FitReference>> arcReferences(lumped.arcs.size());
-    std::vector<std::vector<std::vector<FitReference>>> arcMeasured(lumped.arcs.size());
-    std::vector<std::string> leftOut(lumped.arcs.size());
-    for (size_t a = 0; a < lumped.arcs.size(); ++a) {
-        const LumpedArc& arc = lumped.arcs[a];
+    std::vector<std::vector<FitReference>> arcReferences(file.entries.size());
+    std::vector<std::vector<std::vector<FitReference>>> arcMeasured(file.entries.size());
+    std::vector<std::string> leftOut(file.entries.size());
+    for (size_t a = 0; a < file.entries.size(); ++a) {
+        const model::DriverTable& arc = file.entries[a].table;
         double limit = arc.loads.back();
         auto cellPins = pins.find(arc.cell);
         if (cellPins == pins.end()) throw Error(libertyPath + ": no cell " + arc.cell);
@@ -526,8 +527,8 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
     // Run the fit nets, each arc's slews split over two ngspice processes so that -j keeps every slot busy
     std::vector<std::function<void()>> runs;
     size_t netRuns = 0;
-    for (size_t a = 0; a < lumped.arcs.size(); ++a) {
-        const LumpedArc& arc = lumped.arcs[a];
+    for (size_t a = 0; a < file.entries.size(); ++a) {
+        const model::DriverTable& arc = file.entries[a].table;
         netRuns += arc.slews.size() * arcReferences[a].size();
         size_t half = (arc.slews.size() + 1) / 2;
         for (auto [first, last] : {std::pair{size_t(0), half}, std::pair{half, arc.slews.size()}}) {
@@ -571,14 +572,14 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
     spice::runAll(runs, parallel);
     progress.end("in " + std::to_string(runs.size()) + " ngspice processes");
 
-    std::vector<views::DriverEntry> entries(lumped.arcs.size());
     std::vector<std::string> misses;
     std::mutex printing;
     std::vector<std::function<void()>> jobs;
-    progress.begin("fit: R_T and match levels", lumped.arcs.size(), "arcs");
-    for (size_t a = 0; a < lumped.arcs.size(); ++a) {
+    progress.begin("fit: R_T and match levels", file.entries.size(), "arcs");
+    for (size_t a = 0; a < file.entries.size(); ++a) {
         jobs.push_back([&, a]() {
-            const LumpedArc& arc = lumped.arcs[a];
+            views::DriverEntry& entry = file.entries[a];
+            model::DriverTable& arc = entry.table;
             const timing::Thresholds& edge = arc.outputRising ? thresholds.rising : thresholds.falling;
             const std::vector<FitReference>& references = arcReferences[a];
             const std::vector<std::vector<FitReference>>& measured = arcMeasured[a];
@@ -610,21 +611,20 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
             // Keep R_T of the most resistive knot per slew, and the others as shares of it
             std::vector<double> resistance;
             for (const auto& row : fits) resistance.push_back(row.back().resistance);
-            views::DriverEntry entry;
-            entry.table = buildTable(arc, resistance, fits.front().front().matchLevel);
-            entry.table.wireResistances = knots;
+            setResistance(arc, resistance, fits.front().front().matchLevel);
+            arc.wireResistances = knots;
             for (const auto& reference : measured.front())
-                entry.table.wireLimit = std::max(entry.table.wireLimit, reference.wire.resistance);
+                arc.wireLimit = std::max(arc.wireLimit, reference.wire.resistance);
             for (size_t i = 0; i < arc.slews.size(); ++i) {
                 std::vector<double> scale, levels;
                 for (const KnotFit& fit : fits[i]) {
                     scale.push_back(fit.resistance / resistance[i]);
                     levels.push_back(fit.matchLevel);
                 }
-                entry.table.resistanceScale.push_back(scale);
-                entry.table.matchLevels.push_back(levels);
+                arc.resistanceScale.push_back(scale);
+                arc.matchLevels.push_back(levels);
             }
-            timing::checkTable(entry.table, arcName(arc));
+            timing::checkTable(arc, arcName(arc));
 
             // Keep and report each fit net's error
             for (size_t i = 0; i < arc.slews.size(); ++i) {
@@ -632,7 +632,7 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
                 fit.slew = arc.slews[i];
                 std::string slewName = arcName(arc) + " slew " + fixed(arc.slews[i] * 1e12, 1) + " ps";
                 for (const FitReference& reference : measured[i]) {
-                    timing::EdgeResult result = timing::timeEdge(entry.table, arc.slews[i], reference.wire, edge,
+                    timing::EdgeResult result = timing::timeEdge(arc, arc.slews[i], reference.wire, edge,
                                                                  timing::CeffLimits{}, "fit net");
                     views::FitNetError error{reference.net.layer, reference.net.lengthUm, reference.net.load,
                                              result.delay / reference.delay - 1, result.slew / reference.slew - 1};
@@ -658,7 +658,6 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
                        << fixed(100 * worstSlew, 2) << " %\n";
                 entry.fit.push_back(fit);
             }
-            entries[a] = entry;
             progress.note(report.str());
             progress.add(1);
         });
@@ -674,10 +673,6 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
         throw Error(text);
     }
 
-    views::DriverFile file;
-    file.corner = corner.name;
-    file.vdd = lumped.vdd;
-    file.entries = entries;
     return file;
 }
 

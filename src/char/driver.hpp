@@ -6,6 +6,7 @@
 #include <utility>
 #include <vector>
 
+#include "model/driver.hpp"
 #include "timing/driver_model.hpp"
 #include "timing/engine.hpp"
 #include "util/progress.hpp"
@@ -13,31 +14,9 @@
 
 namespace dewl::characterise {
 
-// One arc and input edge of lumped.json: the output on lumped loads at every slew and load
-struct LumpedArc {
-    std::string cell;
-    std::string relatedPin;
-    std::string pin;
-    bool inputRising = true;
-    bool outputRising = true;
-    std::vector<double> slews;                                   // s
-    std::vector<double> loads;                                   // F
-    std::vector<std::vector<timing::Waveform>> waveforms;        // [slew][load]
-    double rampTail = 1.0 / 6.0;                                 // tail ratio of the straight ramp
-    std::vector<double> shapes;                                  // tail ratios of the shaped inputs
-    std::vector<double> shapedSlews;                             // s, axes of the shaped grids
-    std::vector<double> shapedLoads;                             // F
-    std::vector<std::vector<std::vector<timing::Waveform>>> shapedWaveforms;  // [shape][slew][load]
-};
-
-struct LumpedFile {
-    std::string corner;
-    double vdd = 0.0;
-    std::vector<LumpedArc> arcs;
-};
-
-// A missing, garbled or inconsistent lumped.json is an error naming it
-LumpedFile readLumpedWaveforms(const std::string& path);
+// lumped.json as a driver file: every arc and input edge with its lumped waveforms at every slew and load, and
+// neither R_T nor sources yet. A missing, garbled or inconsistent file is an error naming it.
+views::DriverFile readLumpedWaveforms(const std::string& path);
 
 // A fit net: the driver on a 30-stage pi ladder of one layer and length, into a lumped load
 struct FitNet {
@@ -50,8 +29,8 @@ struct FitNet {
 // tests/cases/fit_nets.csv; a missing or garbled file is an error naming it
 std::vector<FitNet> readFitNets(const std::string& path);
 
-// The driver model of one arc and edge at given R_T per slew (ohm) and Ceff match level
-timing::DriverTable buildTable(const LumpedArc& arc, const std::vector<double>& resistance, double matchLevel = 0.5);
+// Set R_T per slew (ohm) and the Ceff match level of a table whose waveforms are filled, and build its sources
+void setResistance(model::DriverTable& table, const std::vector<double>& resistance, double matchLevel = 0.5);
 
 // A fit net as ngspice timed it at transistor level (s, from the input's 50 % crossing)
 struct FitReference {
@@ -77,7 +56,7 @@ struct SlewFit {
 };
 
 // R_T at one slew (index into the arc's axis) that best fits the references, by least squares of the error ratios
-SlewFit fitResistance(const LumpedArc& arc, size_t slewIndex, const std::vector<FitReference>& references,
+SlewFit fitResistance(const model::DriverTable& arc, size_t slewIndex, const std::vector<FitReference>& references,
                       const timing::Thresholds& thresholds, double matchLevel = 0.5);
 
 // Index of the least value, the first of equal ones; an empty list is an error
@@ -97,7 +76,7 @@ struct KnotFit {
 // R_T and match level (0.50 to 0.95) at one slew that best fit the references, by alternating golden-section
 // searches from `start`. With `anchor`, a small penalty draws both toward it, so a wire on which R_T hardly
 // matters keeps its neighbour's values.
-KnotFit fitKnot(const LumpedArc& arc, size_t slewIndex, const std::vector<FitReference>& references,
+KnotFit fitKnot(const model::DriverTable& arc, size_t slewIndex, const std::vector<FitReference>& references,
                 const timing::Thresholds& thresholds, const KnotFit& start, const KnotFit* anchor = nullptr);
 
 // Run the fit nets of every arc in ngspice and fit R_T and the Ceff match level per slew at every wire knot, with the

@@ -54,9 +54,9 @@ inline model::Waveform linearCell(double slew, double resistance, double load) {
 }
 
 // The linear cell "driver" (A to X) as lumped.json gives it
-inline characterise::LumpedArc linearArc(double resistance, const std::vector<double>& slews,
-                                         const std::vector<double>& loads) {
-    characterise::LumpedArc arc;
+inline model::DriverTable linearArc(double resistance, const std::vector<double>& slews,
+                                   const std::vector<double>& loads) {
+    model::DriverTable arc;
     arc.cell = "driver";
     arc.relatedPin = "A";
     arc.pin = "X";
@@ -67,6 +67,14 @@ inline characterise::LumpedArc linearArc(double resistance, const std::vector<do
         for (double load : arc.loads) arc.waveforms.back().push_back(linearCell(slew, resistance, load));
     }
     return arc;
+}
+
+// The linear cell's table, fitted at its own resistance at every slew
+inline model::DriverTable linearTable(double resistance, const std::vector<double>& slews,
+                                      const std::vector<double>& loads) {
+    model::DriverTable table = linearArc(resistance, slews, loads);
+    characterise::setResistance(table, std::vector<double>(slews.size(), resistance));
+    return table;
 }
 
 // An empty driver table of the test cell "driver", a buffer from A to X

@@ -7,6 +7,7 @@
 #include <iostream>
 
 #include "char/driver.hpp"
+#include "char/lumped.hpp"
 #include "shared.hpp"
 #include "timing/engine.hpp"
 #include "util/error.hpp"
@@ -30,7 +31,7 @@ const std::vector<double> arcSlews = {20e-12, 300e-12};
 const std::vector<double> arcLoads = {1e-15, 30e-15, 100e-15, 250e-15};
 
 // R_T fitted at the slower slew against three exact wires behind 3 kohm
-double fittedResistance(const characterise::LumpedArc& arc) {
+double fittedResistance(const model::DriverTable& arc) {
     std::vector<characterise::FitReference> references;
     const std::pair<double, double> wires[] = {{1.8e3, 170e-15}, {300.0, 25e-15}, {800.0, 90e-15}};
     for (auto [resistance, capacitance] : wires)
@@ -44,7 +45,7 @@ views::DriverCell oneArcCell(double resistance) {
     views::DriverCell cell;
     cell.corner = "tt";
     cell.vdd = 1.8;
-    cell.arcs.push_back(characterise::buildTable(linearArc(resistance, arcSlews, arcLoads), {resistance, resistance}));
+    cell.arcs.push_back(dewl::test::linearTable(resistance, arcSlews, arcLoads));
     cell.cell = cell.arcs[0].cell;
     return cell;
 }
@@ -198,6 +199,58 @@ TEST_CASE("the fit recovers the resistance of a linear driver", "[fit]") {
 TEST_CASE("the fit recovers the resistance of a linear driver on a coarse load grid", "[fit][!mayfail]") {
     // References from the exact linear driver: a ramp behind 3 kohm, with loads up to 3.3 times apart
     CHECK_THAT(fittedResistance(linearArc(3e3, arcSlews, arcLoads)), WithinRel(3e3, 0.02));
+}
+
+TEST_CASE("lumped.json reads back as driver tables with waveforms and no R_T", "[fit]") {
+    std::cout << "fit: lumped.json of the inverter read back\n";
+    model::LibraryModel library = dewl::test::inverterLibrary({}, {});
+    writeFileAtomic(folder + "/inverter.json", characterise::lumpedJson(library));
+    views::DriverFile file = characterise::readLumpedWaveforms(folder + "/inverter.json");
+    CHECK(file.corner == "tt");
+    CHECK(file.vdd == 1.8);
+    const model::CellModel& cell = library.cells.at(0);
+    REQUIRE(file.entries.size() == cell.edges.size());
+    for (size_t k = 0; k < cell.edges.size(); ++k) {
+        const model::EdgeTables& edge = cell.edges[k];
+        const model::DriverTable& table = file.entries[k].table;
+        std::string arc = table.cell + " " + table.relatedPin + " " + table.pin;
+        CHECK(arc == cell.name + " " + edge.relatedPin + " " + edge.pin);
+        CHECK((table.inputRising == edge.inputRising && table.outputRising == edge.outputRising));
+
+        // Axes in seconds and farads, a waveform at every grid point
+        REQUIRE(table.slews.size() == edge.slews.size());
+        REQUIRE(table.loads.size() == edge.loads.size());
+        CHECK_THAT(table.slews.back(), WithinRel(edge.slews.back(), 1e-12));
+        CHECK_THAT(table.loads.back(), WithinRel(edge.loads.back(), 1e-12));
+        REQUIRE(table.waveforms.size() == edge.slews.size());
+        for (const auto& row : table.waveforms) {
+            REQUIRE(row.size() == edge.loads.size());
+            for (const model::Waveform& waveform : row) CHECK(waveform.times.size() == model::waveformLevels().size());
+        }
+
+        // The fit sets R_T and the sources later
+        CHECK(table.resistance.empty());
+        CHECK(table.sources.empty());
+        CHECK(file.entries[k].fit.empty());
+    }
+}
+
+TEST_CASE("R_T is set only on a table with one value per slew and every waveform", "[fit]") {
+    model::DriverTable table = linearArc(3e3, arcSlews, arcLoads);
+    CHECK_THROWS_AS(characterise::setResistance(table, {3e3}), Error);
+    CHECK_THROWS_AS(characterise::setResistance(table, {3e3, 3e3, 3e3}), Error);
+    model::DriverTable shortRow = table;
+    shortRow.waveforms[1].pop_back();
+    CHECK_THROWS_AS(characterise::setResistance(shortRow, {3e3, 3e3}), Error);
+    model::DriverTable empty = table;
+    empty.waveforms.clear();
+    CHECK_THROWS_AS(characterise::setResistance(empty, {3e3, 3e3}), Error);
+
+    characterise::setResistance(table, {3e3, 4e3}, 0.7);
+    CHECK(table.resistance == std::vector<double>{3e3, 4e3});
+    CHECK(table.matchLevel == 0.7);
+    REQUIRE(table.sources.size() == arcSlews.size());
+    CHECK(table.sources[1].size() == arcLoads.size());
 }
 
 TEST_CASE("fit nets and lumped waveforms that are garbled fail", "[fit]") {

@@ -23,8 +23,8 @@ using dewl::test::linearArc;
 
 // Three slews by three wire knots, every entry its own value
 timing::DriverTable kneeTable() {
-    characterise::LumpedArc arc = linearArc(2e3, {10e-12, 100e-12, 1000e-12}, {1e-15, 30e-15, 100e-15});
-    timing::DriverTable table = characterise::buildTable(arc, {1e3, 2e3, 4e3}, 0.6);
+    timing::DriverTable table = linearArc(2e3, {10e-12, 100e-12, 1000e-12}, {1e-15, 30e-15, 100e-15});
+    characterise::setResistance(table, {1e3, 2e3, 4e3}, 0.6);
     table.wireResistances = {100.0, 1000.0, 3000.0};
     table.resistanceScale = {{1.9, 1.4, 1.0}, {1.7, 1.3, 1.1}, {1.5, 1.2, 0.9}};
     table.matchLevels = {{0.50, 0.62, 0.81}, {0.53, 0.66, 0.77}, {0.57, 0.70, 0.88}};
@@ -38,8 +38,9 @@ double alongWire(const std::vector<double>& row, double wireResistance) {
 }
 
 // Two wire knots, at 500 and 2000 ohm, on the linear cell behind 3 kohm
-timing::DriverTable twoKnotTable(const characterise::LumpedArc& arc) {
-    timing::DriverTable table = characterise::buildTable(arc, {3e3, 3e3}, 0.6);
+timing::DriverTable twoKnotTable(const timing::DriverTable& arc) {
+    timing::DriverTable table = arc;
+    characterise::setResistance(table, {3e3, 3e3}, 0.6);
     table.wireResistances = {500.0, 2000.0};
     table.resistanceScale = {{1.2, 0.8}, {1.3, 0.7}};
     table.matchLevels = {{0.55, 0.75}, {0.60, 0.80}};
@@ -175,7 +176,7 @@ TEST_CASE("fit nets group by wire resistance within a quarter", "[fit]") {
 TEST_CASE("a knot fit recovers the resistance of a linear driver", "[fit]") {
     std::vector<double> loads = {1e-15};
     for (int k = 1; k <= 20; ++k) loads.push_back(k * 10e-15);
-    characterise::LumpedArc arc = linearArc(3e3, {20e-12, 300e-12}, loads);
+    timing::DriverTable arc = linearArc(3e3, {20e-12, 300e-12}, loads);
     std::vector<characterise::FitReference> references = {exactReference(3e3, arc.slews[1], {1.8e3, 170e-15, 2e-15}),
                                                            exactReference(3e3, arc.slews[1], {800.0, 90e-15, 2e-15})};
     characterise::KnotFit start;
@@ -199,7 +200,7 @@ TEST_CASE("a knot fit recovers the resistance of a linear driver", "[fit]") {
 }
 
 TEST_CASE("a net is timed at R_T and match level of its own wire", "[net]") {
-    characterise::LumpedArc arc = linearArc(3e3, {20e-12, 300e-12}, {1e-15, 30e-15, 100e-15, 250e-15});
+    timing::DriverTable arc = linearArc(3e3, {20e-12, 300e-12}, {1e-15, 30e-15, 100e-15, 250e-15});
     timing::DriverTable table = twoKnotTable(arc);
     timing::checkTable(table, "knots");
 
@@ -207,8 +208,10 @@ TEST_CASE("a net is timed at R_T and match level of its own wire", "[net]") {
     timing::Wire wire{1250.0, 120e-15, 4e-15};
     timing::EdgeResult knotted =
         timing::timeEdge(table, arc.slews[0], wire, timing::Thresholds{}, timing::CeffLimits{}, "knots");
-    timing::EdgeResult plain = timing::timeEdge(characterise::buildTable(arc, {3e3, 3e3}, 0.65), arc.slews[0], wire,
-                                                timing::Thresholds{}, timing::CeffLimits{}, "plain");
+    timing::DriverTable slewOnly = arc;
+    characterise::setResistance(slewOnly, {3e3, 3e3}, 0.65);
+    timing::EdgeResult plain =
+        timing::timeEdge(slewOnly, arc.slews[0], wire, timing::Thresholds{}, timing::CeffLimits{}, "plain");
     std::cout << "wire: delay " << knotted.delay * 1e12 << " ps against " << plain.delay * 1e12 << " ps\n";
     CHECK_THAT(knotted.driverResistance, WithinRel(3e3, 1e-12));
     CHECK_THAT(knotted.delay, WithinRel(plain.delay, 1e-9));
@@ -223,7 +226,7 @@ TEST_CASE("a net is timed at R_T and match level of its own wire", "[net]") {
 }
 
 TEST_CASE("a wire past the most resistive fit net is refused", "[net]") {
-    characterise::LumpedArc arc = linearArc(3e3, {20e-12, 300e-12}, {1e-15, 30e-15, 100e-15, 250e-15});
+    timing::DriverTable arc = linearArc(3e3, {20e-12, 300e-12}, {1e-15, 30e-15, 100e-15, 250e-15});
     timing::DriverTable table = twoKnotTable(arc);
     table.wireLimit = 2000.0;
 

@@ -119,8 +119,7 @@ dewl::views::DriverFile drivers(const std::vector<ch::CellRecord>& cells) {
     for (const auto& cell : cells) {
         double resistance = 1234.5678 / 3.0 * cell.model.area;
         dewl::views::DriverEntry entry;
-        entry.table = ch::buildTable(dewl::test::linearArc(resistance, {5e-12, 1e-10 / 3.0}, {0.5e-15, 1e-14 / 3.0}),
-                                     {resistance, resistance});
+        entry.table = dewl::test::linearTable(resistance, {5e-12, 1e-10 / 3.0}, {0.5e-15, 1e-14 / 3.0});
         entry.table.cell = cell.model.name;
         entry.table.pin = dewl::kit::cell(cell.model.name).output;
         entry.fit.push_back({5e-12, {{"met2", 2000.0, 2e-15, 0.01 / 3.0, -0.02 / 7.0}}});
