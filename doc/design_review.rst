@@ -148,11 +148,10 @@ by working cases through it, with the results below.
        below transistor level (budget 3 %), and dewl's own slew lies 2.97 % above that playback (budget 0.1 %), so
        the two cancel to 1.1 %. The printed source comes from the delay solve alone.
      - medium
-     - Still open. The far-end gates hold; the budget terms are printed by ``dewl verify nets`` but not bounded.
-       Since the second receiver window (E4) the playback's single source is further from what dewl times: the
-       nets bench at tt now reads 17.9 % (driver model) and 18.7 % (line) on the slew of iso1_sleep_m3_175, input
-       falling, which cancel to 2.6 %.
-     - ``review:driver_budget`` in ``signoff/pending``
+     - Fixed by row B4 below: the playback now plays back every line solve dewl times an edge with. Before that,
+       since the second receiver window (E4), the nets bench at tt read 17.9 % (driver model) and 18.7 % (line) on
+       the slew of iso1_sleep_m3_175, input falling, which cancelled to 2.6 %.
+     - row B4
    * - D2
      - clkinvkapwr_2 on 5300 um of met2 (35 % more resistive than the top knot, inside max_capacitance) took the
        top knot's values and missed the driver-output delay by 7.7 %.
@@ -458,3 +457,91 @@ the first review's.
        the ring is an error that names it.
      - ``test_verify_ring.cpp`` (the deck's stop inside the step limit; measured cycles 0.09 % apart read, 0.11 %
        apart refused as a start-up not passed); the ``ring`` bench, where the cycles agreed within 0.0004 %
+
+Second review of what landed
+----------------------------
+
+What had landed was tried again as a new user would, on clean clones of 138cf2e with an empty HOME, and a random
+draw of twelve new nets was run at transistor level. The rows below give each repair. Finding V2 of the plan's review
+(*Design review of the architecture*, the review of the plan for the library, the corners and the ring stages) is
+the drawn net of row B3, which the same kind of draw had found before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The locked limits held only the first rows, so eleven reviewed rows stood in ``signoff/dewl.toml`` alone,
+       where the library's configuration would never see them.
+     - medium
+     - The locked ``dewl.limits.toml`` now holds the eleven rows and ``path_stage_delay_error``, and
+       ``dewl-corners.limits.toml`` the ss and ff corners of the library run. Both are copied into ``signoff/`` as
+       they are, and the rows left ``signoff/dewl.toml``, so no row stands twice.
+     - ``signoff lock`` (LOCK PASS) and the ``lock`` check of every ``signoff run``
+   * - B2
+     - Under the planted ``rt_kohm_as_ohm`` patch ``clkinv2_m2_iso4sleep_m1_clkinv2_m3_iso1`` falling reads 211.6
+       ps at stage 2 against 228.6 ps at transistor level (-7.4 %, 1.49 of max(5 %, 2 ps)), while the whole path
+       stays within 2.6 %. Only whole paths were gated, so the stage went unseen.
+     - high
+     - The paths bench times each stage alone, from its cell's input 50 % to its load pin's 50 %, prints those errors
+       as a histogram with every stage past the bound named by path, stage, cell, arc and edge, and gives the worst as
+       ``stage_delay_error_ratio``, which the locked row ``path_stage_delay_error`` bounds. The ``rt_kohm_as_ohm``
+       entry now names that row.
+     - ``test_verify.cpp`` (each stage alone, the worst in either order, early and late alike, just inside and past
+       the bound, the 2 ps floor, a missing arrival); the ``paths`` bench; the ``rt_kohm_as_ohm`` fault
+   * - B3 (V2)
+     - isobufsrc_4 A on 290 um of met1 into six clkinvkapwr_2 A pins, a 70 ps input and the loads' outputs open, read
+       a falling far-end slew of 89.6 ps against 94.4 ps (-5.06 %, 1.012 of the bound). The receiver tables were
+       taken under straight ramps from a 0.5 fF output. The far end of a net spends more of its 20-80 % time past
+       50 % than a ramp does (its split, 0.56 on this net against 0.5), so a load inverter's output moves further
+       inside the second window: one clkinvkapwr_2 under this far end took 6.52 fF in the second window on 0.5 fF,
+       under a ramp of the same slew 6.15 fF, and under the far end of an open line 6.83 fF. At an open output the
+       far end's own waveform gave 6.76 fF, which the tables did not reach. These figures come from ngspice runs of
+       one clkinvkapwr_2 driven by the far-end waveform saved from the net's transistor-level run, by a ramp and by
+       the shaped input, at tt (scratch decks of the session of 2026-12-20, not committed).
+     - high
+     - The receiver tables start at an open output, and every pin and edge is characterised a second time under the
+       shaped input of the driver arcs (the far end of an open line, split 0.657). A net reads its load pins
+       interpolated linearly in its far end's split between the ramp's table and the shaped one, and iterates the
+       split with the far-end slew. The shaped tables are kept in ``receivers/CELL.json`` beside the Liberty, which
+       holds the ramp's. The drawn net now reads 91.8 ps against 94.4 ps (-2.75 %, 0.55 of the bound). The split was
+       chosen while this net was diagnosed, so the net is not an unseen check of it, and linear interpolation in the
+       split sits 0.38 of the way to the shape where this far end's own waveform sits 0.54 of the way, leaving the
+       second window 3.6 % low. A far end whose split lies below a ramp's (a slow input into a strong driver) is
+       held at the ramp's table, because no such shape is characterised.
+     - the ``nets`` bench with ``drawn_iso4_a_m1_290`` and five more short wires into four or more loads, for every
+       driver and pin, two of them with open outputs; ``test_receiver.cpp`` (the shaped windows against a second
+       simulation, on 0.5 fF and at an open output); ``test_receiver_shape.cpp`` (interpolation off the grid on
+       both axes, in the last intervals and in the split, held ends, the split of a ramp, an exponential and the
+       line against hand values, garbled tables and receiver files)
+   * - B4 (D1)
+     - The driver-model playback played back the first receiver window's source alone, so its budget terms did
+       not measure the model dewl times with. On ``iso1_sleep_m3_175`` the driver and line terms read 17.9 % and
+       18.7 % in slew and cancelled.
+     - medium
+     - The bench plays back every line solve of an edge (the first window behind R_T, the second window's switched
+       source, and the source behind the settling resistance), each into its own far-end load on the reference
+       wire, and assembles the delay, the slew and the tail ratio from them as dewl does. In ``signoff sim`` of the
+       nets bench on 3055571 the driver model terms read 1.87 % in delay and 2.75 % in slew, inside the plan's 3 %,
+       and the line terms 0.001 % and 0.011 %, inside its 0.1 %.
+     - ``test_budget.cpp`` (a linear driver's three parts against dewl within 0.1 %, with a lone first window,
+       swapped windows and a missing settling part each missing by far more); the ``nets`` bench's budget terms
+   * - B5
+     - ``LumpedArc`` in the driver fit repeated the fields of ``model::DriverTable``, and the last change had added
+       four more to both.
+     - low
+     - The fit takes and fills ``model::DriverTable`` itself; ``LumpedArc`` and its file record are gone.
+     - the driver fit's unit tests; a fresh characterisation of the three cells gave a Liberty, driver model files,
+       cell model files and ``misses.txt`` byte-identical to those of the commit before the change
+   * - B6
+     - Found by B4: with every part played back, the driver model's tail ratio reads 33.4 % off on
+       ``iso1_sleep_m3_175`` rising (its 80-90 % part 167 ps in dewl against 124 ps at transistor level), where
+       the line term is 0.003 %, so the settling resistance of G1 misses on that net.
+     - medium
+     - None yet. The tail ratio is a figure dewl hands to the next stage, and no row bounds it.
+     - ``review:settling_tail`` in ``signoff/pending``; the ``nets`` bench prints the term

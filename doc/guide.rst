@@ -187,6 +187,8 @@ cell, per arc and per candidate go to the output folder:
    * - ``cells/CELL.json``
      - each cell's whole characterised model in SI units (tables, crossings, receiver tables, leakage, area and
        limits), its corner and its remaining predicted misses
+   * - ``receivers/CELL.json``
+     - each input pin's receiver tables under the shaped input, with the splits of the ramp and the shape
    * - ``misses.txt``
      - the table intervals still predicted to miss after refinement, worst first
    * - ``char.log``
@@ -305,11 +307,21 @@ bunched in the middle of the swing, and it comes later when that output drives a
 input pin and edge, the pin's capacitance between the lower slew threshold and the delay threshold
 (``receiver_capacitance1``) and between the delay threshold and the upper slew threshold (``receiver_capacitance2``).
 Each is a table over input slew (``input_net_transition``) and the cell's own output load
-(``total_output_net_capacitance``), taken at six grid loads from 0.5 fF to the cell's ``max_capacitance``, and dewl
-writes both into its Liberty. A grid point whose time step is coarser than a fiftieth of its input ramp is simulated
+(``total_output_net_capacitance``), taken at an open output and at six grid loads from 0.5 fF to the cell's
+``max_capacitance``, and dewl writes both into its Liberty. A grid point whose time step is coarser than a fiftieth of its input ramp is simulated
 again at that step, because a heavy output load lengthens the grid's step past the windows of a fast input.
 ``rise_capacitance`` and ``fall_capacitance`` are unchanged. A receiver table over input slew alone is refused when
 the Liberty is read, and you must characterise again.
+
+The far end of a net is not a ramp, and the split of an edge (the share of its 20-80 % time that lies past 50 %)
+tells how it differs: 0.5 for a straight ramp, about 0.56 for a cell's output on a nearly lumped load, and 0.657 for
+the far end of an open line. The longer an edge stays in the second window, the further a load inverter's own output
+moves inside it, and the more Miller charge the pin takes there. dewl therefore measures both windows a second time
+under the shaped input of the driver arcs, on every other slew and load of the arc's grid with the receiver slews and
+an open output added, and a net reads its load pins interpolated linearly in its far end's split between the ramp's
+table and the shaped one. The split is iterated with the far-end slew, and it is held at the ramp below 0.5 and at
+the shape past 0.657. The Liberty keeps the ramp's tables, and the shaped ones go to ``receivers/CELL.json``, which
+``dewl net``, ``dewl path`` and ``dewl ring`` read beside it and without which they stop.
 
 The delay and the lower part of the slew come from a solve of the line whose far-end load is the first window's
 capacitance, and the upper part of the slew from a solve with the second's. The second solve is driven from the
@@ -318,8 +330,9 @@ waveform up to the delay threshold and then charges the second window's Ceff, wi
 taken as a function of time alone from the driver's own lumped waveforms. A source built on the larger load alone
 would cross 50 % later, under a stronger drive when the input ramp is slow, and shorten the upper part. Both window
 capacitances are looked up at the far-end slew until it settles to a relative 1e-4, within 20 iterations, and at the
-load cells' own output load. ``dewl net`` reads the load pins at the smallest grid load unless you give
-``--load-output`` (for example ``--load-output 2fF``), and prints the value it used.
+load cells' own output load. ``dewl net`` reads the load pins at an open output, the receiver tables' smallest load,
+unless you give ``--load-output`` (for example ``--load-output 2fF``, or ``--load-output open``), and prints the
+value it used.
 
 The driver's ``max_capacitance`` applies to the wire capacitance plus the load pins' ``rise_capacitance`` or
 ``fall_capacitance`` for the edge they see, as in any Liberty reader. The receiver windows can sum past that total,
@@ -331,8 +344,8 @@ of them is an error that names the net and the limit, because tables are never e
 ``dewl path --cells C1,C2,C3 --wires met1:800um,met2:1500um`` times a chain in which each cell drives its wire into
 the next. Each stage takes the far-end slew and tail ratio of the stage before as its input's, and each stage's
 load pin is read at the next stage's Ceff. The whole chain is timed again until no inner output load moves by more than a relative 1e-3,
-within 20 passes, and then once more with the limits checked. The last load is read at the smallest grid load unless
-you give ``--load-output``.
+within 20 passes, and then once more with the limits checked. The last load is read at an open output unless you
+give ``--load-output``.
 
 Rings
 -----
@@ -532,11 +545,12 @@ the cells are instantiated from the sign-off netlist with explicit port orders.
      - ``spef_delay_error_pct``, at most 10 %; ``sdf_delay_error_pct``, at most 0.5 %; ``spef_rc_error_pct``, at
        most 0.1 %
    * - ``nets``
-     - transistor-level ngspice of the 29 held-out nets of ``tests/cases/nets.csv``, both edges
+     - transistor-level ngspice of the 35 held-out nets of ``tests/cases/nets.csv``, both edges
      - ``delay_error_ratio`` and ``slew_error_ratio``, the worst error as a share of max(5 %, 2 ps), at most 1
    * - ``paths``
      - transistor-level ngspice of the whole chains of ``tests/cases/paths.csv``
-     - ``delay_error_pct``, at most 10 %; ``slew_error_ratio``, the worst far-end slew of any stage as a share of
+     - ``delay_error_pct``, at most 10 %; ``stage_delay_error_ratio``, the worst delay of any stage alone, from its
+       cell's input to its load pin, and ``slew_error_ratio``, the worst far-end slew of any stage, both as shares of
        max(5 %, 2 ps), at most 1
    * - ``ring``
      - transistor-level ngspice of each whole ring of ``tests/cases/rings.csv``, started from an initial condition
@@ -555,9 +569,15 @@ and the distance.
 
 A net may be kept near a knot on purpose by writing ``near`` in the ``knot`` column of ``tests/cases/nets.csv``
 (``apart`` otherwise). Such a net is exempt from the 10 % rule but must lie within 10 % of a knot, and it is timed,
-reported and gated like the others. The nets bench marks its rows and names its nearest knot. Of the 29 held-out
-nets, 24 lie apart from every knot and 5 are marked near one, among them ``iso4_sleep_m3_1700``, whose wire lies
-0.6 % below the met1 300 um fit net. Unit tests hold every rule, with wires 9.9 % and 10.1 % from a knot on both
+reported and gated like the others. The nets bench marks its rows and names its nearest knot. Of the 35 held-out
+nets, 29 lie apart from every knot and 6 are marked near one, among them ``iso4_sleep_m3_1700``, whose wire lies
+0.6 % below the met1 300 um fit net.
+
+Each net gives the load on its load cells' own outputs in the column ``load_output_ff`` (2 fF for most, 0 for an
+open output). Six nets are short wires (400 um or less) into four or more loads, inverter inputs among them, one for
+each driver and pin, where the receivers are most of the load. The first of them is the net drawn at the second
+review of what landed, isobufsrc_4 on 290 um of met1 into six clkinvkapwr_2 with their outputs open (design review
+B3). Unit tests hold every rule, with wires 9.9 % and 10.1 % from a knot on both
 sides, and a net 2 % past the load limit must make ``dewl net`` fail.
 
 The nets bench also prints the terms of its error budget, which are not gated. dewl times each net edge with three
@@ -605,9 +625,11 @@ checks that four times as many steps move a 30-stage crossing by less than 0.001
 and ln 10 as closely (2.5e-5 % and 1.3e-5 % in that run). A case whose choice, pole search
 or crossing fails in dewl is a named 100 % miss; a failed or unreadable ngspice run stops the bench.
 
-The paths bench also prints every stage's far-end 20-80 % slew beside the transistor-level one, their histogram as
-shares of max(5 %, 2 ps), and every stage past that bound by path, stage, cell, arc and edge. Its figure
-``slew_error_ratio`` is bounded by the spec row ``path_slew_error``.
+The paths bench also times each stage alone, from the 50 % crossing at its cell's input to the one at its load pin,
+and prints every stage's far-end 20-80 % slew beside the transistor-level one. Both get a histogram as shares of
+max(5 %, 2 ps), and every stage past that bound is named by path, stage, cell, arc and edge. A whole path can meet
+its 10 % while its stages err in opposite directions, so ``stage_delay_error_ratio`` is bounded by the spec row
+``path_stage_delay_error`` and ``slew_error_ratio`` by ``path_slew_error``.
 
 The ring bench simulates every ring of ``tests/cases/rings.csv`` whole: each cell from the sign-off netlist and
 each wire a 30-stage pi ladder with the reference decks' own R and C, and a tap cell with its output on 2 fF, as
@@ -651,7 +673,7 @@ above against the locked specification rows, and plants each fault of ``tests/fa
      - ``spec:ladder_delay_error``
    * - ``rt_kohm_as_ohm``
      - R_T read from the driver model file in kilohms as ohms
-     - ``spec:net_delay_error``
+     - ``spec:path_stage_delay_error``
    * - ``rt_kohm_as_ohm_ring``
      - the same patch
      - ``spec:ring_period_error``
@@ -660,9 +682,12 @@ above against the locked specification rows, and plants each fault of ``tests/fa
        again into the copy's library
      - ``spec:net_delay_error``
 
-Both R_T entries fail, because the misread R_T moves the far-end slews past their bound but no delay and no ring's
-period (design review F10). They stand in ``signoff/pending``, and the sign-off reads OPEN rather than PASS while
-they do.
+The misread R_T moves the far-end slews past their bound but keeps each net's 50 % delay within it, because the Ceff
+match holds the 50 % point (design review F10). The stage after it is driven by a far end that is too fast, so the
+``rt_kohm_as_ohm`` entry names the path stage delay row, which it fails (1.48 of the bound on
+``clkinv2_m2_iso4sleep_m1_clkinv2_m3_iso1``, in a ``signoff run --only faults`` of that entry alone on 3055571). The
+``rt_kohm_as_ohm_ring`` entry still names the ring's period, which stays within its bound, and it stands in
+``signoff/pending``, so the sign-off reads OPEN rather than PASS while it does.
 
 The ``driver_nmos_length`` fault's build rebuilds dewl and adds isobufsrc_4 again to the copy's ``build/lib/tt``,
 which keeps the other cells as the clean build wrote them, and it prints the time of each step.

@@ -26,7 +26,7 @@ This runs every test and the sign-off, exactly as CI does:
 | `dewl pole --rt 0.1 --ct 0.5` | sigma1 and C1 of equation (1); `--poles N` gives the first N poles and residues |
 | `dewl ladder --rt 0.1 --ct 0 --tol 3%` | the simplest L, pi or T ladder within the REMP tolerance, its REMP and node count, and its 50 % and 90 % step-response times beside the line's; `--spice FILE` with `--layer` and `--length` (or `--r` and `--c`) writes it as a `.subckt` |
 | `dewl table --tol 10%` | the choice over the paper's R_T by C_T grid beside the paper's table 1 (at 10 % and 3 %), the agreements and every disagreement with both REMPs, the REMP histogram, and equation (4)'s coefficients refitted |
-| `dewl char --cells C1,C2 --corner tt --out build/lib/tt` | adds the cells to the library in `--out`, or replaces them there: the Liberty file, each cell's driver model in `drivers/CELL.bin` and its whole model in `cells/CELL.json`, the remaining predicted misses in `misses.txt` and the run's detail in `char.log` |
+| `dewl char --cells C1,C2 --corner tt --out build/lib/tt` | adds the cells to the library in `--out`, or replaces them there: the Liberty file, each cell's driver model in `drivers/CELL.bin`, its receiver tables under a shaped input in `receivers/CELL.json` and its whole model in `cells/CELL.json`, the remaining predicted misses in `misses.txt` and the run's detail in `char.log` |
 | `dewl net --driver CELL --layer met2 --length 1500um --load CELL` | 50 % delay (cell and wire parts), 20-80 % slew, t0.9 exact and by equation (4), Elmore delay, for both edges; writes `dewl_net.v`, `.spef` and `.sdf` into `--out` (build/views/net) |
 | `dewl path --cells C1,C2,C3 --wires met1:800um,met2:1500um` | each stage and the whole path delay; writes `dewl_path.v`, `.spef` and `.sdf` into `--out` (build/views/path) |
 | `dewl ring --cell CELL --stages 11 --wire met1:800um` | the period and frequency of a ring oscillator, with each stage's rising and falling delay and far-end slew; `--cells` and `--wires` for mixed rings, `--tap CELL` for the cell that brings the ring out |
@@ -75,24 +75,24 @@ For your ring of 11 clkinvkapwr_2 on 800 um of met1 each, you run:
     ring of 11 stages (11 inverting), corner tt
 
     stage  cell                                         wire                 rise  rise slew       fall  fall slew
-    1      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
-    2      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
-    3      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
-    4      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
-    5      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
-    6      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
-    7      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
-    8      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
-    9      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
-    10     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
-    11     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.01     302.66     348.01     297.51
+    1      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
+    2      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
+    3      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
+    4      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
+    5      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
+    6      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
+    7      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
+    8      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
+    9      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
+    10     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
+    11     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
     (delay and slew in ps, by the far end's edge: a stage's delay runs from its cell's input 50 % to the next cell's input 50 %)
 
     wire met1:800um: R = 714.29 ohm, C = 67.794 fF
 
     iterations = 5
-    period (ps) = 7854.22
-    frequency (MHz) = 127.320
+    period (ps) = 7855.04
+    frequency (MHz) = 127.307
 
 Each stage is timed as a net whose load pin is the next cell, read at that cell's own output load, and its input
 slew is the far-end slew of the stage before. These slews are iterated round the ring until none moves by more than
