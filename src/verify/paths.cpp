@@ -156,53 +156,49 @@ void printPathsReport(const std::string& corner, const std::vector<PathCompariso
     for (const std::string& miss : misses) out << "  miss: " << miss << "\n";
     out << "Worst path: " << worst.what() << ".\n\n";
 
-    // Stage delays, each from its cell's input to its load pin, signed, as shares of the bound
-    Histogram delays(-1.5, 1.5, 12);
-    std::vector<std::string> delayMisses;
-    for (const PathComparison& row : rows) {
-        for (size_t k = 0; k < row.referenceArrival.size() && k < row.predictedArrival.size(); ++k) {
-            double predicted = stageDelay(row.predictedArrival, k);
-            double reference = stageDelay(row.referenceArrival, k);
-            double ratio = errorRatio(predicted, reference);
-            delays.add(predicted < reference ? -ratio : ratio);
-            if (ratio <= 1.0) continue;
-            std::string arc = k < row.stageArcs.size() ? row.stageArcs[k] : "stage " + std::to_string(k + 1);
-            std::snprintf(line, sizeof line, "%.1f ps against %.1f ps (%+.2f %%, %.2f of the bound)", predicted * 1e12,
-                          reference * 1e12, 100.0 * (predicted / reference - 1.0), ratio);
-            delayMisses.push_back("path " + row.path + ", input " + edgeName(row.inputRising) + ", stage " +
-                                  std::to_string(k + 1) + " (" + arc + "), corner " + corner + ": delay " + line);
+    // Print each stage figure's histogram, signed, as shares of the bound, and its misses by name
+    auto stageSection = [&](const std::string& quantity, const std::string& title,
+                            const std::function<std::pair<double, double>(const PathComparison&, size_t)>& stage) {
+        Histogram histogram(-1.5, 1.5, 12);
+        std::vector<std::string> misses;
+        for (const PathComparison& row : rows) {
+            for (size_t k = 0; k < row.referenceArrival.size(); ++k) {
+                auto [predicted, reference] = stage(row, k);
+                double ratio = errorRatio(predicted, reference);
+                histogram.add(predicted < reference ? -ratio : ratio);
+                if (ratio <= 1.0) continue;
+                std::string arc = k < row.stageArcs.size() ? row.stageArcs[k] : "stage " + std::to_string(k + 1);
+                std::snprintf(line, sizeof line, "%.1f ps against %.1f ps (%+.2f %%, %.2f of the bound)",
+                              predicted * 1e12, reference * 1e12, 100.0 * (predicted / reference - 1.0), ratio);
+                misses.push_back("path " + row.path + ", input " + edgeName(row.inputRising) + ", stage " +
+                                 std::to_string(k + 1) + " (" + arc + "), corner " + corner + ": " + quantity + " " +
+                                 line);
+            }
         }
-    }
-    out << delays.render("Stage delay error, cell input to load pin, as a share of max(5 %, 2 ps), signed");
-    out << "Stage delay misses past the bound: " << delayMisses.size() << "\n";
-    for (const std::string& miss : delayMisses) out << "  miss: " << miss << "\n";
+        out << histogram.render(title);
+        out << "Stage " << quantity << " misses past the bound: " << misses.size() << "\n";
+        for (const std::string& miss : misses) out << "  miss: " << miss << "\n";
+    };
+
+    // Stage delays, each from its cell's input to its load pin, then stage slews at each load pin
+    for (const PathComparison& row : rows)
+        if (row.referenceSlew.size() != row.referenceArrival.size())
+            throw Error("paths: " + row.path + " has " + std::to_string(row.referenceArrival.size()) +
+                        " simulated stage arrivals and " + std::to_string(row.referenceSlew.size()) + " slews");
     std::string worstDelayStage;
     double worstStageDelay = worstStageDelayRatio(rows, &worstDelayStage);
+    std::string worstSlewStage;
+    double worstSlew = worstStageSlewRatio(rows, &worstSlewStage);
+    stageSection("delay", "Stage delay error, cell input to load pin, as a share of max(5 %, 2 ps), signed",
+                 [](const PathComparison& row, size_t k) {
+                     return std::pair{stageDelay(row.predictedArrival, k), stageDelay(row.referenceArrival, k)};
+                 });
     out << "Worst stage delay: " << worstDelayStage << ".\n\n";
-
-    // Stage slews at each load pin, signed, as shares of the bound
-    Histogram slews(-1.5, 1.5, 12);
-    std::vector<std::string> slewMisses;
-    for (const PathComparison& row : rows) {
-        for (size_t k = 0; k < row.referenceSlew.size(); ++k) {
-            double ratio = errorRatio(row.predictedSlew[k], row.referenceSlew[k]);
-            double sign = row.predictedSlew[k] < row.referenceSlew[k] ? -1.0 : 1.0;
-            slews.add(sign * ratio);
-            if (ratio <= 1.0) continue;
-            std::string arc = k < row.stageArcs.size() ? row.stageArcs[k] : "stage " + std::to_string(k + 1);
-            std::snprintf(line, sizeof line, "%.1f ps against %.1f ps (%+.2f %%, %.2f of the bound)",
-                          row.predictedSlew[k] * 1e12, row.referenceSlew[k] * 1e12,
-                          100.0 * (row.predictedSlew[k] / row.referenceSlew[k] - 1.0), ratio);
-            slewMisses.push_back("path " + row.path + ", input " + edgeName(row.inputRising) + ", stage " +
-                                 std::to_string(k + 1) + " (" + arc + "), corner " + corner + ": slew " + line);
-        }
-    }
-    out << slews.render("Stage slew error at each load pin, as a share of max(5 %, 2 ps), signed");
-    out << "Stage slew misses past the bound: " << slewMisses.size() << "\n";
-    for (const std::string& miss : slewMisses) out << "  miss: " << miss << "\n";
-    std::string worstStage;
-    double worstSlew = worstStageSlewRatio(rows, &worstStage);
-    out << "Worst stage slew: " << worstStage << ".\n\n";
+    stageSection("slew", "Stage slew error at each load pin, as a share of max(5 %, 2 ps), signed",
+                 [](const PathComparison& row, size_t k) {
+                     return std::pair{row.predictedSlew.at(k), row.referenceSlew.at(k)};
+                 });
+    out << "Worst stage slew: " << worstSlewStage << ".\n\n";
 
     // Figures of each path and the worst
     for (const PathComparison& row : rows) {

@@ -394,6 +394,9 @@ TEST_CASE("stage delay figure takes each stage alone and the worst of any path i
     CHECK_THROWS_AS(worstStageDelayRatio({missing}), dewl::Error);
     CHECK_THROWS_AS(worstStageDelayRatio({}), dewl::Error);
     CHECK_THROWS_AS(stageDelay({1e-12}, 1), dewl::Error);
+    PathComparison fewSlews{"short", true, {1e-12, 2e-12}, {1e-12, 2e-12}, {40e-12}, {40e-12}, {}};
+    std::ostringstream out;
+    CHECK_THROWS_AS(printPathsReport("tt", {fewSlews}, out), dewl::Error);
 }
 
 TEST_CASE("playback of a step behind R_T matches the RC charge", "[verify]") {
