@@ -371,7 +371,7 @@ or ``--wires`` per stage, and ``--pins`` gives each cell's input in the ring (A 
 from its driver model: its arc must give a rising output for one input edge and a falling one for the other. A ring
 needs at least three stages and an odd count of inverting ones. ``--tap CELL`` adds one load pin to the far end of
 the last stage, or of the stage ``--tap-stage`` names, and that stage is timed with both pins. The tap cell's own
-output takes ``--load-output``, or its smallest grid load when you give none. Every limit of a net applies to each
+output takes ``--load-output``, or an open output, its receiver tables' smallest load, when you give none. Every limit of a net applies to each
 stage, and an error names the stage and its far-end edge.
 
 Ring figures
@@ -607,10 +607,11 @@ driver model terms (``budget_driver_model_pct``, ``budget_driver_model_slew_pct`
 the worst share over every net edge and is printed with the net and edge that set it, and the bench lists the tail
 ratio of every net edge at transistor level, in the playback and in dewl. A playback whose far end crosses its levels
 out of order, or whose log lacks a crossing, stops the bench. In the run of ``signoff sim signoff/dewl.toml nets`` on
-the branch that added the three parts (session of 2026-12-20), the line terms read 0.001 % in delay, 0.011 % in slew
-and 0.003 % in tail ratio. The driver model terms read 1.05 % in delay (``iso1_a_m2_600``, input rising), 2.54 % in
-slew (``iso1_sleep_m3_175``, input falling) and 33.0 % in tail ratio (``iso1_sleep_m3_175``, input rising, 0.335
-against 0.252 at transistor level).
+3055571 (session of 2026-12-20), the line terms read 0.001 % in delay, 0.011 % in slew and 0.003 % in tail ratio,
+inside the plan's 0.1 %. The driver model terms read 1.87 % in delay (``clkinv2_a_m1_220``, input rising) and
+2.75 % in slew (``drawn_iso4_a_m1_290``, input falling), inside the plan's 3 %, and 33.4 % in tail ratio
+(``iso1_sleep_m3_175``, input rising), which no row bounds and which stands in ``signoff/pending`` as
+``review:settling_tail`` (design review B6).
 
 Where the line's own pole search finds no pole at a grid point, the poles bench counts that point as a 100 % miss and
 names it.

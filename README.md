@@ -102,7 +102,7 @@ rising and falling delay.
 A ring of mixed cells takes one cell per stage in `--cells`, where `NAME*COUNT` repeats a cell, and one wire for
 every stage in `--wire` or one per stage in `--wires`. `--pins` gives each cell's input in the ring (A by default).
 `--tap CELL` puts one more load pin on the far end of the last stage, or of the stage that `--tap-stage` names, with
-`--load-output` on the tap cell's own output (its smallest grid load by default). A ring of four buffers closed by
+`--load-output` on the tap cell's own output (an open output by default). A ring of four buffers closed by
 one inverter, tapped, is:
 
     build/dewl ring --cells 'sky130_fd_sc_hd__lpflow_isobufsrc_4*4,sky130_fd_sc_hd__lpflow_clkinvkapwr_2' \
