@@ -942,6 +942,7 @@ Result characteriseCells(const Options& options, Progress& progress) {
     for (size_t k = 0; k < receiverEdges.size(); ++k) {
         auto [cell, edge] = receiverEdges[k];
         double share = rampShare(cell->bench.header, edge->inputRising);
+        // Run a point whose grid step is too coarse, and every open output, which no grid holds
         auto coarse = [&](double slew, double load) {
             return load == 0.0 || pointWindow(slew, load, cell->model.maxCapacitance, cell->model.maxTransition,
                                                share).maxStep > inputStep(slew / share);
