@@ -132,8 +132,7 @@ void addNet(CLI::App& app) {
     command->add_option("--loads", options->loads, "number of load pins");
     command->add_option("--load-pin", options->loadPin, "the load cell's input pin");
     command->add_option("--slew", options->slew, "driver input 20-80 % transition (100ps)");
-    addTimingOptions(command, *options,
-                     "capacitance on each load cell's own output (2fF, or open; by default the receiver tables' smallest load, open)");
+    addTimingOptions(command, *options, "capacitance on each load cell's own output (2fF), or open, the default");
     addViewOptions(command, *options, "build/views/net");
     command->callback([options]() { runNet(*options); });
 }

@@ -133,8 +133,7 @@ void addPath(CLI::App& app) {
     command->add_option("--pins", options->pins, "input pin of each cell (A,A,A)");
     command->add_option("--slew", options->slew, "first input's 20-80 % transition (100ps)");
     command->add_option("--edge", options->edge, "first input edge, rise or fall (both by default)");
-    addTimingOptions(command, *options,
-                     "capacitance on the last cell's own output (2fF, or open; by default the receiver tables' smallest load, open)");
+    addTimingOptions(command, *options, "capacitance on the last cell's own output (2fF), or open, the default");
     addViewOptions(command, *options, "build/views/path");
     command->callback([options]() { runPath(*options); });
 }

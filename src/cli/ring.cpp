@@ -100,7 +100,7 @@ void runRing(const RingOptions& options) {
                         std::to_string(cells.size()) + "-stage ring");
         ring.tapStage = static_cast<size_t>(stage - 1);
         ring.tapOutput = tapOutput;
-    } else if (options.tapStage != 0 || tapOutput > 0.0) {
+    } else if (options.tapStage != 0 || !options.loadOutput.empty()) {
         throw Error("tap: --tap-stage and --load-output need --tap CELL");
     }
 
@@ -124,8 +124,7 @@ void runRing(const RingOptions& options) {
     if (!ring.tapCell.empty()) {
         const timing::NetSpec& tapped = result.specs[ring.tapStage];
         std::cout << "tap " << ring.tapCell << " " << ring.tapPin << " on stage " << ring.tapStage + 1
-                  << "'s far end, its output on " << number(tapped.loads.back().output * 1e15, 2) << " fF"
-                  << (tapOutput > 0.0 ? "" : " (smallest grid load)") << "\n";
+                  << "'s far end, its output " << outputText(tapped.loads.back().output, options) << "\n";
     }
     char line[256];
     std::snprintf(line, sizeof line, "\n%-6s %-44s %-14s %10s %10s %10s %10s\n", "stage", "cell", "wire", "rise",
@@ -174,7 +173,7 @@ void addRing(CLI::App& app) {
     command->add_option("--pins", options->pins, "input pin of each cell in the ring (A)");
     command->add_option("--tap", options->tap, "a cell on one stage's far end that brings the ring out");
     command->add_option("--tap-stage", options->tapStage, "the stage whose far end carries the tap (the last)");
-    addTimingOptions(command, *options, "capacitance on the tap cell's own output (2fF, or open; by default its receiver tables' smallest load, open)");
+    addTimingOptions(command, *options, "capacitance on the tap cell's own output (2fF), or open, the default");
     command->callback([options]() { runRing(*options); });
 }
 

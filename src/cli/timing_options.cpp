@@ -1,6 +1,7 @@
 // Options of the timing commands
 #include "cli/timing_options.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <sstream>
 
@@ -17,8 +18,12 @@ void addTimingOptions(CLI::App* command, TimingOptions& options, const std::stri
 
 double loadOutputOf(const TimingOptions& options) {
     if (options.loadOutput.empty() || options.loadOutput == "open") return 0.0;
-    double loadOutput = parseCapacitance(options.loadOutput);
-    if (!(loadOutput >= 0.0))
+    double loadOutput = -1.0;
+    try {
+        loadOutput = parseCapacitance(options.loadOutput);
+    } catch (const Error&) {
+    }
+    if (!(loadOutput >= 0.0) || !std::isfinite(loadOutput))
         throw Error("load-output: '" + options.loadOutput + "' must be open or a capacitance that is not negative");
     return loadOutput;
 }

@@ -81,9 +81,8 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
         std::string what = name + ": load " + load.cell + " pin " + load.pin;
         const ReceiverTable& pin = models.receiver(load.cell, load.pin, table.outputRising);
         checkReceiver(pin, what);
-        if (!(load.output >= 0.0) || !std::isfinite(load.output))
-            throw Error(what + ": the load cell's output load must not be negative");
-        double output = load.output > 0.0 ? load.output : spec.loadOutput > 0.0 ? spec.loadOutput : pin.loads.front();
+        if (!std::isfinite(load.output)) throw Error(what + ": the load cell's output load is not finite");
+        double output = load.output >= 0.0 ? load.output : spec.loadOutput > 0.0 ? spec.loadOutput : pin.loads.front();
         receivers.push_back({&pin, load.count, output, what});
         lowest = std::max(lowest, pin.slews.front());
         highest = std::min(highest, pin.slews.back());

@@ -13,7 +13,7 @@ struct Load {
     std::string cell;
     std::string pin;
     int count = 1;
-    double output = 0.0;  // F on these load cells' own output; 0 takes the net's loadOutput
+    double output = -1.0;  // F on these load cells' own output, 0 for an open one; a negative value takes the net's
 };
 
 // One driver, one wire of one layer, and its loads

@@ -80,6 +80,15 @@ TEST_CASE("dewl ring takes mixed cells with repeat counts and a tap", "[ring][co
     REQUIRE(tapped.status == 0);
     CHECK_THAT(tapped.output, ContainsSubstring("tap " + inputiso + " A on stage 2's far end, its output on 2.00 fF"));
     CHECK(figure(tapped.output, "period (ps)") > figure(untapped.output, "period (ps)"));
+
+    // The tap's own output is open unless given, and a heavier output there slows its stage
+    Outcome open = ring(plain + " --tap " + inputiso + " --tap-stage 2");
+    Outcome named = ring(plain + " --tap " + inputiso + " --tap-stage 2 --load-output open");
+    REQUIRE(open.status == 0);
+    REQUIRE(named.status == 0);
+    CHECK_THAT(open.output, ContainsSubstring("its output open (the receiver tables' smallest load)"));
+    CHECK(figure(open.output, "period (ps)") == figure(named.output, "period (ps)"));
+    CHECK(figure(open.output, "period (ps)") != figure(tapped.output, "period (ps)"));
 }
 
 TEST_CASE("dewl ring refuses a ring that cannot oscillate or be timed", "[ring][command]") {
@@ -110,5 +119,7 @@ TEST_CASE("dewl ring refuses garbled options", "[ring][command]") {
     refused("--cells " + clkinv + "*3 --wire met1:100", "100");
     refused("--cells " + clkinv + "*3 --wire met1:100um --tap " + clkinv + " --tap-stage 4", "4 is not a stage");
     refused("--cells " + clkinv + "*3 --wire met1:100um --load-output 2fF", "need --tap CELL");
+    refused("--cells " + clkinv + "*3 --wire met1:100um --load-output open", "need --tap CELL");
+    refused("--cells " + clkinv + "*3 --wire met1:100um --tap " + inputiso + " --load-output -1fF", "load-output");
     refused("--cells " + clkinv + "*3 --stages 3 --wire met1:100um", "--cells sets the stage count itself");
 }
