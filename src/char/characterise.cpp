@@ -281,8 +281,12 @@ std::vector<double> switchWave(double slew, double share, double vdd, bool input
 
 EdgeDeck edgeDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
                   const std::vector<std::pair<double, double>>& points, double maxCapacitance, double slewLimit,
-                  bool fineInput, const InputShape* shape) {
+                  bool fineInput, const InputShape* shape, const std::vector<const InputShape*>* pointShapes,
+                  bool windowsOnly) {
     if (points.empty()) throw Error(bench.cell->name + ": an edge deck needs one or more points");
+    if (pointShapes && pointShapes->size() != points.size())
+        throw Error(bench.cell->name + ": an edge deck needs one input shape per point");
+    auto shapeOf = [&](size_t k) { return pointShapes ? (*pointShapes)[k] : shape; };
     const kit::Cell& cell = *bench.cell;
     std::map<std::string, int> state = arc.sideState;
     state[arc.relatedPin] = inputRising ? 1 : 0;
@@ -295,10 +299,10 @@ EdgeDeck edgeDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
 
     // Drive the switching input at the first point's slew and hold the side inputs
     std::ostringstream sources;
-    std::vector<double> firstWave = switchWave(points.front().first, share, vdd, inputRising, shape);
+    std::vector<double> firstWave = switchWave(points.front().first, share, vdd, inputRising, shapeOf(0));
     sources << "Vswitch " << node(arc.relatedPin) << " 0 PWL(";
     for (size_t k = 0; k < firstWave.size(); k += 2) {
-        if (shape && k > 0) sources << "\n+";
+        if (shapeOf(0) && k > 0) sources << "\n+";
         sources << (k > 0 ? " " : "") << spice::exact(firstWave[k]) << " " << spice::exact(firstWave[k + 1]);
     }
     sources << ")\n";
@@ -318,34 +322,41 @@ EdgeDeck edgeDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
     for (size_t k = 0; k < points.size(); ++k) {
         double slew = points[k].first;
         double load = points[k].second;
+        const InputShape* pointShape = shapeOf(k);
         Window window = pointWindow(slew, load, maxCapacitance, slewLimit, share);
         if (fineInput) window.maxStep = std::min(window.maxStep, inputStep(slew / share));
+        double ramp = slew / share;
+        auto windowTime = [&](double level) {
+            return startTime + (pointShape ? slew * shapeCrossing(*pointShape, level) : level * ramp);
+        };
 
-        // Run a shaped input until it has settled; its breakpoints set the time points along the edge
-        if (shape) window.stop += shape->span * slew;
+        // Run a shaped input until it has settled; its breakpoints set the time points along the edge. A run for the
+        // receiver windows alone stops just past them, because a heavy output would settle long after at the
+        // input's fine step.
+        if (pointShape) window.stop += pointShape->span * slew;
+        if (windowsOnly) window.stop = windowTime(windows.end) + 20.0 * window.maxStep;
         deck.stops.push_back(window.stop);
         commands << "echo \"POINT " << k << " 0\"\n"
                  << "alter cload = " << spice::exact(load) << "\n"
                  << "alter @vswitch[pwl] = [";
-        for (double value : switchWave(slew, share, vdd, inputRising, shape)) commands << " " << spice::exact(value);
+        for (double value : switchWave(slew, share, vdd, inputRising, pointShape))
+            commands << " " << spice::exact(value);
         commands << " ]\n"
                  << "tran " << spice::number(window.maxStep) << " " << spice::number(window.stop) << " 0 "
-                 << spice::number(window.maxStep) << "\n"
-                 << "meas tran tin when v(" << node(arc.relatedPin) << ")=" << spice::number(inputThreshold) << " "
-                 << (inputRising ? "rise" : "fall") << "=1\n";
-        for (size_t l = 0; l < deck.levels.size(); ++l) {
-            double volts = (outputRising ? deck.levels[l] : 1.0 - deck.levels[l]) * vdd;
-            commands << "meas tran c" << l << " when v(" << node(cell.output) << ")=" << spice::number(volts) << " "
-                     << (outputRising ? "rise" : "fall") << "=1\n";
+                 << spice::number(window.maxStep) << "\n";
+        if (!windowsOnly) {
+            commands << "meas tran tin when v(" << node(arc.relatedPin) << ")=" << spice::number(inputThreshold)
+                     << " " << (inputRising ? "rise" : "fall") << "=1\n";
+            for (size_t l = 0; l < deck.levels.size(); ++l) {
+                double volts = (outputRising ? deck.levels[l] : 1.0 - deck.levels[l]) * vdd;
+                commands << "meas tran c" << l << " when v(" << node(cell.output) << ")=" << spice::number(volts)
+                         << " " << (outputRising ? "rise" : "fall") << "=1\n";
+            }
+            commands << "meas tran qsupply integ i(vsupply) from=0 to=" << spice::number(window.stop) << "\n"
+                     << "meas tran qinput integ i(vswitch) from=0 to=" << spice::number(window.stop) << "\n";
         }
-        commands << "meas tran qsupply integ i(vsupply) from=0 to=" << spice::number(window.stop) << "\n"
-                 << "meas tran qinput integ i(vswitch) from=0 to=" << spice::number(window.stop) << "\n";
 
         // Split the input charge between the slew thresholds at the delay threshold, where the input crosses them
-        double ramp = slew / share;
-        auto windowTime = [&](double level) {
-            return startTime + (shape ? slew * shapeCrossing(*shape, level) : level * ramp);
-        };
         commands << "meas tran qfirst integ i(vswitch) from=" << spice::number(windowTime(windows.start))
                  << " to=" << spice::number(windowTime(windows.middle)) << "\n"
                  << "meas tran qsecond integ i(vswitch) from=" << spice::number(windowTime(windows.middle))
@@ -372,8 +383,10 @@ EdgeDeck edgeDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
 std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, bool inputRising,
                                       const std::vector<std::pair<double, double>>& points, double maxCapacitance,
                                       double slewLimit, const std::string& folder, const std::string& deckName,
-                                      bool fineInput, const InputShape* shape) {
-    EdgeDeck deck = edgeDeck(bench, arc, inputRising, points, maxCapacitance, slewLimit, fineInput, shape);
+                                      bool fineInput, const InputShape* shape,
+                                      const std::vector<const InputShape*>* pointShapes, bool windowsOnly) {
+    EdgeDeck deck = edgeDeck(bench, arc, inputRising, points, maxCapacitance, slewLimit, fineInput, shape, pointShapes,
+                             windowsOnly);
     spice::RunOutput output = spice::run(folder, deckName, deck.text);
 
     // Read every point back
@@ -384,11 +397,13 @@ std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, b
         if (found == blocks.end()) throw Error(output.deckPath + ": point " + std::to_string(k) + " has no results");
         const auto& values = found->second;
         PointResult point;
-        point.inputTime = need(values, "tin", output.deckPath);
-        for (size_t l = 0; l < deck.levels.size(); ++l)
-            point.crossings.push_back(need(values, "c" + std::to_string(l), output.deckPath));
-        point.supplyCharge = need(values, "qsupply", output.deckPath);
-        point.inputCharge = need(values, "qinput", output.deckPath);
+        if (!windowsOnly) {
+            point.inputTime = need(values, "tin", output.deckPath);
+            for (size_t l = 0; l < deck.levels.size(); ++l)
+                point.crossings.push_back(need(values, "c" + std::to_string(l), output.deckPath));
+            point.supplyCharge = need(values, "qsupply", output.deckPath);
+            point.inputCharge = need(values, "qinput", output.deckPath);
+        }
         point.firstCharge = need(values, "qfirst", output.deckPath);
         point.secondCharge = need(values, "qsecond", output.deckPath);
         point.stop = deck.stops[k];
@@ -962,22 +977,28 @@ Result characteriseCells(const Options& options, Progress& progress) {
     }
     progress.begin("char: receiver points", receiverPoints, "points");
     for (size_t k = 0; k < receiverEdges.size(); ++k) {
-        for (bool underShape : {false, true}) {
-            jobs.push_back([&, k, underShape]() {
-                auto [cell, edge] = receiverEdges[k];
-                ReceiverRuns& runs = underShape ? shapedRuns[k] : rampRuns[k];
-                if (runs.points.empty()) return;
-                std::string deckName = underShape ? "char_shaped_receiver" : "char_receiver";
-                std::string folder = cell->folder + "/" + edge->label;
-                std::string log = watchDeck(progress, folder, deckName, "POINT", true);
-                auto results = simulateEdge(cell->bench, *edge->arc, edge->inputRising, runs.points,
-                                            cell->model.maxCapacitance, cell->model.maxTransition, folder, deckName,
-                                            true, underShape ? &edge->shape : nullptr);
-                progress.unwatch(log);
-                progress.add(runs.points.size());
-                for (size_t i = 0; i < runs.points.size(); ++i) runs.results[runs.points[i]] = results[i];
-            });
-        }
+        jobs.push_back([&, k]() {
+            auto [cell, edge] = receiverEdges[k];
+
+            // Run the ramp's points and the shaped input's in one process, because loading the models costs more
+            // than most of the points
+            std::vector<std::pair<double, double>> points = rampRuns[k].points;
+            points.insert(points.end(), shapedRuns[k].points.begin(), shapedRuns[k].points.end());
+            if (points.empty()) return;
+            std::vector<const InputShape*> shapes(rampRuns[k].points.size(), nullptr);
+            shapes.resize(points.size(), &edge->shape);
+            std::string folder = cell->folder + "/" + edge->label;
+            std::string log = watchDeck(progress, folder, "char_receiver", "POINT", true);
+            auto results = simulateEdge(cell->bench, *edge->arc, edge->inputRising, points,
+                                        cell->model.maxCapacitance, cell->model.maxTransition, folder, "char_receiver",
+                                        true, nullptr, &shapes, true);
+            progress.unwatch(log);
+            progress.add(points.size());
+            for (size_t i = 0; i < points.size(); ++i) {
+                ReceiverRuns& runs = shapes[i] ? shapedRuns[k] : rampRuns[k];
+                runs.results[points[i]] = results[i];
+            }
+        });
     }
     spice::runAll(jobs, options.jobs);
     progress.end();

@@ -161,13 +161,18 @@ struct EdgeDeck {
 };
 EdgeDeck edgeDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
                   const std::vector<std::pair<double, double>>& points, double maxCapacitance, double slewLimit,
-                  bool fineInput = false, const InputShape* shape = nullptr);
+                  bool fineInput = false, const InputShape* shape = nullptr,
+                  const std::vector<const InputShape*>* pointShapes = nullptr, bool windowsOnly = false);
 
 // Simulate points of one arc and edge in one ngspice process; `fineInput` holds the step to inputStep as well. With
-// a shape, the input takes it in place of the straight ramp, stretched to each point's slew.
+// a shape, the input takes it in place of the straight ramp, stretched to each point's slew. `pointShapes`, one per
+// point (null for a ramp), sets each point's own input in place of `shape`. `windowsOnly` runs each point just past
+// the receiver windows and measures their charges alone, leaving the other figures of its result at zero.
 std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, bool inputRising,
                                       const std::vector<std::pair<double, double>>& points, double maxCapacitance,
                                       double slewLimit, const std::string& folder, const std::string& deckName,
-                                      bool fineInput = false, const InputShape* shape = nullptr);
+                                      bool fineInput = false, const InputShape* shape = nullptr,
+                                      const std::vector<const InputShape*>* pointShapes = nullptr,
+                                      bool windowsOnly = false);
 
 }  // namespace dewl::characterise

@@ -347,6 +347,16 @@ TEST_CASE("a grid deck sets each point's load and input ramp by alter, never by 
         }
     }
 
+    // A deck of mixed inputs gives each point its own, a ramp where its shape is null
+    std::vector<const ch::InputShape*> mixed = {nullptr, &shape};
+    DeckInputs both = readDeck(ch::edgeDeck(bench, arc, true, points, 300e-15, 1.5e-9, false, nullptr, &mixed).text);
+    REQUIRE(both.waves.size() == 2);
+    CHECK(both.circuitWave == both.waves[0]);
+    checkWave(both.waves[0], {0.0, 0.0, 10e-12, 0.0, 10e-12 + points[0].first / 0.6, 1.8});
+    checkWave(both.waves[1], shaped.waves[1]);
+    std::vector<const ch::InputShape*> shortList = {nullptr};
+    CHECK_THROWS_AS(ch::edgeDeck(bench, arc, true, points, 300e-15, 1.5e-9, false, nullptr, &shortList), dewl::Error);
+
     CHECK_THROWS_AS(ch::edgeDeck(bench, arc, true, {}, 300e-15, 1.5e-9), dewl::Error);
 }
 

@@ -374,7 +374,14 @@ void compareWithIntegrator(double slew, double load, bool fineInput, const std::
     bench.header = dewl::kit::readLibertyHeader(dewl::kit::kitLibertyPath(corner));
     bench.vdd = corner.vdd;
     auto points = ch::simulateEdge(bench, bench.cell->arcs.front(), true, {{slew, load}}, 400e-15, 1.5e-9,
-                                   "build-test/" + folder + "/char", "char_receiver", fineInput, shape);
+                                   "build-test/" + folder + "/char", "char_receiver", fineInput, shape, nullptr, true);
+
+    // A run for the windows alone stops early, so check it against the whole run of the same point
+    auto whole = ch::simulateEdge(bench, bench.cell->arcs.front(), true, {{slew, load}}, 400e-15, 1.5e-9,
+                                  "build-test/" + folder + "/whole", "char_receiver", fineInput, shape);
+    CHECK_THAT(points.front().firstCharge, WithinRel(whole.front().firstCharge, 0.002));
+    CHECK_THAT(points.front().secondCharge, WithinRel(whole.front().secondCharge, 0.002));
+    CHECK(points.front().stop < whole.front().stop);
     ch::ReceiverWindows windows = ch::receiverWindows(bench.header, true);
     double first = ch::receiverCapacitance(points.front().firstCharge, true,
                                            (windows.middle - windows.start) * corner.vdd);
