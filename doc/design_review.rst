@@ -515,8 +515,8 @@ the drawn net of row B3, which the same kind of draw had found before.
        second window 3.6 % low. A far end whose split lies below a ramp's (a slow input into a strong driver) is
        held at the ramp's table, because no such shape is characterised.
      - the ``nets`` bench with ``drawn_iso4_a_m1_290`` and five more short wires into four or more loads, for every
-       driver and pin, three of them with open outputs; ``test_receiver.cpp`` (the shaped windows against a second
-       simulation, on 0.5 fF and at an open output); ``test_receiver_shape.cpp`` (interpolation off the grid on
+       driver and pin, three of them with open outputs; ``test_receiver.cpp`` (the shaped windows at an open output
+       against a second simulation, and a run that stops past the windows against the whole run of a heavy point); ``test_receiver_shape.cpp`` (interpolation off the grid on
        both axes, in the last intervals and in the split, held ends, the split of a ramp, an exponential and the
        line against hand values, garbled tables and receiver files)
    * - B4 (D1)

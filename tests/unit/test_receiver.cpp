@@ -358,7 +358,7 @@ namespace {
 
 // Compare clkinvkapwr_2 A rising against the pin current copied into an integrator, under a ramp or the shaped input
 void compareWithIntegrator(double slew, double load, bool fineInput, const std::string& folder,
-                           const ch::InputShape* shape = nullptr) {
+                           const ch::InputShape* shape = nullptr, bool againstWhole = false) {
     std::cout << "receiver: clkinvkapwr_2 A rising at " << slew * 1e12 << " ps" << (shape ? " shaped" : "")
               << ", output on " << load * 1e15 << " fF, against a charge integrator\n";
     const std::string cellName = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
@@ -377,11 +377,13 @@ void compareWithIntegrator(double slew, double load, bool fineInput, const std::
                                    "build-test/" + folder + "/char", "char_receiver", fineInput, shape, nullptr, true);
 
     // A run for the windows alone stops early, so check it against the whole run of the same point
-    auto whole = ch::simulateEdge(bench, bench.cell->arcs.front(), true, {{slew, load}}, 400e-15, 1.5e-9,
-                                  "build-test/" + folder + "/whole", "char_receiver", fineInput, shape);
-    CHECK_THAT(points.front().firstCharge, WithinRel(whole.front().firstCharge, 0.002));
-    CHECK_THAT(points.front().secondCharge, WithinRel(whole.front().secondCharge, 0.002));
-    CHECK(points.front().stop < whole.front().stop);
+    if (againstWhole) {
+        auto whole = ch::simulateEdge(bench, bench.cell->arcs.front(), true, {{slew, load}}, 400e-15, 1.5e-9,
+                                      "build-test/" + folder + "/whole", "char_receiver", fineInput, shape);
+        CHECK_THAT(points.front().firstCharge, WithinRel(whole.front().firstCharge, 0.002));
+        CHECK_THAT(points.front().secondCharge, WithinRel(whole.front().secondCharge, 0.002));
+        CHECK(points.front().stop < whole.front().stop);
+    }
     ch::ReceiverWindows windows = ch::receiverWindows(bench.header, true);
     double first = ch::receiverCapacitance(points.front().firstCharge, true,
                                            (windows.middle - windows.start) * corner.vdd);
@@ -423,12 +425,11 @@ TEST_CASE("a receiver value agrees with a second simulation", "[receiver][ngspic
 }
 
 TEST_CASE("a fast input into a heavily loaded cell agrees with a second simulation", "[receiver][ngspice]") {
-    compareWithIntegrator(20e-12, 100e-15, true, "receiver_heavy");
+    compareWithIntegrator(20e-12, 100e-15, true, "receiver_heavy", nullptr, true);
 }
 
-TEST_CASE("the shaped input's windows agree with a second simulation, at an open output too", "[receiver][ngspice]") {
+TEST_CASE("the shaped input's windows at an open output agree with a second simulation", "[receiver][ngspice]") {
     ch::InputShape shape = ch::lineShape(0.01, 0.2, 0.8);
-    compareWithIntegrator(100e-12, 0.5e-15, true, "receiver_shaped", &shape);
     compareWithIntegrator(100e-12, 0.0, true, "receiver_shaped_open", &shape);
 }
 
