@@ -516,9 +516,10 @@ the drawn net of row B3, which the same kind of draw had found before.
        held at the ramp's table, because no such shape is characterised.
      - the ``nets`` bench with ``drawn_iso4_a_m1_290`` and five more short wires into four or more loads, for every
        driver and pin, three of them with open outputs; ``test_receiver.cpp`` (the shaped windows at an open output
-       against a second simulation, and a run that stops past the windows against the whole run of a heavy point); ``test_receiver_shape.cpp`` (interpolation off the grid on
-       both axes, in the last intervals and in the split, held ends, the split of a ramp, an exponential and the
-       line against hand values, garbled tables and receiver files)
+       against a second simulation, and a run that stops past the windows against the whole run of a heavy point);
+       ``test_receiver_shape.cpp`` (interpolation off the grid on both axes, in the last intervals and in the split,
+       held ends, the split of a ramp, an exponential and the line against hand values, garbled tables and receiver
+       files)
    * - B4 (D1)
      - The driver-model playback played back the first receiver window's source alone, so its budget terms did
        not measure the model dewl times with. On ``iso1_sleep_m3_175`` the driver and line terms read 17.9 % and

@@ -302,16 +302,16 @@ the far-end delay and slew come from its response. The printout gives, for both 
 the driver input to the load pin with its cell and wire parts, the 20-80 % slew at the load pin, t0.9 by equation
 (4) beside the exact line's, and the Elmore delay, with R, C, R_T/R and C_T/C.
 
-Each load pin is a receiver. An input takes its Miller charge while its own output switches, so its charge is
-bunched in the middle of the swing, and it comes later when that output drives a real load. dewl measures, for every
-input pin and edge, the pin's capacitance between the lower slew threshold and the delay threshold
-(``receiver_capacitance1``) and between the delay threshold and the upper slew threshold (``receiver_capacitance2``).
-Each is a table over input slew (``input_net_transition``) and the cell's own output load
-(``total_output_net_capacitance``), taken at an open output and at six grid loads from 0.5 fF to the cell's
-``max_capacitance``, and dewl writes both into its Liberty. A grid point whose time step is coarser than a fiftieth of its input ramp is simulated
-again at that step, because a heavy output load lengthens the grid's step past the windows of a fast input.
-``rise_capacitance`` and ``fall_capacitance`` are unchanged. A receiver table over input slew alone is refused when
-the Liberty is read, and you must characterise again.
+Each load pin is a receiver. An input takes its Miller charge while its own output switches, so its charge is bunched
+in the middle of the swing, and it comes later when that output drives a real load. dewl measures, for every input pin
+and edge, the pin's capacitance between the lower slew threshold and the delay threshold (``receiver_capacitance1``)
+and between the delay threshold and the upper slew threshold (``receiver_capacitance2``). Each is a table over input
+slew (``input_net_transition``) and the cell's own output load (``total_output_net_capacitance``), taken at an open
+output and at six grid loads from 0.5 fF to the cell's ``max_capacitance``, and dewl writes both into its Liberty. A
+grid point whose time step is coarser than a fiftieth of its input ramp is simulated again at that step, because a
+heavy output load lengthens the grid's step past the windows of a fast input. ``rise_capacitance`` and
+``fall_capacitance`` are unchanged. A receiver table over input slew alone is refused when the Liberty is read, and
+you must characterise again.
 
 The far end of a net is not a ramp, and the split of an edge (the share of its 20-80 % time that lies past 50 %)
 tells how it differs: 0.5 for a straight ramp, about 0.56 for a cell's output on a nearly lumped load, and 0.657 for
@@ -342,10 +342,10 @@ table, each window's Ceff against ``max_capacitance`` and the input slew on the 
 of them is an error that names the net and the limit, because tables are never extrapolated.
 
 ``dewl path --cells C1,C2,C3 --wires met1:800um,met2:1500um`` times a chain in which each cell drives its wire into
-the next. Each stage takes the far-end slew and tail ratio of the stage before as its input's, and each stage's
-load pin is read at the next stage's Ceff. The whole chain is timed again until no inner output load moves by more than a relative 1e-3,
-within 20 passes, and then once more with the limits checked. The last load is read at an open output unless you
-give ``--load-output``.
+the next. Each stage takes the far-end slew and tail ratio of the stage before as its input's, and each stage's load
+pin is read at the next stage's Ceff. The whole chain is timed again until no inner output load moves by more than a
+relative 1e-3, within 20 passes, and then once more with the limits checked. The last load is read at an open output
+unless you give ``--load-output``.
 
 Rings
 -----
@@ -369,10 +369,10 @@ the edge at its far end, each wire's R and C, the passes taken, the period and t
 ``--cells`` times a ring of mixed cells, one per stage (``NAME*COUNT`` repeats one), with ``--wire`` for every stage
 or ``--wires`` per stage, and ``--pins`` gives each cell's input in the ring (A by default). A stage's sense comes
 from its driver model: its arc must give a rising output for one input edge and a falling one for the other. A ring
-needs at least three stages and an odd count of inverting ones. ``--tap CELL`` adds one load pin to the far end of
-the last stage, or of the stage ``--tap-stage`` names, and that stage is timed with both pins. The tap cell's own
-output takes ``--load-output``, or an open output, its receiver tables' smallest load, when you give none. Every limit of a net applies to each
-stage, and an error names the stage and its far-end edge.
+needs at least three stages and an odd count of inverting ones. ``--tap CELL`` adds one load pin to the far end of the
+last stage, or of the stage ``--tap-stage`` names, and that stage is timed with both pins. The tap cell's own output
+takes ``--load-output``, or an open output, its receiver tables' smallest load, when you give none. Every limit of a
+net applies to each stage, and an error names the stage and its far-end edge.
 
 Ring figures
 ~~~~~~~~~~~~
