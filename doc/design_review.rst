@@ -546,3 +546,16 @@ the drawn net of row B3, which the same kind of draw had found before.
      - medium
      - None yet. The tail ratio is a figure dewl hands to the next stage, and no row bounds it.
      - ``review:settling_tail`` in ``signoff/pending``; the ``nets`` bench prints the term
+   * - B7
+     - The shaped receiver tables and the open output (B3) took the receiver points from 338 to 910. On two cores
+       they ran 322 s of the characterisation's 1200 s, and with the ``driver_nmos_length`` fault characterising
+       isobufsrc_4 again, ``.ci/run`` took 64 min 16 s on two cores of commit f3bf670, past CI's 60 min.
+     - high
+     - Each pin and edge runs its ramp and shaped receiver points in one ngspice process, so the models load once,
+       and each receiver point stops 20 steps past its second window, because a heavy output settled long after it
+       at the input's fine step. The three sample cells gave a Liberty, driver model files and cell model files
+       byte-identical to the earlier run's but for the Liberty's first comment, and the receiver step fell from
+       140.7 s to 41.8 s on six cores.
+     - ``test_receiver.cpp`` (a run that stops past the windows against the whole run of a heavy point);
+       ``test_char_grid.cpp`` (a deck of mixed inputs); the two-core ``.ci/run`` of 4337637, 50 min 5 s (guide,
+       Results)

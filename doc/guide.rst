@@ -706,13 +706,11 @@ CI if one does.
 Results
 -------
 
-The figures below come from one ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 0a320a1, with an empty
-HOME, pinned to two cores of an 8-core machine that ran a second CI job of the same commit on its other six cores
-(whose two benchmarks were pinned to core 0 while this run characterised); the spec figures are those that
-``signoff run signoff/dewl.toml`` took from the benches, and the six-core run gave the same figures. It ended with
-``SIGNOFF OPEN`` after 50 min 55 s, against CI's 60 min: every check passed but the two ``rt_kohm_as_ohm`` fault
-entries, which are caught in slew but not in delay or period and stand in ``signoff/pending`` (design review F10 and
-G1).
+The figures below come from one ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 4337637, with an empty
+HOME, pinned to two cores of an 8-core machine that was otherwise idle; the spec figures are those that ``signoff run
+signoff/dewl.toml`` took from the benches. It ended with ``SIGNOFF OPEN`` after 50 min 5 s, against CI's 60 min:
+every check passed but the ``rt_kohm_as_ohm_ring`` fault entry, which stands in ``signoff/pending`` (design review
+F10 and G1).
 
 .. list-table::
    :header-rows: 1
@@ -720,7 +718,7 @@ G1).
    * - figure
      - value
      - limit
-   * - median of the 2822 entries of signoff's ``reference`` comparison with the kit's own tt tables
+   * - median of signoff's ``reference`` comparison with the kit's own tt tables
      - 5.80 %
      - 10 %
    * - ``poles.worst_error_pct``
@@ -739,19 +737,22 @@ G1).
      - 0.00013
      - 0.01
    * - ``nets.delay_error_ratio``
-     - 0.210
+     - 0.374
      - 1
    * - ``nets.slew_error_ratio``
-     - 0.508
+     - 0.549
      - 1
    * - ``paths.delay_error_pct``
-     - 0.759 %
+     - 0.767 %
      - 10 %
+   * - ``paths.stage_delay_error_ratio``
+     - 0.440
+     - 1
    * - ``paths.slew_error_ratio``
-     - 0.590
+     - 0.587
      - 1
    * - ``ring.period_error_pct``
-     - 2.80 %
+     - 2.81 %
      - 10 %
    * - ``sta.spef_delay_error_pct``
      - 4.63 %
@@ -766,11 +767,11 @@ G1).
      - 0 %
      - 0.1 %
    * - ``dewl net`` on your example against one ngspice run (``bench/net_time.sh``, medians of five pairs)
-     - 0.034 s against 10.5 s, a ratio of 314
+     - 0.0325 s against 9.49 s, a ratio of 292
      - none
    * - ``dewl ring`` on your ring against one transistor-level run of the whole ring (``bench/ring_time.sh``, one
        pair)
-     - 0.29 s against 81.6 s, a ratio of 280
+     - 0.456 s against 91.5 s, a ratio of 201; 7855.04 ps against 7918.72 ps
      - none
 
 .. list-table:: Step times of the same run on two cores
@@ -779,23 +780,26 @@ G1).
    * - step
      - time
    * - packages and build
-     - 359 s
-   * - extraction and characterisation of the three cells, shaped inputs and driver fit
-     - 1085 s
-   * - unit tests (232 ctest cases)
-     - 36 s
+     - 377 s
+   * - extraction and characterisation of the three cells, shaped inputs, receivers and driver fit
+     - 960 s
+   * - unit tests (245 ctest cases)
+     - 55 s
    * - Yosys mapping, both benchmarks and pending list
-     - 135 s
-   * - ``signoff run`` whole (its checks partly at once: the spec benches 380 s, the ``arcs`` check 303 s and the
-       five planted faults 1054 s, the ``driver_nmos_length`` build rebuilding dewl in 28 s and characterising
-       isobufsrc_4 alone in 503 s)
-     - 1435 s
+     - 142 s
+   * - ``signoff run`` whole (its checks partly at once: the spec benches 531 s, the ``arcs`` check 532 s and the
+       five planted faults 932 s, the ``driver_nmos_length`` build rebuilding dewl in 47 s and characterising
+       isobufsrc_4 alone in 479 s)
+     - 1465 s
 
 The planted faults ``eq1_cos_sin`` (``spec:line_delay_error``, 100 %), ``ladder_pi_to_l``
-(``spec:ladder_delay_error``, 82.7 %) and ``driver_nmos_length`` (``spec:net_delay_error``, 6.83 of the bound) were
-caught. Neither R_T entry was caught by its row: under ``rt_kohm_as_ohm`` the held-out nets read a delay ratio of
-0.796 and a slew ratio of 5.69, and under ``rt_kohm_as_ohm_ring`` the rings read a worst period error of 2.67 %, a
-worst stage delay error of 10.7 % and a stage slew ratio of 5.13.
+(``spec:ladder_delay_error``, 82.7 %), ``rt_kohm_as_ohm`` (``spec:path_stage_delay_error``, 1.48 of the bound) and
+``driver_nmos_length`` (``spec:net_delay_error``, 6.83 of the bound) were caught. ``rt_kohm_as_ohm_ring`` was not:
+the rings' periods stay within their bound under the misread R_T.
+
+A two-core run of commit f3bf670, the same model before each receiver point stopped past its windows and before the
+ramp's and the shaped input's receiver points shared one ngspice process, took 64 min 16 s while other runs used the
+machine's other six cores: its receiver step took 322 s of the characterisation's 1200 s (design review B7).
 
 Cost of characterisation and of one net
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
