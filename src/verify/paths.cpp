@@ -96,18 +96,37 @@ double pathErrorPct(double predicted, double reference) {
     return 100.0 * std::fabs(predicted - reference) / std::fabs(reference);
 }
 
-double worstStageSlewRatio(const std::vector<PathComparison>& rows, std::string* where) {
+namespace {
+
+// Worst error ratio of one stage figure over every stage of the rows, after checking that each row holds as many
+// predicted as simulated values of it
+double worstStage(const std::vector<PathComparison>& rows, std::string* where, const std::string& quantity,
+                  const std::function<const std::vector<double>&(const PathComparison&, bool)>& values,
+                  const std::function<double(const std::vector<double>&, size_t)>& stageValue) {
     Worst worst;
     for (const PathComparison& row : rows) {
-        if (row.predictedSlew.size() != row.referenceSlew.size() || row.referenceSlew.empty())
-            throw Error("paths: " + row.path + " has " + std::to_string(row.predictedSlew.size()) +
-                        " predicted and " + std::to_string(row.referenceSlew.size()) + " simulated stage slews");
-        for (size_t k = 0; k < row.referenceSlew.size(); ++k)
-            worst.consider(errorRatio(row.predictedSlew[k], row.referenceSlew[k]),
+        const std::vector<double>& predicted = values(row, true);
+        const std::vector<double>& reference = values(row, false);
+        if (predicted.size() != reference.size() || reference.empty())
+            throw Error("paths: " + row.path + " has " + std::to_string(predicted.size()) + " predicted and " +
+                        std::to_string(reference.size()) + " simulated stage " + quantity);
+        for (size_t k = 0; k < reference.size(); ++k)
+            worst.consider(errorRatio(stageValue(predicted, k), stageValue(reference, k)),
                            row.path + " " + edgeName(row.inputRising) + " stage " + std::to_string(k + 1));
     }
     if (where) *where = worst.what();
     return worst.value();
+}
+
+}  // namespace
+
+double worstStageSlewRatio(const std::vector<PathComparison>& rows, std::string* where) {
+    return worstStage(
+        rows, where, "slews",
+        [](const PathComparison& row, bool predicted) -> const std::vector<double>& {
+            return predicted ? row.predictedSlew : row.referenceSlew;
+        },
+        [](const std::vector<double>& slews, size_t k) { return slews.at(k); });
 }
 
 double stageDelay(const std::vector<double>& arrival, size_t k) {
@@ -116,17 +135,12 @@ double stageDelay(const std::vector<double>& arrival, size_t k) {
 }
 
 double worstStageDelayRatio(const std::vector<PathComparison>& rows, std::string* where) {
-    Worst worst;
-    for (const PathComparison& row : rows) {
-        if (row.predictedArrival.size() != row.referenceArrival.size() || row.referenceArrival.empty())
-            throw Error("paths: " + row.path + " has " + std::to_string(row.predictedArrival.size()) +
-                        " predicted and " + std::to_string(row.referenceArrival.size()) + " simulated stage arrivals");
-        for (size_t k = 0; k < row.referenceArrival.size(); ++k)
-            worst.consider(errorRatio(stageDelay(row.predictedArrival, k), stageDelay(row.referenceArrival, k)),
-                           row.path + " " + edgeName(row.inputRising) + " stage " + std::to_string(k + 1));
-    }
-    if (where) *where = worst.what();
-    return worst.value();
+    return worstStage(
+        rows, where, "arrivals",
+        [](const PathComparison& row, bool predicted) -> const std::vector<double>& {
+            return predicted ? row.predictedArrival : row.referenceArrival;
+        },
+        stageDelay);
 }
 
 void printPathsReport(const std::string& corner, const std::vector<PathComparison>& rows, std::ostream& out) {

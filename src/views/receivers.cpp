@@ -89,10 +89,6 @@ std::string receiverText(const ReceiverShapes& shapes) {
     return root.dump(1) + "\n";
 }
 
-void writeReceiverShapes(const std::string& path, const ReceiverShapes& shapes) {
-    writeFileAtomic(path, receiverText(shapes));
-}
-
 ReceiverShapes readReceiverShapes(const std::string& path) {
     std::string text = readFile(path);
     ReceiverShapes shapes;

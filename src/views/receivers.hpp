@@ -23,9 +23,6 @@ std::string receiverFilePath(const std::string& folder, const std::string& cell)
 // The text of a receiver file, each table holding its shaped part alone
 std::string receiverText(const ReceiverShapes& shapes);
 
-// Write atomically
-void writeReceiverShapes(const std::string& path, const ReceiverShapes& shapes);
-
 // A missing, garbled or inconsistent file is an error naming it
 ReceiverShapes readReceiverShapes(const std::string& path);
 
