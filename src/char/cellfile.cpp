@@ -14,7 +14,7 @@ namespace {
 using nlohmann::json;
 
 const char* formatName = "dewl cell model";
-const int formatVersion = 2;
+const int formatVersion = 3;
 
 std::string edgeName(bool rising) { return rising ? "rise" : "fall"; }
 
@@ -148,6 +148,13 @@ std::string cellJson(const CellRecord& record) {
             edges.back()["shaped_loads"] = edge.shapedLoads;
             edges.back()["shaped_crossings"] = edge.shapedCrossings;
         }
+        if (edge.startShare > 0.0) {
+            edges.back()["start_share"] = edge.startShare;
+            edges.back()["start_slews"] = edge.startSlews;
+            edges.back()["start_loads"] = edge.startLoads;
+            edges.back()["start_releases"] = edge.startReleases;
+            edges.back()["persistence"] = edge.persistence;
+        }
     }
     root["edges"] = edges;
 
@@ -253,6 +260,20 @@ CellRecord parseCellJson(const std::string& text, const std::string& what) {
                 for (const json& grid : shaped)
                     edge.shapedCrossings.push_back(crossingGrid(grid, name + " shaped_crossings",
                                                                 edge.shapedSlews.size(), edge.shapedLoads.size()));
+            }
+            if (entry.contains("start_share") != entry.contains("persistence"))
+                read.fail(name + " start_share and persistence come together");
+            if (entry.contains("start_share")) {
+                edge.startShare = read.number(entry.at("start_share"), name + " start_share");
+                if (!(edge.startShare > 0.0 && edge.startShare < 0.5))
+                    read.fail(name + " start_share must lie between 0 and 0.5");
+                edge.startSlews = read.axis(entry.at("start_slews"), name + " start_slews");
+                edge.startLoads = read.axis(entry.at("start_loads"), name + " start_loads");
+                edge.startReleases = read.list(entry.at("start_releases"), name + " start_releases");
+                if (edge.startReleases.size() != edge.startSlews.size())
+                    read.fail(name + " start_releases must hold one time per start slew");
+                edge.persistence = crossingGrid(entry.at("persistence"), name + " persistence", edge.startSlews.size(),
+                                                edge.startLoads.size());
             }
             model.edges.push_back(edge);
         }

@@ -413,6 +413,123 @@ std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, b
     return results;
 }
 
+EdgeDeck heldDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
+                  const std::vector<std::pair<double, double>>& points, double maxCapacitance, double slewLimit,
+                  const HeldStart& held) {
+    if (points.empty()) throw Error(bench.cell->name + ": a held-start deck needs one or more points");
+    if (held.times.size() != points.size())
+        throw Error(bench.cell->name + ": a held-start deck needs one list of sample times per point");
+    if (!(held.share > 0.0 && held.share < 0.5))
+        throw Error(bench.cell->name + ": a held start must lie between 0 and half the swing short of the rail");
+    const kit::Cell& cell = *bench.cell;
+    std::map<std::string, int> state = arc.sideState;
+    state[arc.relatedPin] = inputRising ? 1 : 0;
+    bool outputRising = kit::evaluate(cell, state) != 0;
+    double vdd = bench.vdd;
+    double share = rampShare(bench.header, inputRising);
+
+    // Start each input ramp at its first slew threshold, where the cell begins to switch, so that the output is
+    // released there
+    ReceiverWindows windows = receiverWindows(bench.header, inputRising);
+    auto heldWave = [&](double slew) {
+        double ramp = slew / share;
+        double from = inputRising ? windows.start : 1.0 - windows.start;
+        double to = inputRising ? 1.0 : 0.0;
+        return std::vector<double>{0.0, from * vdd, ramp * (1.0 - windows.start), to * vdd};
+    };
+
+    // Drive the switching input, hold the side inputs, and start the output short of the rail it leaves
+    std::ostringstream sources;
+    std::vector<double> firstWave = heldWave(points.front().first);
+    sources << "Vswitch " << node(arc.relatedPin) << " 0 PWL(";
+    for (size_t k = 0; k < firstWave.size(); k += 2)
+        sources << (k > 0 ? " " : "") << spice::exact(firstWave[k]) << " " << spice::exact(firstWave[k + 1]);
+    sources << ")\n";
+    for (const auto& pin : cell.inputs) {
+        if (pin == arc.relatedPin) continue;
+        auto side = arc.sideState.find(pin);
+        if (side == arc.sideState.end()) throw Error(cell.name + ": arc " + arc.relatedPin + " has no side state for " + pin);
+        sources << "Vside_" << node(pin) << " " << node(pin) << " 0 " << (side->second ? "{vdd}" : "0") << "\n";
+    }
+    double start = outputRising ? held.share : 1.0 - held.share;
+    sources << ".ic v(" << node(cell.output) << ")=" << spice::exact(start * vdd) << "\n";
+
+    // Sample each point's output at its own times
+    EdgeDeck deck;
+    double inputThreshold = (inputRising ? bench.header.inputRise : bench.header.inputFall) / 100.0 * vdd;
+    std::ostringstream commands;
+    for (size_t k = 0; k < points.size(); ++k) {
+        double slew = points[k].first;
+        double load = points[k].second;
+        Window window = pointWindow(slew, load, maxCapacitance, slewLimit, share);
+        for (double t : held.times[k])
+            if (!std::isfinite(t) || !(t < window.stop))
+                throw Error(cell.name + ": a held-start sample time lies past its point's run");
+        deck.stops.push_back(window.stop);
+        commands << "echo \"POINT " << k << " 0\"\n"
+                 << "alter cload = " << spice::exact(load) << "\n"
+                 << "alter @vswitch[pwl] = [";
+        for (double value : heldWave(slew)) commands << " " << spice::exact(value);
+        commands << " ]\n"
+                 << "tran " << spice::number(window.maxStep) << " " << spice::number(window.stop) << " 0 "
+                 << spice::number(window.maxStep) << "\n"
+                 << "meas tran tin when v(" << node(arc.relatedPin) << ")=" << spice::number(inputThreshold) << " "
+                 << (inputRising ? "rise" : "fall") << "=1\n";
+        for (size_t l = 0; l < held.times[k].size(); ++l)
+            if (held.times[k][l] > 0.0)
+                commands << "meas tran s" << l << " find v(" << node(cell.output) << ") at="
+                         << spice::exact(held.times[k][l]) << "\n";
+    }
+
+    std::map<std::string, std::string> fields = {
+        {"cell", cell.name},
+        {"related", arc.relatedPin},
+        {"edge", edgeWord(inputRising)},
+        {"pin", arc.pin},
+        {"header", bench.modelLines.empty() ? kit::modelHeader(*bench.corner) : bench.modelLines},
+        {"subckt", bench.subcircuit.text},
+        {"load", spice::exact(points.front().second)},
+        {"sources", sources.str()},
+        {"connections", connections(cell, bench.subcircuit)},
+        {"output", node(cell.output)},
+        {"points", commands.str()},
+    };
+    deck.text = spice::fillTemplate(spice::loadTemplate("char_arc"), fields, "char_arc");
+    return deck;
+}
+
+std::vector<HeldResult> simulateHeld(const Bench& bench, const kit::Arc& arc, bool inputRising,
+                                     const std::vector<std::pair<double, double>>& points, double maxCapacitance,
+                                     double slewLimit, const HeldStart& held, const std::string& folder,
+                                     const std::string& deckName) {
+    EdgeDeck deck = heldDeck(bench, arc, inputRising, points, maxCapacitance, slewLimit, held);
+    spice::RunOutput output = spice::run(folder, deckName, deck.text);
+    std::map<std::string, int> state = arc.sideState;
+    state[arc.relatedPin] = inputRising ? 1 : 0;
+    bool outputRising = kit::evaluate(*bench.cell, state) != 0;
+
+    // Read every point back as shares of the swing
+    auto blocks = pointRecords(output.log, "POINT");
+    std::vector<HeldResult> results;
+    for (size_t k = 0; k < points.size(); ++k) {
+        auto found = blocks.find({static_cast<int>(k), 0});
+        if (found == blocks.end()) throw Error(output.deckPath + ": point " + std::to_string(k) + " has no results");
+        HeldResult point;
+        point.inputTime = need(found->second, "tin", output.deckPath);
+        // Take a sample before the release as the held start itself
+        for (size_t l = 0; l < held.times[k].size(); ++l) {
+            if (!(held.times[k][l] > 0.0)) {
+                point.values.push_back(held.share);
+                continue;
+            }
+            double volts = need(found->second, "s" + std::to_string(l), output.deckPath);
+            point.values.push_back(outputRising ? volts / bench.vdd : 1.0 - volts / bench.vdd);
+        }
+        results.push_back(point);
+    }
+    return results;
+}
+
 namespace {
 
 // Results of one arc and input edge, keyed by (slew, load)
@@ -427,6 +544,10 @@ struct EdgeRun {
     std::vector<double> shapedSlews;
     std::vector<double> shapedLoads;
     InputShape shape;
+    std::map<std::pair<double, double>, HeldResult> heldPoints;  // from a start short of the rail
+    std::vector<double> startSlews;
+    std::vector<double> startLoads;
+    double startShare = 0.0;
     std::string label;
     std::set<std::string> cleared;   // intervals that a simulated midpoint showed to be inside the bound
 };
@@ -767,6 +888,30 @@ EdgeTables tablesOf(const CellRun& cell, const EdgeRun& edge, double vdd) {
                     tables.shapedCrossings[0][i][j].push_back(p.crossings[levelIndex(levels, level)] - p.inputTime);
             }
     }
+
+    // Keep the share of the start's deficit left at each rail crossing
+    if (!edge.heldPoints.empty()) {
+        tables.startShare = edge.startShare;
+        tables.startSlews = edge.startSlews;
+        tables.startLoads = edge.startLoads;
+        tables.persistence.assign(edge.startSlews.size(), std::vector<std::vector<double>>(edge.startLoads.size()));
+        for (size_t i = 0; i < edge.startSlews.size(); ++i) {
+            for (size_t j = 0; j < edge.startLoads.size(); ++j) {
+                const PointResult& rail = edge.points.at({edge.startSlews[i], edge.startLoads[j]});
+                const HeldResult& held = edge.heldPoints.at({edge.startSlews[i], edge.startLoads[j]});
+                double share = rampShare(cell.bench.header, edge.inputRising);
+                double lead = startTime + edge.startSlews[i] / share *
+                                              receiverWindows(cell.bench.header, edge.inputRising).start;
+                if (std::fabs(held.inputTime + lead - rail.inputTime) > 1e-13)
+                    throw Error(edge.label + ": the held start's input crosses its threshold " +
+                                spice::number(held.inputTime + lead - rail.inputTime) + " s away from the rail run's");
+                if (j == 0) tables.startReleases.push_back(-held.inputTime);
+                const std::vector<double>& kept = waveformLevels();
+                for (size_t l = 0; l < kept.size(); ++l)
+                    tables.persistence[i][j].push_back((held.values[l] - kept[l]) / edge.startShare);
+            }
+        }
+    }
     return tables;
 }
 
@@ -930,6 +1075,53 @@ Result characteriseCells(const Options& options, Progress& progress) {
                     progress.unwatch(log);
                     progress.add(points.size());
                     for (size_t k = 0; k < points.size(); ++k) edge.shapedPoints[points[k]] = results[k];
+                });
+            }
+        spice::runAll(jobs, options.jobs);
+        progress.end();
+    }
+
+    // Simulate a start short of the rail on every other point of the final grid, for ring stages whose far end has
+    // not settled, sampling the output where the same point's rail waveform crosses each kept level
+    size_t heldPoints = 0;
+    if (options.startShare > 0.0) {
+        jobs.clear();
+        for (auto& cell : cells)
+            for (auto& edge : cell.edges) {
+                edge.startSlews = everyOther(edge.slews);
+                edge.startLoads = everyOther(edge.loads);
+                edge.startShare = options.startShare;
+                heldPoints += edge.startSlews.size() * edge.startLoads.size();
+            }
+        progress.begin("char: held starts", heldPoints, "points");
+        for (auto& cell : cells)
+            for (auto& edge : cell.edges) {
+                jobs.push_back([&cell, &edge, &progress, &options]() {
+                    std::vector<std::pair<double, double>> points;
+                    HeldStart held;
+                    held.share = options.startShare;
+                    auto levels = measuredLevels(cell.bench.header, edge.outputRising);
+                    for (double slew : edge.startSlews)
+                        for (double load : edge.startLoads) {
+                            points.push_back({slew, load});
+                            // Shift the rail run's crossings by the time its input takes to its first slew
+                            // threshold, where the held run's input starts
+                            const PointResult& rail = edge.points.at({slew, load});
+                            double share = rampShare(cell.bench.header, edge.inputRising);
+                            double lead = startTime +
+                                          slew / share * receiverWindows(cell.bench.header, edge.inputRising).start;
+                            held.times.emplace_back();
+                            for (double level : waveformLevels())
+                                held.times.back().push_back(rail.crossings[levelIndex(levels, level)] - lead);
+                        }
+                    std::string folder = cell.folder + "/" + edge.label;
+                    std::string log = watchDeck(progress, folder, "char_held", "POINT", true);
+                    auto results = simulateHeld(cell.bench, *edge.arc, edge.inputRising, points,
+                                                cell.model.maxCapacitance, cell.model.maxTransition, held, folder,
+                                                "char_held");
+                    progress.unwatch(log);
+                    progress.add(points.size());
+                    for (size_t k = 0; k < points.size(); ++k) edge.heldPoints[points[k]] = results[k];
                 });
             }
         spice::runAll(jobs, options.jobs);
@@ -1147,7 +1339,7 @@ Result characteriseCells(const Options& options, Progress& progress) {
             if (!cell.model.pins.count(pin)) throw Error(cell.model.name + ": input " + pin + " is related to no arc");
         result.library.cells.push_back(cell.model);
     }
-    result.points = limitPoints + gridPoints + refinePoints + receiverPoints;
+    result.points = limitPoints + gridPoints + refinePoints + shapedPoints + heldPoints + receiverPoints;
     progress.say("char: " + std::to_string(result.points) + " points in all, " + fixed(seconds(started), 1) + " s");
     return result;
 }

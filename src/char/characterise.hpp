@@ -42,6 +42,10 @@ struct Options {
     std::vector<double> receiverSlews = {2.2e-9, 3.3e-9, 5e-9};
     double shapeRamp = 0.01;   // line time constants of the ramp behind the shaped input; 0 simulates no shapes
 
+    // Share of the swing short of the rail from which the output starts at the held-start points, for ring stages
+    // whose far end has not settled; 0 simulates none
+    double startShare = 0.1;
+
     // Grid loads on the cell's own output at which receiver capacitance is taken, from the smallest to
     // max_capacitance
     size_t receiverLoadCount = 6;
@@ -168,6 +172,29 @@ EdgeDeck edgeDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
 // a shape, the input takes it in place of the straight ramp, stretched to each point's slew. `pointShapes`, one per
 // point (null for a ramp), sets each point's own input in place of `shape`. `windowsOnly` runs each point just past
 // the receiver windows and measures their charges alone, leaving the other figures of its result at zero.
+// A start short of the rail: the output is held `share` of the swing short of the rail it leaves until time zero,
+// when the input ramp passes its first slew threshold, then released, and each point samples the output at its own
+// times
+struct HeldStart {
+    double share = 0.0;
+    std::vector<std::vector<double>> times;   // [point][sample], s
+};
+
+// One held-start point: the input's threshold crossing (s, absolute) and the output at each sample time, as a share
+// of the swing from the rail it leaves
+struct HeldResult {
+    double inputTime = 0.0;
+    std::vector<double> values;
+};
+
+EdgeDeck heldDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
+                  const std::vector<std::pair<double, double>>& points, double maxCapacitance, double slewLimit,
+                  const HeldStart& held);
+std::vector<HeldResult> simulateHeld(const Bench& bench, const kit::Arc& arc, bool inputRising,
+                                     const std::vector<std::pair<double, double>>& points, double maxCapacitance,
+                                     double slewLimit, const HeldStart& held, const std::string& folder,
+                                     const std::string& deckName);
+
 std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, bool inputRising,
                                       const std::vector<std::pair<double, double>>& points, double maxCapacitance,
                                       double slewLimit, const std::string& folder, const std::string& deckName,

@@ -147,6 +147,19 @@ views::DriverFile readLumpedWaveforms(const std::string& path) {
                         arc.shapedWaveforms.push_back(
                             grid(times, "shaped_times_ns", arc.shapedSlews.size(), arc.shapedLoads.size()));
                 }
+                if (entry.contains("start_share") != entry.contains("persistence"))
+                    throw Error(what + ": start_share and persistence come together");
+                if (entry.contains("start_share")) {
+                    arc.startShare = entry.at("start_share").get<double>();
+                    for (double slew : entry.at("start_slews_ns").get<std::vector<double>>())
+                        arc.startSlews.push_back(slew * 1e-9);
+                    for (double load : entry.at("start_loads_pf").get<std::vector<double>>())
+                        arc.startLoads.push_back(load * 1e-12);
+                    for (double release : entry.at("start_releases_ns").get<std::vector<double>>())
+                        arc.startReleases.push_back(release * 1e-9);
+                    arc.persistence =
+                        entry.at("persistence").get<std::vector<std::vector<std::vector<double>>>>();
+                }
                 if (arc.slews.empty() || arc.loads.empty()) throw Error(what + ": empty slew or load axis");
                 file.entries.push_back({arc, {}});
             }
@@ -264,6 +277,11 @@ model::DriverTable singleSlew(const model::DriverTable& arc, size_t slewIndex) {
     single.shapedSlews.clear();
     single.shapedLoads.clear();
     single.shapedWaveforms.clear();
+    single.startShare = 0.0;
+    single.startSlews.clear();
+    single.startLoads.clear();
+    single.startReleases.clear();
+    single.persistence.clear();
     return single;
 }
 

@@ -65,6 +65,13 @@ std::string lumpedJson(const LibraryModel& library) {
                 arc["shaped_loads_pf"] = scaled(edge.shapedLoads, 1e-12);
                 arc["shaped_times_ns"] = shaped;
             }
+            if (edge.startShare > 0.0) {
+                arc["start_share"] = edge.startShare;
+                arc["start_slews_ns"] = scaled(edge.startSlews, 1e-9);
+                arc["start_loads_pf"] = scaled(edge.startLoads, 1e-12);
+                arc["start_releases_ns"] = scaled(edge.startReleases, 1e-9);
+                arc["persistence"] = edge.persistence;
+            }
             arc["delay_ns"] = grid(edge.delay, 1e-9);
             arc["transition_ns"] = grid(edge.transition, 1e-9);
             entry["arcs"].push_back(arc);

@@ -127,22 +127,24 @@ void runRing(const RingOptions& options) {
                   << "'s far end, its output " << outputText(tapped.loads.back().output, options) << "\n";
     }
     char line[256];
-    std::snprintf(line, sizeof line, "\n%-6s %-44s %-14s %10s %10s %10s %10s\n", "stage", "cell", "wire", "rise",
-                  "rise slew", "fall", "fall slew");
+    std::snprintf(line, sizeof line, "\n%-6s %-44s %-14s %10s %10s %10s %10s %10s %10s\n", "stage", "cell", "wire",
+                  "rise", "rise slew", "rise start", "fall", "fall slew", "fall start");
     std::cout << line;
     for (size_t k = 0; k < count; ++k) {
         const timing::RingStage& stage = ring.stages[k];
         const timing::EdgeResult& rise = result.farEnd(k, true).edge;
         const timing::EdgeResult& fall = result.farEnd(k, false).edge;
         std::string wire = stage.layer + ":" + number(stage.lengthUm, 0) + "um";
-        std::snprintf(line, sizeof line, "%-6zu %-44s %-14s %10s %10s %10s %10s\n", k + 1,
+        std::snprintf(line, sizeof line, "%-6zu %-44s %-14s %10s %10s %10s %10s %10s %10s\n", k + 1,
                       (stage.cell + " " + stage.pin).c_str(), wire.c_str(), number(rise.delay * 1e12, 2).c_str(),
-                      number(rise.slew * 1e12, 2).c_str(), number(fall.delay * 1e12, 2).c_str(),
-                      number(fall.slew * 1e12, 2).c_str());
+                      number(rise.slew * 1e12, 2).c_str(), number(rise.startFar * 100.0, 2).c_str(),
+                      number(fall.delay * 1e12, 2).c_str(), number(fall.slew * 1e12, 2).c_str(),
+                      number(fall.startFar * 100.0, 2).c_str());
         std::cout << line;
     }
     std::cout << "(delay and slew in ps, by the far end's edge: a stage's delay runs from its cell's input 50 % to the "
-                 "next cell's input 50 %)\n\n";
+                 "next cell's input 50 %, and its start is how far its far end stands from the rail it leaves, in % of "
+                 "the swing, when its cell's input begins the edge)\n\n";
 
     // Print each wire once as dewl reads it from the technology LEF
     std::vector<std::string> printed;

@@ -31,6 +31,15 @@ struct EdgeTables {
     std::vector<double> shapedSlews;   // every other slew and load of the table, ends kept
     std::vector<double> shapedLoads;
     std::vector<std::vector<std::vector<std::vector<double>>>> shapedCrossings;  // [shape][slew][load][level]
+
+    // Starts short of the rail: the output released `startShare` of the swing short of the rail it leaves, at each
+    // slew's release time (s, from the input's threshold crossing, negative), and the share of that deficit left
+    // where the rail waveform of the same point crosses each level. Empty when no held starts were simulated.
+    double startShare = 0.0;
+    std::vector<double> startSlews;    // every other slew and load of the table, ends kept
+    std::vector<double> startLoads;
+    std::vector<double> startReleases;
+    std::vector<std::vector<std::vector<double>>> persistence;  // [slew][load][level]
 };
 
 struct LeakageState {

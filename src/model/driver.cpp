@@ -159,14 +159,14 @@ void checkTable(const DriverTable& table, const std::string& what) {
     }
     if (table.shapes.size() != table.shapedWaveforms.size())
         throw Error(what + ": one grid of shaped-input waveforms per input shape is needed");
+    auto spans = [](const std::vector<double>& axis, const std::vector<double>& full) {
+        if (axis.size() < 2 || full.empty()) return false;
+        for (size_t k = 1; k < axis.size(); ++k)
+            if (!(axis[k] > axis[k - 1])) return false;
+        double slack = 1e-9 * full.back();
+        return std::fabs(axis.front() - full.front()) <= slack && std::fabs(axis.back() - full.back()) <= slack;
+    };
     if (!table.shapes.empty()) {
-        auto spans = [](const std::vector<double>& axis, const std::vector<double>& full) {
-            if (axis.size() < 2 || full.empty()) return false;
-            for (size_t k = 1; k < axis.size(); ++k)
-                if (!(axis[k] > axis[k - 1])) return false;
-            double slack = 1e-9 * full.back();
-            return std::fabs(axis.front() - full.front()) <= slack && std::fabs(axis.back() - full.back()) <= slack;
-        };
         if (!spans(table.shapedSlews, table.slews) || !spans(table.shapedLoads, table.loads))
             throw Error(what + ": the shaped grid's axes must ascend and span the table's slews and loads");
     }
@@ -187,6 +187,33 @@ void checkTable(const DriverTable& table, const std::string& what) {
                         throw Error(what + ": shaped-input crossing times do not rise with the levels");
             }
         }
+    }
+    if (table.startShare != 0.0) {
+        if (!(table.startShare > 0.0 && table.startShare < 0.5))
+            throw Error(what + ": a start short of the rail must lie between 0 and half the swing");
+        if (!spans(table.startSlews, table.slews) || !spans(table.startLoads, table.loads))
+            throw Error(what + ": the start grid's axes must ascend and span the table's slews and loads");
+        if (table.startReleases.size() != table.startSlews.size())
+            throw Error(what + ": the start grid needs one release time per slew");
+        for (double release : table.startReleases)
+            if (!(release < 0.0) || !std::isfinite(release))
+                throw Error(what + ": a start's release must come before the input's 50 % crossing");
+        if (table.persistence.size() != table.startSlews.size())
+            throw Error(what + ": the start grid does not match its slew axis");
+        for (const auto& row : table.persistence) {
+            if (row.size() != table.startLoads.size()) throw Error(what + ": the start grid does not match its load axis");
+            for (const std::vector<double>& point : row) {
+                if (point.size() != waveformLevels().size())
+                    throw Error(what + ": a start needs the deficit left at every kept level");
+                // What is left can never move the output by more than the whole swing
+                for (double value : point)
+                    if (!std::isfinite(value) || std::fabs(value * table.startShare) > 1.0)
+                        throw Error(what + ": a start's deficit left moves the output by more than the swing");
+            }
+        }
+    } else if (!table.startSlews.empty() || !table.startLoads.empty() || !table.persistence.empty() ||
+               !table.startReleases.empty()) {
+        throw Error(what + ": a start grid is given without its share of the swing");
     }
     if (table.sources.size() != table.slews.size()) throw Error(what + ": source grid does not match the slew axis");
     for (const auto& row : table.sources) {

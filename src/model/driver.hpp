@@ -51,6 +51,15 @@ struct DriverTable {
     std::vector<double> shapedSlews;            // s, axes of the shaped grids, spanning slews and loads
     std::vector<double> shapedLoads;            // F
     std::vector<std::vector<std::vector<Waveform>>> shapedWaveforms;  // [shape][shaped slew][shaped load]
+
+    // Starts short of the rail: the lumped output released `startShare` of the swing short of the rail it leaves, at
+    // each start slew's release time (s from the input's 50 % crossing, negative), and the share of that deficit
+    // left where the rail waveform of the same point crosses each kept level. No start table when startShare is 0.
+    double startShare = 0.0;
+    std::vector<double> startSlews;             // s, spanning slews
+    std::vector<double> startLoads;             // F, spanning loads
+    std::vector<double> startReleases;          // s, one per start slew
+    std::vector<std::vector<std::vector<double>>> persistence;  // [start slew][start load][level]
 };
 
 // Level of the input edge's tail, as a share of the swing

@@ -25,18 +25,6 @@ Source normalise(const Source& source, double timeUnit) {
     return result;
 }
 
-// A line solved for R_T and C_T, shared with the calls just before on this thread, because a net's iterations solve
-// the same line more than once
-std::shared_ptr<const line::Line> solvedLine(double rt, double ct) {
-    thread_local std::vector<std::shared_ptr<const line::Line>> recent;
-    for (const auto& line : recent)
-        if (line->rt() == rt && line->ct() == ct) return line;
-    auto line = std::make_shared<const line::Line>(rt, ct);
-    if (recent.size() >= 8) recent.erase(recent.begin());
-    recent.push_back(line);
-    return line;
-}
-
 // First crossing of each rising level by a line response, on the normalised time scale
 std::vector<double> lineCrossings(const line::Line& line, line::Quantity quantity, const Source& source,
                                   const std::vector<double>& levels, const std::string& net) {
@@ -101,6 +89,16 @@ std::vector<double> lineCrossings(const line::Line& line, line::Quantity quantit
 }
 
 }  // namespace
+
+std::shared_ptr<const line::Line> solvedLine(double rt, double ct) {
+    thread_local std::vector<std::shared_ptr<const line::Line>> recent;
+    for (const auto& line : recent)
+        if (line->rt() == rt && line->ct() == ct) return line;
+    auto line = std::make_shared<const line::Line>(rt, ct);
+    if (recent.size() >= 8) recent.erase(recent.begin());
+    recent.push_back(line);
+    return line;
+}
 
 double sourceResponse(const line::Line& line, line::Quantity quantity, const Source& source, double t) {
     if (source.t.empty()) return 0.0;

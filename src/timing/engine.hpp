@@ -1,6 +1,7 @@
 // Effective-capacitance net timing
 #pragma once
 
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -29,6 +30,10 @@ struct CeffLimits {
     double tolerance = 1e-4;
     bool holdTotal = true;   // refuse a wire and load past the driver's loads, not only a Ceff past them
 };
+
+// A line solved for R_T and C_T (normalised to the wire), shared with the calls just before on this thread, because a
+// net's iterations solve the same line more than once
+std::shared_ptr<const line::Line> solvedLine(double rt, double ct);
 
 // line::pwlResponse of a source whose times strictly rise, summed so that settled terms cost nothing
 double sourceResponse(const line::Line& line, line::Quantity quantity, const Source& source, double t);

@@ -9,6 +9,7 @@
 #include "timing/engine.hpp"
 #include "timing/models.hpp"
 #include "timing/receiver.hpp"
+#include "timing/start.hpp"
 #include "util/error.hpp"
 #include "util/units.hpp"
 
@@ -21,7 +22,7 @@ namespace {
 // whole load too slowly. That resistance is the time constant of the lumped waveform's 95 to 99 % part at the net's
 // total load, divided by that load, and the source rebuilt behind it drives the line.
 double settlingPart(const DriverTable& table, double inputSlew, double inputTail, const Wire& wire,
-                    const Thresholds& thresholds, const std::string& name, LineDrive& drive) {
+                    const Thresholds& thresholds, const std::string& name, double upperTime, LineDrive& drive) {
     double load = std::clamp(wire.capacitance + wire.load, table.loads.front(), table.loads.back());
     Waveform lumped = interpolateWaveform(table, inputSlew, load, inputTail);
     auto timeAt = [&](double level) {
@@ -35,7 +36,7 @@ double settlingPart(const DriverTable& table, double inputSlew, double inputTail
     Source source = buildSource(lumped, resistance, load, name);
     Thresholds upperPart{thresholds.slewUpper, thresholds.slewLower, thresholds.slewUpper};
     EdgeResult settled = driveLine(resistance, source, wire, upperPart);
-    drive = {resistance, source, wire.load};
+    drive = {resistance, source, wire.load, upperTime - settled.delay};
     return settled.farEndTail - settled.delay;
 }
 
@@ -112,6 +113,7 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
     Thresholds secondWindow{thresholds.delay, thresholds.delay, thresholds.slewUpper};
     EdgeResult lower;
     EdgeResult upper;
+    double upperOwnDelay = 0.0;
     ReceiverValue pins;
     bool held = true;
     auto solve = [&](const FarEdge& far) {
@@ -133,6 +135,7 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
         EdgeResult driven = driveLine(upper.driverResistance, source, upperWire, secondWindow);
         upper.slew = driven.slew;
         upper.source = source;
+        upperOwnDelay = driven.delay;
         return FarEdge{lower.slew + upper.slew, model::inputSplit(0.0, lower.slew, lower.slew + upper.slew)};
     };
 
@@ -147,14 +150,16 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
         settled = free;
     }
     result.edge = lower;
-    result.edge.upperDrive = {upper.driverResistance, upper.source, upper.loadCapacitance};
+    result.edge.upperDrive = {upper.driverResistance, upper.source, upper.loadCapacitance,
+                              lower.delay - upperOwnDelay};
     describeLine(result.edge, Wire{result.wireResistance, result.wireCapacitance, lower.loadCapacitance});
     result.edge.slew = settled.slew;
+    result.edge.upperTime = lower.delay + upper.slew;
 
     // Take the far end past its upper threshold from the cell's settling resistance
     double upperEnd = upper.slew + settlingPart(table, inputSlew, spec.inputTail,
                                                 Wire{result.wireResistance, result.wireCapacitance, pins.second},
-                                                thresholds, name, result.edge.settlingDrive);
+                                                thresholds, name, result.edge.upperTime, result.edge.settlingDrive);
     result.edge.farEndTail = lower.delay + upperEnd;
     result.edge.tail = model::inputTail(-lower.slew, upper.slew, upperEnd);
     result.edge.split = settled.split;
@@ -163,6 +168,33 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
     result.edge.receiverIterations = settled.iterations;
     result.edge.loadOutput = receivers.front().output;
     result.driverResistance = result.edge.driverResistance;
+    result.edge.railDelay = result.edge.delay;
+    result.edge.railSlew = result.edge.slew;
+    result.edge.railUpper = result.edge.upperTime;
+
+    // Add what is left of the edge before, when the line has not settled from it. Below a millionth of the swing
+    // the start moves no crossing by a femtosecond, and a table without starts is taken from the rail.
+    if (std::fabs(spec.startFar) >= 1e-6 || std::fabs(spec.startNear) >= 1e-6) {
+        for (double deficit : {spec.startFar, spec.startNear})
+            if (!std::isfinite(deficit) || std::fabs(deficit) > table.startShare * (1 + 1e-9))
+                throw Error(name + ": the line starts " + std::to_string(100.0 * deficit) +
+                            " % of the swing short of the rail, past the characterised start of " +
+                            std::to_string(100.0 * table.startShare) + " %");
+        double slew = inputSlew;
+        if (!settledValues) slew = std::clamp(slew, table.startSlews.front(), table.startSlews.back());
+        double ceff = std::clamp(lower.ceff, table.startLoads.front(), table.startLoads.back());
+        Waveform rail = interpolateWaveform(table, slew, ceff, spec.inputTail);
+        if (!(spec.startTime < 0.0) || !std::isfinite(spec.startTime))
+            throw Error(name + ": a start short of the rail needs the time its input crosses the first slew threshold");
+        result.edge.release = spec.startTime;
+        result.edge.startFar = spec.startFar;
+        result.edge.startNear = spec.startNear;
+        result.edge.startDrive = {lower.driverResistance,
+                                  startSource(rail, interpolatePersistence(table, slew, ceff), result.edge.release,
+                                              lower.driverResistance * lower.ceff),
+                                  lower.loadCapacitance, 0.0};
+        applyStart(result, thresholds, name);
+    }
     if (!settledValues) return result;
 
     // Check the settled values once: receiver axes, then each window's Ceff against max_capacitance

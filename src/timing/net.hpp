@@ -28,6 +28,13 @@ struct NetSpec {
     bool inputRising = true;
     double loadOutput = 0.0;     // F on each load cell's own output; 0 takes its receiver tables' smallest load
     double inputTail = 0.0;      // tail ratio of the driver input edge (model::inputTail); 0 takes a straight ramp
+
+    // A line that has not settled from the edge before: its far end and near end short of the rail the edge leaves,
+    // as shares of the swing, when the driver's input crosses its first slew threshold, `startTime` (s, negative)
+    // from its 50 % crossing. Zero deficits start from the rail.
+    double startFar = 0.0;
+    double startNear = 0.0;
+    double startTime = 0.0;
 };
 
 // One line solve of an edge: a source behind a resistance into the wire and a far-end load
@@ -35,6 +42,7 @@ struct LineDrive {
     double resistance = 0.0;  // ohm
     Source source;            // share of the swing, s from the input's 50 %
     double load = 0.0;        // F at the far end
+    double offset = 0.0;      // s added to this solve's own times to place it on the edge's
 };
 
 // Figures of one edge, times in seconds from the driver input's 50 % crossing
@@ -62,6 +70,17 @@ struct EdgeResult {
     Source source;                  // settled source behind R_T, share of the swing, s from the input's 50 %
     LineDrive upperDrive;           // second window's switched source, which sets the slew past the delay threshold
     LineDrive settlingDrive;        // settling resistance's source, which times the far end past the upper threshold
+    double upperTime = 0.0;         // load pin's crossing of the upper slew threshold
+
+    // A start short of the rail (see NetSpec): the deficits at the release, the driver's part per unit of the near
+    // end's deficit, and the delay and slew the edge would have from the rail
+    double release = 0.0;
+    double startFar = 0.0;
+    double startNear = 0.0;
+    LineDrive startDrive;
+    double railDelay = 0.0;
+    double railSlew = 0.0;
+    double railUpper = 0.0;
 };
 
 // The line as dewl saw it, and one edge's figures

@@ -4,8 +4,11 @@
 #include <algorithm>
 #include <cmath>
 #include <sstream>
+#include <cstdio>
+#include <cstdlib>
 
 #include "timing/models.hpp"
+#include "timing/start.hpp"
 #include "util/error.hpp"
 
 namespace dewl::timing {
@@ -18,6 +21,48 @@ double relativeChange(double before, double after) {
 }
 
 std::string edgeWord(bool rising) { return rising ? "rising" : "falling"; }
+
+// Scale of a start's deficit in the settling test, so that a change of 1e-6 of the swing counts as 1e-4
+constexpr double kDeficitScale = 1e-2;
+
+struct StartDeficit {
+    double far = 0.0;
+    double near = 0.0;
+    double time = 0.0;
+};
+
+// The far end and near end of a step's line at its release, as left by the same stage's edge before: that edge's
+// waveform a lap of delays later. A guess keeps the deficits inside the characterised start.
+StartDeficit ringStart(const Models& models, const RingResult& ring, size_t step, bool strict) {
+    size_t steps = ring.results.size();
+    size_t count = steps / 2;
+    const NetSpec& spec = ring.specs[step];
+    const DriverTable& table = models.driver(spec.driver, spec.relatedPin, spec.inputRising);
+    double slew = spec.inputSlew;
+    if (!strict && table.startShare > 0.0)
+        slew = std::clamp(slew, table.startSlews.front(), table.startSlews.back());
+    double lap = 0.0;
+    for (size_t k = 1; k <= count; ++k) lap += ring.results[(step + steps - k) % steps].edge.delay;
+    size_t before = (step + count) % steps;
+    const NetResult& previous = ring.results[before];
+    double release = table.startShare > 0.0 ? startRelease(table, slew) : -0.5 * slew;
+    double at = lap + release;
+    if (!(at > previous.edge.railUpper))
+        throw Error("ring: stage " + std::to_string(step % count + 1) +
+                    "'s next edge starts before its far end has passed the upper slew threshold");
+    EdgeWaveform waveform(previous);
+    StartDeficit deficit{1.0 - waveform.far(at), 1.0 - waveform.near(at), release};
+    if (std::getenv("DEWL_DEBUG_RING"))
+        std::fprintf(stderr, "step %zu strict %d lap %.1f at %.1f railUpper %.1f tail %.1f far %.4f near %.4f\n", step,
+                     strict, lap * 1e12, at * 1e12, previous.edge.railUpper * 1e12, previous.edge.farEndTail * 1e12,
+                     deficit.far, deficit.near);
+    if (!strict) {
+        double bound = table.startShare;
+        deficit.far = std::clamp(deficit.far, -bound, bound);
+        deficit.near = std::clamp(deficit.near, -bound, bound);
+    }
+    return deficit;
+}
 
 }  // namespace
 
@@ -126,6 +171,17 @@ RingResult timeRing(const Models& models, const RingSpec& ring, const RingLimits
                     worst = std::max(worst, relativeChange(spec.inputTail, before.tail));
                     spec.inputSlew = before.slew;
                     spec.inputTail = before.tail;
+                }
+
+                // Start from what the same stage's edge before left on its line, once that edge is timed
+                const NetResult& previous = result.results[(step + count) % steps];
+                if (!previous.edge.settlingDrive.source.t.empty()) {
+                    StartDeficit deficit = ringStart(models, result, step, strict);
+                    worst = std::max(worst, std::fabs(deficit.far - spec.startFar) / kDeficitScale);
+                    worst = std::max(worst, std::fabs(deficit.near - spec.startNear) / kDeficitScale);
+                    spec.startFar = deficit.far;
+                    spec.startNear = deficit.near;
+                    spec.startTime = deficit.time;
                 }
                 result.results[step] = strict ? timeNet(models, spec) : guessNet(models, spec);
             }

@@ -258,6 +258,10 @@ std::string ringDeck(const RingCase& ring, const BenchInputs& inputs, const Ring
     measures << "meas tran cycle_last trig " << first << " val=" << half << " rise=" << skipped + cycles << " targ "
              << first << " val=" << half << " rise=" << skipped + cycles + 1 << "\n";
     measures << "let stage_start = window_start - 0.5 * (window_start - ring_before)\n";
+    for (size_t k = 0; k < count; ++k)
+        for (const char* extreme : {"max", "min"})
+            measures << "meas tran far" << k + 1 << "_" << extreme << " " << extreme << " v(far" << k + 1
+                     << ") from=$&window_start to=$&window_end\n";
     for (size_t k = 0; k < count; ++k) {
         for (bool rising : {true, false}) {
             for (int percent : {20, 50, 80}) {
@@ -332,7 +336,8 @@ StagePick pickStage(const EdgeCrossings& input, const EdgeCrossings& farEnd, boo
     return pick;
 }
 
-RingReference readRingReference(const spice::RunOutput& output, const RingCase& ring, const RingWindow& window) {
+RingReference readRingReference(const spice::RunOutput& output, const RingCase& ring, const RingWindow& window,
+                                double vdd) {
     std::map<std::string, double> values = spice::figures(output);
     auto read = [&](const std::string& name) { return figure(values, name, ring.name, output.deckPath); };
     size_t count = ring.stages.size();
@@ -379,6 +384,14 @@ RingReference readRingReference(const spice::RunOutput& output, const RingCase& 
             reference.delay[farRising ? 0 : 1].push_back(pick.delay());
             reference.slew[farRising ? 0 : 1].push_back(pick.slew());
         }
+
+        // Share of the swing the far end misses: below the top before it falls, above the bottom before it rises
+        if (!(vdd > 0.0)) throw Error("ring " + ring.name + ": the supply must be positive");
+        double high = read("far" + std::to_string(k + 1) + "_max");
+        double low = read("far" + std::to_string(k + 1) + "_min");
+        if (!(high > low)) throw Error("ring " + ring.name + ": stage " + std::to_string(k + 1) + "'s far end does not swing");
+        reference.start[0].push_back(low / vdd);
+        reference.start[1].push_back(1.0 - high / vdd);
     }
     return reference;
 }
@@ -408,21 +421,25 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
     Histogram delays(-10.0, 10.0, 10);
     Histogram slews(-1.5, 1.5, 12);
     Worst worstDelay;
+    Worst worstDelayRatio;
     Worst worstSlew;
+    Worst worstStart;
     std::vector<std::string> delayMisses;
     std::vector<std::string> slewMisses;
     for (const RingComparison& row : rows) {
         size_t count = row.stages.size();
         for (int edge : {0, 1}) {
             if (row.reference.delay[edge].size() != count || row.reference.slew[edge].size() != count ||
-                row.predictedDelay[edge].size() != count || row.predictedSlew[edge].size() != count)
+                row.predictedDelay[edge].size() != count || row.predictedSlew[edge].size() != count ||
+                row.reference.start[edge].size() != count || row.predictedStart[edge].size() != count)
                 throw Error("ring " + row.ring + ": " + std::to_string(count) +
-                            " stages, but not as many delays and slews of each edge");
+                            " stages, but not as many delays, slews and starts of each edge");
         }
         for (int edge : {0, 1}) {
             for (size_t k = 0; k < count; ++k) {
                 if (!std::isfinite(row.reference.delay[edge][k]) || !std::isfinite(row.reference.slew[edge][k]) ||
-                    !std::isfinite(row.predictedDelay[edge][k]) || !std::isfinite(row.predictedSlew[edge][k]))
+                    !std::isfinite(row.predictedDelay[edge][k]) || !std::isfinite(row.predictedSlew[edge][k]) ||
+                    !std::isfinite(row.reference.start[edge][k]) || !std::isfinite(row.predictedStart[edge][k]))
                     throw Error("ring " + row.ring + ": a delay or slew of stage " + std::to_string(k + 1) +
                                 " is not finite");
                 if (!(row.reference.delay[edge][k] > 0.0) || !(row.reference.slew[edge][k] > 0.0))
@@ -432,8 +449,9 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
         }
         out << "\nRing " << row.ring << ", " << count << " stages" << (row.tap.empty() ? "" : ", tap " + row.tap)
             << "\n";
-        std::snprintf(line, sizeof line, "%5s  %-38s %-4s %11s %11s %8s %11s %11s %8s\n", "stage", "cell and wire",
-                      "far", "delay ng", "delay dewl", "error %", "slew ng", "slew dewl", "of bound");
+        std::snprintf(line, sizeof line, "%5s  %-38s %-4s %9s %9s %11s %11s %8s %11s %11s %8s\n", "stage",
+                      "cell and wire", "far", "start ng", "dewl", "delay ng", "delay dewl", "error %", "slew ng",
+                      "slew dewl", "of bound");
         out << line;
         for (size_t k = 0; k < count; ++k) {
             for (int edge : {0, 1}) {
@@ -445,8 +463,11 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
                 double delayRatio = errorRatio(dewlDelay, ngDelay);
                 double slewRatio = errorRatio(dewlSlew, ngSlew);
                 double slewSign = dewlSlew < ngSlew ? -1.0 : 1.0;
-                std::snprintf(line, sizeof line, "%5zu  %-38s %-4s %11.1f %11.1f %+8.2f %11.1f %11.1f %+8.2f\n",
-                              k + 1, edge == 0 ? row.stages[k].c_str() : "", edge == 0 ? "rise" : "fall",
+                double ngStart = 100.0 * row.reference.start[edge][k];
+                double dewlStart = 100.0 * row.predictedStart[edge][k];
+                std::snprintf(line, sizeof line,
+                              "%5zu  %-38s %-4s %9.2f %9.2f %11.1f %11.1f %+8.2f %11.1f %11.1f %+8.2f\n", k + 1,
+                              edge == 0 ? row.stages[k].c_str() : "", edge == 0 ? "rise" : "fall", ngStart, dewlStart,
                               ngDelay * 1e12, dewlDelay * 1e12, delayPct, ngSlew * 1e12, dewlSlew * 1e12,
                               slewSign * slewRatio);
                 out << line;
@@ -456,7 +477,9 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
                 delays.add(delayPct);
                 slews.add(slewSign * slewRatio);
                 worstDelay.consider(std::fabs(delayPct), what);
+                worstDelayRatio.consider(delayRatio, what);
                 worstSlew.consider(slewRatio, what);
+                worstStart.consider(ngStart, what);
                 if (delayRatio > 1.0) {
                     std::snprintf(line, sizeof line, ": delay %.1f ps against %.1f ps (%+.2f %%, %.2f of the bound)",
                                   dewlDelay * 1e12, ngDelay * 1e12, delayPct, delayRatio);
@@ -471,7 +494,9 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
         }
     }
     out << "(ps, by the far end's edge: a stage's delay runs from its cell's input 50 % to the next cell's input 50 %, "
-           "its slew is the far end's 20-80 %, and a slew error is signed as a share of max(5 %, 2 ps))\n\n";
+           "its slew is the far end's 20-80 %, and a slew error is signed as a share of max(5 %, 2 ps). A start is the "
+           "share of the swing, in %, by which the far end misses the rail it leaves: ngspice's over the window, "
+           "dewl's at its cell's release)\n\n";
 
     // Periods
     std::snprintf(line, sizeof line, "%-34s %6s %14s %14s %9s %12s\n", "ring", "stages", "ngspice (ps)", "dewl (ps)",
@@ -496,15 +521,17 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
     for (const std::string& miss : periodMisses) out << "  miss: " << miss << "\n";
     out << "Worst ring: " << worstRing << ".\n\n";
 
-    // Stage histograms and misses, reported and not gated
+    // Stage histograms and misses
     out << delays.render("Stage delay error, %, signed");
-    out << "Stage delay misses past max(5 %, 2 ps), not gated: " << delayMisses.size() << "\n";
+    out << "Stage delay misses past max(5 %, 2 ps): " << delayMisses.size() << "\n";
     for (const std::string& miss : delayMisses) out << "  miss: " << miss << "\n";
-    out << "Worst stage delay: " << worstDelay.what() << ".\n\n";
+    out << "Worst stage delay: " << worstDelay.what() << ".\n";
+    out << "Worst stage delay against its bound: " << worstDelayRatio.what() << ".\n\n";
     out << slews.render("Stage slew error at each far end, as a share of max(5 %, 2 ps), signed");
-    out << "Stage slew misses past max(5 %, 2 ps), not gated: " << slewMisses.size() << "\n";
+    out << "Stage slew misses past max(5 %, 2 ps): " << slewMisses.size() << "\n";
     for (const std::string& miss : slewMisses) out << "  miss: " << miss << "\n";
-    out << "Worst stage slew: " << worstSlew.what() << ".\n\n";
+    out << "Worst stage slew: " << worstSlew.what() << ".\n";
+    out << "Largest share of the swing a far end misses: " << worstStart.what() << ".\n\n";
 
     // Start-up and the cycles taken
     out << "Start-up: each ring skips the first " << window.skipped
@@ -530,9 +557,13 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
     }
     std::snprintf(line, sizeof line, "period_error_pct = %.3f\n", worstPeriod);
     out << line;
-    std::snprintf(line, sizeof line, "delay_error_pct = %.3f\n", worstDelay.value());
+    std::snprintf(line, sizeof line, "stage_delay_error_pct = %.3f\n", worstDelay.value());
     out << line;
-    std::snprintf(line, sizeof line, "slew_error_ratio = %.4f\n", worstSlew.value());
+    std::snprintf(line, sizeof line, "stage_delay_error_ratio = %.4f\n", worstDelayRatio.value());
+    out << line;
+    std::snprintf(line, sizeof line, "stage_slew_error_ratio = %.4f\n", worstSlew.value());
+    out << line;
+    std::snprintf(line, sizeof line, "start_miss_pct = %.3f\n", worstStart.value());
     out << line;
 }
 
@@ -570,7 +601,7 @@ void runRingBench(const RingOptions& options, std::ostream& out) {
             try {
                 std::string deck = ringDeck(rings[i], inputs, window);
                 spice::RunOutput output = spice::run(inputs.folder + "/rings/" + rings[i].name, "ref_ring", deck);
-                references[i] = readRingReference(output, rings[i], window);
+                references[i] = readRingReference(output, rings[i], window, inputs.vdd);
             } catch (const Error& error) {
                 failure = error.what();
             }
@@ -608,6 +639,7 @@ void runRingBench(const RingOptions& options, std::ostream& out) {
                 const timing::EdgeResult& edge = predictions[i].farEnd(k, rising).edge;
                 row.predictedDelay[rising ? 0 : 1].push_back(edge.delay);
                 row.predictedSlew[rising ? 0 : 1].push_back(edge.slew);
+                row.predictedStart[rising ? 0 : 1].push_back(edge.startFar);
             }
         }
         rows.push_back(row);

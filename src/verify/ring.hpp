@@ -82,11 +82,13 @@ struct RingReference {
     double lastCycle = 0.0;
     std::vector<double> delay[2];  // by stage, [0] far end rising, [1] falling
     std::vector<double> slew[2];
+    std::vector<double> start[2];  // by stage, the share of the swing its far end misses before that edge
 };
 
-// Read a finished ring run. A missing or non-finite figure, or a first and last measured cycle that differ by more
-// than the window's tolerance, is an error naming the ring.
-RingReference readRingReference(const spice::RunOutput& output, const RingCase& ring, const RingWindow& window);
+// Read a finished ring run at supply `vdd` (V). A missing or non-finite figure, a far end that does not swing, or a
+// first and last measured cycle that differ by more than the window's tolerance, is an error naming the ring.
+RingReference readRingReference(const spice::RunOutput& output, const RingCase& ring, const RingWindow& window,
+                                double vdd);
 
 // One ring, predicted and simulated
 struct RingComparison {
@@ -97,6 +99,7 @@ struct RingComparison {
     RingReference reference;
     std::vector<double> predictedDelay[2];
     std::vector<double> predictedSlew[2];
+    std::vector<double> predictedStart[2];  // dewl's far end short of the rail at each edge's release
     double runSeconds = 0.0;  // ngspice wall time
     double periodErrorPct() const;
 };

@@ -13,7 +13,7 @@ namespace dewl::views {
 namespace {
 
 const std::string magic = "dewl driver model\n";
-constexpr uint32_t version = 1;
+constexpr uint32_t version = 2;
 constexpr uint32_t byteOrder = 0x01020304;
 
 // Guard against silent corruption as well as a cut file: FNV-1a over 8-byte words, then the bytes left over
@@ -155,6 +155,12 @@ void writeTable(Writer& out, const model::DriverTable& table) {
     for (const auto& grid : table.shapedWaveforms)
         for (const auto& row : grid)
             for (const model::Waveform& waveform : row) out.numbers(scaled(waveform.times, 1e9));
+    out.number(table.startShare);
+    out.numbers(scaled(table.startSlews, 1e9));
+    out.numbers(scaled(table.startLoads, 1e12));
+    out.numbers(scaled(table.startReleases, 1e9));
+    for (const auto& row : table.persistence)
+        for (const std::vector<double>& point : row) out.numbers(point);
 }
 
 model::DriverTable readTable(Reader& in, const std::string& cell, const std::string& path) {
@@ -214,6 +220,15 @@ model::DriverTable readTable(Reader& in, const std::string& cell, const std::str
             }
         }
     }
+
+    // Starts short of the rail, as the share of the start's deficit left at each kept level
+    table.startShare = in.number();
+    table.startSlews = scaled(in.numbers(), 1e-9);
+    table.startLoads = scaled(in.numbers(), 1e-12);
+    table.startReleases = scaled(in.numbers(), 1e-9);
+    table.persistence.assign(table.startSlews.size(), std::vector<std::vector<double>>(table.startLoads.size()));
+    for (auto& row : table.persistence)
+        for (std::vector<double>& point : row) point = in.numbers();
     model::checkTable(table, what);
     return table;
 }

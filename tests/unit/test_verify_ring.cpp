@@ -116,6 +116,12 @@ std::string idealLog(const IdealRing& ideal, const RingWindow& window, double la
     put("cycle_first", rises[skipped + 1] - rises[skipped]);
     put("cycle_last", lastCycleScale * (rises[skipped + cycles] - rises[skipped + cycles - 1]));
 
+    // Far ends that miss the rails by a share that grows with the stage
+    for (size_t node = 0; node < count; ++node) {
+        put("far" + std::to_string(node + 1) + "_max", 1.8 * (1.0 - 0.01 * (node + 1)));
+        put("far" + std::to_string(node + 1) + "_min", 1.8 * 0.002 * (node + 1));
+    }
+
     // The first three crossings of each level from half a cycle before the window
     double from = start - 0.5 * (start - before);
     for (size_t node = 0; node < count; ++node) {
@@ -165,6 +171,8 @@ RingComparison comparison(const std::string& name, double period, double scale) 
         row.reference.slew[edge] = {80e-12, 90e-12, 70e-12};
         row.predictedDelay[edge] = row.reference.delay[edge];
         row.predictedSlew[edge] = row.reference.slew[edge];
+        row.reference.start[edge] = {0.0, 0.01, 0.002};
+        row.predictedStart[edge] = {0.0, 0.011, 0.0};
     }
     return row;
 }
@@ -359,16 +367,23 @@ TEST_CASE("ring period reader names a miss just past 10 % and not one just insid
     IdealRing ideal = idealThreeStages();
     RingWindow window;
     std::cout << "ring: reading a canned log of an ideal three-stage ring\n";
-    RingReference reference = readRingReference({"canned.sp", idealLog(ideal, window)}, ring, window);
+    RingReference reference = readRingReference({"canned.sp", idealLog(ideal, window)}, ring, window, 1.8);
     CHECK_THAT(reference.period, WithinRel(700e-12, 1e-6));
     CHECK_THAT(reference.firstCycle, WithinRel(700e-12, 1e-6));
     CHECK_THAT(reference.windowEnd - reference.windowStart, WithinRel(1400e-12, 1e-6));
     for (int edge : {0, 1}) {
         REQUIRE(reference.delay[edge].size() == 3);
+        REQUIRE(reference.start[edge].size() == 3);
         for (size_t k = 0; k < 3; ++k) {
             CHECK_THAT(reference.delay[edge][k], WithinAbs(ideal.delay[edge][k], 1e-16));
             CHECK_THAT(reference.slew[edge][k], WithinAbs(ideal.slew[edge][k], 1e-16));
         }
+    }
+
+    // A rising far end starts from its low, a falling one from its high
+    for (size_t k = 0; k < 3; ++k) {
+        CHECK_THAT(reference.start[0][k], WithinAbs(0.002 * (k + 1), 1e-9));
+        CHECK_THAT(reference.start[1][k], WithinAbs(0.01 * (k + 1), 1e-9));
     }
 
     // Just past and just inside 10 % on the period
@@ -395,19 +410,19 @@ TEST_CASE("ring period reader names a miss just past 10 % and not one just insid
 
     INFO("a start-up still settling, a missing figure or an empty log fails");
     std::cout << "ring: refusing an unsettled start-up and a missing figure\n";
-    CHECK_NOTHROW(readRingReference({"canned.sp", idealLog(ideal, window, 1.0009)}, ring, window));
-    CHECK_THROWS_WITH(readRingReference({"canned.sp", idealLog(ideal, window, 1.0011)}, ring, window),
+    CHECK_NOTHROW(readRingReference({"canned.sp", idealLog(ideal, window, 1.0009)}, ring, window, 1.8));
+    CHECK_THROWS_WITH(readRingReference({"canned.sp", idealLog(ideal, window, 1.0011)}, ring, window, 1.8),
                       ContainsSubstring("start-up not passed"));
     std::string complete = idealLog(ideal, window);
-    for (std::string name : {"window_start", "cycle_last", "in2_f50_2", "in3_r80_3"}) {
+    for (std::string name : {"window_start", "cycle_last", "in2_f50_2", "in3_r80_3", "far2_max", "far3_min"}) {
         std::istringstream lines(complete);
         std::string line;
         std::string log;
         while (std::getline(lines, line))
             if (line.rfind(name + " ", 0) != 0) log += line + "\n";
-        CHECK_THROWS_AS(readRingReference({"canned.sp", log}, ring, window), dewl::Error);
+        CHECK_THROWS_AS(readRingReference({"canned.sp", log}, ring, window, 1.8), dewl::Error);
     }
-    CHECK_THROWS_AS(readRingReference({"canned.sp", ""}, ring, window), dewl::Error);
+    CHECK_THROWS_AS(readRingReference({"canned.sp", ""}, ring, window, 1.8), dewl::Error);
     CHECK_THROWS_AS(ringPeriodErrorPct(std::nan(""), 1e-9), dewl::Error);
     CHECK_THROWS_AS(ringPeriodErrorPct(1e-9, 0.0), dewl::Error);
 }
@@ -417,6 +432,8 @@ TEST_CASE("worst ring is picked in either order", "[ring]") {
     RingComparison wide = comparison("wide", 900e-12, 0.93);
     wide.predictedDelay[1][2] = 1.2 * wide.reference.delay[1][2];
     wide.predictedSlew[0][1] = 1.08 * wide.reference.slew[0][1];
+    wide.reference.start[1][0] = 0.03;
+    close.reference.start[0][2] = 0.025;
     for (bool wideFirst : {false, true}) {
         std::cout << "ring: worst of two rings, wide ring " << (wideFirst ? "first" : "last") << "\n";
         std::vector<RingComparison> rows =
@@ -430,8 +447,11 @@ TEST_CASE("worst ring is picked in either order", "[ring]") {
         CHECK_THAT(text, ContainsSubstring("period_error_pct = 7.000\n"));
         CHECK_THAT(text, ContainsSubstring("close_period_error_pct = 3.000\n"));
         CHECK_THAT(text, ContainsSubstring("wide_period_error_pct = 7.000\n"));
-        CHECK_THAT(text, ContainsSubstring("delay_error_pct = 20.000\n"));
-        CHECK_THAT(text, ContainsSubstring("slew_error_ratio = 1.6000\n"));
+        CHECK_THAT(text, ContainsSubstring("stage_delay_error_pct = 20.000\n"));
+        CHECK_THAT(text, ContainsSubstring("stage_delay_error_ratio = 4.0000\n"));
+        CHECK_THAT(text, ContainsSubstring("stage_slew_error_ratio = 1.6000\n"));
+        CHECK_THAT(text, ContainsSubstring("start_miss_pct = 3.000\n"));
+        CHECK_THAT(text, ContainsSubstring("Largest share of the swing a far end misses: ring wide, stage 1"));
         CHECK_THAT(text, ContainsSubstring("Period misses past 10 %: 0"));
         CHECK_THAT(text, ContainsSubstring("miss: ring wide, stage 3 (clkinvkapwr_2 A met3:300um), far end fall"));
         CHECK_THAT(text, ContainsSubstring("miss: ring wide, stage 2 (clkinvkapwr_2 A met2:600um), far end rise"));
