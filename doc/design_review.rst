@@ -395,8 +395,8 @@ case that showed the fault and the test or run that now covers it.
        ``spec:ring_period_error``: while the far end's last part followed R_T, the misread R_T changed the tail ratio
        each stage hands on, and ``clkinv2_m1_3000_x3`` read 10.68 % under the patch. Since G1 the far end settles
        through the cell's own resistance, the ring's period stays within 2.67 % under the patch, and that entry
-       fails as well and is listed as ``dewl:faults:rt_kohm_as_ohm_ring``.
-     - signoff's ``faults`` check in every CI run, both entries listed
+       fails as well and was listed as ``dewl:faults:rt_kohm_as_ohm_ring`` until the ring stage row of C1 caught it.
+     - signoff's ``faults`` check in every CI run
 
 Review of the ring
 ------------------
@@ -444,9 +444,9 @@ the first review's.
        same stage and input slew gives 1148.1 ps against 1144.6 ps for an ideal ramp in ngspice, so the engine
        agrees with a single net and the difference is the swing.
      - medium
-     - None yet. The ring's period is off by 2.80 %, and the stage miss stands in ``review:ring_stages``. The line
-       is linear, so the last edge's unsettled part could be added to the next edge's response.
-     - the ``ring`` bench, stage table and stage misses
+     - Each stage now starts from what its edge before left on the line, with the cell's own part of that start
+       (row V4 below). The stage reads +1.82 % falling and +1.16 % rising, the ring's period +0.77 % (was +2.80 %).
+     - the ``ring`` bench and its rows ``ring_stage_delay_error`` and ``ring_stage_slew_error``; row V4
    * - G3
      - A ring's transistor-level run could be sized or judged by the prediction under test, and a run stopped
        before the start-up has passed would measure a cycle that is not yet periodic.
@@ -559,3 +559,83 @@ the drawn net of row B3, which the same kind of draw had found before.
      - ``test_receiver.cpp`` (a run that stops past the windows against the whole run of a heavy point);
        ``test_char_grid.cpp`` (a deck of mixed inputs); the two-core ``.ci/run`` of 4337637, 50 min 5 s (guide,
        Results)
+
+Ring stages that start short of the rail
+----------------------------------------
+
+Finding V4 of the plan's review (*Design review of the architecture*) estimated that a linear remainder of the last
+edge explains only half of G2. It was measured before anything was built: stage 1 of ``clkinv2_long_m3_x5`` was
+simulated alone at transistor level, driven by the waveform its input took in the whole ring's run, once with the
+ring's history (so its line starts where the ring leaves it) and once with the input held for 20 ns before the same
+edge (so the line starts at the rail). These decks and the lumped ones below were scratch runs of the session of
+2026-12-21 and are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V4
+     - Alone, the stage reproduced the ring's delays (1053.9 ps falling, 1078.9 ps rising). From the rail it took
+       1144.9 ps and 1127.9 ps, so the unsettled start is worth 91.0 ps and 49.0 ps. dewl from the rail read 1154.8
+       ps and 1132.6 ps, within 0.9 % of that, so the model from the rail holds and the start is the whole miss.
+       The line's own remainder through R_T's slowest pole moves the crossings by 45.8 ps and 26.2 ps, half of it,
+       as V4 estimated. The rest is the cell: clkinvkapwr_2 into a lumped 390 fF, released 47 mV or 93 mV short
+       of the rail, kept 86 % (falling output) and 77 % (rising output) of its lead at input 50 % to its own 50 %
+       crossing, in proportion to the lead, because a switching transistor in saturation is closer to a current
+       source than to R_T.
+     - medium
+     - Every arc is characterised once more on every other slew and load of its grid, its output held 20 % of the
+       swing short of the rail it leaves until the input ramp passes its first slew threshold, and the share p of
+       that lead left where the same point's run from the rail crosses each kept level is stored with the driver
+       model. A ring stage reads its line's far end and near end at that moment of its input from the same stage's
+       edge before, a lap of delays earlier. The far end is then its run from the rail, plus the far end's start
+       decaying through the line's slowest pole, plus the near end's start times the line's response to the source
+       p + R_T Ceff dp/dt, which gives a lumped load exactly p. The starts are iterated round the ring with the
+       slews. The stage now reads 1073.4 ps falling (+1.85 %) and 1090.6 ps rising (+1.09 %), of which the line's
+       remainder is 45.8 ps and 26.4 ps and the cell's part 35.6 ps and 15.6 ps. Held at 10 % instead, the ring bench
+       gave the same figures within 0.06 points of period error, so p is taken as linear in the start up to 20 %. A
+       start past the characterised 20 %, or a next edge that begins before the far end has passed its upper slew
+       threshold, is an error naming the stage. The held starts add 487 points in ten ngspice processes to the three
+       sample cells (26 s on seven cores).
+     - ``test_start.cpp``: a ring of five linear stages against a second simulation of the whole ring (a ladder of
+       60 pi sections a wire, stepped by backward Euler at 0.1 ps): the period within 0.07 % and every stage within
+       0.75 %, where the stages timed from the rail read the period 3.1 % long, so a missing or doubled remainder
+       fails, and a start past a 5 % table refused; p interpolated off the grid in both axes and in the last intervals on a table whose corners all
+       differ; the start's source against p + tau dp/dt worked out by hand; starts just inside and just past the
+       characterised share in both signs; garbled start tables. The ``ring`` bench.
+   * - C1
+     - Ring stages were reported and not gated, so a stage could miss while the period met its bound (G2), and the
+       ``rt_kohm_as_ohm_ring`` fault, which moves stage delays by 10.7 % and the period by 2.7 %, was not caught.
+     - high
+     - The rows ``ring_stage_delay_error`` (figure ``ring.stage_delay_error_ratio``) and ``ring_stage_slew_error``
+       (``ring.stage_slew_error_ratio``), each the worst stage as a share of max(5 %, 2 ps) with at most 1, stand in
+       ``signoff/dewl.toml`` as the issue gave them, until the next review locks them. ``rt_kohm_as_ohm_ring``
+       names the stage delay row, which it fails at 2.14 of the bound (stage 6 of ``iso4_x6_clkinv2`` falling, 341.7
+       ps against 382.7 ps), while the period stays within 2.9 %.
+     - the ``ring`` bench; the ``rt_kohm_as_ohm_ring`` fault; ``test_verify_ring.cpp`` (the worst stage against its
+       bound and the largest start picked in either order, a missing far-end extreme refused)
+   * - C2
+     - One ring of the bench had a far end that does not settle, so the start model would be judged on one stage.
+     - medium
+     - Three rings join it: clkinvkapwr_2 on 3700, 2400 and 1200 um of met1, the same on 4000, 2400 and 1200 um
+       of met2, and two inputiso1p_1 at 91 % and 92 % of their load limit closed by one clkinvkapwr_2. The heavy
+       clkinvkapwr_2 stages stop at 76 % and 75 % of the load limit, because a longer wire takes the next stage's
+       input past the 1.5 ns slew axis. Their far ends miss the rail by up to 6.25 % at transistor level.
+     - the ``ring`` bench
+   * - C3
+     - Found while C1 was tested: a lumped output settling as an exponential was rebuilt with a tail twice as slow.
+       The source's slope at the last kept level (99 %) came from a quadratic through the last three crossings, about
+       half an exponential's, and the tail past it was built from that slope, so on 1000 um with R_T 2 kohm the far
+       end's remainder 3 ns after the edge read 0.0045 where equation (2) gives 0.0025.
+     - low
+     - The last slope is taken from an exponential approach to the rail through the last two crossings. A lumped
+       exponential's own source now reproduces it past 99 % within 1.5 % of the remainder (it read 2.7 times too much
+       two time constants on). The nets and paths benches gave the same figures within 0.001 of a bound, the ring
+       bench's period error 1.970 % against 1.916 % before, and the ladder ring of ``test_start.cpp`` 0.07 % against
+       0.13 %. The settling tail of B6 is not this: its figure stayed at 33.4 %.
+     - ``test_start.cpp`` (the ladder ring); ``test_driver_model.cpp`` (a lumped exponential's source past 99 %)

@@ -159,6 +159,10 @@ the corner.
      - operating points at every input state, with gmin set to 1e-15 so that the devices' own leakage is measured
    * - internal power
      - energy from the supplies less leakage and the load's C V^2 where the supply charges it
+   * - held starts
+     - every other slew and load of the final grid again, the output held 20 % of the swing short of the rail it
+       leaves until the input ramp passes its first slew threshold, and sampled where the same point's run from the
+       rail crosses each kept level (see Rings)
 
 A table gains breakpoints where its second differences predict that bilinear interpolation misses by more than 1 %
 or 0.5 ps, whichever is larger. Predicted misses are simulated at up to four midpoints per table, and a confirmed
@@ -168,7 +172,7 @@ negative for a strong cell with a slow input, so only slews and capacitances are
 a measure that never triggers, stops the command with the deck's path.
 
 While it runs, ``dewl char`` prints one line per step (limits and leakage, grids, each refinement round, shaped
-inputs, receiver points, fit nets, and the fit of R_T and match levels) with the points or runs done, their total
+inputs, held starts, receiver points, fit nets, and the fit of R_T and match levels) with the points or runs done, their total
 where it is known beforehand, and the time so far. On a terminal the line is refreshed in place. Where the output is
 not a terminal, as in a CI log, a line is printed every 10 s at most, and a last line gives each step's count and
 time. A failure ends the open line and prints the error, which names the deck or the arc, below it. The lines per
@@ -366,6 +370,19 @@ takes more than 50 passes. The period is the sum of every stage's rising and fal
 from its cell's input 50 % to the next cell's input 50 %. The printout gives each stage's delay and far-end slew by
 the edge at its far end, each wire's R and C, the passes taken, the period and the frequency.
 
+In a ring whose wire is long for its period, a stage's far end has not reached the rail when its next edge starts.
+dewl carries what is left round the ring with the slews. Half an input slew before a stage's input crosses 50 %,
+where the characterisation released its held starts, dewl reads the stage's far end and near end from the same
+stage's edge before, a lap of stage delays earlier, and takes how far each stands from the rail as the stage's
+start. The line is linear, so that start decays through the line's slowest pole, and the cell adds its own part: a
+cell switching in saturation is closer to a current source than to R_T, so the output keeps most of its lead where
+R_T would let it decay. The held-start points give the share of the lead a lumped output keeps at each level of its
+run from the rail, and a source behind R_T built from that share (p + R_T Ceff dp/dt) drives the line for each unit
+of the near end's start. The stage's far end is the sum of its run from the rail, the line's decaying start and the
+cell's part, and its crossings give the stage's delay, slew and tail ratio. A start past the 20 % that was
+characterised, or a next edge that begins before the far end has passed its upper slew threshold, is an error naming
+the stage. The printout gives each stage's start beside its delay and slew, as a share of the swing in %.
+
 ``--cells`` times a ring of mixed cells, one per stage (``NAME*COUNT`` repeats one), with ``--wire`` for every stage
 or ``--wires`` per stage, and ``--pins`` gives each cell's input in the ring (A by default). A stage's sense comes
 from its driver model: its arc must give a rising output for one input edge and a falling one for the other. A ring
@@ -378,8 +395,10 @@ Ring figures
 ~~~~~~~~~~~~
 
 The ring bench (described under Verification) held every ring of ``tests/cases/rings.csv`` to transistor-level
-ngspice of the whole ring. The figures below come from the sign-off of the CI run on a fresh clone of commit 0a320a1
-pinned to two cores, described under Results; a second run of the same commit on six cores gave the same figures.
+ngspice of the whole ring. The column "from the rail" comes from ``signoff sim signoff/dewl.toml ring`` on commit
+3bf2e52, before stages carried their starts, with the last three rings added to its case file; "with starts" comes
+from the same bench on the commit that added them, with the library characterised by it (both in the session of
+2026-12-21, on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -387,50 +406,91 @@ pinned to two cores, described under Results; a second run of the same commit on
    * - ring
      - stages
      - ngspice (ps)
-     - dewl (ps)
+     - dewl from the rail (ps)
+     - error
+     - dewl with starts (ps)
      - error
    * - ``clkinv2_m1_800_x11`` (your ring)
      - 11
      - 7918.75
-     - 7854.22
-     - -0.815 %
+     - 7855.04
+     - -0.805 %
+     - 7854.61
+     - -0.810 %
    * - ``clkinv2_short_x3``
      - 3
      - 566.79
-     - 573.44
-     - +1.172 %
+     - 573.66
+     - +1.212 %
+     - 569.55
+     - +0.487 %
    * - ``clkinv2_m1_3000_x3``
      - 3
      - 8626.96
-     - 8679.35
-     - +0.607 %
+     - 8680.38
+     - +0.619 %
+     - 8657.12
+     - +0.350 %
    * - ``clkinv2_long_m3_x5``
      - 5
      - 5946.11
-     - 6112.67
-     - +2.801 %
+     - 6112.93
+     - +2.805 %
+     - 5995.05
+     - +0.823 %
    * - ``iso4_x6_clkinv2``
      - 7
      - 7692.88
-     - 7712.71
-     - +0.258 %
+     - 7712.89
+     - +0.260 %
+     - 7708.86
+     - +0.208 %
    * - ``clkinv2_x9_tap_iso1``
      - 9
      - 6609.52
-     - 6608.89
-     - -0.010 %
+     - 6610.12
+     - +0.009 %
+     - 6609.57
+     - +0.001 %
    * - ``iso1_x4_clkinv2``
      - 5
      - 7088.12
-     - 7102.03
+     - 7102.04
      - +0.196 %
+     - 7094.53
+     - +0.090 %
+   * - ``clkinv2_m1_3700_x3``
+     - 3
+     - 6690.49
+     - 6883.02
+     - +2.878 %
+     - 6802.55
+     - +1.675 %
+   * - ``clkinv2_m2_4000_x3``
+     - 3
+     - 6455.76
+     - 6673.57
+     - +3.374 %
+     - 6582.97
+     - +1.970 %
+   * - ``iso1_m1_m2_x2_clkinv2``
+     - 3
+     - 5425.37
+     - 5488.95
+     - +1.172 %
+     - 5440.66
+     - +0.282 %
 
-The worst period error, ``ring.period_error_pct``, is 2.801 % against the specification's 10 %. Of the 86 stage
-delays (each stage's rising and falling far end), 82 lie within 2 % of ngspice and one misses max(5 %, 2 ps): stage 1
-of ``clkinv2_long_m3_x5``, which drives 4500 um of met3, falls in 1154.8 ps against 1053.9 ps (+9.57 %). Its far end
-swings only from 0.048 V to 1.718 V within the half period, while dewl times every edge from the rail (design review
-G2), so the miss stands in ``signoff/pending``. The worst stage slew is 0.843 of max(5 %, 2 ps). The start-up
-window of every ring gave two whole cycles within 0.0004 % of each other.
+The worst period error, ``ring.period_error_pct``, is now 1.970 % (``clkinv2_m2_4000_x3``), against 3.374 % from the
+rail and the specification's 10 %. No stage delay and no stage slew misses max(5 %, 2 ps): the worst stage delay is
+stage 1 of ``clkinv2_m2_4000_x3`` falling, 1256.9 ps against 1211.7 ps (+3.73 %, ``ring.stage_delay_error_ratio``
+0.747), and the worst stage slew is stage 2 of the same ring rising, 1019.6 ps against 1066.1 ps (0.872 of the bound,
+``ring.stage_slew_error_ratio``). From the rail, four stage delays missed, the worst stage 1 of
+``clkinv2_long_m3_x5`` falling at +9.57 %; that stage now reads 1073.4 ps against 1053.9 ps (+1.85 %). At
+transistor level the largest share of the swing any far end misses is 6.25 % (stage 1 of ``clkinv2_m2_4000_x3``
+before it falls, ``ring.start_miss_pct``), and dewl's largest start, taken half an input slew before the input's 50 %
+crossing, is 9.70 % (stage 2 of ``iso1_m1_m2_x2_clkinv2`` falling). The start-up window of every ring gave two whole
+cycles within 0.0004 % of each other.
 
 Views and OpenSTA
 -----------------
@@ -554,7 +614,9 @@ the cells are instantiated from the sign-off netlist with explicit port orders.
        max(5 %, 2 ps), at most 1
    * - ``ring``
      - transistor-level ngspice of each whole ring of ``tests/cases/rings.csv``, started from an initial condition
-     - ``period_error_pct``, at most 10 %; each stage's delay and slew are printed beside it and not gated
+     - ``period_error_pct``, at most 10 %; ``stage_delay_error_ratio``, the worst delay of any stage, from its
+       cell's input to the next cell's input, and ``stage_slew_error_ratio``, the worst far-end slew of any stage,
+       both as shares of max(5 %, 2 ps), at most 1
    * - ``netlist``
      - one point simulated through dewl's netlist reader and on the sign-off netlist
      - ``agreement_delay_error_pct`` and ``agreement_slew_error_pct``, at most 0.1 %
@@ -641,16 +703,22 @@ cycles, and those two cycles must agree within 0.1 %, or the ring is an error th
 times a bound of the bench's own on the period (a fixed delay and drive resistance per cell with the reference
 wire), never dewl's prediction, at a maximum step of 1 ps. Each stage's delay runs from the 50 % crossing at its
 cell's input to the next one at the next cell's input, and its slew is the far end's 20-80 % time around that
-crossing, both for a rising and for a falling far end within the measured cycles. The bench prints each ring's
-stages and period beside dewl's, histograms of the stage delay errors and of the stage slew errors (as shares of
-max(5 %, 2 ps)), and every miss by name: a period past 10 %, which fails the row, and a stage past max(5 %, 2 ps),
-which is reported only.
+crossing, both for a rising and for a falling far end within the measured cycles. The bench also measures how far
+each far end stays from each rail over the measured cycles, and prints it beside the start dewl took for that stage.
+It prints each ring's stages and period beside dewl's, histograms of the stage delay errors and of the stage slew
+errors (as shares of max(5 %, 2 ps)), and every miss by name: a period past 10 %, a stage delay or a stage slew past
+max(5 %, 2 ps), each of which fails its row (``ring_period_error``, ``ring_stage_delay_error`` and
+``ring_stage_slew_error``).
 
-The seven rings cover 3 to 11 stages, all three layers and wires from 100 um to the edge of a driver's limits: your
+The ten rings cover 3 to 11 stages, all three layers and wires from 100 um to the edge of a driver's limits: your
 ring of 11 clkinvkapwr_2 on 800 um of met1, three clkinvkapwr_2 on short wires of each layer, three on 3000 um of
 met1 (whose far-end slew lies near the 1.5 ns edge of the slew axis), five with 4500 um of met3 in one stage (93 %
 of the load limit), six isobufsrc_4 buffers closed by one clkinvkapwr_2, four inputiso1p_1 closed by one
-clkinvkapwr_2, and nine clkinvkapwr_2 with an inputiso1p_1 tap on stage 5.
+clkinvkapwr_2, and nine clkinvkapwr_2 with an inputiso1p_1 tap on stage 5. Four rings have far ends that do not
+settle before their next edge: the one with 4500 um of met3, three clkinvkapwr_2 on 3700, 2400 and 1200 um of met1,
+the same on 4000, 2400 and 1200 um of met2 (whose heavy stages reach 76 % and 75 % of the load limit, because a
+longer wire takes the next stage's input slew past the 1.5 ns axis), and two inputiso1p_1 at 91 % and 92 % of their
+load limit on met1 and met2 closed by one clkinvkapwr_2.
 
 Sign-off
 --------
@@ -677,7 +745,7 @@ above against the locked specification rows, and plants each fault of ``tests/fa
      - ``spec:path_stage_delay_error``
    * - ``rt_kohm_as_ohm_ring``
      - the same patch
-     - ``spec:ring_period_error``
+     - ``spec:ring_stage_delay_error``
    * - ``driver_nmos_length``
      - the isobufsrc driver's NMOS length doubled where dewl reads the netlist, then isobufsrc_4 alone characterised
        again into the copy's library
@@ -687,8 +755,10 @@ The misread R_T moves the far-end slews past their bound but keeps each net's 50
 match holds the 50 % point (design review F10). The stage after it is driven by a far end that is too fast, so the
 ``rt_kohm_as_ohm`` entry names the path stage delay row, which it fails (1.48 of the bound on
 ``clkinv2_m2_iso4sleep_m1_clkinv2_m3_iso1``, in a ``signoff run --only faults`` of that entry alone on 3055571). The
-``rt_kohm_as_ohm_ring`` entry still names the ring's period, which stays within its bound, and it stands in
-``signoff/pending``, so the sign-off reads OPEN rather than PASS while it does.
+``rt_kohm_as_ohm_ring`` entry names the ring stage delay row for the same reason: the ring's period stays within 2.9 %
+under the patch, but twelve stage delays miss, the worst stage 6 of ``iso4_x6_clkinv2`` falling in 341.7 ps against
+382.7 ps (-10.71 %, 2.14 of the bound, in a ``signoff run --only faults`` of that entry alone on the commit that added
+the row).
 
 The ``driver_nmos_length`` fault's build rebuilds dewl and adds isobufsrc_4 again to the copy's ``build/lib/tt``,
 which keeps the other cells as the clean build wrote them, and it prints the time of each step.

@@ -44,7 +44,7 @@ struct Options {
 
     // Share of the swing short of the rail from which the output starts at the held-start points, for ring stages
     // whose far end has not settled; 0 simulates none
-    double startShare = 0.1;
+    double startShare = 0.2;
 
     // Grid loads on the cell's own output at which receiver capacitance is taken, from the smallest to
     // max_capacitance

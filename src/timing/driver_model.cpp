@@ -58,7 +58,10 @@ Source buildSource(const Waveform& waveform, double driverResistance, double loa
     slope[0] = endSlope(time[0], level[0], time[1], level[1], time[2], level[2]);
     for (size_t k = 1; k + 1 < n; ++k)
         slope[k] = middleSlope(time[k - 1], level[k - 1], time[k], level[k], time[k + 1], level[k + 1]);
-    slope[n - 1] = -endSlope(-time[n - 1], level[n - 1], -time[n - 2], level[n - 2], -time[n - 3], level[n - 3]);
+    // Take the last slope from an exponential approach to the rail through the last two crossings, because a
+    // quadratic there gives about half a settling output's slope and so a tail twice as slow
+    double approach = std::log((1.0 - level[n - 2]) / (1.0 - level[n - 1])) / (time[n - 1] - time[n - 2]);
+    slope[n - 1] = (1.0 - level[n - 1]) * approach;
     for (size_t k = 0; k < n; ++k) {
         if (!(slope[k] > 0.0)) {
             slope[k] = k + 1 < n ? (level[k + 1] - level[k]) / (time[k + 1] - time[k])

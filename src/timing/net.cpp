@@ -180,12 +180,12 @@ NetResult solveNet(const Models& models, const NetSpec& spec, bool settledValues
                 throw Error(name + ": the line starts " + std::to_string(100.0 * deficit) +
                             " % of the swing short of the rail, past the characterised start of " +
                             std::to_string(100.0 * table.startShare) + " %");
+        if (!(spec.startTime < 0.0) || !std::isfinite(spec.startTime))
+            throw Error(name + ": a start short of the rail needs its release time, before the input's 50 % crossing");
         double slew = inputSlew;
         if (!settledValues) slew = std::clamp(slew, table.startSlews.front(), table.startSlews.back());
         double ceff = std::clamp(lower.ceff, table.startLoads.front(), table.startLoads.back());
         Waveform rail = interpolateWaveform(table, slew, ceff, spec.inputTail);
-        if (!(spec.startTime < 0.0) || !std::isfinite(spec.startTime))
-            throw Error(name + ": a start short of the rail needs the time its input crosses the first slew threshold");
         result.edge.release = spec.startTime;
         result.edge.startFar = spec.startFar;
         result.edge.startNear = spec.startNear;

@@ -30,8 +30,8 @@ struct NetSpec {
     double inputTail = 0.0;      // tail ratio of the driver input edge (model::inputTail); 0 takes a straight ramp
 
     // A line that has not settled from the edge before: its far end and near end short of the rail the edge leaves,
-    // as shares of the swing, when the driver's input crosses its first slew threshold, `startTime` (s, negative)
-    // from its 50 % crossing. Zero deficits start from the rail.
+    // as shares of the swing, at `startTime` (s, negative) from the input's 50 % crossing, the driver table's release
+    // at this input slew (startRelease). Starts below a millionth of the swing are taken from the rail.
     double startFar = 0.0;
     double startNear = 0.0;
     double startTime = 0.0;

@@ -4,8 +4,6 @@
 #include <algorithm>
 #include <cmath>
 #include <sstream>
-#include <cstdio>
-#include <cstdlib>
 
 #include "timing/models.hpp"
 #include "timing/start.hpp"
@@ -45,6 +43,8 @@ StartDeficit ringStart(const Models& models, const RingResult& ring, size_t step
     for (size_t k = 1; k <= count; ++k) lap += ring.results[(step + steps - k) % steps].edge.delay;
     size_t before = (step + count) % steps;
     const NetResult& previous = ring.results[before];
+    // Release a table without starts where a ramp of this slew crosses its first slew threshold, so that its
+    // deficits are still read and refused by timeNet
     double release = table.startShare > 0.0 ? startRelease(table, slew) : -0.5 * slew;
     double at = lap + release;
     if (!(at > previous.edge.railUpper))
@@ -52,10 +52,6 @@ StartDeficit ringStart(const Models& models, const RingResult& ring, size_t step
                     "'s next edge starts before its far end has passed the upper slew threshold");
     EdgeWaveform waveform(previous);
     StartDeficit deficit{1.0 - waveform.far(at), 1.0 - waveform.near(at), release};
-    if (std::getenv("DEWL_DEBUG_RING"))
-        std::fprintf(stderr, "step %zu strict %d lap %.1f at %.1f railUpper %.1f tail %.1f far %.4f near %.4f\n", step,
-                     strict, lap * 1e12, at * 1e12, previous.edge.railUpper * 1e12, previous.edge.farEndTail * 1e12,
-                     deficit.far, deficit.near);
     if (!strict) {
         double bound = table.startShare;
         deficit.far = std::clamp(deficit.far, -bound, bound);

@@ -28,7 +28,8 @@ struct RingSpec {
 };
 
 // The stage input slews, tails and load outputs must settle to a relative `tolerance` within `maxIterations`
-// passes round the ring, or the ring fails
+// passes round the ring, and each stage's start short of the rail to `tolerance` hundredths of the swing, or the
+// ring fails
 struct RingLimits {
     int maxIterations = 50;
     double tolerance = 1e-4;
@@ -53,8 +54,9 @@ struct RingResult {
 // two edges are neither inverting nor non-inverting together, is an error naming it.
 bool stageInverts(const Models& models, const std::string& cell, const std::string& pin);
 
-// Time a ring: each stage's input slew and tail are its previous stage's far end, iterated round both laps to a
-// fixed point, and each load pin is read at its own cell's Ceff. An even count of inverting stages, fewer than three
+// Time a ring: each stage's input slew and tail are its previous stage's far end, and its start short of the rail
+// is what its own edge before left on its line, all iterated round both laps to a fixed point, and each load pin is
+// read at its own cell's Ceff. An even count of inverting stages, fewer than three
 // stages, a tap on no stage, and every limit of a net are errors naming the stage.
 RingResult timeRing(const Models& models, const RingSpec& ring, const RingLimits& limits = RingLimits{});
 

@@ -65,6 +65,24 @@ TEST_CASE("the source reproduces its lumped waveform whatever R_T is", "[driver]
     CHECK_THAT(sourceValue(own, 0.5 * rise), WithinAbs(0.5, 0.02));
 }
 
+TEST_CASE("a settling output's source keeps its own tail past the last level", "[driver]") {
+    // 1 - exp(-t / 100 ps) behind its own 1 kohm into 100 fF: the source is the rail from the start, and the lumped
+    // output past 99 % keeps the exponential's remainder, which a tail twice as slow would hold 2.7 times too large
+    // two time constants on
+    std::cout << "source: a lumped exponential's tail past 99 %\n";
+    const double tau = 100e-12;
+    Waveform waveform;
+    waveform.levels = waveformLevels();
+    for (double level : waveform.levels) waveform.times.push_back(-tau * std::log(1.0 - level));
+    Source source = buildSource(waveform, 1e3, 100e-15, "exponential");
+    double last = waveform.times.back();
+    for (double multiple : {0.0, 0.5, 1.0, 2.0, 3.0}) {
+        double t = last + multiple * tau;
+        CHECK_THAT(1.0 - lumpedResponse(source, tau, t), WithinRel(std::exp(-t / tau), 0.015));
+        CHECK_THAT(sourceValue(source, t), WithinAbs(1.0, 1e-6));
+    }
+}
+
 TEST_CASE("a waveform whose times fall is refused", "[driver]") {
     Waveform waveform = rampWaveform(100e-12, 100e-12);
     std::swap(waveform.times[10], waveform.times[11]);

@@ -240,7 +240,9 @@ TEST_CASE("a missing, garbled or inconsistent cell model file is an error naming
         REQUIRE(at != std::string::npos);
         return text.replace(at, from.size(), to);
     };
-    bad("version.json", replaced("\"version\": 2", "\"version\": 1"), "version 1");
+    bad("version.json", replaced("\"version\": 3", "\"version\": 2"), "version 2");
+    bad("startalone.json", replaced("\"related_pin\"", "\"start_share\": 0.1, \"related_pin\""),
+        "start_share and persistence come together");
     bad("units.json", replaced("\"time\": \"s\"", "\"time\": \"ns\""), "units");
     bad("noedges.json", replaced("\"edges\"", "\"edgez\""), "garbled");
     bad("word.json", replaced("\"max_capacitance\": ", "\"max_capacitance\": \"x\", \"unused\": "), "max_capacitance");

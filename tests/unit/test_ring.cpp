@@ -29,8 +29,11 @@ const double pinRise = 10e-15;
 const double pinFall = 12e-15;
 
 // A linear stage: a unit step at the input's 50 % time behind R_T, whatever the input slew or shape, or with
-// `followsInput` a ramp half as long as the input's, 20 ps late, so that each stage's slew depends on the one before
-DriverTable stepTable(const std::string& cell, bool inputRising, bool outputRising, double resistance,
+// `followsInput` a ramp half as long as the input's, 20 ps late, so that each stage's slew depends on the one before.
+// Its start grid is exact: a start released half an input slew early is held by the other edge's `before` until the
+// source moves, then decays through the stage's own resistance, p = exp(-(t_s - t_r) / (R_before C)) exp(-(t - t_s)
+// / (R C)) at every crossing t past the source's start t_s.
+DriverTable stepTable(const std::string& cell, bool inputRising, bool outputRising, double resistance, double before,
                       bool followsInput = false, double tableResistance = 0.0) {
     DriverTable table;
     table.cell = cell;
@@ -58,6 +61,24 @@ DriverTable stepTable(const std::string& cell, bool inputRising, bool outputRisi
     table.shapedSlews = table.slews;
     table.shapedLoads = table.loads;
     table.shapedWaveforms = {table.waveforms};
+
+    // Add the start grid on the table's own axes
+    table.startShare = 0.3;
+    table.startSlews = table.slews;
+    table.startLoads = table.loads;
+    for (size_t i = 0; i < table.slews.size(); ++i) {
+        double release = -0.5 * table.slews[i];
+        double moves = followsInput ? 20e-12 - 0.5 * (0.5 * table.slews[i] / 0.6) : 0.0;
+        table.startReleases.push_back(release);
+        table.persistence.emplace_back();
+        for (size_t j = 0; j < table.loads.size(); ++j) {
+            double load = table.loads[j];
+            double held = std::exp(-(moves - release) / (before * load));
+            table.persistence.back().emplace_back();
+            for (double t : table.waveforms[i][j].times)
+                table.persistence.back().back().push_back(held * std::exp(-(t - moves) / (resistance * load)));
+        }
+    }
     return table;
 }
 
@@ -68,22 +89,36 @@ dewl::model::ReceiverTable flatReceiver(double capacitance) {
 
 // Linear cells of input A and output Y: "inv" inverts with R_T 2 kohm rising and 1 kohm falling, "buf" does not
 // and has 1.5 and 0.8 kohm, "same" gives a rising output on both input edges, "half" has a rising input's model
-// only, "slow" is "inv" following its input's ramp, and "lazy" is "inv" with an R_T twice its waveforms' own
-Models linearModels(double maxCapacitance = 1e-12) {
+// only, "slow" is "inv" following its input's ramp, and "lazy" is "inv" with an R_T twice its waveforms' own. A start
+// is held through the other edge's waveform resistance, which is lazy's own and not its R_T, because a held start is
+// measured on the cell's lumped output. `starts` false drops every start grid.
+Models linearModels(double maxCapacitance = 1e-12, bool starts = true) {
+    std::vector<DriverTable> tables = {
+        stepTable("inv", true, false, 1e3, 2e3),
+        stepTable("inv", false, true, 2e3, 1e3),
+        stepTable("buf", true, true, 1.5e3, 0.8e3),
+        stepTable("buf", false, false, 0.8e3, 1.5e3),
+        stepTable("same", true, true, 1e3, 1e3),
+        stepTable("same", false, true, 1e3, 1e3),
+        stepTable("half", true, false, 1e3, 1e3),
+        stepTable("slow", true, false, 1e3, 2e3, true),
+        stepTable("slow", false, true, 2e3, 1e3, true),
+        stepTable("lazy", true, false, 1e3, 2e3, false, 2e3),
+        stepTable("lazy", false, true, 2e3, 1e3, false, 4e3),
+    };
     Models models;
     models.setCorner("tt", 1.8);
     models.setThresholds({0.5, 0.2, 0.8}, {0.5, 0.2, 0.8});
-    models.addDriver(stepTable("inv", true, false, 1e3));
-    models.addDriver(stepTable("inv", false, true, 2e3));
-    models.addDriver(stepTable("buf", true, true, 1.5e3));
-    models.addDriver(stepTable("buf", false, false, 0.8e3));
-    models.addDriver(stepTable("same", true, true, 1e3));
-    models.addDriver(stepTable("same", false, true, 1e3));
-    models.addDriver(stepTable("half", true, false, 1e3));
-    models.addDriver(stepTable("slow", true, false, 1e3, true));
-    models.addDriver(stepTable("slow", false, true, 2e3, true));
-    models.addDriver(stepTable("lazy", true, false, 1e3, false, 2e3));
-    models.addDriver(stepTable("lazy", false, true, 2e3, false, 4e3));
+    for (DriverTable& table : tables) {
+        if (!starts) {
+            table.startShare = 0.0;
+            table.startSlews.clear();
+            table.startLoads.clear();
+            table.startReleases.clear();
+            table.persistence.clear();
+        }
+        models.addDriver(table);
+    }
     auto input = dewl::test::inputPin(pinRise, pinFall, flatReceiver(pinRise), flatReceiver(pinFall));
     dewl::views::LibertyPin output;
     output.direction = "output";
@@ -152,47 +187,91 @@ std::string refusal(const Models& models, const RingSpec& ring, const RingLimits
     return "no error";
 }
 
+// Print every stage's start and delays, check the period sums the delays from those starts, and give the period
+// from the rail
+double railPeriod(const RingResult& ring, const std::string& what) {
+    double rail = 0.0;
+    double started = 0.0;
+    for (size_t k = 0; k < ring.stageCount(); ++k)
+        for (bool rising : {true, false}) {
+            const EdgeResult& edge = ring.farEnd(k, rising).edge;
+            std::printf("ring: %s stage %zu far end %s starts %.4f short (near end %.4f), delay %.3f ps, from the "
+                        "rail %.3f ps\n",
+                        what.c_str(), k + 1, rising ? "rise" : "fall", edge.startFar, edge.startNear,
+                        edge.delay * 1e12, edge.railDelay * 1e12);
+            rail += edge.railDelay;
+            started += edge.delay;
+        }
+    std::printf("ring: %s period %.3f ps, from the rail %.3f ps, in %d passes\n", what.c_str(), ring.period * 1e12,
+                rail * 1e12, ring.iterations);
+    CHECK_THAT(ring.period, WithinRel(started, 1e-12));
+    return rail;
+}
+
+// Check that every line starts its next edge short of the rail and inside the start grid, so that each delay is
+// shorter than its delay from the rail
+void checkUnsettled(const RingResult& ring) {
+    for (const NetResult& stage : ring.results) {
+        CHECK(stage.edge.startFar > 0.0);
+        CHECK(stage.edge.startFar < 0.3);
+        CHECK(stage.edge.startNear < 0.3);
+        CHECK(stage.edge.delay < stage.edge.railDelay);
+    }
+}
+
 }  // namespace
 
-TEST_CASE("a three-stage ring of linear stages has the period of equation (2)", "[ring]") {
+TEST_CASE("a five-stage ring of linear stages has the stage delays of equation (2) from the rail", "[ring]") {
     // R = 1 kohm, C = 200 fF. A rising far end has R_T 2 kohm and C_T 10 fF (rt 2, ct 0.05), a falling one 1 kohm and
-    // 12 fF (rt 1, ct 0.06). Each stage switches once each way a period, so T = 3 RC (t50(2, 0.05) + t50(1, 0.06)).
+    // 12 fF (rt 1, ct 0.06). From the rail each stage takes t50(2, 0.05) and t50(1, 0.06) once a period.
     double rc = 1e3 * 200e-15;
     double rise = halfTime(2.0, 0.05) * rc;
     double fall = halfTime(1.0, 0.06) * rc;
-    double expected = 3.0 * (rise + fall);
-    std::printf("ring: equation (2) gives t50 rise %.3f ps, fall %.3f ps, period %.3f ps\n", rise * 1e12, fall * 1e12,
-                expected * 1e12);
+    std::printf("ring: equation (2) gives t50 rise %.3f ps, fall %.3f ps, five stages %.3f ps\n", rise * 1e12,
+                fall * 1e12, 5.0 * (rise + fall) * 1e12);
 
-    RingResult ring = timeRing(linearModels(), ringOf({"inv", "inv", "inv"}));
-    std::printf("ring: dewl period %.3f ps in %d passes\n", ring.period * 1e12, ring.iterations);
-    CHECK_THAT(ring.period, WithinRel(expected, 2e-3));
-    for (size_t k = 0; k < 3; ++k) {
-        CHECK_THAT(ring.farEnd(k, true).edge.delay, WithinRel(rise, 2e-3));
-        CHECK_THAT(ring.farEnd(k, false).edge.delay, WithinRel(fall, 2e-3));
+    // Time five stages, because with three a stage's next input edge crosses 20 % before its own far end has reached
+    // 80 %. With five every line still starts short of the rail, so each delay is shorter than its delay from the rail.
+    Models models = linearModels();
+    CHECK_THAT(refusal(models, ringOf({"inv", "inv", "inv"})),
+               ContainsSubstring("next edge starts before its far end has passed the upper slew threshold"));
+    RingResult ring = timeRing(models, ringOf({"inv", "inv", "inv", "inv", "inv"}));
+    CHECK_THAT(railPeriod(ring, "five inverters"), WithinRel(5.0 * (rise + fall), 2e-3));
+    checkUnsettled(ring);
+    for (size_t k = 0; k < 5; ++k) {
+        CHECK_THAT(ring.farEnd(k, true).edge.railDelay, WithinRel(rise, 2e-3));
+        CHECK_THAT(ring.farEnd(k, false).edge.railDelay, WithinRel(fall, 2e-3));
         CHECK(ring.farEnd(k, true).edge.outputRising);
         CHECK_FALSE(ring.farEnd(k, false).edge.outputRising);
     }
-    CHECK(ring.invertingStages == 3);
-    CHECK(ring.stageCount() == 3);
+    CHECK(ring.invertingStages == 5);
+    CHECK(ring.stageCount() == 5);
 }
 
 TEST_CASE("a ring of buffers closed by one inverter sums each stage's own edges", "[ring]") {
-    // Two buffers and the inverter: a rising far end of a buffer has rt 1.5, a falling one rt 0.8
+    // A rising far end of a buffer has rt 1.5, a falling one rt 0.8. Use four buffers and the inverter, because with
+    // two buffers a stage's next edge starts before its far end has passed 80 %.
     double rc = 200e-12;
     double expected =
-        (2.0 * (halfTime(1.5, 0.05) + halfTime(0.8, 0.06)) + halfTime(2.0, 0.05) + halfTime(1.0, 0.06)) * rc;
-    RingResult ring = timeRing(linearModels(), ringOf({"buf", "inv", "buf"}));
-    std::printf("ring: mixed ring %.3f ps, equation (2) %.3f ps\n", ring.period * 1e12, expected * 1e12);
-    CHECK_THAT(ring.period, WithinRel(expected, 2e-3));
+        (4.0 * (halfTime(1.5, 0.05) + halfTime(0.8, 0.06)) + halfTime(2.0, 0.05) + halfTime(1.0, 0.06)) * rc;
+    Models models = linearModels();
+    CHECK_THAT(refusal(models, ringOf({"buf", "inv", "buf"})), ContainsSubstring("upper slew threshold"));
+    RingResult ring = timeRing(models, ringOf({"buf", "buf", "inv", "buf", "buf"}));
+    double rail = railPeriod(ring, "buffer");
+    std::printf("ring: buffer ring from the rail %.3f ps, equation (2) %.3f ps\n", rail * 1e12, expected * 1e12);
+    CHECK_THAT(rail, WithinRel(expected, 2e-3));
+    checkUnsettled(ring);
     CHECK(ring.invertingStages == 1);
-    CHECK_THAT(ring.farEnd(0, true).edge.delay, WithinRel(halfTime(1.5, 0.05) * rc, 2e-3));
-    CHECK_THAT(ring.farEnd(1, true).edge.delay, WithinRel(halfTime(2.0, 0.05) * rc, 2e-3));
+    CHECK_THAT(ring.farEnd(0, true).edge.railDelay, WithinRel(halfTime(1.5, 0.05) * rc, 2e-3));
+    CHECK_THAT(ring.farEnd(1, false).edge.railDelay, WithinRel(halfTime(0.8, 0.06) * rc, 2e-3));
+    CHECK_THAT(ring.farEnd(2, true).edge.railDelay, WithinRel(halfTime(2.0, 0.05) * rc, 2e-3));
+    CHECK_THAT(ring.farEnd(2, false).edge.railDelay, WithinRel(halfTime(1.0, 0.06) * rc, 2e-3));
 }
 
 TEST_CASE("a tap adds its pin to its own stage alone", "[ring]") {
-    // The tap's 10 or 12 fF joins the load of stage 2 only, so ct there doubles
-    RingSpec spec = ringOf({"inv", "inv", "inv"});
+    // The tap's 10 or 12 fF joins the load of stage 2 only, so ct there doubles. Five stages keep every release past
+    // the upper slew threshold.
+    RingSpec spec = ringOf({"inv", "inv", "inv", "inv", "inv"});
     spec.tapCell = "inv";
     spec.tapStage = 1;
     spec.tapOutput = 2e-15;
@@ -200,15 +279,21 @@ TEST_CASE("a tap adds its pin to its own stage alone", "[ring]") {
     double rc = 200e-12;
     double plain = (halfTime(2.0, 0.05) + halfTime(1.0, 0.06)) * rc;
     double tapped = (halfTime(2.0, 0.10) + halfTime(1.0, 0.12)) * rc;
-    std::printf("ring: tapped ring %.3f ps, equation (2) %.3f ps\n", ring.period * 1e12, (2 * plain + tapped) * 1e12);
-    CHECK_THAT(ring.period, WithinRel(2.0 * plain + tapped, 2e-3));
-    CHECK_THAT(ring.farEnd(1, true).edge.delay, WithinRel(halfTime(2.0, 0.10) * rc, 2e-3));
-    CHECK_THAT(ring.farEnd(0, true).edge.delay, WithinRel(halfTime(2.0, 0.05) * rc, 2e-3));
+    double rail = railPeriod(ring, "tapped");
+    std::printf("ring: tapped ring from the rail %.3f ps, equation (2) %.3f ps\n", rail * 1e12,
+                (4 * plain + tapped) * 1e12);
+    CHECK_THAT(rail, WithinRel(4.0 * plain + tapped, 2e-3));
+    checkUnsettled(ring);
+    CHECK_THAT(ring.farEnd(1, true).edge.railDelay, WithinRel(halfTime(2.0, 0.10) * rc, 2e-3));
+    CHECK_THAT(ring.farEnd(1, false).edge.railDelay, WithinRel(halfTime(1.0, 0.12) * rc, 2e-3));
+    CHECK_THAT(ring.farEnd(0, true).edge.railDelay, WithinRel(halfTime(2.0, 0.05) * rc, 2e-3));
+    CHECK_THAT(ring.farEnd(2, true).edge.railDelay, WithinRel(halfTime(2.0, 0.05) * rc, 2e-3));
     CHECK(ring.specs[1].loads.size() == 2);
     CHECK(ring.specs[1].loads.back().output == 2e-15);
+    CHECK(ring.specs[2].loads.size() == 1);
 
-    spec.tapStage = 3;
-    CHECK_THAT(refusal(linearModels(), spec), ContainsSubstring("tap on stage 4, but the ring has 3 stages"));
+    spec.tapStage = 5;
+    CHECK_THAT(refusal(linearModels(), spec), ContainsSubstring("tap on stage 6, but the ring has 5 stages"));
 }
 
 TEST_CASE("a ring needs three stages and an odd count of inverting ones", "[ring]") {
@@ -216,7 +301,13 @@ TEST_CASE("a ring needs three stages and an odd count of inverting ones", "[ring
     CHECK_THAT(refusal(models, ringOf({"inv", "inv"})), ContainsSubstring("2 stages, and a ring needs at least three"));
     CHECK_THAT(refusal(models, ringOf({"inv", "inv", "buf"})), ContainsSubstring("2 of the 3 stages invert"));
     CHECK_THAT(refusal(models, ringOf({"buf", "buf", "buf"})), ContainsSubstring("0 of the 3 stages invert"));
-    CHECK(timeRing(models, ringOf({"inv", "inv", "inv", "buf"})).invertingStages == 3);
+    CHECK_THAT(refusal(models, ringOf({"inv", "inv", "buf", "buf", "buf"})),
+               ContainsSubstring("2 of the 5 stages invert"));
+
+    // Time three inverters and two buffers, because with one buffer a stage's next edge starts before its far end has
+    // passed 80 %
+    CHECK_THAT(refusal(models, ringOf({"inv", "inv", "inv", "buf"})), ContainsSubstring("upper slew threshold"));
+    CHECK(timeRing(models, ringOf({"inv", "inv", "inv", "buf", "buf"})).invertingStages == 3);
 }
 
 TEST_CASE("a stage with no inverting or non-inverting arc is refused by name", "[ring]") {
@@ -231,12 +322,13 @@ TEST_CASE("a stage with no inverting or non-inverting arc is refused by name", "
 }
 
 TEST_CASE("a wire past a driver's max_capacitance is refused by stage", "[ring]") {
-    // 200 fF of wire and 10 or 12 fF of pin: a limit of 211 fF takes the rising far end and refuses the falling one
+    // 200 fF of wire and 10 or 12 fF of pin: a limit of 211 fF takes the rising far end and refuses the falling one.
+    // Five stages keep every release past the upper slew threshold.
+    RingSpec five = ringOf({"inv", "inv", "inv", "inv", "inv"});
     Models models = linearModels(211e-15);
-    CHECK_THAT(refusal(models, ringOf({"inv", "inv", "inv"})),
-               ContainsSubstring("stage 1 (far end falling): total capacitance"));
-    CHECK_THAT(refusal(models, ringOf({"inv", "inv", "inv"})), ContainsSubstring("max_capacitance"));
-    CHECK_NOTHROW(timeRing(linearModels(213e-15), ringOf({"inv", "inv", "inv"})));
+    CHECK_THAT(refusal(models, five), ContainsSubstring("stage 1 (far end falling): total capacitance"));
+    CHECK_THAT(refusal(models, five), ContainsSubstring("max_capacitance"));
+    CHECK_NOTHROW(timeRing(linearModels(213e-15), five));
 }
 
 TEST_CASE("the stage slews must settle within the pass limit", "[ring]") {
@@ -244,6 +336,8 @@ TEST_CASE("the stage slews must settle within the pass limit", "[ring]") {
     RingSpec spec = ringOf({"slow", "slow", "slow", "slow", "slow"}, 1500.0);
     RingResult settled = timeRing(models, spec);
     std::printf("ring: five stages settled in %d passes, last change %.3g\n", settled.iterations, settled.lastChange);
+    railPeriod(settled, "slow");
+    checkUnsettled(settled);
     CHECK(settled.lastChange <= 1e-4);
     CHECK(settled.iterations > 3);
 
@@ -257,18 +351,61 @@ TEST_CASE("the stage slews must settle within the pass limit", "[ring]") {
 
 TEST_CASE("a far end settles through the cell's own resistance past its upper threshold", "[ring][net]") {
     // The lazy cell's waveforms settle through 1 kohm rising and 2 kohm falling, while its R_T reads twice that. The
-    // far end's 80 to 90 % part must follow the waveforms, as equation (2) gives it for rt 1 and 2 (ct 0.05, 0.06).
+    // far end's 80 to 90 % part from the rail must follow the waveforms, as equation (2) gives it for rt 1 and 2 (ct
+    // 0.05, 0.06). Five stages keep every release past the upper slew threshold.
     double rc = 200e-12;
-    RingResult ring = timeRing(linearModels(), ringOf({"lazy", "lazy", "lazy"}));
+    Models models = linearModels();
+    RingResult ring = timeRing(models, ringOf({"lazy", "lazy", "lazy", "lazy", "lazy"}));
+    checkUnsettled(ring);
     for (bool rising : {true, false}) {
         double rt = rising ? 2.0 : 1.0;
         double ct = rising ? 0.05 : 0.06;
         double expected = (stepTime(rt, ct, 0.9) - stepTime(rt, ct, 0.8)) * rc;
-        const EdgeResult& edge = ring.farEnd(0, rising).edge;
+
+        // Time the stage again at its settled input, but from the rail, because the start's part moves its tail
+        size_t step = &ring.farEnd(0, rising) - ring.results.data();
+        NetSpec spec = ring.specs[step];
+        spec.startFar = 0.0;
+        spec.startNear = 0.0;
+        NetResult rail = timeNet(models, spec);
+        const EdgeResult& edge = rail.edge;
+        CHECK_THAT(edge.delay, WithinRel(ring.results[step].edge.railDelay, 1e-12));
         double settling = edge.tail * edge.slew;
-        std::printf("ring: lazy far end %s settles 80 to 90 %% in %.3f ps, equation (2) %.3f ps (R_T's own %.3f ps)\n",
+        std::printf("ring: lazy far end %s from the rail settles 80 to 90 %% in %.3f ps, equation (2) %.3f ps "
+                    "(R_T's own %.3f ps)\n",
                     rising ? "rising" : "falling", settling * 1e12, expected * 1e12,
                     (stepTime(2 * rt, ct, 0.9) - stepTime(2 * rt, ct, 0.8)) * rc * 1e12);
         CHECK_THAT(settling, WithinRel(expected, 5e-3));
+    }
+}
+
+TEST_CASE("a table without a start grid refuses an unsettled ring by its start", "[ring]") {
+    // The five inverters start every edge short of the rail, which a table from the rail alone cannot time
+    RingSpec five = ringOf({"inv", "inv", "inv", "inv", "inv"});
+    Models rail = linearModels(1e-12, false);
+    std::string message = refusal(rail, five);
+    CHECK_THAT(message, ContainsSubstring("net stage "));
+    CHECK_THAT(message,
+               ContainsSubstring("of the swing short of the rail, past the characterised start of 0.000000 %"));
+    CHECK_NOTHROW(timeRing(linearModels(), five));
+
+    // Take a net just inside and just past a millionth of the swing, at either end of its line
+    NetSpec spec;
+    spec.name = "start";
+    spec.driver = "inv";
+    spec.relatedPin = "A";
+    spec.layer = "met1";
+    spec.lengthUm = 1000.0;
+    spec.loads = {{"inv", "A", 1}};
+    spec.startTime = -50e-12;
+    double fromRail = timeNet(rail, spec).edge.delay;
+    for (bool farEnd : {true, false}) {
+        std::cout << "ring: a table without starts, " << (farEnd ? "far" : "near") << " end a millionth short\n";
+        double& deficit = farEnd ? spec.startFar : spec.startNear;
+        deficit = 0.999e-6;
+        CHECK(timeNet(rail, spec).edge.delay == fromRail);
+        deficit = 1.001e-6;
+        CHECK_THROWS_WITH(timeNet(rail, spec), ContainsSubstring("past the characterised start of 0.000000 %"));
+        deficit = 0.0;
     }
 }

@@ -353,7 +353,7 @@ TEST_CASE("a net's start short of the rail is held to the characterised start", 
     CHECK(timeNet(models, spec).edge.delay == rail.edge.delay);
     spec.startFar = 0.1;
     spec.startTime = 0.0;
-    CHECK_THROWS_WITH(timeNet(models, spec), ContainsSubstring("first slew threshold"));
+    CHECK_THROWS_WITH(timeNet(models, spec), ContainsSubstring("needs its release time"));
 }
 
 TEST_CASE("an unsettled ring of linear stages matches a ladder simulation of the whole ring", "[start][ring]") {
@@ -375,6 +375,16 @@ TEST_CASE("an unsettled ring of linear stages matches a ladder simulation of the
                         k + 1, edge == 0 ? "rise" : "fall", result.startFar, ladder.start[edge][k],
                         result.delay * 1e12, ladder.delay[edge][k] * 1e12, result.railDelay * 1e12);
         }
+
+    // A start past the characterised share is refused by stage
+    std::cout << "start: the same ring on tables characterised to a 5 % start\n";
+    try {
+        timeRing(stageModels(0.05), ringOf(lengths));
+        FAIL("a start past the characterised share was taken");
+    } catch (const dewl::Error& error) {
+        std::cout << "start: refused: " << error.what() << "\n";
+        CHECK_THAT(std::string(error.what()), ContainsSubstring("past the characterised start of 5"));
+    }
 
     // The remainder moves the period by far more than the bound, and dewl's is the ladder's
     CHECK(std::fabs(railPeriod / ladder.period - 1.0) > 0.03);

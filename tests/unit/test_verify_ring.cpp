@@ -396,6 +396,7 @@ TEST_CASE("ring period reader names a miss just past 10 % and not one just insid
         for (int edge : {0, 1}) {
             row.predictedDelay[edge] = reference.delay[edge];
             row.predictedSlew[edge] = reference.slew[edge];
+            row.predictedStart[edge] = reference.start[edge];
         }
         std::ostringstream out;
         printRingReport("tt", {row}, window, out);
@@ -465,6 +466,12 @@ TEST_CASE("worst ring is picked in either order", "[ring]") {
     RingComparison shortRow = close;
     shortRow.reference.slew[1].pop_back();
     CHECK_THROWS_AS(printRingReport("tt", {shortRow}, RingWindow{}, out), dewl::Error);
+    RingComparison noStart = close;
+    noStart.predictedStart[1].pop_back();
+    CHECK_THROWS_WITH(printRingReport("tt", {noStart}, RingWindow{}, out), ContainsSubstring("starts"));
+    RingComparison badStart = close;
+    badStart.reference.start[0][2] = std::nan("");
+    CHECK_THROWS_WITH(printRingReport("tt", {badStart}, RingWindow{}, out), ContainsSubstring("not finite"));
 }
 
 TEST_CASE("the ring bench fails without the signoff netlist", "[ring]") {

@@ -74,30 +74,33 @@ For your ring of 11 clkinvkapwr_2 on 800 um of met1 each, you run:
     $ build/dewl ring --cell sky130_fd_sc_hd__lpflow_clkinvkapwr_2 --stages 11 --wire met1:800um
     ring of 11 stages (11 inverting), corner tt
 
-    stage  cell                                         wire                 rise  rise slew       fall  fall slew
-    1      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
-    2      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
-    3      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
-    4      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
-    5      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
-    6      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
-    7      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
-    8      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
-    9      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
-    10     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
-    11     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.04     302.76     348.06     297.56
-    (delay and slew in ps, by the far end's edge: a stage's delay runs from its cell's input 50 % to the next cell's input 50 %)
+    stage  cell                                         wire                 rise  rise slew rise start       fall  fall slew fall start
+    1      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.02     302.75       0.00     348.04     297.55       0.00
+    2      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.02     302.75       0.00     348.04     297.55       0.00
+    3      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.02     302.75       0.00     348.04     297.55       0.00
+    4      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.02     302.75       0.00     348.04     297.55       0.00
+    5      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.02     302.75       0.00     348.04     297.55       0.00
+    6      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.02     302.75       0.00     348.04     297.55       0.00
+    7      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.02     302.75       0.00     348.04     297.55       0.00
+    8      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.02     302.75       0.00     348.04     297.55       0.00
+    9      sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.02     302.75       0.00     348.04     297.55       0.00
+    10     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.02     302.75       0.00     348.04     297.55       0.00
+    11     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A      met1:800um         366.02     302.75       0.00     348.04     297.55       0.00
+    (delay and slew in ps, by the far end's edge: a stage's delay runs from its cell's input 50 % to the next cell's input 50 %, and its start is how far its far end stands from the rail it leaves, in % of the swing, when its cell's input begins the edge)
 
     wire met1:800um: R = 714.29 ohm, C = 67.794 fF
 
     iterations = 5
-    period (ps) = 7855.04
-    frequency (MHz) = 127.307
+    period (ps) = 7854.61
+    frequency (MHz) = 127.314
 
 Each stage is timed as a net whose load pin is the next cell, read at that cell's own output load, and its input
 slew is the far-end slew of the stage before. These slews are iterated round the ring until none moves by more than
 a relative 1e-4, within 50 passes, and `iterations` gives the passes taken. The period is the sum of every stage's
-rising and falling delay.
+rising and falling delay. When a wire is long for the ring's period, a stage's far end has not reached the rail when
+its next edge begins; `start` gives how far it stands from the rail then, in % of the swing, and dewl carries that
+remainder round the ring with the slews. In your ring every line settles, so each start reads 0.00. A stage that
+would start more than 20 % short of the rail, the most that was characterised, stops the command with its name.
 
 A ring of mixed cells takes one cell per stage in `--cells`, where `NAME*COUNT` repeats a cell, and one wire for
 every stage in `--wire` or one per stage in `--wires`. `--pins` gives each cell's input in the ring (A by default).
