@@ -251,8 +251,10 @@ std::pair<double, double> worstErrors(const views::FitSlew& slew) {
 
 namespace {
 
-constexpr double lowestResistance = 250.0;
-constexpr double highestResistance = 100e3;
+// R_T may lie between a tenth and ten times the resistance the arc's lumped waveform shows at the load limit, and a
+// fit within a thousandth (in log) of either bound has failed
+constexpr double kResistanceSpan = 10.0;
+constexpr double kOnBound = 1e-3;
 constexpr double lowestMatch = 0.5;
 constexpr double highestMatch = 0.95;
 
@@ -307,6 +309,22 @@ double slewCost(const model::DriverTable& single, const std::vector<FitReference
 
 }  // namespace
 
+std::pair<double, double> resistanceBounds(const model::DriverTable& arc, size_t slewIndex) {
+    std::string what = arcName(arc) + " slew " + std::to_string(slewIndex);
+    if (slewIndex >= arc.waveforms.size() || arc.waveforms[slewIndex].empty() || arc.loads.empty())
+        throw Error(what + ": no lumped waveform at the load limit to bound R_T by");
+    const model::Waveform& heaviest = arc.waveforms[slewIndex].back();
+    auto timeAt = [&](double level) {
+        for (size_t k = 0; k < heaviest.levels.size() && k < heaviest.times.size(); ++k)
+            if (std::fabs(heaviest.levels[k] - level) < 1e-12) return heaviest.times[k];
+        throw Error(what + ": the lumped waveform has no level " + fixed(level, 2));
+    };
+    double lumped = (timeAt(0.8) - timeAt(0.5)) / (arc.loads.back() * std::log(2.5));
+    if (!(lumped > 0.0) || !std::isfinite(lumped))
+        throw Error(what + ": the lumped waveform at the load limit gives no resistance");
+    return {lumped / kResistanceSpan, lumped * kResistanceSpan};
+}
+
 SlewFit fitResistance(const model::DriverTable& arc, size_t slewIndex, const std::vector<FitReference>& references,
                       const timing::Thresholds& thresholds, double matchLevel) {
     if (references.empty()) throw Error(arcName(arc) + ": no fit nets to fit R_T on");
@@ -315,11 +333,12 @@ SlewFit fitResistance(const model::DriverTable& arc, size_t slewIndex, const std
         return slewCost(single, references, thresholds, std::exp(logResistance), matchLevel);
     };
 
-    // Scan by factors of two, then refine between the neighbours of the best
+    // Scan by factors of two from one bound to the other, then refine between the neighbours of the best
+    auto [lowest, highest] = resistanceBounds(arc, slewIndex);
     std::vector<double> grid, costs;
-    for (double value = std::log(lowestResistance); value < std::log(highestResistance); value += std::log(2.0)) {
-        grid.push_back(value);
-        costs.push_back(cost(value));
+    for (double value = std::log(lowest); value < std::log(highest) + 1e-9; value += std::log(2.0)) {
+        grid.push_back(std::min(value, std::log(highest)));
+        costs.push_back(cost(grid.back()));
     }
     size_t best = leastIndex(costs);
     if (costs[best] == std::numeric_limits<double>::max())
@@ -330,7 +349,17 @@ SlewFit fitResistance(const model::DriverTable& arc, size_t slewIndex, const std
     SlewFit fit;
     fit.resistance = std::exp(goldenMinimum(cost, low, high, 20));
     fit.cost = cost(std::log(fit.resistance));
+    refuseBound(arc, slewIndex, fit.resistance, lowest, highest);
     return fit;
+}
+
+void refuseBound(const model::DriverTable& arc, size_t slewIndex, double resistance, double lowest, double highest) {
+    for (double bound : {lowest, highest})
+        if (std::fabs(std::log(resistance / bound)) < kOnBound)
+            throw Error(arcName(arc) + ": the fit of R_T at slew " + fixed(arc.slews.at(slewIndex) * 1e12, 1) +
+                        " ps failed, ending on its bound of " + fixed(bound * 1e-3, 4) + " kohm (" +
+                        (bound == lowest ? "a tenth of" : "ten times") +
+                        " the resistance of the lumped waveform at the load limit)");
 }
 
 size_t leastIndex(const std::vector<double>& values) {
@@ -375,7 +404,8 @@ KnotFit fitKnot(const model::DriverTable& arc, size_t slewIndex, const std::vect
     };
 
     // Alternate R_T and the match level, each within a window around the last value
-    double logLow = std::log(lowestResistance), logHigh = std::log(highestResistance);
+    auto [lowest, highest] = resistanceBounds(arc, slewIndex);
+    double logLow = std::log(lowest), logHigh = std::log(highest);
     double logResistance = std::clamp(std::log(start.resistance), logLow, logHigh);
     double level = std::clamp(start.matchLevel, lowestMatch, highestMatch);
     for (int round = 0; round < 3; ++round) {
@@ -392,6 +422,7 @@ KnotFit fitKnot(const model::DriverTable& arc, size_t slewIndex, const std::vect
     if (fit.cost == std::numeric_limits<double>::max())
         throw Error(arcName(arc) + ": no R_T and match level time the fit nets at slew " +
                     fixed(arc.slews[slewIndex] * 1e12, 1) + " ps");
+    refuseBound(arc, slewIndex, fit.resistance, lowest, highest);
     return fit;
 }
 

@@ -55,6 +55,13 @@ struct SlewFit {
     double cost = 0.0;
 };
 
+// Bounds of R_T at one slew (ohm): a tenth and ten times the resistance the arc's lumped waveform at its largest
+// load shows over the 50 to 80 % part of the swing, (t80 - t50) / (C ln 2.5)
+std::pair<double, double> resistanceBounds(const model::DriverTable& arc, size_t slewIndex);
+
+// A fitted R_T within a thousandth (in log) of either bound is a failed fit, an error naming the arc, slew and bound
+void refuseBound(const model::DriverTable& arc, size_t slewIndex, double resistance, double lowest, double highest);
+
 // R_T at one slew (index into the arc's axis) that best fits the references, by least squares of the error ratios
 SlewFit fitResistance(const model::DriverTable& arc, size_t slewIndex, const std::vector<FitReference>& references,
                       const timing::Thresholds& thresholds, double matchLevel = 0.5);

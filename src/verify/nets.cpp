@@ -7,6 +7,7 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <map>
 #include <mutex>
 #include <set>
 #include <sstream>
@@ -390,6 +391,7 @@ void printNetsReport(const NetsReport& report, std::ostream& out, bool withFigur
     Worst worstDelay;
     Worst worstSlew;
     Worst worstCell;
+    std::map<std::string, std::pair<Worst, Worst>> byDriver;
     std::vector<std::string> misses;
     for (const NetComparison& row : report.rows) {
         std::snprintf(line, sizeof line, "%-22s %-4s %9.1f %9.1f %9.1f %6.2f %9.1f %9.1f %9.1f %6.2f\n",
@@ -405,6 +407,9 @@ void printNetsReport(const NetsReport& report, std::ostream& out, bool withFigur
         worstDelay.consider(row.delayRatio(), what);
         worstSlew.consider(row.slewRatio(), what);
         worstCell.consider(errorRatio(row.predictedCellDelay, row.referenceCellDelay), what);
+        auto& driver = byDriver[shortCellName(row.driver)];
+        driver.first.consider(row.delayRatio(), what);
+        driver.second.consider(row.slewRatio(), what);
 
         // Name each miss by cell, arc, net and corner
         std::string name = row.driver + " " + row.arc + ", input " + edgeName(row.inputRising) + ", net " + row.net +
@@ -480,6 +485,12 @@ void printNetsReport(const NetsReport& report, std::ostream& out, bool withFigur
     out << "cell_delay_error_ratio = " << format("%.4f", worstCell.value()) << "\n";
     out << "delay_error_ratio = " << format("%.4f", worstDelay.value()) << "\n";
     out << "slew_error_ratio = " << format("%.4f", worstSlew.value()) << "\n";
+
+    // Each driver's own worst, for the library's table by cell
+    for (const auto& [driver, worst] : byDriver) {
+        out << driver << "_delay_error_ratio = " << format("%.4f", worst.first.value()) << "\n";
+        out << driver << "_slew_error_ratio = " << format("%.4f", worst.second.value()) << "\n";
+    }
 }
 
 void runNetsBench(const NetsOptions& options, std::ostream& out) {

@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <functional>
 #include <iostream>
+#include <map>
 #include <mutex>
 #include <set>
 
@@ -226,6 +227,20 @@ void printPathsReport(const std::string& corner, const std::vector<PathCompariso
     out << line;
     std::snprintf(line, sizeof line, "slew_error_ratio = %.4f\n", worstSlew);
     out << line;
+
+    // Each driver's worst stage delay, for the library's table by cell
+    std::map<std::string, Worst> byDriver;
+    for (const PathComparison& row : rows)
+        for (size_t k = 0; k < row.stageArcs.size() && k < row.referenceArrival.size(); ++k) {
+            std::string cell = row.stageArcs[k].substr(0, row.stageArcs[k].find(' '));
+            byDriver[shortCellName(cell)].consider(
+                errorRatio(stageDelay(row.predictedArrival, k), stageDelay(row.referenceArrival, k)),
+                row.path + " stage " + std::to_string(k + 1));
+        }
+    for (const auto& [driver, worst] : byDriver) {
+        std::snprintf(line, sizeof line, "%s_stage_delay_error_ratio = %.4f\n", driver.c_str(), worst.value());
+        out << line;
+    }
 }
 
 void runPathsBench(const PathsOptions& options, std::ostream& out) {

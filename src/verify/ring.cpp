@@ -9,6 +9,7 @@
 #include <functional>
 #include <iostream>
 #include <limits>
+#include <map>
 #include <mutex>
 #include <set>
 #include <sstream>
@@ -424,6 +425,7 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
     Worst worstDelayRatio;
     Worst worstSlew;
     Worst worstStart;
+    std::map<std::string, Worst> byDriver;
     std::vector<std::string> delayMisses;
     std::vector<std::string> slewMisses;
     for (const RingComparison& row : rows) {
@@ -480,6 +482,7 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
                 worstDelayRatio.consider(delayRatio, what);
                 worstSlew.consider(slewRatio, what);
                 worstStart.consider(ngStart, what);
+                byDriver[row.stages[k].substr(0, row.stages[k].find(' '))].consider(delayRatio, what);
                 if (delayRatio > 1.0) {
                     std::snprintf(line, sizeof line, ": delay %.1f ps against %.1f ps (%+.2f %%, %.2f of the bound)",
                                   dewlDelay * 1e12, ngDelay * 1e12, delayPct, delayRatio);
@@ -565,6 +568,12 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
     out << line;
     std::snprintf(line, sizeof line, "start_miss_pct = %.3f\n", worstStart.value());
     out << line;
+
+    // Each driver's worst stage delay, for the library's table by cell
+    for (const auto& [driver, worst] : byDriver) {
+        std::snprintf(line, sizeof line, "%s_stage_delay_error_ratio = %.4f\n", driver.c_str(), worst.value());
+        out << line;
+    }
 }
 
 void runRingBench(const RingOptions& options, std::ostream& out) {

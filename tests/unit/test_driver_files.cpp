@@ -2,6 +2,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
+#include <cmath>
 #include <cstring>
 #include <filesystem>
 #include <iostream>
@@ -267,4 +268,38 @@ TEST_CASE("fit nets and lumped waveforms that are garbled fail", "[fit]") {
     CHECK_THROWS_AS(characterise::readLumpedWaveforms(folder + "/lumped.json"), Error);
     writeFileAtomic(folder + "/lumped.json", "{\"corner\": \"tt\", ");
     CHECK_THROWS_AS(characterise::readLumpedWaveforms(folder + "/lumped.json"), Error);
+}
+
+TEST_CASE("R_T is bounded by the cell's own lumped resistance, and a fit on a bound fails", "[fit]") {
+    // The linear cell at 250 fF is a 300 ps ramp through a lag of 750 ps: its 50 to 80 % part, worked out from the
+    // lag's closed form, gives the resistance that sets the bounds
+    model::DriverTable arc = linearArc(3e3, arcSlews, arcLoads);
+    double rise = arcSlews[1] / 0.6, tau = 3e3 * 250e-15;
+    double lumped = (test::lagCrossing(0.8, rise, tau) - test::lagCrossing(0.5, rise, tau)) / (250e-15 * std::log(2.5));
+    auto [lowest, highest] = characterise::resistanceBounds(arc, 1);
+    std::cout << "fit: bounds " << lowest << " to " << highest << " ohm about a lumped " << lumped << " ohm\n";
+    CHECK_THAT(lowest, WithinRel(lumped / 10, 1e-6));
+    CHECK_THAT(highest, WithinRel(lumped * 10, 1e-6));
+    CHECK(lumped > 2.5e3);
+    CHECK(lumped < 3.5e3);
+
+    INFO("just inside either bound is a fit, on it a failed fit named as such");
+    CHECK_NOTHROW(characterise::refuseBound(arc, 1, lowest * 1.002, lowest, highest));
+    CHECK_NOTHROW(characterise::refuseBound(arc, 1, highest / 1.002, lowest, highest));
+    CHECK_THROWS_WITH(characterise::refuseBound(arc, 1, lowest * 1.0005, lowest, highest),
+                      ContainsSubstring("failed, ending on its bound") && ContainsSubstring("a tenth of"));
+    CHECK_THROWS_WITH(characterise::refuseBound(arc, 1, highest, lowest, highest),
+                      ContainsSubstring("failed, ending on its bound") && ContainsSubstring("ten times"));
+
+    INFO("an arc without waveforms, or without the 80 % level, has no bounds");
+    model::DriverTable empty = arc;
+    empty.waveforms.clear();
+    CHECK_THROWS_AS(characterise::resistanceBounds(empty, 1), Error);
+    model::DriverTable cut = arc;
+    for (auto& row : cut.waveforms)
+        for (auto& waveform : row) {
+            waveform.levels.resize(10);
+            waveform.times.resize(10);
+        }
+    CHECK_THROWS_WITH(characterise::resistanceBounds(cut, 1), ContainsSubstring("no level"));
 }

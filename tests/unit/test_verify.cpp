@@ -299,6 +299,10 @@ TEST_CASE("report names misses and prints the worst figures", "[verify]") {
         std::string text = out.str();
         CHECK_THAT(text, ContainsSubstring("delay_error_ratio = 1.5000"));
         CHECK_THAT(text, ContainsSubstring("slew_error_ratio = 0.4878"));
+        CHECK_THAT(text, ContainsSubstring("\nisobufsrc_4_delay_error_ratio = 0.8000\n"));
+        CHECK_THAT(text, ContainsSubstring("\nisobufsrc_4_slew_error_ratio = 0.4878\n"));
+        CHECK_THAT(text, ContainsSubstring("\nclkinvkapwr_2_delay_error_ratio = 1.5000\n"));
+        CHECK_THAT(text, ContainsSubstring("\nclkinvkapwr_2_slew_error_ratio = 0.0995\n"));
         CHECK_THAT(text, ContainsSubstring("miss: " + kClkinv + " A to Y, input fall, net n_past, corner tt: delay"));
         CHECK(text.find("net n_inside, corner tt") == std::string::npos);
     }
@@ -309,7 +313,9 @@ TEST_CASE("report names misses and prints the worst figures", "[verify]") {
 
 TEST_CASE("path report takes the worst path in either order", "[verify]") {
     PathComparison small{"small", true, {100e-12, 200e-12}, {100e-12, 195e-12}, {50e-12, 60e-12}, {50e-12, 60e-12}, {}};
-    PathComparison large{"large", false, {100e-12, 240e-12}, {100e-12, 200e-12}, {50e-12, 60e-12}, {50e-12, 60e-12}, {}};
+    PathComparison large{"large", false, {103e-12, 240e-12}, {100e-12, 200e-12}, {50e-12, 60e-12}, {50e-12, 60e-12}, {}};
+    small.stageArcs = {kIsobuf + " A rise to X rise", kClkinv + " A rise to Y fall"};
+    large.stageArcs = {kIsobuf + " A fall to X fall", kClkinv + " A fall to Y rise"};
     for (bool largeFirst : {false, true}) {
         std::ostringstream out;
         printPathsReport("tt", largeFirst ? std::vector<PathComparison>{large, small}
@@ -317,6 +323,8 @@ TEST_CASE("path report takes the worst path in either order", "[verify]") {
                          out);
         CHECK_THAT(out.str(), ContainsSubstring("delay_error_pct = 20.000"));
         CHECK_THAT(out.str(), ContainsSubstring("small_rise_delay_error_pct = 2.564"));
+        CHECK_THAT(out.str(), ContainsSubstring("\nisobufsrc_4_stage_delay_error_ratio = 0.6000\n"));
+        CHECK_THAT(out.str(), ContainsSubstring("\nclkinvkapwr_2_stage_delay_error_ratio = 7.4000\n"));
         CHECK_THAT(out.str(), ContainsSubstring("miss: path large, input fall, corner tt"));
     }
 }
@@ -336,6 +344,8 @@ TEST_CASE("stage slew figure takes the worst stage of any path in either order",
         printPathsReport("tt", rows, out);
         std::printf("verify: stage slew report, wide path %s\n", wideFirst ? "first" : "last");
         CHECK_THAT(out.str(), ContainsSubstring("slew_error_ratio = 4.0000"));
+        CHECK_THAT(out.str(), ContainsSubstring("\ncellA_stage_delay_error_ratio = 0.0000\n"));
+        CHECK_THAT(out.str(), ContainsSubstring("\ncellB_stage_delay_error_ratio = 0.0000\n"));
         CHECK_THAT(out.str(), ContainsSubstring("miss: path wide, input fall, stage 1 (cellA A rise to output fall)"));
         CHECK_THAT(out.str(), ContainsSubstring("Stage slew misses past the bound: 1"));
     }

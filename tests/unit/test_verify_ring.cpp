@@ -452,6 +452,7 @@ TEST_CASE("worst ring is picked in either order", "[ring]") {
         CHECK_THAT(text, ContainsSubstring("stage_delay_error_ratio = 4.0000\n"));
         CHECK_THAT(text, ContainsSubstring("stage_slew_error_ratio = 1.6000\n"));
         CHECK_THAT(text, ContainsSubstring("start_miss_pct = 3.000\n"));
+        CHECK_THAT(text, ContainsSubstring("\nclkinvkapwr_2_stage_delay_error_ratio = 4.0000\n"));
         CHECK_THAT(text, ContainsSubstring("Largest share of the swing a far end misses: ring wide, stage 1"));
         CHECK_THAT(text, ContainsSubstring("Period misses past 10 %: 0"));
         CHECK_THAT(text, ContainsSubstring("miss: ring wide, stage 3 (clkinvkapwr_2 A met3:300um), far end fall"));
