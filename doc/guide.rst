@@ -207,7 +207,7 @@ Adding a cell
 
 ``dewl char`` adds to the library already in its output folder. The cells you name are characterised and their
 driver models fitted, and every other cell of the folder is kept exactly as its model file in ``cells/`` holds it.
-The Liberty file is then written anew for all cells, in the order of dewl's cell catalogue, through a temporary
+The Liberty file is then written anew for all cells, in the catalogue's order (see below), through a temporary
 file, and the named cells' model and driver model files are written beside the kept cells' files, which are left as
 they are.
 The Liberty file's first comment names the cells that were carried over. For example, the second command below
@@ -223,12 +223,47 @@ be characterised afresh, by naming all its cells. Because each cell is character
 load limit, a library built by adding a cell equals one written from all cells at once, apart from the first
 comment.
 
-dewl can characterise the cells of its own catalogue (``sky130_fd_sc_hd__lpflow_isobufsrc_4``,
-``sky130_fd_sc_hd__lpflow_inputiso1p_1`` and ``sky130_fd_sc_hd__lpflow_clkinvkapwr_2``), each of which has its fit
-nets in ``tests/cases/fit_nets.csv``. When ``dewl net`` or ``dewl path`` is given a catalogue cell that the library
-folder lacks, the message names the ``dewl char`` command that adds it, after the ``signoff extract`` command when
-its extracted netlist is missing. Any other cell of the kit, such as ``sky130_fd_sc_hd__lpflow_isobufsrc_8``, is
-named as a kit cell that dewl cannot characterise yet, and a name the kit does not have is an unknown cell.
+dewl's cell catalogue is read from the kit's own Liberty of the corner (its ``cell``, ``pin`` and ``pg_pin``
+groups, never its tables). The pins and functions are the same in every corner's file, so the tt file serves every
+corner. The file is indexed once per process, in about 50 ms, and a cell's group is read the first time the cell is
+named. The catalogue holds every cell of these lpflow families:
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - cells in the kit
+     - related power pin
+   * - isobufsrc
+     - drives 1, 2, 4, 8 and 16
+     - VPWR
+   * - isobufsrckapwr
+     - drive 16
+     - VPWR on A, KAPWR on SLEEP and X
+   * - inputiso
+     - 0n, 0p, 1n and 1p, drive 1
+     - VPWR
+   * - clkbufkapwr and clkinvkapwr
+     - drives 1, 2, 4, 8 and 16
+     - KAPWR
+
+Each cell gets one arc from every input to its single output. The timing sense follows from the function, and a
+cell with an input that is not unate in it is refused. The other inputs are held at the lowest-numbered state that lets the output
+follow the input, where a state is numbered bit by bit in the kit's pin order with the first pin as the lowest bit (as
+the leakage states are). On isobufsrc this holds SLEEP low for the A arc and A high for the SLEEP arc. On inputiso1p
+it holds SLEEP low for A and A low for SLEEP. KAPWR is a ``backup_power`` pin and is tied to the supply with VPWR and
+VPB, and VGND and VNB are tied to ground. The Liberty file lists its cells by family in the order of the table,
+and by drive within a family.
+
+The other lpflow cells (the bleeder, the decaps, the input isolation latch and the level shifters) and every cell
+outside lpflow are refused by name with the reason. The driver fit also needs the cell's fit nets in
+``tests/cases/fit_nets.csv``. Only isobufsrc_4, inputiso1p_1 and clkinvkapwr_2 have them so far, so for any other
+cell ``dewl char`` stops at the fit, after its grid has been characterised.
+
+When ``dewl net`` or ``dewl path`` is given a catalogue cell that the library folder lacks, the message names the
+``dewl char`` command that adds it, after the ``signoff extract`` command when its extracted netlist is missing. A
+kit cell that the catalogue refuses, such as ``sky130_fd_sc_hd__lpflow_inputisolatch_1``, is named as a kit cell that
+dewl cannot characterise, with the reason, and a name the kit does not have is an unknown cell.
 
 The driver model
 ----------------

@@ -24,11 +24,13 @@ namespace {
 
 namespace fs = std::filesystem;
 
-size_t catalogueIndex(const std::string& name, const std::string& what) {
-    const auto& cells = kit::cells();
-    for (size_t i = 0; i < cells.size(); ++i)
-        if (cells[i].name == name) return i;
-    throw Error(what + ": " + name + " is not in dewl's cell catalogue");
+// A cell the catalogue holds, or an error naming where it was met
+void requireCatalogued(const std::string& name, const std::string& where) {
+    try {
+        kit::cell(name);
+    } catch (const Error& error) {
+        throw Error(where + ": " + error.what());
+    }
 }
 
 }  // namespace
@@ -71,7 +73,7 @@ std::vector<CellRecord> readFolder(const std::string& folder, const std::string&
                 throw Error(path + ": " + stem + " was characterised at " + fixed(record.vdd, 2) + " V and " +
                             fixed(record.temperature, 1) + " C, not at corner " + corner.name + "'s " +
                             fixed(corner.vdd, 2) + " V and " + fixed(corner.temperature, 1) + " C");
-            catalogueIndex(stem, path);
+            requireCatalogued(stem, path);
             modelNames.insert(stem);
             records.push_back(record);
         }
@@ -108,7 +110,7 @@ std::vector<CellRecord> readFolder(const std::string& folder, const std::string&
     }
 
     std::sort(records.begin(), records.end(), [](const CellRecord& a, const CellRecord& b) {
-        return catalogueIndex(a.model.name, "") < catalogueIndex(b.model.name, "");
+        return kit::listedBefore(a.model.name, b.model.name);
     });
     return records;
 }
@@ -118,13 +120,13 @@ std::vector<CellRecord> mergeCells(const std::vector<CellRecord>& kept, const st
     for (const CellRecord& record : kept) byName[record.model.name] = &record;
     for (const CellRecord& record : fresh) byName[record.model.name] = &record;
     std::vector<CellRecord> merged;
-    for (const kit::Cell& cell : kit::cells()) {
-        auto found = byName.find(cell.name);
-        if (found == byName.end()) continue;
-        merged.push_back(*found->second);
-        byName.erase(found);
+    for (const auto& [name, record] : byName) {
+        requireCatalogued(name, "library");
+        merged.push_back(*record);
     }
-    if (!byName.empty()) throw Error(byName.begin()->first + " is not in dewl's cell catalogue");
+    std::sort(merged.begin(), merged.end(), [](const CellRecord& a, const CellRecord& b) {
+        return kit::listedBefore(a.model.name, b.model.name);
+    });
     return merged;
 }
 
@@ -187,13 +189,11 @@ void requireKitCell(const std::string& cell) {
 void missingCell(const std::string& role, const std::string& cell, const std::string& folder,
                  const std::string& corner, const std::string& netlistDir) {
     requireKitCell(cell);
-    bool catalogued = false;
-    for (const kit::Cell& each : kit::cells())
-        if (each.name == cell) catalogued = true;
-    if (!catalogued)
+    std::string reason = kit::refusal(cell);
+    if (!reason.empty())
         throw Error(role + ": " + cell + " is a kit cell, but it is not characterised in " + folder +
-                    ", and dewl char cannot characterise it, because dewl's cell catalogue does not hold its pins "
-                    "and arcs");
+                    ", and dewl char cannot characterise it, because " + reason +
+                    ", so dewl's cell catalogue leaves it out");
 
     std::string add = "`build/dewl char --cells " + cell + " --corner " + corner + " --out " + folder + "`";
     std::error_code code;

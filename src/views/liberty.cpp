@@ -211,7 +211,7 @@ std::string libertyText(const LibraryModel& library, const std::string& command,
             const auto& capacitance = model.pins.at(name);
             out << "    pin (\"" << name << "\") {\n"
                 << "      direction : input;\n"
-                << "      related_power_pin : \"" << cell.relatedPower << "\";\n"
+                << "      related_power_pin : \"" << cell.pinPower.at(name) << "\";\n"
                 << "      related_ground_pin : \"" << ground << "\";\n"
                 << "      capacitance : " << number(0.5 * (capacitance.rise + capacitance.fall) / capScale) << ";\n"
                 << "      rise_capacitance : " << number(capacitance.rise / capScale) << ";\n"

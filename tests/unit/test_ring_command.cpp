@@ -97,9 +97,13 @@ TEST_CASE("dewl ring refuses a ring that cannot oscillate or be timed", "[ring][
     refused("--cell " + clkinv + " --stages 3 --wire met1:100um --pins KAPWR",
             "has no inverting or non-inverting arc from KAPWR");
     refused("--cells " + clkinv + "*2,sky130_fd_sc_hd__lpflow_isobufsrc_8 --wire met1:100um",
-            "sky130_fd_sc_hd__lpflow_isobufsrc_8 is a kit cell, but it is not characterised");
+            "add it with `build/dewl char --cells sky130_fd_sc_hd__lpflow_isobufsrc_8 --corner tt");
     refused("--cells " + clkinv + "*3 --wire met1:100um --tap sky130_fd_sc_hd__lpflow_isobufsrc_8",
-            "tap: sky130_fd_sc_hd__lpflow_isobufsrc_8 is a kit cell, but it is not characterised");
+            "tap: sky130_fd_sc_hd__lpflow_isobufsrc_8 is not characterised in");
+    refused("--cells " + clkinv + "*2,sky130_fd_sc_hd__lpflow_inputisolatch_1 --wire met1:100um",
+            "sky130_fd_sc_hd__lpflow_inputisolatch_1 is a kit cell, but it is not characterised");
+    refused("--cells " + clkinv + "*3 --wire met1:100um --tap sky130_fd_sc_hd__lpflow_inputisolatch_1",
+            "tap: sky130_fd_sc_hd__lpflow_inputisolatch_1 is a kit cell, but it is not characterised");
     refused("--cell nokit_inv_1 --stages 3 --wire met1:100um", "unknown cell 'nokit_inv_1'");
     refused("--cell " + clkinv + " --stages 3 --wire met1:6000um", "lies past");
     refused("--cell " + clkinv + " --stages 3 --wire met9:100um", "met9");
