@@ -601,7 +601,7 @@ edge (so the line starts at the rail). These decks and the lumped ones below wer
        gave the same figures within 0.06 points of period error, so p is taken as linear in the start up to 20 %. A
        start past the characterised 20 %, or a next edge that begins before the far end has passed its upper slew
        threshold, is an error naming the stage. The held starts add 487 points in ten ngspice processes to the three
-       sample cells (26 s on seven cores).
+       sample cells (26 s on seven cores, 141 s of the two-core CI run of 19b5ec8).
      - ``test_start.cpp``: a ring of five linear stages against a second simulation of the whole ring (a ladder of
        60 pi sections a wire, stepped by backward Euler at 0.1 ps): the period within 0.07 % and every stage within
        0.75 %, where the stages timed from the rail read the period 3.1 % long, so a missing or doubled remainder

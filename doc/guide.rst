@@ -776,11 +776,10 @@ CI if one does.
 Results
 -------
 
-The figures below come from one ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 4337637, with an empty
-HOME, pinned to two cores of an 8-core machine that was otherwise idle; the spec figures are those that ``signoff run
-signoff/dewl.toml`` took from the benches. It ended with ``SIGNOFF OPEN`` after 50 min 5 s, against CI's 60 min:
-every check passed but the ``rt_kohm_as_ohm_ring`` fault entry, which stands in ``signoff/pending`` (design review
-F10 and G1).
+The figures below come from one ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 19b5ec8, with an empty
+HOME, pinned to two cores of an 8-core machine while builds and short runs used some of its other cores; the spec
+figures are those that ``signoff run signoff/dewl.toml`` took from the benches. It ended with ``SIGNOFF PASS`` after
+53 min 10 s, against CI's 60 min.
 
 .. list-table::
    :header-rows: 1
@@ -810,25 +809,31 @@ F10 and G1).
      - 0.374
      - 1
    * - ``nets.slew_error_ratio``
-     - 0.549
+     - 0.548
      - 1
    * - ``paths.delay_error_pct``
-     - 0.767 %
+     - 0.764 %
      - 10 %
    * - ``paths.stage_delay_error_ratio``
-     - 0.440
+     - 0.439
      - 1
    * - ``paths.slew_error_ratio``
      - 0.587
      - 1
    * - ``ring.period_error_pct``
-     - 2.81 %
+     - 1.97 %
      - 10 %
+   * - ``ring.stage_delay_error_ratio``
+     - 0.747
+     - 1
+   * - ``ring.stage_slew_error_ratio``
+     - 0.872
+     - 1
    * - ``sta.spef_delay_error_pct``
      - 4.63 %
      - 10 %
    * - ``sta.sdf_delay_error_pct``
-     - 0.041 %
+     - 0.042 %
      - 0.5 %
    * - ``sta.spef_rc_error_pct``
      - 1.3e-5 %
@@ -837,11 +842,11 @@ F10 and G1).
      - 0 %
      - 0.1 %
    * - ``dewl net`` on your example against one ngspice run (``bench/net_time.sh``, medians of five pairs)
-     - 0.0325 s against 9.49 s, a ratio of 292
+     - 0.0373 s against 12.27 s, a ratio of 329
      - none
    * - ``dewl ring`` on your ring against one transistor-level run of the whole ring (``bench/ring_time.sh``, one
        pair)
-     - 0.456 s against 91.5 s, a ratio of 201; 7855.04 ps against 7918.72 ps
+     - 0.625 s against 113.5 s, a ratio of 182; 7854.61 ps against 7918.72 ps
      - none
 
 .. list-table:: Step times of the same run on two cores
@@ -850,22 +855,23 @@ F10 and G1).
    * - step
      - time
    * - packages and build
-     - 377 s
-   * - extraction and characterisation of the three cells, shaped inputs, receivers and driver fit
-     - 960 s
-   * - unit tests (245 ctest cases)
-     - 55 s
+     - 372 s
+   * - extraction and characterisation of the three cells, shaped inputs, held starts, receivers and driver fit
+     - 1101 s
+   * - unit tests (252 ctest cases)
+     - 50 s
    * - Yosys mapping, both benchmarks and pending list
-     - 142 s
-   * - ``signoff run`` whole (its checks partly at once: the spec benches 531 s, the ``arcs`` check 532 s and the
-       five planted faults 932 s, the ``driver_nmos_length`` build rebuilding dewl in 47 s and characterising
-       isobufsrc_4 alone in 479 s)
-     - 1465 s
+     - 177 s
+   * - ``signoff run`` whole (its checks partly at once: the spec benches 567 s, the ``arcs`` check 534 s and the
+       five planted faults 917 s, the ``driver_nmos_length`` build rebuilding dewl in 40 s and characterising
+       isobufsrc_4 alone in 486 s)
+     - 1486 s
 
-The planted faults ``eq1_cos_sin`` (``spec:line_delay_error``, 100 %), ``ladder_pi_to_l``
-(``spec:ladder_delay_error``, 82.7 %), ``rt_kohm_as_ohm`` (``spec:path_stage_delay_error``, 1.48 of the bound) and
-``driver_nmos_length`` (``spec:net_delay_error``, 6.83 of the bound) were caught. ``rt_kohm_as_ohm_ring`` was not:
-the rings' periods stay within their bound under the misread R_T.
+Every planted fault was caught: ``eq1_cos_sin`` (``spec:line_delay_error``, 100 %), ``ladder_pi_to_l``
+(``spec:ladder_delay_error``, 82.7 %), ``rt_kohm_as_ohm`` (``spec:path_stage_delay_error``, 1.49 of the bound),
+``rt_kohm_as_ohm_ring`` (``spec:ring_stage_delay_error``, 2.14 of the bound) and ``driver_nmos_length``
+(``spec:net_delay_error``, 6.83 of the bound). The run of commit 4337637, before the held starts, took 50 min 5 s on
+the same two cores: its characterisation took 141 s less and its spec benches, with three rings fewer, 36 s less.
 
 A two-core run of commit f3bf670, the same model before each receiver point stopped past its windows and before the
 ramp's and the shaped input's receiver points shared one ngspice process, took 64 min 16 s while other runs used the
