@@ -639,3 +639,45 @@ edge (so the line starts at the rail). These decks and the lumped ones below wer
        bench's period error 1.970 % against 1.916 % before, and the ladder ring of ``test_start.cpp`` 0.07 % against
        0.13 %. The settling tail of B6 is not this: its figure stayed at 33.4 %.
      - ``test_start.cpp`` (the ladder ring); ``test_driver_model.cpp`` (a lumped exponential's source past 99 %)
+
+The library and its strong drives
+---------------------------------
+
+Findings V1, V3 and V5 of the plan's review (*Design review of the architecture*) concern the library run, which
+characterises the library's cells beside the CI sample and signs them off with their own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The library's configuration reaches only the locked limits, so spec rows still standing in
+       ``signoff/dewl.toml`` (the ring stage rows among them) would judge the CI sample and never the library.
+     - high
+     - ``signoff/dewl-library.toml`` holds every spec row of ``signoff/dewl.toml`` that is not locked, as written.
+     - ``test_configurations.cpp`` (the two files' unlocked rows compared; a row that differs in one value, stands
+       in one file alone, has no name or is given twice is found); the library run printing every row
+   * - V3
+     - CI exercises no strong drive: a fixed 250 ohm floor on R_T refused isobufsrc_8 while CI passed, because the
+       sample's R_T are kilohms.
+     - high
+     - R_T is bounded per arc and slew by the cell itself, between a tenth and ten times the resistance its lumped
+       waveform shows at the load limit, and a fit that ends within a thousandth of a bound fails by name. The fit
+       nets of drives 8 and 16 reach 6.3 and 12.7 kohm of wire inside their load limits. isobufsrc_16 has not joined
+       the CI sample: fewer model loads, which would make room for it, are not built yet.
+     - ``test_driver_files.cpp`` (the bounds of a linear cell against its lag's closed form; a fit just inside and
+       on either bound); the library run, where every drive of isobufsrc was fitted
+   * - V5
+     - A load cell left out at a corner takes its nets with it, so a driver kept in the library can fall below four
+       held-out nets, three layers or both pins with nothing checking it again.
+     - medium
+     - The nets bench leaves out by name every net that names a cell the library lacks, then every driver whose
+       remaining nets fall short of four, of all three layers or of a net from each pin it has an arc from, with its
+       nets, and prints both; the library report lists them.
+     - ``test_heldout.cpp`` (a load left out takes a driver below four nets; a driver short of a layer or a pin; a
+       missing driver)

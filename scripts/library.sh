@@ -47,7 +47,7 @@ signoff run signoff/dewl-library.toml || status=$?
 step "signoff run"
 
 echo "library: writing doc/library.rst"
-python3 scripts/library_report.py --report build/signoff/dewl-library/report.json --times "$times" \
+python3 scripts/library_report.py --run build/signoff/dewl-library --times "$times" \
   --commit "$(git rev-parse --short HEAD)" --command "$command" --cores "$jobs" --corner "$corner" \
   --cells "$cells" --out doc/library.rst
 echo "library: all steps took $(( $(date +%s) - started )) s, signoff exit status $status"

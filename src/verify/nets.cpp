@@ -13,6 +13,7 @@
 #include <sstream>
 #include <tuple>
 
+#include "kit/cells.hpp"
 #include "model/driver.hpp"
 #include "timing/models.hpp"
 #include "util/error.hpp"
@@ -229,6 +230,48 @@ KnotDistance nearestKnot(const HeldOutNet& net, const std::vector<FitNet>& fitNe
     for (const KnotDistance& distance : distances)
         if (std::fabs(distance.share) < std::fabs(nearest->share)) nearest = &distance;
     return *nearest;
+}
+
+RunnableNets runnableNets(const std::vector<HeldOutNet>& nets, const std::function<bool(const std::string&)>& present,
+                          const std::function<std::vector<std::string>(const std::string&)>& driverPins) {
+    RunnableNets result;
+
+    // Leave out each net that names a cell the library lacks
+    std::vector<HeldOutNet> kept;
+    for (const HeldOutNet& net : nets) {
+        std::string missing = present(net.driver) ? "" : net.driver;
+        for (const timing::Load& load : net.loads)
+            if (missing.empty() && !present(load.cell)) missing = load.cell;
+        if (missing.empty()) kept.push_back(net);
+        else result.leftOut.push_back("net " + net.name + ": " + missing + " is not in the library");
+    }
+
+    // Leave out each driver that its remaining nets no longer cover
+    std::map<std::string, std::vector<const HeldOutNet*>> byDriver;
+    for (const HeldOutNet& net : kept) byDriver[net.driver].push_back(&net);
+    std::set<std::string> short_;
+    for (const auto& [driver, list] : byDriver) {
+        std::set<std::string> layers, pins;
+        for (const HeldOutNet* net : list) {
+            layers.insert(net->layer);
+            pins.insert(net->pin);
+        }
+        std::vector<std::string> reasons;
+        if (list.size() < kDriverNets)
+            reasons.push_back(std::to_string(list.size()) + " nets of the " + std::to_string(kDriverNets) + " needed");
+        for (const char* layer : {"met1", "met2", "met3"})
+            if (!layers.count(layer)) reasons.push_back("no net on " + std::string(layer));
+        for (const std::string& pin : driverPins(driver))
+            if (!pins.count(pin)) reasons.push_back("no net from pin " + pin);
+        if (reasons.empty()) continue;
+        std::string text = "driver " + driver + ":";
+        for (size_t k = 0; k < reasons.size(); ++k) text += (k ? ", " : " ") + reasons[k];
+        result.leftOut.push_back(text + ", so it is left out with its nets");
+        short_.insert(driver);
+    }
+    for (const HeldOutNet& net : kept)
+        if (!short_.count(net.driver)) result.nets.push_back(net);
+    return result;
 }
 
 std::vector<std::string> heldOutBreaches(const std::vector<HeldOutNet>& nets, const std::vector<FitNet>& fitNets,
@@ -502,6 +545,18 @@ void runNetsBench(const NetsOptions& options, std::ostream& out) {
     size_t marked = std::count_if(nets.begin(), nets.end(), [](const HeldOutNet& net) { return net.nearKnot; });
     std::cerr << "nets: " << nets.size() << " held-out nets (" << marked << " marked near a knot) at corner "
               << inputs.corner << ", models from " << modelsDir << "\n";
+
+    // Leave out nets of cells the library lacks, and drivers that the rest no longer cover, each by name
+    RunnableNets runnable = runnableNets(
+        nets, [&](const std::string& cell) { return models.hasCell(cell); },
+        [](const std::string& cell) {
+            std::vector<std::string> pins;
+            for (const kit::Arc& arc : kit::cell(cell).arcs) pins.push_back(arc.relatedPin);
+            return pins;
+        });
+    for (const std::string& line : runnable.leftOut) out << "left out: " << line << "\n";
+    if (runnable.nets.empty()) throw Error("nets: no held-out net of " + options.cases + " can run on " + modelsDir);
+    nets = runnable.nets;
 
     // Refuse a set that breaks its own rules
     std::vector<std::string> breaches = heldOutBreaches(nets, fitNets, models);

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <iosfwd>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -26,6 +27,16 @@ struct HeldOutNet {
     bool nearKnot = false;   // marked as lying near a knot on purpose
     double loadOutput = kOutputLoad;  // F on each load cell's own output, 0 for an open output
 };
+
+// The held-out nets that can run on the library as it stands. A net whose driver or a load cell is not in the
+// library is left out by name; then a driver whose remaining nets fall short of four nets, all three layers and every
+// pin it has an arc from is left out with its nets, by name, since its figures would not cover it.
+struct RunnableNets {
+    std::vector<HeldOutNet> nets;
+    std::vector<std::string> leftOut;   // one line a net or driver, with its reason
+};
+RunnableNets runnableNets(const std::vector<HeldOutNet>& nets, const std::function<bool(const std::string&)>& present,
+                          const std::function<std::vector<std::string>(const std::string&)>& driverPins);
 
 // One row of tests/cases/fit_nets.csv
 struct FitNet {
@@ -79,6 +90,9 @@ constexpr double kEqualShare = 0.01;
 
 // A held-out net's wire must lie at least this share of a knot's resistance away from every knot of its driver
 constexpr double kKnotShare = 0.10;
+
+// Each driver of the held-out set needs at least this many nets, on every layer and from every pin it has an arc from
+constexpr size_t kDriverNets = 4;
 
 // A wire resistance the driver model was fitted at: a knot stored in the model of the net's arc (either edge), or
 // the wire of one of the driver's fit nets

@@ -26,8 +26,16 @@ std::string environment(const char* name) {
 // Wrapper subcircuits in decks/ref_cells.sp, by cell and switching pin
 const std::vector<ReferenceArc>& arcs() {
     static const std::vector<ReferenceArc> list = {
+        {"sky130_fd_sc_hd__lpflow_isobufsrc_1", "A", "X", false},
+        {"sky130_fd_sc_hd__lpflow_isobufsrc_1", "SLEEP", "X", true},
+        {"sky130_fd_sc_hd__lpflow_isobufsrc_2", "A", "X", false},
+        {"sky130_fd_sc_hd__lpflow_isobufsrc_2", "SLEEP", "X", true},
         {"sky130_fd_sc_hd__lpflow_isobufsrc_4", "A", "X", false},
         {"sky130_fd_sc_hd__lpflow_isobufsrc_4", "SLEEP", "X", true},
+        {"sky130_fd_sc_hd__lpflow_isobufsrc_8", "A", "X", false},
+        {"sky130_fd_sc_hd__lpflow_isobufsrc_8", "SLEEP", "X", true},
+        {"sky130_fd_sc_hd__lpflow_isobufsrc_16", "A", "X", false},
+        {"sky130_fd_sc_hd__lpflow_isobufsrc_16", "SLEEP", "X", true},
         {"sky130_fd_sc_hd__lpflow_inputiso1p_1", "A", "X", false},
         {"sky130_fd_sc_hd__lpflow_inputiso1p_1", "SLEEP", "X", false},
         {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "A", "Y", true},
@@ -240,7 +248,9 @@ const ReferenceArc& referenceArc(const std::string& cell, const std::string& pin
 }
 
 bool hasReferenceLoad(const std::string& cell, const std::string& pin) {
-    return pin == "A" && (cell == "sky130_fd_sc_hd__lpflow_isobufsrc_4" ||
+    return pin == "A" && (cell == "sky130_fd_sc_hd__lpflow_isobufsrc_1" || cell == "sky130_fd_sc_hd__lpflow_isobufsrc_2" ||
+                          cell == "sky130_fd_sc_hd__lpflow_isobufsrc_4" || cell == "sky130_fd_sc_hd__lpflow_isobufsrc_8" ||
+                          cell == "sky130_fd_sc_hd__lpflow_isobufsrc_16" ||
                           cell == "sky130_fd_sc_hd__lpflow_inputiso1p_1" ||
                           cell == "sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
 }

@@ -28,22 +28,24 @@ constexpr double kRingStep = 1e-12;
 // Occurrences of each crossing measured from half a cycle before the window
 constexpr int kOccurrences = 3;
 
-// Capacitance allowed for every load pin in the stop bound, above the largest input pin of the reference cells
-// (isobufsrc_4 SLEEP, 9.36 fF)
-constexpr double kPinBound = 10e-15;
-
-// Generous delay figures of each reference cell at any of its pins, for the stop time only: a fixed delay and a
-// drive resistance. With them the period bound of each ring in tests/cases/rings.csv lies 1.6 to 2.0 times above the
-// period ngspice gives it at tt.
+// Generous delay figures of each reference cell at any of its pins, for the stop time only: a fixed delay, a drive
+// resistance and a capacitance for each of its input pins as a load, above the largest it has (isobufsrc_4 SLEEP,
+// 9.36 fF, under 10 fF). With them the period bound of each ring in tests/cases/rings.csv lies 1.6 to 2.0 times
+// above the period ngspice gives it at tt.
 struct DriveBound {
     const char* cell;
     double intrinsic;   // s
     double resistance;  // ohm
+    double pin;         // F
 };
 const DriveBound kDriveBounds[] = {
-    {"sky130_fd_sc_hd__lpflow_isobufsrc_4", 250e-12, 2.5e3},
-    {"sky130_fd_sc_hd__lpflow_inputiso1p_1", 300e-12, 5e3},
-    {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", 50e-12, 3e3},
+    {"sky130_fd_sc_hd__lpflow_isobufsrc_1", 300e-12, 10e3, 10e-15},
+    {"sky130_fd_sc_hd__lpflow_isobufsrc_2", 280e-12, 5e3, 10e-15},
+    {"sky130_fd_sc_hd__lpflow_isobufsrc_4", 250e-12, 2.5e3, 10e-15},
+    {"sky130_fd_sc_hd__lpflow_isobufsrc_8", 250e-12, 1.25e3, 20e-15},
+    {"sky130_fd_sc_hd__lpflow_isobufsrc_16", 250e-12, 0.65e3, 40e-15},
+    {"sky130_fd_sc_hd__lpflow_inputiso1p_1", 300e-12, 5e3, 10e-15},
+    {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", 50e-12, 3e3, 10e-15},
 };
 
 const DriveBound& driveBound(const std::string& cell) {
@@ -188,8 +190,8 @@ double stageDelayBound(const RingCase& ring, size_t stage, const std::string& rc
     const ReferenceStage& driver = ring.stages[stage];
     const DriveBound& bound = driveBound(driver.cell);
     WirePerUm wire = referenceWire(driver.layer, rcCorner);
-    int pins = 1 + (!ring.tapCell.empty() && ring.tapStage == stage ? 1 : 0);
-    double load = wire.capacitance * driver.lengthUm + pins * kPinBound;
+    double load = wire.capacitance * driver.lengthUm + driveBound(ring.stages[(stage + 1) % ring.stages.size()].cell).pin;
+    if (!ring.tapCell.empty() && ring.tapStage == stage) load += driveBound(ring.tapCell).pin;
     return bound.intrinsic + 2.0 * bound.resistance * load + wire.resistance * driver.lengthUm * load;
 }
 

@@ -394,3 +394,60 @@ TEST_CASE("the nets report names a net marked near a knot", "[heldout]") {
     CHECK_THAT(out.str(), ContainsSubstring("0.00  near a knot\n"));
     CHECK_THAT(out.str(), ContainsSubstring("delay_error_ratio = 0.2000"));
 }
+
+TEST_CASE("a load left out takes its nets, and a driver they no longer cover, out of the held-out set", "[heldout]") {
+    // Driver d has four nets from A and B on all three layers; e has four from A on all three; the last net of d
+    // loads cell x
+    auto net = [](const std::string& name, const std::string& driver, const std::string& pin, const std::string& layer,
+                  const std::string& load) {
+        HeldOutNet result;
+        result.name = name;
+        result.driver = driver;
+        result.pin = pin;
+        result.layer = layer;
+        result.lengthUm = 500.0;
+        result.loads = {{load, "A", 1}};
+        return result;
+    };
+    std::vector<HeldOutNet> nets = {net("d1", "d", "A", "met1", "e"), net("d2", "d", "B", "met2", "e"),
+                                    net("d3", "d", "A", "met3", "e"), net("d4", "d", "B", "met1", "x"),
+                                    net("e1", "e", "A", "met1", "d"), net("e2", "e", "A", "met2", "d"),
+                                    net("e3", "e", "A", "met3", "d"), net("e4", "e", "A", "met3", "d")};
+    auto pins = [](const std::string& cell) {
+        return cell == "d" ? std::vector<std::string>{"A", "B"} : std::vector<std::string>{"A"};
+    };
+    auto count = [](const RunnableNets& set, const std::string& driver) {
+        return std::count_if(set.nets.begin(), set.nets.end(), [&](const HeldOutNet& n) { return n.driver == driver; });
+    };
+
+    std::cout << "heldout: every cell present\n";
+    RunnableNets whole = runnableNets(nets, [](const std::string&) { return true; }, pins);
+    CHECK(whole.nets.size() == 8);
+    CHECK(whole.leftOut.empty());
+
+    std::cout << "heldout: load cell x left out\n";
+    RunnableNets without = runnableNets(nets, [](const std::string& cell) { return cell != "x"; }, pins);
+    for (const std::string& line : without.leftOut) std::cout << "heldout: left out: " << line << "\n";
+    REQUIRE(without.leftOut.size() == 2);
+    CHECK_THAT(without.leftOut[0], ContainsSubstring("net d4: x is not in the library"));
+    CHECK_THAT(without.leftOut[1], ContainsSubstring("driver d: 3 nets of the 4 needed") &&
+                                       ContainsSubstring("left out with its nets"));
+    CHECK(count(without, "d") == 0);
+    CHECK(count(without, "e") == 4);
+
+    INFO("a driver short of a layer or a pin, even with four nets, and a missing driver");
+    std::vector<HeldOutNet> noMet2 = nets;
+    noMet2[1].layer = "met1";
+    RunnableNets layerShort = runnableNets(noMet2, [](const std::string&) { return true; }, pins);
+    REQUIRE(layerShort.leftOut.size() == 1);
+    CHECK_THAT(layerShort.leftOut[0], ContainsSubstring("driver d: no net on met2"));
+    std::vector<HeldOutNet> noB = nets;
+    noB[1].pin = "A";
+    noB[3].pin = "A";
+    RunnableNets pinShort = runnableNets(noB, [](const std::string&) { return true; }, pins);
+    REQUIRE(pinShort.leftOut.size() == 1);
+    CHECK_THAT(pinShort.leftOut[0], ContainsSubstring("driver d: no net from pin B"));
+    RunnableNets noDriver = runnableNets(nets, [](const std::string& cell) { return cell != "e"; }, pins);
+    CHECK(noDriver.nets.empty());
+    CHECK(noDriver.leftOut.size() == 8);
+}

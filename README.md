@@ -115,6 +115,30 @@ Quote the list, because the shell expands `*` where a file matches. An even coun
 three stages, a cell with no inverting or non-inverting arc from its ring input to its output, a cell not in the
 library and a wire past a driver's limits each stop the command with a message that names it.
 
+## The whole library
+
+CI characterises and signs off a sample of three cells. The library run characterises every cell the library holds
+(today isobufsrc_1, _2, _4, _8 and _16, inputiso1p_1 and clkinvkapwr_2, at tt) into `build/library/tt`, signs it off
+with `signoff/dewl-library.toml` over the held-out cases of `tests/cases/library/`, and writes `doc/library.rst`
+from that run:
+
+    DEWL_JOBS=8 bash scripts/library.sh tt
+
+It takes about an hour on eight cores, and its last line gives the sign-off's exit status. Any timing command then
+reads the library with `--lib build/library/tt`, for example isobufsrc_16 driving 3 mm of met1 into one
+inputiso1p_1:
+
+    build/dewl net --driver sky130_fd_sc_hd__lpflow_isobufsrc_16 --layer met1 --length 3mm \
+        --load sky130_fd_sc_hd__lpflow_inputiso1p_1 --lib build/library/tt
+
+A cell of the kit that the library folder does not hold is refused with the command that adds it:
+
+    dewl: driver: sky130_fd_sc_hd__lpflow_isobufsrc_16 is not characterised in build/lib/tt; add it with `build/dewl char --cells sky130_fd_sc_hd__lpflow_isobufsrc_16 --corner tt --out build/lib/tt`
+
+dewl reads each cell's pins, power pins, function and the side-input states of its arcs from the kit's own Liberty,
+so any isobufsrc, isobufsrckapwr, inputiso, clkbufkapwr or clkinvkapwr cell can be added this way; other lpflow
+cells (the bleeder, decaps, the isolation latch and the level shifters) are refused with the reason.
+
 ## Views for OpenSTA
 
 `dewl net` and `dewl path` write the timed net as structural Verilog, SPEF and SDF, so that you can read it into
