@@ -681,3 +681,21 @@ characterises the library's cells beside the CI sample and signs them off with t
        nets, and prints both; the library report lists them.
      - ``test_heldout.cpp`` (a load left out takes a driver below four nets; a driver short of a layer or a pin; a
        missing driver)
+   * - L1
+     - The first fit of the four new drives refused isobufsrc_16 SLEEP rise to X fall: at every slew its short met1
+       fit net (1205 um, 1076 ohm) missed by -4.0 to -4.5 % in slew. That net and met3 8020 um (1256 ohm, but 689 fF
+       against 104 fF) fell within the fit's 1.25 grouping of wires, so one R_T and match level had to serve both.
+     - medium
+     - The short met1 fit net of isobufsrc_16 lies at 980 um (875 ohm), a knot of its own, and the fit passes. The
+       same grouping then refused isobufsrc_8 SLEEP rise to X fall (met1 640 um with met3 3960 um, -3.08 % and
+       -3.27 % in slew at two slews), so its short met1 fit net lies at 420 um (375 ohm), apart from met3 3960 um
+       (620 ohm).
+     - the library run (``fit:`` lines of ``char.log``)
+   * - L2
+     - The library's first sign-off stopped the nets bench before any simulation: 14 held-out nets, five of the CI
+       sample's among them, shared a length or a total load within 1 % with a fit net of a new drive, or lay within
+       10 % of a knot of their own driver.
+     - medium
+     - The new drives' fit nets and held-out nets were moved until none is within those bounds, the CI sample's nets
+       unchanged; the bench's own check of the rules confirms it on every run.
+     - the nets bench of the library run (breaches are printed and stop it)

@@ -912,6 +912,31 @@ A two-core run of commit f3bf670, the same model before each receiver point stop
 ramp's and the shaped input's receiver points shared one ngspice process, took 64 min 16 s while other runs used the
 machine's other six cores: its receiver step took 322 s of the characterisation's 1200 s (design review B7).
 
+The library run
+~~~~~~~~~~~~~~~
+
+CI characterises and signs off the three cells of its sample. ``scripts/library.sh`` does the same for the whole
+library, today drives 1, 2, 4, 8 and 16 of isobufsrc, inputiso1p_1 and clkinvkapwr_2 at tt. It builds dewl,
+extracts the cells, characterises them into ``build/library/tt`` with ``DEWL_JOBS`` ngspice runs at once, runs
+``signoff run signoff/dewl-library.toml`` whole, and writes ``doc/library.rst`` through ``scripts/library_report.py``
+from that run: for each cell the arcs signoff judged, the median of its tables against the kit's, and the worst
+held-out net, path stage and ring stage it drives, then the time of each step and the commit, command and core
+count. The script returns the sign-off's exit status.
+
+``signoff/dewl-library.toml`` includes the same locked limits as ``signoff/dewl.toml`` and holds every spec row of it
+that is not locked yet, which a unit test compares (design review V1). Its benches read the held-out cases of
+``tests/cases/library/``: the CI sample's nets, paths and rings, four nets of each other drive of isobufsrc (all three
+layers, both pins, both edges and one short wire into four or more loads), two paths through drives 8 and 16, and a
+ring of drives 1, 2, 8 and 16 closed by clkinvkapwr_2. It holds no planted fault, since the faults run in CI.
+
+The new drives are fitted on fit nets of their own, isobufsrc_4's lengths scaled by each drive's load limit at tt,
+so that drives 8 and 16 reach 6.3 and 12.7 kohm of wire while their R_T are a few hundred ohms. R_T is searched
+between a tenth and ten times the resistance the arc's lumped waveform shows at the load limit, and a fit that ends
+on either bound fails by name. A cell whose model misses is left out of the written library and listed in
+``signoff/pending`` as ``dewl-library:liberty:CELL/tt/present`` with its measured error; the nets bench then leaves
+out every net that names it, and every driver that the remaining nets no longer cover with four nets on all three
+layers from each of its pins, and prints both.
+
 Cost of characterisation and of one net
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
