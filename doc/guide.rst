@@ -278,17 +278,22 @@ swing up to which Ceff takes the line's charge) are fitted per arc, edge and inp
 
 The fit nets of ``tests/cases/fit_nets.csv`` (the driver's transistors on a 30-stage pi ladder, into a lumped load)
 reach from short met3 up to the driver's load limit; met2 carries the most resistance for its capacitance, so a
-met2 fit net at 99.5 % of the load limit sets the most resistive knot. Fit nets whose wire resistances lie within a
-quarter of each other form one knot, and each knot is fitted on its own nets by least squares of the far-end 50 %
-delay and 20-80 % slew errors, from the most resistive knot down. A small pull toward the next knot keeps a knot
-on which R_T hardly matters (short met3) from wandering. A net is timed at R_T and match level interpolated linearly
-in its wire resistance. A wire shorter than the first knot takes the first knot's values, where R_T hardly
-matters, and a wire more resistive than the most resistive fit net is an error, because the model is never
-extrapolated. A fit that leaves any fit net past 3 % (or 1.2 ps) stops the command and names the arc, slew and
+met2 fit net at 99.5 % of the load limit sets the most resistive knot. The fit nets fall into layer families by
+their ohms per farad (met1 and met2 in one, met3 in another, each family holding the wires within a quarter above
+its least ratio). Inside a family, fit nets whose wire resistances lie within a quarter of each other form one knot,
+and each knot is fitted on its own nets by least squares of the far-end 50 % delay and 20-80 % slew errors, from
+the most resistive knot down. A small pull toward the next knot keeps a knot on which R_T hardly matters (short
+met3) from wandering. The families are kept apart because a strong drive under a slow input switches a small load
+while its input is still rising, so its R_T follows the load as much as the wire: isobufsrc_8 fits 0.68 kohm on
+met1 420 um (375 ohm, 36 fF) and 0.26 kohm on met3 3960 um (620 ohm, 339 fF) at a 195 ps input. A net is timed at
+R_T and match level interpolated in the log of its wire resistance between the knots of its own family, and in the
+log of its ohms per farad between families. A wire shorter than a family's first knot takes that knot's values,
+where R_T hardly matters, and a wire more resistive than the most resistive fit net is an error, because the model
+is never extrapolated. A fit that leaves any fit net past 3 % (or 1.2 ps) stops the command and names the arc, slew and
 net. Each fit net's error per slew is written to ``char.log``.
 
 The driver model file ``drivers/CELL.bin`` keeps R_T per slew in kilohms, as Liberty's ``pulling_resistance_unit``,
-R_T at each knot as a share of it, times in ns and loads in pF, all as the machine's own doubles so that they read
+R_T at each knot as a share of it with the knot's family in ohms per femtofarad, times in ns and loads in pF, all as the machine's own doubles so that they read
 back exactly. It also keeps the lumped waveform each source gives on its grid load, worked out when the file is
 written, so a command that times a net reads the stored numbers and computes nothing before it starts. The file
 begins with a title line and ends with a checksum, and a file that is cut short, altered or written by another

@@ -26,7 +26,20 @@ step() {
   step_start=$now
 }
 
-echo "library: $(echo $cells | wc -w) cells at $corner, $jobs ngspice runs at once, into $out"
+# Leave out each cell that the pending list names as missing from the library at this corner
+left_out=$(sed -n "s|^dewl-library:liberty:\([a-z0-9_]*\)/$corner/present .*|\1|p" signoff/pending)
+kept=""
+for cell in $cells; do
+  if echo "$left_out" | grep -qx "$cell"; then
+    echo "library: leaving out $cell, as signoff/pending lists it"
+  else
+    kept="$kept $cell"
+  fi
+done
+kept=$(echo $kept)
+[ -n "$kept" ] || { echo "library: every cell is left out at $corner" >&2; exit 1; }
+
+echo "library: $(echo $kept | wc -w) of $(echo $cells | wc -w) cells at $corner, $jobs ngspice runs at once, into $out"
 bash scripts/setup.sh
 step "packages and build"
 
@@ -36,7 +49,7 @@ step "extraction"
 
 echo "library: dewl char at $corner"
 rm -rf "$out"
-build/dewl char --cells "$(echo $cells | tr ' ' ',')" --corner "$corner" --netlist-dir build/extracted --out "$out" \
+build/dewl char --cells "$(echo $kept | tr ' ' ',')" --corner "$corner" --netlist-dir build/extracted --out "$out" \
   -j "$jobs"
 step "characterisation"
 
@@ -49,6 +62,6 @@ step "signoff run"
 echo "library: writing doc/library.rst"
 python3 scripts/library_report.py --run build/signoff/dewl-library --times "$times" \
   --commit "$(git rev-parse --short HEAD)" --command "$command" --cores "$jobs" --corner "$corner" \
-  --cells "$cells" --out doc/library.rst
+  --cells "$cells" --pending signoff/pending --out doc/library.rst
 echo "library: all steps took $(( $(date +%s) - started )) s, signoff exit status $status"
 exit "$status"

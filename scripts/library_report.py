@@ -39,12 +39,34 @@ def ratio(figures, name):
     return "%.3f" % figures[name] if name in figures else "none"
 
 
+def stage(figures, name):
+    """Worst stage delay and slew of one driver, as 'delay / slew'"""
+    return "%s / %s" % (ratio(figures, name + "_stage_delay_error_ratio"),
+                        ratio(figures, name + "_stage_slew_error_ratio"))
+
+
+def left_out_cells(pending, corner):
+    """Cells that the pending list leaves out of the library at a corner, each with its reason"""
+    rows = {}
+    try:
+        with open(pending) as handle:
+            for line in handle:
+                match = re.match(r"^dewl-library:liberty:(\S+)/%s/present\s+(.*)$" % re.escape(corner), line)
+                if match:
+                    rows[match.group(1)] = match.group(2).strip()
+    except OSError as error:
+        fail("cannot read the pending list: %s" % error)
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    for option in ("--run", "--times", "--commit", "--command", "--cores", "--corner", "--cells", "--out"):
+    for option in ("--run", "--times", "--commit", "--command", "--cores", "--corner", "--cells", "--pending",
+                   "--out"):
         parser.add_argument(option, required=True)
     args = parser.parse_args()
-    cells = args.cells.split()
+    left_out = left_out_cells(args.pending, args.corner)
+    cells = [cell for cell in args.cells.split() if cell not in left_out]
 
     # Read the sign-off run and the step times
     try:
@@ -62,8 +84,9 @@ def main():
     if not isinstance(checks, dict) or "arcs" not in checks or "spec" not in checks:
         fail("the run holds no arcs or spec check; was it whole?")
     nets, left = bench_log(args.run, "nets", args.corner)
-    paths, _ = bench_log(args.run, "paths", args.corner)
-    rings, _ = bench_log(args.run, "ring", args.corner)
+    paths, left_paths = bench_log(args.run, "paths", args.corner)
+    rings, left_rings = bench_log(args.run, "ring", args.corner)
+    left += left_paths + left_rings
 
     # Arcs judged and missed per cell, from signoff's arcs items
     arcs = {cell: [0, 0] for cell in cells}
@@ -101,8 +124,8 @@ def main():
         "     - kit median",
         "     - worst held-out delay",
         "     - worst held-out slew",
-        "     - worst path stage",
-        "     - worst ring stage",
+        "     - worst path stage (delay / slew)",
+        "     - worst ring stage (delay / slew)",
     ]
     for cell in cells:
         name = short(cell)
@@ -112,8 +135,8 @@ def main():
             "     - %s" % medians[cell],
             "     - %s" % ratio(nets, "%s_delay_error_ratio" % name),
             "     - %s" % ratio(nets, "%s_slew_error_ratio" % name),
-            "     - %s" % ratio(paths, "%s_stage_delay_error_ratio" % name),
-            "     - %s" % ratio(rings, "%s_stage_delay_error_ratio" % name),
+            "     - %s" % stage(paths, name),
+            "     - %s" % stage(rings, name),
         ]
     lines += [
         "",
@@ -125,8 +148,12 @@ def main():
         "each cell drives; none means that no case of the kind is driven by the cell.",
         "",
     ]
+    if left_out:
+        lines += ["Left out of the written library, as the pending list gives them:", ""]
+        lines += ["* %s: %s" % (short(cell), reason) for cell, reason in sorted(left_out.items())]
+        lines += [""]
     if left:
-        lines += ["Left out of the held-out nets, with the reason:", ""]
+        lines += ["Left out of the held-out cases, with the reason:", ""]
         lines += ["* %s" % line for line in left]
         lines += [""]
     lines += [

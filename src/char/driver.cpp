@@ -270,6 +270,7 @@ model::DriverTable singleSlew(const model::DriverTable& arc, size_t slewIndex) {
     single.resistance.clear();
     single.sources.clear();
     single.wireResistances.clear();
+    single.wireRatios.clear();
     single.wireLimit = 0.0;
     single.resistanceScale.clear();
     single.matchLevels.clear();
@@ -371,21 +372,44 @@ size_t leastIndex(const std::vector<double>& values) {
 }
 
 std::vector<std::vector<size_t>> wireGroups(const std::vector<FitReference>& references) {
-    std::vector<size_t> order(references.size());
-    for (size_t n = 0; n < order.size(); ++n) {
-        if (!(references[n].wire.resistance > 0.0)) throw Error("fit: a fit net has no wire resistance");
-        order[n] = n;
+    std::vector<double> resistances, capacitances;
+    for (const FitReference& reference : references) {
+        if (!(reference.wire.resistance > 0.0)) throw Error("fit: a fit net has no wire resistance");
+        if (!(reference.wire.capacitance > 0.0)) throw Error("fit: a fit net has no wire capacitance");
+        resistances.push_back(reference.wire.resistance);
+        capacitances.push_back(reference.wire.capacitance);
     }
-    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) {
-        return references[a].wire.resistance < references[b].wire.resistance;
-    });
+
+    // Group by resistance inside each layer family, so a short resistive wire never shares a knot with a long one
     std::vector<std::vector<size_t>> groups;
-    for (size_t n : order) {
-        if (groups.empty() || references[n].wire.resistance > 1.25 * references[groups.back().front()].wire.resistance)
-            groups.emplace_back();
-        groups.back().push_back(n);
+    for (std::vector<size_t> family : timing::layerFamilies(resistances, capacitances)) {
+        std::stable_sort(family.begin(), family.end(),
+                         [&](size_t a, size_t b) { return resistances[a] < resistances[b]; });
+        size_t first = groups.size();
+        for (size_t n : family) {
+            if (groups.size() == first || resistances[n] > 1.25 * resistances[groups.back().front()])
+                groups.emplace_back();
+            groups.back().push_back(n);
+        }
     }
+
+    // Order the groups by their least resistance
+    std::stable_sort(groups.begin(), groups.end(), [&](const std::vector<size_t>& a, const std::vector<size_t>& b) {
+        return resistances[a.front()] < resistances[b.front()];
+    });
     return groups;
+}
+
+double familyRatio(const std::vector<FitReference>& references, const std::vector<size_t>& group) {
+    std::vector<double> resistances, capacitances;
+    for (const FitReference& reference : references) {
+        resistances.push_back(reference.wire.resistance);
+        capacitances.push_back(reference.wire.capacitance);
+    }
+    for (const std::vector<size_t>& family : timing::layerFamilies(resistances, capacitances))
+        if (std::find(family.begin(), family.end(), group.front()) != family.end())
+            return resistances[family.front()] / capacitances[family.front()];
+    throw Error("fit: a wire group lies in no layer family");
 }
 
 KnotFit fitKnot(const model::DriverTable& arc, size_t slewIndex, const std::vector<FitReference>& references,
@@ -637,11 +661,12 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
 
             // Fit R_T and the match level at every wire knot, from the most resistive wire down
             std::vector<std::vector<size_t>> groups = wireGroups(references);
-            std::vector<double> knots;
+            std::vector<double> knots, ratios;
             for (const auto& group : groups) {
                 double sum = 0.0;
                 for (size_t n : group) sum += references[n].wire.resistance;
                 knots.push_back(sum / group.size());
+                ratios.push_back(familyRatio(references, group));
             }
             std::vector<std::vector<KnotFit>> fits(arc.slews.size(), std::vector<KnotFit>(groups.size()));
             for (size_t i = 0; i < arc.slews.size(); ++i) {
@@ -662,6 +687,7 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
             for (const auto& row : fits) resistance.push_back(row.back().resistance);
             setResistance(arc, resistance, fits.front().front().matchLevel);
             arc.wireResistances = knots;
+            arc.wireRatios = ratios;
             for (const auto& reference : measured.front())
                 arc.wireLimit = std::max(arc.wireLimit, reference.wire.resistance);
             for (size_t i = 0; i < arc.slews.size(); ++i) {

@@ -69,9 +69,13 @@ SlewFit fitResistance(const model::DriverTable& arc, size_t slewIndex, const std
 // Index of the least value, the first of equal ones; an empty list is an error
 size_t leastIndex(const std::vector<double>& values);
 
-// Fit nets grouped by wire resistance, least first: each group holds the indices of nets whose wire resistance lies
-// within a quarter of the group's least one. A reference without a positive wire resistance is an error.
+// Fit nets grouped by wire resistance inside each layer family (timing::layerFamilies), in ascending least
+// resistance: each group holds the indices of one family's nets whose wire resistance lies within a quarter of the
+// group's least one. A reference without a positive wire resistance and capacitance is an error.
 std::vector<std::vector<size_t>> wireGroups(const std::vector<FitReference>& references);
+
+// Ohms per farad of the layer family that holds a group's nets, its least ratio
+double familyRatio(const std::vector<FitReference>& references, const std::vector<size_t>& group);
 
 // R_T and Ceff match level at one slew and one wire knot, and the cost they leave
 struct KnotFit {

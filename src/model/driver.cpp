@@ -140,8 +140,23 @@ void checkTable(const DriverTable& table, const std::string& what) {
     if (!(table.matchLevel > 0.0 && table.matchLevel < 1.0))
         throw Error(what + ": the Ceff match level must lie between 0 and 1");
     if (!table.wireResistances.empty()) {
-        if (!ascending(table.wireResistances) || !(table.wireResistances.front() > 0.0))
+        if (!(table.wireResistances.front() > 0.0))
             throw Error(what + ": wire resistance knots are not positive or not ascending");
+        if (table.wireRatios.size() != table.wireResistances.size())
+            throw Error(what + ": every wire knot needs its layer family's ohms per farad");
+        for (size_t k = 0; k < table.wireRatios.size(); ++k) {
+            if (!(table.wireRatios[k] > 0.0) || !std::isfinite(table.wireRatios[k]))
+                throw Error(what + ": a layer family's ohms per farad must be positive");
+
+            // Knots of one family rise strictly, and the whole list never falls
+            for (size_t j = 0; j < k; ++j) {
+                bool family = table.wireRatios[j] == table.wireRatios[k];
+                if (!std::isfinite(table.wireResistances[k]) ||
+                    !(family ? table.wireResistances[k] > table.wireResistances[j]
+                             : table.wireResistances[k] >= table.wireResistances[j]))
+                    throw Error(what + ": wire resistance knots are not positive or not ascending");
+            }
+        }
         if (table.resistanceScale.size() != table.slews.size() || table.matchLevels.size() != table.slews.size())
             throw Error(what + ": R_T and match levels along the wire need one row per slew");
         for (size_t i = 0; i < table.slews.size(); ++i) {
@@ -154,7 +169,7 @@ void checkTable(const DriverTable& table, const std::string& what) {
                 if (!(level > 0.0 && level < 1.0))
                     throw Error(what + ": the Ceff match level must lie between 0 and 1");
         }
-    } else if (!table.resistanceScale.empty() || !table.matchLevels.empty()) {
+    } else if (!table.resistanceScale.empty() || !table.matchLevels.empty() || !table.wireRatios.empty()) {
         throw Error(what + ": R_T and match levels along the wire are given without wire knots");
     }
     if (table.shapes.size() != table.shapedWaveforms.size())

@@ -38,6 +38,7 @@ struct DriverTable {
     std::vector<double> resistance;             // ohm, one per slew
     double matchLevel = 0.5;                    // share of the swing up to which Ceff takes the line's charge
     std::vector<double> wireResistances;        // ohm, ascending; empty when R_T and the match level follow slew alone
+    std::vector<double> wireRatios;             // ohm/F of each knot's layer family, its least resistance over capacitance
     double wireLimit = 0.0;                     // ohm, the most resistive fit net; 0 when the fit set none
     std::vector<std::vector<double>> resistanceScale;  // [slew][wire], R_T on that wire over resistance[slew]
     std::vector<std::vector<double>> matchLevels;      // [slew][wire]

@@ -252,33 +252,92 @@ double interpolateResistance(const DriverTable& table, double slew) {
     return (1.0 - across.weight) * table.resistance[across.index] + across.weight * table.resistance[across.index + 1];
 }
 
+std::vector<std::vector<size_t>> layerFamilies(const std::vector<double>& resistances,
+                                               const std::vector<double>& capacitances) {
+    if (resistances.size() != capacitances.size())
+        throw Error("layer families: one capacitance per wire resistance is needed");
+    std::vector<double> ratios;
+    for (size_t k = 0; k < resistances.size(); ++k) {
+        if (!(resistances[k] > 0.0) || !(capacitances[k] > 0.0) || !std::isfinite(resistances[k] / capacitances[k]))
+            throw Error("layer families: a wire needs a positive resistance and capacitance");
+        ratios.push_back(resistances[k] / capacitances[k]);
+    }
+    std::vector<size_t> order(ratios.size());
+    for (size_t k = 0; k < order.size(); ++k) order[k] = k;
+    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return ratios[a] < ratios[b]; });
+    std::vector<std::vector<size_t>> families;
+    for (size_t k : order) {
+        if (families.empty() || ratios[k] > 1.25 * ratios[families.back().front()]) families.emplace_back();
+        families.back().push_back(k);
+    }
+    return families;
+}
+
 namespace {
 
-// Value of one slew's row at a wire resistance, held at the end knots
-double alongWire(const std::vector<double>& knots, const std::vector<double>& row, double wireResistance) {
-    if (wireResistance <= knots.front()) return row.front();
-    if (wireResistance >= knots.back()) return row.back();
-    size_t k = std::upper_bound(knots.begin(), knots.end(), wireResistance) - knots.begin();
-    double share = (wireResistance - knots[k - 1]) / (knots[k] - knots[k - 1]);
-    return row[k - 1] + share * (row[k] - row[k - 1]);
+// Value of one slew's row for a wire, along its layer family's knots and then across families
+double alongWire(const DriverTable& table, const std::vector<double>& row, double wireResistance,
+                 double wireCapacitance) {
+    if (!(wireResistance > 0.0) || !(wireCapacitance > 0.0))
+        throw Error(table.cell + " " + table.relatedPin + ": R_T along the wire needs a positive resistance and "
+                    "capacitance");
+
+    // Gather the knots of each family, in ascending resistance
+    std::vector<double> ratios;
+    std::vector<std::vector<size_t>> families;
+    for (size_t k = 0; k < table.wireRatios.size(); ++k) {
+        size_t f = 0;
+        while (f < ratios.size() && ratios[f] != table.wireRatios[k]) ++f;
+        if (f == ratios.size()) {
+            ratios.push_back(table.wireRatios[k]);
+            families.emplace_back();
+        }
+        families[f].push_back(k);
+    }
+
+    // Interpolate within one family in the log of the wire resistance
+    auto inFamily = [&](const std::vector<size_t>& knots) {
+        const std::vector<double>& at = table.wireResistances;
+        if (wireResistance <= at[knots.front()]) return row[knots.front()];
+        if (wireResistance >= at[knots.back()]) return row[knots.back()];
+        size_t k = 1;
+        while (at[knots[k]] < wireResistance) ++k;
+        double share = std::log(wireResistance / at[knots[k - 1]]) / std::log(at[knots[k]] / at[knots[k - 1]]);
+        return row[knots[k - 1]] + share * (row[knots[k]] - row[knots[k - 1]]);
+    };
+
+    // Interpolate between the two families either side of the wire's own ohms per farad
+    std::vector<size_t> order(ratios.size());
+    for (size_t f = 0; f < order.size(); ++f) order[f] = f;
+    std::sort(order.begin(), order.end(), [&](size_t a, size_t b) { return ratios[a] < ratios[b]; });
+    double ratio = wireResistance / wireCapacitance;
+    if (ratio <= ratios[order.front()]) return inFamily(families[order.front()]);
+    if (ratio >= ratios[order.back()]) return inFamily(families[order.back()]);
+    size_t f = 1;
+    while (ratios[order[f]] < ratio) ++f;
+    double low = ratios[order[f - 1]], high = ratios[order[f]];
+    double share = std::log(ratio / low) / std::log(high / low);
+    double below = inFamily(families[order[f - 1]]);
+    return below + share * (inFamily(families[order[f]]) - below);
 }
 
 }  // namespace
 
-double driveResistance(const DriverTable& table, double slew, double wireResistance) {
+double driveResistance(const DriverTable& table, double slew, double wireResistance, double wireCapacitance) {
     if (table.wireResistances.empty()) return interpolateResistance(table, slew);
     AxisPoint across = locate(table.slews, slew, table.cell + " " + table.relatedPin + " input slew (s)");
     auto at = [&](size_t i) {
-        return table.resistance[i] * alongWire(table.wireResistances, table.resistanceScale.at(i), wireResistance);
+        return table.resistance[i] *
+               alongWire(table, table.resistanceScale.at(i), wireResistance, wireCapacitance);
     };
     if (table.slews.size() == 1) return at(0);
     return (1.0 - across.weight) * at(across.index) + across.weight * at(across.index + 1);
 }
 
-double driveMatchLevel(const DriverTable& table, double slew, double wireResistance) {
+double driveMatchLevel(const DriverTable& table, double slew, double wireResistance, double wireCapacitance) {
     if (table.wireResistances.empty()) return table.matchLevel;
     AxisPoint across = locate(table.slews, slew, table.cell + " " + table.relatedPin + " input slew (s)");
-    auto at = [&](size_t i) { return alongWire(table.wireResistances, table.matchLevels.at(i), wireResistance); };
+    auto at = [&](size_t i) { return alongWire(table, table.matchLevels.at(i), wireResistance, wireCapacitance); };
     if (table.slews.size() == 1) return at(0);
     return (1.0 - across.weight) * at(across.index) + across.weight * at(across.index + 1);
 }

@@ -52,9 +52,16 @@ double interpolateResistance(const DriverTable& table, double slew);
 Waveform switchedWaveform(const DriverTable& table, double slew, double leadLoad, double load, double level,
                           double tail = 0.0);
 
-// R_T and Ceff match level of a net whose wire has the given resistance (ohm). Between wire knots the values are
-// interpolated linearly; outside them the nearest knot's values hold. A table without knots gives the slew's own.
-double driveResistance(const DriverTable& table, double slew, double wireResistance);
-double driveMatchLevel(const DriverTable& table, double slew, double wireResistance);
+// Wires grouped into layer families by their ohms per farad: indices in ascending ratio, a family holding every wire
+// within a quarter above its least ratio. A wire without positive resistance and capacitance is an error.
+std::vector<std::vector<size_t>> layerFamilies(const std::vector<double>& resistances,
+                                               const std::vector<double>& capacitances);
+
+// R_T and Ceff match level of a net whose wire has the given resistance (ohm) and capacitance (F). Within each layer
+// family of knots the values are interpolated in the log of the wire resistance, and the nearest knot's values hold
+// outside them; between families they are interpolated in the log of the ohms per farad, and the nearest family's
+// hold outside. A table without knots gives the slew's own.
+double driveResistance(const DriverTable& table, double slew, double wireResistance, double wireCapacitance);
+double driveMatchLevel(const DriverTable& table, double slew, double wireResistance, double wireCapacitance);
 
 }  // namespace dewl::timing

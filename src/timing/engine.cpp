@@ -265,13 +265,13 @@ EdgeResult timeEdge(const DriverTable& table, double inputSlew, const Wire& wire
         throw Error(text.str());
     }
 
-    double resistance = driveResistance(table, inputSlew, wire.resistance);
+    double resistance = driveResistance(table, inputSlew, wire.resistance, wire.capacitance);
     double timeUnit = wire.resistance * wire.capacitance;
     auto solved = solvedLine(resistance / wire.resistance, wire.load / wire.capacitance);
     const line::Line& line = *solved;
 
     // Charge into the line up to the model's match level at a trial Ceff, as a capacitance
-    double matchLevel = driveMatchLevel(table, inputSlew, wire.resistance);
+    double matchLevel = driveMatchLevel(table, inputSlew, wire.resistance, wire.capacitance);
     auto matched = [&](double trial) {
         if (trial < lowest || trial > highest * (1 + 1e-9))
             throw Error(net + ": Ceff " + femto(trial) + " lies off " + table.cell + "'s load axis " + femto(lowest) +

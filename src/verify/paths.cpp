@@ -228,17 +228,22 @@ void printPathsReport(const std::string& corner, const std::vector<PathCompariso
     std::snprintf(line, sizeof line, "slew_error_ratio = %.4f\n", worstSlew);
     out << line;
 
-    // Each driver's worst stage delay, for the library's table by cell
-    std::map<std::string, Worst> byDriver;
+    // Each driver's worst stage delay and slew, for the library's table by cell
+    std::map<std::string, Worst> byDriver, slewByDriver;
     for (const PathComparison& row : rows)
         for (size_t k = 0; k < row.stageArcs.size() && k < row.referenceArrival.size(); ++k) {
-            std::string cell = row.stageArcs[k].substr(0, row.stageArcs[k].find(' '));
-            byDriver[shortCellName(cell)].consider(
-                errorRatio(stageDelay(row.predictedArrival, k), stageDelay(row.referenceArrival, k)),
-                row.path + " stage " + std::to_string(k + 1));
+            std::string cell = shortCellName(row.stageArcs[k].substr(0, row.stageArcs[k].find(' ')));
+            std::string stage = row.path + " stage " + std::to_string(k + 1);
+            byDriver[cell].consider(
+                errorRatio(stageDelay(row.predictedArrival, k), stageDelay(row.referenceArrival, k)), stage);
+            slewByDriver[cell].consider(errorRatio(row.predictedSlew.at(k), row.referenceSlew.at(k)), stage);
         }
     for (const auto& [driver, worst] : byDriver) {
         std::snprintf(line, sizeof line, "%s_stage_delay_error_ratio = %.4f\n", driver.c_str(), worst.value());
+        out << line;
+    }
+    for (const auto& [driver, worst] : slewByDriver) {
+        std::snprintf(line, sizeof line, "%s_stage_slew_error_ratio = %.4f\n", driver.c_str(), worst.value());
         out << line;
     }
 }
@@ -250,6 +255,17 @@ void runPathsBench(const PathsOptions& options, std::ostream& out) {
     timing::Models models = timing::Models::load(modelsDir, inputs.corner);
     std::cerr << "paths: " << paths.size() << " paths at corner " << inputs.corner << ", models from " << modelsDir
               << "\n";
+
+    // Leave out each path through a cell the library lacks, by name
+    std::vector<PathCase> kept;
+    for (const PathCase& path : paths) {
+        std::string absent = absentCell(path.stages, {path.last.cell},
+                                        [&](const std::string& cell) { return models.hasCell(cell); });
+        if (absent.empty()) kept.push_back(path);
+        else out << "left out: path " << path.name << ": " << absent << " is not in the library\n";
+    }
+    if (kept.empty()) throw Error("paths: no path of " + options.cases + " can run on " + modelsDir);
+    paths = kept;
 
     // Predict every path and edge
     std::vector<timing::PathResult> predictions;

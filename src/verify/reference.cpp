@@ -396,4 +396,13 @@ std::vector<PlaybackEdge> readPlayback(const spice::RunOutput& output, size_t co
     return edges;
 }
 
+std::string absentCell(const std::vector<ReferenceStage>& stages, const std::vector<std::string>& loads,
+                       const std::function<bool(const std::string&)>& present) {
+    for (const ReferenceStage& stage : stages)
+        if (!present(stage.cell)) return stage.cell;
+    for (const std::string& load : loads)
+        if (!present(load)) return load;
+    return "";
+}
+
 }  // namespace dewl::verify

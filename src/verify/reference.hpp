@@ -1,6 +1,7 @@
 // Transistor-level references
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -61,6 +62,10 @@ struct ReferenceLoad {
     std::string pin;
     int count = 1;
 };
+
+// First cell of a chain's stages and its load cells that the library lacks, or empty when it holds them all
+std::string absentCell(const std::vector<ReferenceStage>& stages, const std::vector<std::string>& loads,
+                       const std::function<bool(const std::string&)>& present);
 
 // A net (one stage) or a path (a chain of stages) as the reference simulates it
 struct ReferenceCase {

@@ -427,7 +427,7 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
     Worst worstDelayRatio;
     Worst worstSlew;
     Worst worstStart;
-    std::map<std::string, Worst> byDriver;
+    std::map<std::string, Worst> byDriver, slewByDriver;
     std::vector<std::string> delayMisses;
     std::vector<std::string> slewMisses;
     for (const RingComparison& row : rows) {
@@ -485,6 +485,7 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
                 worstSlew.consider(slewRatio, what);
                 worstStart.consider(ngStart, what);
                 byDriver[row.stages[k].substr(0, row.stages[k].find(' '))].consider(delayRatio, what);
+                slewByDriver[row.stages[k].substr(0, row.stages[k].find(' '))].consider(slewRatio, what);
                 if (delayRatio > 1.0) {
                     std::snprintf(line, sizeof line, ": delay %.1f ps against %.1f ps (%+.2f %%, %.2f of the bound)",
                                   dewlDelay * 1e12, ngDelay * 1e12, delayPct, delayRatio);
@@ -571,9 +572,13 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
     std::snprintf(line, sizeof line, "start_miss_pct = %.3f\n", worstStart.value());
     out << line;
 
-    // Each driver's worst stage delay, for the library's table by cell
+    // Each driver's worst stage delay and slew, for the library's table by cell
     for (const auto& [driver, worst] : byDriver) {
         std::snprintf(line, sizeof line, "%s_stage_delay_error_ratio = %.4f\n", driver.c_str(), worst.value());
+        out << line;
+    }
+    for (const auto& [driver, worst] : slewByDriver) {
+        std::snprintf(line, sizeof line, "%s_stage_slew_error_ratio = %.4f\n", driver.c_str(), worst.value());
         out << line;
     }
 }
@@ -586,6 +591,19 @@ void runRingBench(const RingOptions& options, std::ostream& out) {
     RingWindow window;
     std::cerr << "ring: " << rings.size() << " rings at corner " << inputs.corner << ", models from " << modelsDir
               << "\n";
+
+    // Leave out each ring holding a cell the library lacks, by name
+    std::vector<RingCase> kept;
+    for (const RingCase& ring : rings) {
+        std::vector<std::string> taps;
+        if (!ring.tapCell.empty()) taps.push_back(ring.tapCell);
+        std::string absent =
+            absentCell(ring.stages, taps, [&](const std::string& cell) { return models.hasCell(cell); });
+        if (absent.empty()) kept.push_back(ring);
+        else out << "left out: ring " << ring.name << ": " << absent << " is not in the library\n";
+    }
+    if (kept.empty()) throw Error("ring: no ring of " + options.cases + " can run on " + modelsDir);
+    rings = kept;
 
     // Time every ring
     std::vector<timing::RingResult> predictions(rings.size());

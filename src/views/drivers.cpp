@@ -13,7 +13,7 @@ namespace dewl::views {
 namespace {
 
 const std::string magic = "dewl driver model\n";
-constexpr uint32_t version = 2;
+constexpr uint32_t version = 3;
 constexpr uint32_t byteOrder = 0x01020304;
 
 // Guard against silent corruption as well as a cut file: FNV-1a over 8-byte words, then the bytes left over
@@ -138,6 +138,7 @@ void writeTable(Writer& out, const model::DriverTable& table) {
     out.number(table.matchLevel);
     out.numbers(scaled(table.wireResistances, 1e-3));
     out.number(table.wireLimit * 1e-3);
+    out.numbers(scaled(table.wireRatios, 1e-15));
     out.rows(table.resistanceScale);
     out.rows(table.matchLevels);
     for (const auto& row : table.sources) {
@@ -179,6 +180,7 @@ model::DriverTable readTable(Reader& in, const std::string& cell, const std::str
     table.matchLevel = in.number();
     table.wireResistances = scaled(in.numbers(), 1e3);
     table.wireLimit = in.number() * 1e3;
+    table.wireRatios = scaled(in.numbers(), 1e15);
     table.resistanceScale = in.rows();
     table.matchLevels = in.rows();
 

@@ -1,6 +1,7 @@
 // Driver model along the wire
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <cmath>
 #include <iostream>
 
 #include "char/driver.hpp"
@@ -18,6 +19,10 @@ namespace {
 
 const std::string folder = "build-test/driver_wire";
 
+// Ohms per farad of one layer family, and a wire capacitance that leaves a net inside it
+constexpr double kFamily = 10e15;
+constexpr double kWire = 100e-15;
+
 using dewl::test::exactReference;
 using dewl::test::linearArc;
 
@@ -26,6 +31,7 @@ timing::DriverTable kneeTable() {
     timing::DriverTable table = linearArc(2e3, {10e-12, 100e-12, 1000e-12}, {1e-15, 30e-15, 100e-15});
     characterise::setResistance(table, {1e3, 2e3, 4e3}, 0.6);
     table.wireResistances = {100.0, 1000.0, 3000.0};
+    table.wireRatios = {kFamily, kFamily, kFamily};
     table.resistanceScale = {{1.9, 1.4, 1.0}, {1.7, 1.3, 1.1}, {1.5, 1.2, 0.9}};
     table.matchLevels = {{0.50, 0.62, 0.81}, {0.53, 0.66, 0.77}, {0.57, 0.70, 0.88}};
     timing::checkTable(table, "knee");
@@ -33,8 +39,8 @@ timing::DriverTable kneeTable() {
 }
 
 double alongWire(const std::vector<double>& row, double wireResistance) {
-    if (wireResistance <= 1000.0) return row[0] + (wireResistance - 100.0) / 900.0 * (row[1] - row[0]);
-    return row[1] + (wireResistance - 1000.0) / 2000.0 * (row[2] - row[1]);
+    if (wireResistance <= 1000.0) return row[0] + std::log(wireResistance / 100.0) / std::log(10.0) * (row[1] - row[0]);
+    return row[1] + std::log(wireResistance / 1000.0) / std::log(3.0) * (row[2] - row[1]);
 }
 
 // Two wire knots, at 500 and 2000 ohm, on the linear cell behind 3 kohm
@@ -42,6 +48,7 @@ timing::DriverTable twoKnotTable(const timing::DriverTable& arc) {
     timing::DriverTable table = arc;
     characterise::setResistance(table, {3e3, 3e3}, 0.6);
     table.wireResistances = {500.0, 2000.0};
+    table.wireRatios = {kFamily, kFamily};
     table.resistanceScale = {{1.2, 0.8}, {1.3, 0.7}};
     table.matchLevels = {{0.55, 0.75}, {0.60, 0.80}};
     return table;
@@ -58,9 +65,9 @@ TEST_CASE("R_T and the match level interpolate along the wire off the grid in bo
     double expected = (1 - u) * 2e3 * alongWire(table.resistanceScale[1], wire) +
                       u * 4e3 * alongWire(table.resistanceScale[2], wire);
     double level = (1 - u) * alongWire(table.matchLevels[1], wire) + u * alongWire(table.matchLevels[2], wire);
-    std::cout << "wire: R_T " << timing::driveResistance(table, slew, wire) << " ohm against " << expected << "\n";
-    CHECK_THAT(timing::driveResistance(table, slew, wire), WithinRel(expected, 1e-12));
-    CHECK_THAT(timing::driveMatchLevel(table, slew, wire), WithinRel(level, 1e-12));
+    std::cout << "wire: R_T " << timing::driveResistance(table, slew, wire, kWire) << " ohm against " << expected << "\n";
+    CHECK_THAT(timing::driveResistance(table, slew, wire, kWire), WithinRel(expected, 1e-12));
+    CHECK_THAT(timing::driveMatchLevel(table, slew, wire, kWire), WithinRel(level, 1e-12));
 
     // First interval of both axes
     slew = 40e-12;
@@ -69,25 +76,77 @@ TEST_CASE("R_T and the match level interpolate along the wire off the grid in bo
     expected = (1 - u) * 1e3 * alongWire(table.resistanceScale[0], wire) +
                u * 2e3 * alongWire(table.resistanceScale[1], wire);
     level = (1 - u) * alongWire(table.matchLevels[0], wire) + u * alongWire(table.matchLevels[1], wire);
-    CHECK_THAT(timing::driveResistance(table, slew, wire), WithinRel(expected, 1e-12));
-    CHECK_THAT(timing::driveMatchLevel(table, slew, wire), WithinRel(level, 1e-12));
+    CHECK_THAT(timing::driveResistance(table, slew, wire, kWire), WithinRel(expected, 1e-12));
+    CHECK_THAT(timing::driveMatchLevel(table, slew, wire, kWire), WithinRel(level, 1e-12));
 
     // On a knot, and held at the end knots
-    CHECK_THAT(timing::driveResistance(table, 100e-12, 1000.0), WithinRel(2e3 * 1.3, 1e-12));
-    CHECK_THAT(timing::driveResistance(table, 100e-12, 20.0), WithinRel(2e3 * 1.7, 1e-12));
-    CHECK_THAT(timing::driveResistance(table, 100e-12, 9000.0), WithinRel(2e3 * 1.1, 1e-12));
-    CHECK_THAT(timing::driveMatchLevel(table, 1000e-12, 9000.0), WithinRel(0.88, 1e-12));
+    CHECK_THAT(timing::driveResistance(table, 100e-12, 1000.0, kWire), WithinRel(2e3 * 1.3, 1e-12));
+    CHECK_THAT(timing::driveResistance(table, 100e-12, 20.0, kWire), WithinRel(2e3 * 1.7, 1e-12));
+    CHECK_THAT(timing::driveResistance(table, 100e-12, 9000.0, kWire), WithinRel(2e3 * 1.1, 1e-12));
+    CHECK_THAT(timing::driveMatchLevel(table, 1000e-12, 9000.0, kWire), WithinRel(0.88, 1e-12));
 
     // Off the slew axis is an error
-    CHECK_THROWS_AS(timing::driveResistance(table, 1001e-12, 1000.0), Error);
-    CHECK_THROWS_AS(timing::driveMatchLevel(table, 9e-12, 1000.0), Error);
+    CHECK_THROWS_AS(timing::driveResistance(table, 1001e-12, 1000.0, kWire), Error);
+    CHECK_THROWS_AS(timing::driveMatchLevel(table, 9e-12, 1000.0, kWire), Error);
 
     // Without knots the slew's own values hold
     table.wireResistances.clear();
     table.resistanceScale.clear();
     table.matchLevels.clear();
-    CHECK_THAT(timing::driveResistance(table, 550e-12, 2200.0), WithinRel(3e3, 1e-12));
-    CHECK(timing::driveMatchLevel(table, 550e-12, 2200.0) == 0.6);
+    CHECK_THAT(timing::driveResistance(table, 550e-12, 2200.0, kWire), WithinRel(3e3, 1e-12));
+    CHECK(timing::driveMatchLevel(table, 550e-12, 2200.0, kWire) == 0.6);
+}
+
+TEST_CASE("R_T follows the knots of the wire's own layer family", "[driver]") {
+    // A thick layer's knots at 100 and 620 ohm and a thin layer's at 375 ohm between them, every value its own
+    constexpr double thick = 1.8e15, thin = 10.5e15;
+    timing::DriverTable table = linearArc(2e3, {10e-12, 100e-12}, {1e-15, 30e-15, 100e-15});
+    characterise::setResistance(table, {1e3, 2e3}, 0.6);
+    table.wireResistances = {100.0, 375.0, 620.0};
+    table.wireRatios = {thick, thin, thick};
+    table.resistanceScale = {{0.69, 0.68, 0.26}, {0.71, 0.66, 0.25}};
+    table.matchLevels = {{0.73, 0.74, 0.76}, {0.72, 0.75, 0.78}};
+    timing::checkTable(table, "families");
+
+    // A thick wire at 548 ohm reads between its own knots, past the thin knot, in the log of its resistance
+    double share = std::log(548.0 / 100.0) / std::log(620.0 / 100.0);
+    double thickScale = 0.69 + share * (0.26 - 0.69);
+    std::cout << "families: thick wire R_T " << timing::driveResistance(table, 10e-12, 548.0, 548.0 / thick)
+              << " ohm against " << 1e3 * thickScale << "\n";
+    CHECK_THAT(timing::driveResistance(table, 10e-12, 548.0, 548.0 / thick), WithinRel(1e3 * thickScale, 1e-12));
+    CHECK_THAT(timing::driveMatchLevel(table, 100e-12, 548.0, 548.0 / thick),
+               WithinRel(0.72 + share * (0.78 - 0.72), 1e-12));
+
+    // A thin wire holds its one knot at either side of it
+    CHECK_THAT(timing::driveResistance(table, 10e-12, 548.0, 548.0 / thin), WithinRel(680.0, 1e-12));
+    CHECK_THAT(timing::driveResistance(table, 100e-12, 200.0, 200.0 / (2 * thin)), WithinRel(1320.0, 1e-12));
+
+    // Between the families in the log of the ohms per farad, in the last slew interval
+    double ratio = 4e15;
+    double across = std::log(ratio / thick) / std::log(thin / thick);
+    double slew = 70e-12;
+    double u = (slew - 10e-12) / 90e-12;
+    auto mixed = [&](size_t i, double base) {
+        double thickValue = table.resistanceScale[i][0] + share * (table.resistanceScale[i][2] - table.resistanceScale[i][0]);
+        return base * (thickValue + across * (table.resistanceScale[i][1] - thickValue));
+    };
+    double expected = (1 - u) * mixed(0, 1e3) + u * mixed(1, 2e3);
+    std::cout << "families: between the layers R_T " << timing::driveResistance(table, slew, 548.0, 548.0 / ratio)
+              << " ohm against " << expected << "\n";
+    CHECK_THAT(timing::driveResistance(table, slew, 548.0, 548.0 / ratio), WithinRel(expected, 1e-12));
+
+    // Past the thickest family, the thick knots hold; a wire without capacitance is refused
+    CHECK_THAT(timing::driveResistance(table, 10e-12, 548.0, 548.0 / (thick / 3)),
+               WithinRel(1e3 * thickScale, 1e-12));
+    CHECK_THROWS_AS(timing::driveResistance(table, 10e-12, 548.0, 0.0), Error);
+
+    // The same knots listed with the families swapped in order read alike
+    timing::DriverTable swapped = table;
+    swapped.wireRatios = {thin, thick, thin};
+    timing::checkTable(swapped, "swapped families");
+    CHECK_THAT(timing::driveResistance(swapped, 10e-12, 375.0, 375.0 / thick), WithinRel(680.0, 1e-12));
+    CHECK_THAT(timing::driveResistance(swapped, 10e-12, 548.0, 548.0 / thin),
+               WithinRel(1e3 * (0.69 + std::log(548.0 / 100.0) / std::log(620.0 / 100.0) * (0.26 - 0.69)), 1e-12));
 }
 
 TEST_CASE("a table with garbled wire knots is refused", "[driver]") {
@@ -112,6 +171,21 @@ TEST_CASE("a table with garbled wire knots is refused", "[driver]") {
     table = good;
     table.wireResistances.clear();
     CHECK_THROWS_AS(timing::checkTable(table, "rows without knots"), Error);
+    table = good;
+    table.wireRatios.pop_back();
+    CHECK_THROWS_AS(timing::checkTable(table, "a knot without its family"), Error);
+    table = good;
+    table.wireRatios[1] = 0.0;
+    CHECK_THROWS_AS(timing::checkTable(table, "a family without ohms per farad"), Error);
+
+    // Two knots may share a resistance in two families, never in one
+    table = good;
+    table.wireResistances = {100.0, 1000.0, 1000.0};
+    CHECK_THROWS_AS(timing::checkTable(table, "equal knots of one family"), Error);
+    table.wireRatios = {kFamily, kFamily, 2 * kFamily};
+    CHECK_NOTHROW(timing::checkTable(table, "equal knots of two families"));
+    table.wireResistances = {100.0, 1000.0, 900.0};
+    CHECK_THROWS_AS(timing::checkTable(table, "falling knots of two families"), Error);
 }
 
 TEST_CASE("a driver model file keeps R_T along the wire as a share of the slew's R_T", "[drivers]") {
@@ -125,18 +199,18 @@ TEST_CASE("a driver model file keeps R_T along the wire as a share of the slew's
     const timing::DriverTable read = views::readDriverCell(folder + "/knots.bin").arcs.at(0);
     CHECK_THAT(read.wireResistances[2], WithinRel(3000.0, 1e-12));
     CHECK_THAT(read.wireLimit, WithinRel(kneeTable().wireLimit, 1e-12));
-    CHECK_THAT(timing::driveResistance(read, 700e-12, 2200.0),
-               WithinRel(timing::driveResistance(kneeTable(), 700e-12, 2200.0), 1e-12));
-    CHECK_THAT(timing::driveMatchLevel(read, 40e-12, 400.0),
-               WithinRel(timing::driveMatchLevel(kneeTable(), 40e-12, 400.0), 1e-12));
+    CHECK_THAT(timing::driveResistance(read, 700e-12, 2200.0, kWire),
+               WithinRel(timing::driveResistance(kneeTable(), 700e-12, 2200.0, kWire), 1e-12));
+    CHECK_THAT(timing::driveMatchLevel(read, 40e-12, 400.0, kWire),
+               WithinRel(timing::driveMatchLevel(kneeTable(), 40e-12, 400.0, kWire), 1e-12));
 
     // R_T along the wire follows the slew's R_T
     timing::DriverTable doubled = kneeTable();
     for (double& resistance : doubled.resistance) resistance *= 2;
     cell.arcs = {doubled};
     views::writeDriverCell(folder + "/doubled.bin", cell);
-    CHECK_THAT(timing::driveResistance(views::readDriverCell(folder + "/doubled.bin").arcs.at(0), 700e-12, 2200.0),
-               WithinRel(2 * timing::driveResistance(kneeTable(), 700e-12, 2200.0), 1e-12));
+    CHECK_THAT(timing::driveResistance(views::readDriverCell(folder + "/doubled.bin").arcs.at(0), 700e-12, 2200.0, kWire),
+               WithinRel(2 * timing::driveResistance(kneeTable(), 700e-12, 2200.0, kWire), 1e-12));
 
     // A row one knot short is never written
     timing::DriverTable shortRow = kneeTable();
@@ -148,7 +222,7 @@ TEST_CASE("a driver model file keeps R_T along the wire as a share of the slew's
 TEST_CASE("fit nets group by wire resistance within a quarter", "[fit]") {
     auto reference = [](double resistance) {
         characterise::FitReference value;
-        value.wire = {resistance, 100e-15, 2e-15};
+        value.wire = {resistance, resistance / kFamily, 2e-15};
         return value;
     };
 
@@ -170,6 +244,39 @@ TEST_CASE("fit nets group by wire resistance within a quarter", "[fit]") {
     CHECK(groups[2] == std::vector<size_t>{3});
 
     references.push_back(reference(0.0));
+    CHECK_THROWS_AS(characterise::wireGroups(references), Error);
+}
+
+TEST_CASE("fit nets of two layer families never share a knot", "[fit]") {
+    auto reference = [](double resistance, double capacitance) {
+        characterise::FitReference value;
+        value.wire = {resistance, capacitance, 2e-15};
+        return value;
+    };
+
+    // A short thin wire and a long thick one within a quarter in resistance, and a thick wire just past a quarter in
+    // ohms per farad (1.25 * 1.8 = 2.25 ohm/fF) from the first
+    std::vector<characterise::FitReference> references = {reference(375.0, 36e-15), reference(400.0, 222e-15),
+                                                           reference(100.0, 100.0 / 1.8e15),
+                                                           reference(450.0, 450.0 / 2.26e15)};
+    auto groups = characterise::wireGroups(references);
+    REQUIRE(groups.size() == 4);
+    CHECK(groups[0] == std::vector<size_t>{2});
+    CHECK(groups[1] == std::vector<size_t>{0});
+    CHECK(groups[2] == std::vector<size_t>{1});
+    CHECK(groups[3] == std::vector<size_t>{3});
+    CHECK_THAT(characterise::familyRatio(references, groups[2]), WithinRel(1.8e15, 1e-12));
+    CHECK_THAT(characterise::familyRatio(references, groups[1]), WithinRel(375.0 / 36e-15, 1e-12));
+
+    // Just inside a quarter the thick wires share their family and, within a quarter in resistance, a knot
+    references[3] = reference(450.0, 450.0 / 2.24e15);
+    groups = characterise::wireGroups(references);
+    REQUIRE(groups.size() == 3);
+    CHECK(groups[2] == std::vector<size_t>{1, 3});
+    CHECK_THAT(characterise::familyRatio(references, groups[2]), WithinRel(1.8e15, 1e-12));
+
+    // A wire without capacitance is refused
+    references.push_back(reference(300.0, 0.0));
     CHECK_THROWS_AS(characterise::wireGroups(references), Error);
 }
 
@@ -204,8 +311,8 @@ TEST_CASE("a net is timed at R_T and match level of its own wire", "[net]") {
     timing::DriverTable table = twoKnotTable(arc);
     timing::checkTable(table, "knots");
 
-    // Halfway between the knots at the first slew: R_T 3 kohm times 1.0, match 0.65
-    timing::Wire wire{1250.0, 120e-15, 4e-15};
+    // Halfway between the knots in log resistance at the first slew: R_T 3 kohm times 1.0, match 0.65
+    timing::Wire wire{1000.0, 120e-15, 4e-15};
     timing::EdgeResult knotted =
         timing::timeEdge(table, arc.slews[0], wire, timing::Thresholds{}, timing::CeffLimits{}, "knots");
     timing::DriverTable slewOnly = arc;

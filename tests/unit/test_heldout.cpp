@@ -451,3 +451,22 @@ TEST_CASE("a load left out takes its nets, and a driver they no longer cover, ou
     CHECK(noDriver.nets.empty());
     CHECK(noDriver.leftOut.size() == 8);
 }
+
+TEST_CASE("a path or ring through a cell the library lacks names the first such cell", "[heldout]") {
+    std::vector<ReferenceStage> stages = {{"nokit_a", "A", "met1", 100.0}, {"nokit_b", "A", "met2", 200.0}};
+    std::set<std::string> library = {"nokit_a", "nokit_b", "nokit_c"};
+    auto present = [&](const std::string& cell) { return library.count(cell) > 0; };
+    std::cout << "left out: a chain whose cells are all present\n";
+    CHECK(absentCell(stages, {"nokit_c"}, present).empty());
+    CHECK(absentCell(stages, {}, present).empty());
+
+    // A missing load, then a missing stage ahead of it, in either order of the two stages
+    library.erase("nokit_c");
+    CHECK(absentCell(stages, {"nokit_c"}, present) == "nokit_c");
+    library.erase("nokit_b");
+    CHECK(absentCell(stages, {"nokit_c"}, present) == "nokit_b");
+    library.erase("nokit_a");
+    CHECK(absentCell(stages, {"nokit_c"}, present) == "nokit_a");
+    std::swap(stages[0], stages[1]);
+    CHECK(absentCell(stages, {"nokit_c"}, present) == "nokit_b");
+}
