@@ -699,3 +699,31 @@ characterises the library's cells beside the CI sample and signs them off with t
      - The new drives' fit nets and held-out nets were moved until none is within those bounds, the CI sample's nets
        unchanged; the bench's own check of the rules confirms it on every run.
      - the nets bench of the library run (breaches are printed and stop it)
+   * - L3
+     - The third library run (0e02810) signed off every arc and held-out net but failed the paths bench on
+       isobufsrc_8 SLEEP rise to X fall driving met3 3500 um (548 ohm, 300 fF) into isobufsrc_16: far-end slew
+       237.9 ps against 214.6 ps (+10.89 %, 2.18 of the bound). R_T was read between the knots of met1 420 um
+       (375 ohm, 36 fF, 0.68 kohm at a 195 ps input) and met3 3960 um (620 ohm, 339 fF, 0.26 kohm), so a long
+       met3 wire took a third of its R_T from a short met1 wire's small load. With R_T set by hand, the same stage
+       reads 212.3 ps at 0.26 kohm and 224.3 ps at 0.32 kohm.
+     - high
+     - Knots are kept and read per layer family (ohms per farad within a quarter), in the log of the wire
+       resistance inside a family and of the ohms per farad between families. The fits themselves did not change
+       (isobufsrc_8 keeps its six knots and values); the stage now reads 218.2 ps (+1.7 %).
+     - ``test_driver_wire.cpp`` (a thick wire between its own knots past a thin knot, a thin wire on its one knot,
+       a wire between families in the last slew interval, families listed in either order, families of fit nets just
+       inside and past a quarter); the library run of doc/library.rst
+   * - L4
+     - The library's per-cell median against the kit's own tables grows with the drive: 2 to 6 % for drives 1 to 4,
+       10.32 % for isobufsrc_8 and 24.96 % for isobufsrc_16, dewl being faster (transitions about 47 % below the
+       kit's on drive 16). A second simulation at the kit's index (2,2) shows dewl's decks agree with hand-written
+       ones on the C-only extraction within 0.4 ps, the kit's plain netlist is faster still, and a resistive
+       extraction of the layout (not a project netlist) comes within 2 to 14 % of the kit on drive 16. The gap is
+       the output stage's wiring resistance, which the C-only netlist that dewl characterises and signoff
+       re-simulates leaves out.
+     - medium
+     - Not mended: signoff re-simulates the C-only extraction, so characterising another netlist would break the
+       arcs check's agreement. The whole library's median (7.55 % in the third run) stays inside its 10 % bound, and
+       the wider drives of clkbufkapwr and clkinvkapwr will add to it.
+     - a scratch comparison of one point on the plain, C-only and resistive netlists (not committed); the library
+       report's per-cell medians
