@@ -12,6 +12,8 @@ jobs=${DEWL_JOBS:-$(getconf _NPROCESSORS_ONLN 2>/dev/null || nproc)}
 out=build/library/$corner
 times=build/library/$corner.times
 command="bash scripts/library.sh $corner"
+commit=$(git rev-parse --short HEAD)
+git diff --quiet HEAD -- || commit="$commit with uncommitted changes"
 mkdir -p build/library
 : >"$times"
 started=$(date +%s)
@@ -61,7 +63,7 @@ step "signoff run"
 
 echo "library: writing doc/library.rst"
 python3 scripts/library_report.py --run build/signoff/dewl-library --times "$times" \
-  --commit "$(git rev-parse --short HEAD)" --command "$command" --cores "$jobs" --corner "$corner" \
+  --commit "$commit" --command "$command" --cores "$jobs" --corner "$corner" \
   --cells "$cells" --pending signoff/pending --out doc/library.rst
 echo "library: all steps took $(( $(date +%s) - started )) s, signoff exit status $status"
 exit "$status"
