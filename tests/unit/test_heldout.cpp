@@ -358,6 +358,7 @@ TEST_CASE("a garbled knot mark or a driver without knots fails", "[heldout]") {
     for (bool rising : {true, false}) {
         dewl::timing::DriverTable table = loaded.driver(net.driver, net.pin, rising);
         table.wireResistances.clear();
+        table.wireRatios.clear();
         table.resistanceScale.clear();
         table.matchLevels.clear();
         bare.addDriver(table);
