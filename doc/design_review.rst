@@ -697,7 +697,11 @@ characterises the library's cells beside the CI sample and signs them off with t
        10 % of a knot of their own driver.
      - medium
      - The new drives' fit nets and held-out nets were moved until none is within those bounds, the CI sample's nets
-       unchanged; the bench's own check of the rules confirms it on every run.
+       unchanged; the bench's own check of the rules confirms it on every run. A faults run on 5f04604 then found
+       the driver_nmos_length fault stopping the nets bench instead of failing its delays: the fault raises
+       isobufsrc_4's A pin from 2.51 to about 3.1 fF, which took iso1_a_m1_900 (81.29 fF) to 82.48 fF, within 1 %
+       of isobufsrc_2's met2 1040 um fit net (83.01 fF). That fit net lies at 1150 um (91.57 fF), at least 4.5 %
+       from every held-out total of both sets, clean or with the isobufsrc pins 30 % larger.
      - the nets bench of the library run (breaches are printed and stop it)
    * - L3
      - The third library run (0e02810) signed off every arc and held-out net but failed the paths bench on
