@@ -1,4 +1,4 @@
-* dewl fit nets: {{cell}} {{related_pin}} input {{input_edge}}
+* dewl fit nets of {{cell}}: {{arcs}}
 {{header}}
 {{subckt}}
 
@@ -10,7 +10,7 @@ cfar far 0 {{chalf}}
 .ends
 
 vsupply vdd 0 {vdd}
-vinput in 0 pwl({{input}})
+{{sources}}
 {{instance}}
 
 xs1 drv n1 fit_pi

@@ -11,6 +11,7 @@
 #include <set>
 #include <sstream>
 
+#include "char/processes.hpp"
 #include "kit/cellsize.hpp"
 #include "model/driver.hpp"
 #include "spice/ngspice.hpp"
@@ -44,27 +45,45 @@ double rampShare(const kit::LibertyHeader& header, bool rising) {
                   : (header.slewUpperFall - header.slewLowerFall) / 100.0;
 }
 
-// "name = value" lines of a log, grouped under the last "TAG a b" line
-std::map<std::pair<int, int>, std::map<std::string, double>> pointRecords(const std::string& log,
-                                                                          const std::string& tag) {
-    std::map<std::pair<int, int>, std::map<std::string, double>> blocks;
-    static const std::regex figure(R"(^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$))");
+// Figures echoed under one tagged line of a log
+struct Record {
+    std::string label;
+    std::map<std::string, double> values;
+};
+
+// "name = value" lines of a log, grouped under the last "TAG index label" line; a garbled index or value is an error
+std::map<int, Record> pointRecords(const std::string& log, const std::string& tag, const std::string& deck) {
+    std::map<int, Record> blocks;
+    static const std::regex figure(R"(^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.]\S*)(\s|$))");
     std::istringstream lines(log);
     std::string line;
     bool open = false;
-    std::pair<int, int> key;
+    int key = 0;
     while (std::getline(lines, line)) {
         std::istringstream words(line);
         std::string first;
         words >> first;
         if (first == tag) {
-            if (!(words >> key.first >> key.second)) throw Error("cannot read '" + line + "'");
+            if (!(words >> key)) throw Error(deck + ": cannot read '" + line + "'");
+            std::string label, word;
+            while (words >> word) label += (label.empty() ? "" : " ") + word;
             open = true;
-            blocks[key];
+            blocks[key].label = label;
             continue;
         }
         std::smatch match;
-        if (open && std::regex_search(line, match, figure)) blocks[key][match[1]] = std::stod(match[2]);
+        if (!open || !std::regex_search(line, match, figure)) continue;
+        std::string text = match[2];
+        size_t used = 0;
+        double value = 0.0;
+        try {
+            value = std::stod(text, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != text.size() || !std::isfinite(value))
+            throw Error(deck + ": " + tag + " " + std::to_string(key) + " has a garbled value in '" + line + "'");
+        blocks[key].values[match[1]] = value;
     }
     return blocks;
 }
@@ -279,142 +298,243 @@ std::vector<double> switchWave(double slew, double share, double vdd, bool input
     return wave;
 }
 
-EdgeDeck edgeDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
-                  const std::vector<std::pair<double, double>>& points, double maxCapacitance, double slewLimit,
-                  bool fineInput, const InputShape* shape, const std::vector<const InputShape*>* pointShapes,
-                  bool windowsOnly) {
-    if (points.empty()) throw Error(bench.cell->name + ": an edge deck needs one or more points");
-    if (pointShapes && pointShapes->size() != points.size())
-        throw Error(bench.cell->name + ": an edge deck needs one input shape per point");
-    auto shapeOf = [&](size_t k) { return pointShapes ? (*pointShapes)[k] : shape; };
-    const kit::Cell& cell = *bench.cell;
+bool outputRises(const kit::Cell& cell, const kit::Arc& arc, bool inputRising) {
     std::map<std::string, int> state = arc.sideState;
     state[arc.relatedPin] = inputRising ? 1 : 0;
-    bool outputRising = kit::evaluate(cell, state) != 0;
+    bool rising = kit::evaluate(cell, state) != 0;
     state[arc.relatedPin] = inputRising ? 0 : 1;
-    if ((kit::evaluate(cell, state) != 0) == outputRising)
+    if ((kit::evaluate(cell, state) != 0) == rising)
         throw Error(cell.name + ": " + arc.relatedPin + " does not switch " + arc.pin + " with its side state");
-    double vdd = bench.vdd;
-    double share = rampShare(bench.header, inputRising);
+    return rising;
+}
 
-    // Drive the switching input at the first point's slew and hold the side inputs
-    std::ostringstream sources;
-    std::vector<double> firstWave = switchWave(points.front().first, share, vdd, inputRising, shapeOf(0));
-    sources << "Vswitch " << node(arc.relatedPin) << " 0 PWL(";
-    for (size_t k = 0; k < firstWave.size(); k += 2) {
-        if (shapeOf(0) && k > 0) sources << "\n+";
-        sources << (k > 0 ? " " : "") << spice::exact(firstWave[k]) << " " << spice::exact(firstWave[k + 1]);
+std::vector<DeckPoint> edgePoints(const kit::Arc& arc, bool inputRising,
+                                  const std::vector<std::pair<double, double>>& points, const InputShape* shape) {
+    std::vector<DeckPoint> result;
+    for (const auto& [slew, load] : points) result.push_back({&arc, inputRising, slew, load, shape});
+    return result;
+}
+
+Window deckWindow(const Bench& bench, const DeckPoint& point, double maxCapacitance, double slewLimit, bool fineInput,
+                  bool windowsOnly) {
+    double share = rampShare(bench.header, point.inputRising);
+    Window window = pointWindow(point.slew, point.load, maxCapacitance, slewLimit, share);
+    if (fineInput) window.maxStep = std::min(window.maxStep, inputStep(point.slew / share));
+
+    // Run a shaped input until it has settled; its breakpoints set the time points along the edge. A run for the
+    // receiver windows alone stops just past them, because a heavy output would settle long after at the input's
+    // fine step.
+    if (point.shape) window.stop += point.shape->span * point.slew;
+    if (windowsOnly) {
+        double end = receiverWindows(bench.header, point.inputRising).end;
+        double crossing = point.shape ? point.slew * shapeCrossing(*point.shape, end) : end * point.slew / share;
+        window.stop = startTime + crossing + 20.0 * window.maxStep;
     }
-    sources << ")\n";
+    return window;
+}
+
+namespace {
+
+// PWL of every input of the cell at one point, in the cell's input order: the switching pin's wave and each side
+// pin's level from time zero
+std::vector<std::pair<std::string, std::vector<double>>> inputWaves(const Bench& bench, const kit::Arc& arc,
+                                                                    const std::vector<double>& switching) {
+    const kit::Cell& cell = *bench.cell;
+    std::vector<std::pair<std::string, std::vector<double>>> waves;
     for (const auto& pin : cell.inputs) {
-        if (pin == arc.relatedPin) continue;
+        if (pin == arc.relatedPin) {
+            waves.push_back({pin, switching});
+            continue;
+        }
         auto side = arc.sideState.find(pin);
-        if (side == arc.sideState.end()) throw Error(cell.name + ": arc " + arc.relatedPin + " has no side state for " + pin);
-        sources << "Vside_" << node(pin) << " " << node(pin) << " 0 " << (side->second ? "{vdd}" : "0") << "\n";
+        if (side == arc.sideState.end())
+            throw Error(cell.name + ": arc " + arc.relatedPin + " has no side state for " + pin);
+        waves.push_back({pin, {0.0, side->second ? bench.vdd : 0.0}});
     }
+    return waves;
+}
 
-    // Measure each point, its load and input set by alter, since a reset would read the model library again
-    EdgeDeck deck;
-    deck.levels = measuredLevels(bench.header, outputRising);
-    double inputThreshold = (inputRising ? bench.header.inputRise : bench.header.inputFall) / 100.0 * vdd;
+std::string sourceName(const std::string& pin) { return "vin_" + node(pin); }
+
+// Source lines of the circuit, one sample a line where a wave is long
+std::string sourceLines(const std::vector<std::pair<std::string, std::vector<double>>>& waves) {
+    std::ostringstream lines;
+    for (const auto& [pin, wave] : waves) {
+        lines << "Vin_" << node(pin) << " " << node(pin) << " 0 PWL(";
+        for (size_t k = 0; k < wave.size(); k += 2) {
+            if (wave.size() > 8 && k > 0) lines << "\n+";
+            lines << (k > 0 ? " " : "") << spice::exact(wave[k]) << " " << spice::exact(wave[k + 1]);
+        }
+        lines << ")\n";
+    }
+    return lines.str();
+}
+
+// Commands that set every input of one point
+std::string alterLines(const std::vector<std::pair<std::string, std::vector<double>>>& waves) {
+    std::ostringstream lines;
+    for (const auto& [pin, wave] : waves) {
+        lines << "alter @" << sourceName(pin) << "[pwl] = [";
+        for (double value : wave) lines << " " << spice::exact(value);
+        lines << " ]\n";
+    }
+    return lines.str();
+}
+
+std::string pointLabel(const DeckPoint& point) {
+    if (!point.arc) throw Error("cell deck: a point has no arc");
+    return point.arc->relatedPin + " " + edgeWord(point.inputRising);
+}
+
+// Title of a deck: its arcs and edges in order of first use
+std::string arcList(const kit::Cell& cell, const std::vector<std::string>& labels) {
+    std::vector<std::string> seen;
+    for (const auto& label : labels)
+        if (std::find(seen.begin(), seen.end(), label) == seen.end()) seen.push_back(label);
+    std::string text;
+    for (const auto& label : seen) text += (text.empty() ? "" : ", ") + label;
+    return text + " to " + cell.output;
+}
+
+std::string fillArcs(const Bench& bench, const std::vector<DeckPoint>& points, const std::vector<std::string>& labels,
+                     const std::string& sources, const std::string& commands) {
+    const kit::Cell& cell = *bench.cell;
+    std::map<std::string, std::string> fields = {
+        {"cell", cell.name},
+        {"arcs", arcList(cell, labels)},
+        {"header", bench.modelLines.empty() ? kit::modelHeader(*bench.corner) : bench.modelLines},
+        {"subckt", bench.subcircuit.text},
+        {"load", spice::exact(points.front().load)},
+        {"sources", sources},
+        {"connections", connections(cell, bench.subcircuit)},
+        {"output", node(cell.output)},
+        {"points", commands},
+    };
+    return spice::fillTemplate(spice::loadTemplate("char_arcs"), fields, "char_arcs");
+}
+
+// The block of a point in a deck's log, checked against the arc and edge the deck gave it
+const Record& pointRecord(const std::map<int, Record>& blocks, const std::vector<std::string>& labels, size_t k,
+                          const std::string& deckPath) {
+    auto found = blocks.find(static_cast<int>(k));
+    std::string name = "point " + std::to_string(k) + " (" + labels[k] + ")";
+    if (found == blocks.end()) throw Error(deckPath + ": " + name + " has no results");
+    if (found->second.label != labels[k])
+        throw Error(deckPath + ": " + name + " echoes '" + found->second.label + "'");
+    return found->second;
+}
+
+void refuseStrays(const std::map<int, Record>& blocks, size_t count, const std::string& deckPath) {
+    for (const auto& [index, block] : blocks)
+        if (index < 0 || static_cast<size_t>(index) >= count)
+            throw Error(deckPath + ": point " + std::to_string(index) + " is not in the deck");
+}
+
+}  // namespace
+
+CellDeck cellDeck(const Bench& bench, const std::vector<DeckPoint>& points, double maxCapacitance, double slewLimit,
+                  bool fineInput, bool windowsOnly) {
+    if (points.empty()) throw Error(bench.cell->name + ": a deck needs one or more points");
+    const kit::Cell& cell = *bench.cell;
+    double vdd = bench.vdd;
+
+    // Measure each point with its load and inputs set by alter, since a reset would read the model library again.
+    // Each point's plot is destroyed once measured, because every plot kept makes the later runs slower.
+    CellDeck deck;
+    std::string sources;
     std::ostringstream commands;
-    ReceiverWindows windows = receiverWindows(bench.header, inputRising);
     for (size_t k = 0; k < points.size(); ++k) {
-        double slew = points[k].first;
-        double load = points[k].second;
-        const InputShape* pointShape = shapeOf(k);
-        Window window = pointWindow(slew, load, maxCapacitance, slewLimit, share);
-        if (fineInput) window.maxStep = std::min(window.maxStep, inputStep(slew / share));
-        double ramp = slew / share;
+        const DeckPoint& point = points[k];
+        std::string label = pointLabel(point);
+        const kit::Arc& arc = *point.arc;
+        bool outputRising = outputRises(cell, arc, point.inputRising);
+        double share = rampShare(bench.header, point.inputRising);
+        double inputThreshold = (point.inputRising ? bench.header.inputRise : bench.header.inputFall) / 100.0 * vdd;
+        ReceiverWindows windows = receiverWindows(bench.header, point.inputRising);
+        Window window = deckWindow(bench, point, maxCapacitance, slewLimit, fineInput, windowsOnly);
         auto windowTime = [&](double level) {
-            return startTime + (pointShape ? slew * shapeCrossing(*pointShape, level) : level * ramp);
+            return startTime + (point.shape ? point.slew * shapeCrossing(*point.shape, level)
+                                            : level * point.slew / share);
         };
-
-        // Run a shaped input until it has settled; its breakpoints set the time points along the edge. A run for the
-        // receiver windows alone stops just past them, because a heavy output would settle long after at the
-        // input's fine step.
-        if (pointShape) window.stop += pointShape->span * slew;
-        if (windowsOnly) window.stop = windowTime(windows.end) + 20.0 * window.maxStep;
+        auto waves = inputWaves(bench, arc, switchWave(point.slew, share, vdd, point.inputRising, point.shape));
+        if (k == 0) sources = sourceLines(waves);
+        std::string input = sourceName(arc.relatedPin);
+        deck.labels.push_back(label);
+        deck.levels.push_back(measuredLevels(bench.header, outputRising));
+        deck.outputRising.push_back(outputRising);
         deck.stops.push_back(window.stop);
-        commands << "echo \"POINT " << k << " 0\"\n"
-                 << "alter cload = " << spice::exact(load) << "\n"
-                 << "alter @vswitch[pwl] = [";
-        for (double value : switchWave(slew, share, vdd, inputRising, pointShape))
-            commands << " " << spice::exact(value);
-        commands << " ]\n"
+
+        commands << "echo \"POINT " << k << " " << label << "\"\n"
+                 << "alter cload = " << spice::exact(point.load) << "\n"
+                 << alterLines(waves)
                  << "tran " << spice::number(window.maxStep) << " " << spice::number(window.stop) << " 0 "
                  << spice::number(window.maxStep) << "\n";
         if (!windowsOnly) {
             commands << "meas tran tin when v(" << node(arc.relatedPin) << ")=" << spice::number(inputThreshold)
-                     << " " << (inputRising ? "rise" : "fall") << "=1\n";
-            for (size_t l = 0; l < deck.levels.size(); ++l) {
-                double volts = (outputRising ? deck.levels[l] : 1.0 - deck.levels[l]) * vdd;
+                     << " " << (point.inputRising ? "rise" : "fall") << "=1\n";
+            const std::vector<double>& levels = deck.levels.back();
+            for (size_t l = 0; l < levels.size(); ++l) {
+                double volts = (outputRising ? levels[l] : 1.0 - levels[l]) * vdd;
                 commands << "meas tran c" << l << " when v(" << node(cell.output) << ")=" << spice::number(volts)
                          << " " << (outputRising ? "rise" : "fall") << "=1\n";
             }
             commands << "meas tran qsupply integ i(vsupply) from=0 to=" << spice::number(window.stop) << "\n"
-                     << "meas tran qinput integ i(vswitch) from=0 to=" << spice::number(window.stop) << "\n";
+                     << "meas tran qinput integ i(" << input << ") from=0 to=" << spice::number(window.stop)
+                     << "\n";
         }
 
         // Split the input charge between the slew thresholds at the delay threshold, where the input crosses them
-        commands << "meas tran qfirst integ i(vswitch) from=" << spice::number(windowTime(windows.start))
+        commands << "meas tran qfirst integ i(" << input << ") from=" << spice::number(windowTime(windows.start))
                  << " to=" << spice::number(windowTime(windows.middle)) << "\n"
-                 << "meas tran qsecond integ i(vswitch) from=" << spice::number(windowTime(windows.middle))
-                 << " to=" << spice::number(windowTime(windows.end)) << "\n";
+                 << "meas tran qsecond integ i(" << input << ") from=" << spice::number(windowTime(windows.middle))
+                 << " to=" << spice::number(windowTime(windows.end)) << "\n"
+                 << "destroy all\n";
     }
-
-    std::map<std::string, std::string> fields = {
-        {"cell", cell.name},
-        {"related", arc.relatedPin},
-        {"edge", edgeWord(inputRising)},
-        {"pin", arc.pin},
-        {"header", bench.modelLines.empty() ? kit::modelHeader(*bench.corner) : bench.modelLines},
-        {"subckt", bench.subcircuit.text},
-        {"load", spice::exact(points.front().second)},
-        {"sources", sources.str()},
-        {"connections", connections(cell, bench.subcircuit)},
-        {"output", node(cell.output)},
-        {"points", commands.str()},
-    };
-    deck.text = spice::fillTemplate(spice::loadTemplate("char_arc"), fields, "char_arc");
+    deck.text = fillArcs(bench, points, deck.labels, sources, commands.str());
     return deck;
 }
 
-std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, bool inputRising,
-                                      const std::vector<std::pair<double, double>>& points, double maxCapacitance,
-                                      double slewLimit, const std::string& folder, const std::string& deckName,
-                                      bool fineInput, const InputShape* shape,
-                                      const std::vector<const InputShape*>* pointShapes, bool windowsOnly) {
-    EdgeDeck deck = edgeDeck(bench, arc, inputRising, points, maxCapacitance, slewLimit, fineInput, shape, pointShapes,
-                             windowsOnly);
-    spice::RunOutput output = spice::run(folder, deckName, deck.text);
-
-    // Read every point back
-    auto blocks = pointRecords(output.log, "POINT");
+std::vector<PointResult> readCellDeck(const CellDeck& deck, const std::string& log, const std::string& deckPath,
+                                      bool windowsOnly) {
+    auto blocks = pointRecords(log, "POINT", deckPath);
+    refuseStrays(blocks, deck.labels.size(), deckPath);
     std::vector<PointResult> results;
-    for (size_t k = 0; k < points.size(); ++k) {
-        auto found = blocks.find({static_cast<int>(k), 0});
-        if (found == blocks.end()) throw Error(output.deckPath + ": point " + std::to_string(k) + " has no results");
-        const auto& values = found->second;
+    for (size_t k = 0; k < deck.labels.size(); ++k) {
+        const Record& record = pointRecord(blocks, deck.labels, k, deckPath);
+        std::string where = deckPath + " point " + std::to_string(k) + " (" + deck.labels[k] + ")";
         PointResult point;
         if (!windowsOnly) {
-            point.inputTime = need(values, "tin", output.deckPath);
-            for (size_t l = 0; l < deck.levels.size(); ++l)
-                point.crossings.push_back(need(values, "c" + std::to_string(l), output.deckPath));
-            point.supplyCharge = need(values, "qsupply", output.deckPath);
-            point.inputCharge = need(values, "qinput", output.deckPath);
+            point.inputTime = need(record.values, "tin", where);
+            for (size_t l = 0; l < deck.levels[k].size(); ++l)
+                point.crossings.push_back(need(record.values, "c" + std::to_string(l), where));
+            point.supplyCharge = need(record.values, "qsupply", where);
+            point.inputCharge = need(record.values, "qinput", where);
         }
-        point.firstCharge = need(values, "qfirst", output.deckPath);
-        point.secondCharge = need(values, "qsecond", output.deckPath);
+        point.firstCharge = need(record.values, "qfirst", where);
+        point.secondCharge = need(record.values, "qsecond", where);
         point.stop = deck.stops[k];
-
         results.push_back(point);
     }
     return results;
 }
 
-EdgeDeck heldDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
-                  const std::vector<std::pair<double, double>>& points, double maxCapacitance, double slewLimit,
+std::vector<PointResult> simulateCell(const Bench& bench, const std::vector<DeckPoint>& points, double maxCapacitance,
+                                      double slewLimit, const std::string& folder, const std::string& deckName,
+                                      bool fineInput, bool windowsOnly) {
+    CellDeck deck = cellDeck(bench, points, maxCapacitance, slewLimit, fineInput, windowsOnly);
+    spice::RunOutput output = spice::run(folder, deckName, deck.text);
+    return readCellDeck(deck, output.log, output.deckPath, windowsOnly);
+}
+
+std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, bool inputRising,
+                                      const std::vector<std::pair<double, double>>& points, double maxCapacitance,
+                                      double slewLimit, const std::string& folder, const std::string& deckName,
+                                      bool fineInput, const InputShape* shape, bool windowsOnly) {
+    return simulateCell(bench, edgePoints(arc, inputRising, points, shape), maxCapacitance, slewLimit, folder,
+                        deckName, fineInput, windowsOnly);
+}
+
+CellDeck heldDeck(const Bench& bench, const std::vector<DeckPoint>& points, double maxCapacitance, double slewLimit,
                   const HeldStart& held) {
     if (points.empty()) throw Error(bench.cell->name + ": a held-start deck needs one or more points");
     if (held.times.size() != points.size())
@@ -422,112 +542,97 @@ EdgeDeck heldDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
     if (!(held.share > 0.0 && held.share < 0.5))
         throw Error(bench.cell->name + ": a held start must lie between 0 and half the swing short of the rail");
     const kit::Cell& cell = *bench.cell;
-    std::map<std::string, int> state = arc.sideState;
-    state[arc.relatedPin] = inputRising ? 1 : 0;
-    bool outputRising = kit::evaluate(cell, state) != 0;
     double vdd = bench.vdd;
-    double share = rampShare(bench.header, inputRising);
 
     // Start each input ramp at its first slew threshold, where the cell begins to switch, so that the output is
     // released there
-    ReceiverWindows windows = receiverWindows(bench.header, inputRising);
-    auto heldWave = [&](double slew) {
-        double ramp = slew / share;
-        double from = inputRising ? windows.start : 1.0 - windows.start;
-        double to = inputRising ? 1.0 : 0.0;
-        return std::vector<double>{0.0, from * vdd, ramp * (1.0 - windows.start), to * vdd};
+    auto heldWave = [&](const DeckPoint& point) {
+        double first = receiverWindows(bench.header, point.inputRising).start;
+        double ramp = point.slew / rampShare(bench.header, point.inputRising);
+        double from = point.inputRising ? first : 1.0 - first;
+        double to = point.inputRising ? 1.0 : 0.0;
+        return std::vector<double>{0.0, from * vdd, ramp * (1.0 - first), to * vdd};
     };
 
-    // Drive the switching input, hold the side inputs, and start the output short of the rail it leaves
-    std::ostringstream sources;
-    std::vector<double> firstWave = heldWave(points.front().first);
-    sources << "Vswitch " << node(arc.relatedPin) << " 0 PWL(";
-    for (size_t k = 0; k < firstWave.size(); k += 2)
-        sources << (k > 0 ? " " : "") << spice::exact(firstWave[k]) << " " << spice::exact(firstWave[k + 1]);
-    sources << ")\n";
-    for (const auto& pin : cell.inputs) {
-        if (pin == arc.relatedPin) continue;
-        auto side = arc.sideState.find(pin);
-        if (side == arc.sideState.end()) throw Error(cell.name + ": arc " + arc.relatedPin + " has no side state for " + pin);
-        sources << "Vside_" << node(pin) << " " << node(pin) << " 0 " << (side->second ? "{vdd}" : "0") << "\n";
-    }
-    double start = outputRising ? held.share : 1.0 - held.share;
-    sources << ".ic v(" << node(cell.output) << ")=" << spice::exact(start * vdd) << "\n";
-
     // Sample each point's output at its own times
-    EdgeDeck deck;
-    double inputThreshold = (inputRising ? bench.header.inputRise : bench.header.inputFall) / 100.0 * vdd;
+    CellDeck deck;
+    std::string sources;
     std::ostringstream commands;
     for (size_t k = 0; k < points.size(); ++k) {
-        double slew = points[k].first;
-        double load = points[k].second;
-        Window window = pointWindow(slew, load, maxCapacitance, slewLimit, share);
+        const DeckPoint& point = points[k];
+        std::string label = pointLabel(point);
+        const kit::Arc& arc = *point.arc;
+        bool outputRising = outputRises(cell, arc, point.inputRising);
+        if (k > 0 && outputRising != deck.outputRising.front())
+            throw Error(cell.name + ": a held-start deck holds one output edge, and " + label + " gives the other");
+        double inputThreshold = (point.inputRising ? bench.header.inputRise : bench.header.inputFall) / 100.0 * vdd;
+        Window window =
+            pointWindow(point.slew, point.load, maxCapacitance, slewLimit, rampShare(bench.header, point.inputRising));
         for (double t : held.times[k])
             if (!std::isfinite(t) || !(t < window.stop))
                 throw Error(cell.name + ": a held-start sample time lies past its point's run");
+        auto waves = inputWaves(bench, arc, heldWave(point));
+        if (k == 0) sources = sourceLines(waves);
+        deck.labels.push_back(label);
+        deck.outputRising.push_back(outputRising);
         deck.stops.push_back(window.stop);
-        commands << "echo \"POINT " << k << " 0\"\n"
-                 << "alter cload = " << spice::exact(load) << "\n"
-                 << "alter @vswitch[pwl] = [";
-        for (double value : heldWave(slew)) commands << " " << spice::exact(value);
-        commands << " ]\n"
+
+        commands << "echo \"POINT " << k << " " << label << "\"\n"
+                 << "alter cload = " << spice::exact(point.load) << "\n"
+                 << alterLines(waves)
                  << "tran " << spice::number(window.maxStep) << " " << spice::number(window.stop) << " 0 "
                  << spice::number(window.maxStep) << "\n"
                  << "meas tran tin when v(" << node(arc.relatedPin) << ")=" << spice::number(inputThreshold) << " "
-                 << (inputRising ? "rise" : "fall") << "=1\n";
+                 << (point.inputRising ? "rise" : "fall") << "=1\n";
         for (size_t l = 0; l < held.times[k].size(); ++l)
             if (held.times[k][l] > 0.0)
                 commands << "meas tran s" << l << " find v(" << node(cell.output) << ") at="
                          << spice::exact(held.times[k][l]) << "\n";
+        commands << "destroy all\n";
     }
 
-    std::map<std::string, std::string> fields = {
-        {"cell", cell.name},
-        {"related", arc.relatedPin},
-        {"edge", edgeWord(inputRising)},
-        {"pin", arc.pin},
-        {"header", bench.modelLines.empty() ? kit::modelHeader(*bench.corner) : bench.modelLines},
-        {"subckt", bench.subcircuit.text},
-        {"load", spice::exact(points.front().second)},
-        {"sources", sources.str()},
-        {"connections", connections(cell, bench.subcircuit)},
-        {"output", node(cell.output)},
-        {"points", commands.str()},
-    };
-    deck.text = spice::fillTemplate(spice::loadTemplate("char_arc"), fields, "char_arc");
+    // Start the output short of the rail it leaves
+    double start = deck.outputRising.front() ? held.share : 1.0 - held.share;
+    sources += ".ic v(" + node(cell.output) + ")=" + spice::exact(start * vdd) + "\n";
+    deck.text = fillArcs(bench, points, deck.labels, sources, commands.str());
     return deck;
 }
 
-std::vector<HeldResult> simulateHeld(const Bench& bench, const kit::Arc& arc, bool inputRising,
-                                     const std::vector<std::pair<double, double>>& points, double maxCapacitance,
-                                     double slewLimit, const HeldStart& held, const std::string& folder,
-                                     const std::string& deckName) {
-    EdgeDeck deck = heldDeck(bench, arc, inputRising, points, maxCapacitance, slewLimit, held);
-    spice::RunOutput output = spice::run(folder, deckName, deck.text);
-    std::map<std::string, int> state = arc.sideState;
-    state[arc.relatedPin] = inputRising ? 1 : 0;
-    bool outputRising = kit::evaluate(*bench.cell, state) != 0;
+std::vector<HeldResult> readHeldDeck(const Bench& bench, const CellDeck& deck, const HeldStart& held,
+                                     const std::string& log, const std::string& deckPath) {
+    if (held.times.size() != deck.labels.size())
+        throw Error(deckPath + ": one list of sample times per point is needed");
+    auto blocks = pointRecords(log, "POINT", deckPath);
+    refuseStrays(blocks, deck.labels.size(), deckPath);
 
     // Read every point back as shares of the swing
-    auto blocks = pointRecords(output.log, "POINT");
     std::vector<HeldResult> results;
-    for (size_t k = 0; k < points.size(); ++k) {
-        auto found = blocks.find({static_cast<int>(k), 0});
-        if (found == blocks.end()) throw Error(output.deckPath + ": point " + std::to_string(k) + " has no results");
+    for (size_t k = 0; k < deck.labels.size(); ++k) {
+        const Record& record = pointRecord(blocks, deck.labels, k, deckPath);
+        std::string where = deckPath + " point " + std::to_string(k) + " (" + deck.labels[k] + ")";
         HeldResult point;
-        point.inputTime = need(found->second, "tin", output.deckPath);
+        point.inputTime = need(record.values, "tin", where);
+
         // Take a sample before the release as the held start itself
         for (size_t l = 0; l < held.times[k].size(); ++l) {
             if (!(held.times[k][l] > 0.0)) {
                 point.values.push_back(held.share);
                 continue;
             }
-            double volts = need(found->second, "s" + std::to_string(l), output.deckPath);
-            point.values.push_back(outputRising ? volts / bench.vdd : 1.0 - volts / bench.vdd);
+            double volts = need(record.values, "s" + std::to_string(l), where);
+            point.values.push_back(deck.outputRising[k] ? volts / bench.vdd : 1.0 - volts / bench.vdd);
         }
         results.push_back(point);
     }
     return results;
+}
+
+std::vector<HeldResult> simulateHeld(const Bench& bench, const std::vector<DeckPoint>& points, double maxCapacitance,
+                                     double slewLimit, const HeldStart& held, const std::string& folder,
+                                     const std::string& deckName) {
+    CellDeck deck = heldDeck(bench, points, maxCapacitance, slewLimit, held);
+    spice::RunOutput output = spice::run(folder, deckName, deck.text);
+    return readHeldDeck(bench, deck, held, output.log, output.deckPath);
 }
 
 namespace {
@@ -571,6 +676,7 @@ struct CellRun {
     CellModel model;
     std::vector<EdgeRun> edges;
     std::string folder;
+    size_t transistors = 0;
 };
 
 double delayOf(const Bench& bench, const EdgeRun& edge, const PointResult& point) {
@@ -602,17 +708,13 @@ Grid tableOf(const EdgeRun& edge, const std::function<double(const PointResult&)
     return grid;
 }
 
-// Simulate the points of an edge that are not yet known
-size_t fillEdge(CellRun& cell, EdgeRun& edge, const std::string& deckName) {
-    std::vector<std::pair<double, double>> missing;
+// Points of an edge's grid that are not yet known
+std::vector<DeckPoint> missingPoints(const EdgeRun& edge) {
+    std::vector<DeckPoint> missing;
     for (double slew : edge.slews)
         for (double load : edge.loads)
-            if (!edge.points.count({slew, load})) missing.push_back({slew, load});
-    if (missing.empty()) return 0;
-    auto results = simulateEdge(cell.bench, *edge.arc, edge.inputRising, missing, cell.model.maxCapacitance,
-                                cell.model.maxTransition, cell.folder + "/" + edge.label, deckName);
-    for (size_t k = 0; k < missing.size(); ++k) edge.points[missing[k]] = results[k];
-    return missing.size();
+            if (!edge.points.count({slew, load})) missing.push_back({edge.arc, edge.inputRising, slew, load, nullptr});
+    return missing;
 }
 
 // Leakage states and the load limit of one cell, in one ngspice process
@@ -688,13 +790,13 @@ void runCellDeck(CellRun& cell, const Options& options, Progress& progress) {
     spice::RunOutput output = spice::run(cell.folder + "/cell", "char_cell", deck);
 
     // Read leakage per state
-    auto blocks = pointRecords(output.log, "STATE");
+    auto blocks = pointRecords(output.log, "STATE", output.deckPath);
     for (unsigned bits = 0; bits < states; ++bits) {
-        auto found = blocks.find({static_cast<int>(bits), 0});
+        auto found = blocks.find(static_cast<int>(bits));
         if (found == blocks.end()) throw Error(output.deckPath + ": no leakage for state " + std::to_string(bits));
         LeakageState entry;
         entry.inputs = inputState(info, bits);
-        entry.power = need(found->second, "leak", output.deckPath) * vdd;
+        entry.power = need(found->second.values, "leak", output.deckPath) * vdd;
         if (!(entry.power > 0.0)) throw Error(output.deckPath + ": leakage of state " + std::to_string(bits) + " is not positive");
         cell.model.leakage.push_back(entry);
     }
@@ -733,20 +835,20 @@ std::string watchDeck(Progress& progress, const std::string& folder, const std::
     return log;
 }
 
-// One refinement round of an edge; returns the points simulated
-size_t refineEdge(CellRun& cell, EdgeRun& edge, int round, const Options& options, std::ostream& log) {
+// A predicted miss of a round and the midpoint that tests it
+struct Candidate {
+    Miss miss;
+    std::string table;
+    double slew = 0.0;
+    double load = 0.0;
+};
+
+// Up to confirmPerTable predicted misses of each table of an edge that no earlier round cleared
+std::vector<Candidate> roundCandidates(const CellRun& cell, const EdgeRun& edge, const Options& options) {
     const Bench& bench = cell.bench;
     Grid delay = tableOf(edge, [&](const PointResult& p) { return delayOf(bench, edge, p); });
     Grid transition =
         tableOf(edge, [&](const PointResult& p) { return transitionOf(bench, edge, p, edge.label); });
-
-    // Pick up to four predicted misses of each table
-    struct Candidate {
-        Miss miss;
-        std::string table;
-        double slew;
-        double load;
-    };
     std::vector<Candidate> candidates;
     for (const auto& [name, grid] : {std::pair<std::string, const Grid*>{"delay", &delay}, {"transition", &transition}}) {
         auto misses = predictMisses(edge.slews, edge.loads, *grid, options.missShare, options.missFloor);
@@ -769,22 +871,29 @@ size_t refineEdge(CellRun& cell, EdgeRun& edge, int round, const Options& option
             candidates.push_back(candidate);
         }
     }
-    if (candidates.empty()) return 0;
+    return candidates;
+}
 
-    // Simulate the midpoints
-    std::vector<std::pair<double, double>> midpoints;
+// Distinct midpoints of an edge's candidates, in candidate order
+std::vector<DeckPoint> midpointsOf(const EdgeRun& edge, const std::vector<Candidate>& candidates) {
+    std::vector<DeckPoint> midpoints;
     for (const auto& candidate : candidates) {
-        std::pair<double, double> point{candidate.slew, candidate.load};
-        if (std::find(midpoints.begin(), midpoints.end(), point) == midpoints.end()) midpoints.push_back(point);
+        bool known = false;
+        for (const auto& point : midpoints) known = known || (point.slew == candidate.slew && point.load == candidate.load);
+        if (!known) midpoints.push_back({edge.arc, edge.inputRising, candidate.slew, candidate.load, nullptr});
     }
-    auto results = simulateEdge(bench, *edge.arc, edge.inputRising, midpoints, cell.model.maxCapacitance,
-                                cell.model.maxTransition, cell.folder + "/" + edge.label,
-                                "char_confirm" + std::to_string(round));
-    std::map<std::pair<double, double>, PointResult> simulated;
-    for (size_t k = 0; k < midpoints.size(); ++k) simulated[midpoints[k]] = results[k];
-    size_t count = midpoints.size();
+    return midpoints;
+}
 
-    // Confirm each against bilinear interpolation
+// Confirm an edge's candidates against bilinear interpolation at their simulated midpoints, and grow its axes where
+// a miss is confirmed
+void confirmCandidates(const CellRun& cell, EdgeRun& edge, const std::vector<Candidate>& candidates,
+                       const std::map<std::pair<double, double>, PointResult>& simulated, int round,
+                       const Options& options, std::ostream& log) {
+    const Bench& bench = cell.bench;
+    Grid delay = tableOf(edge, [&](const PointResult& p) { return delayOf(bench, edge, p); });
+    Grid transition =
+        tableOf(edge, [&](const PointResult& p) { return transitionOf(bench, edge, p, edge.label); });
     std::vector<double> newSlews;
     std::vector<double> newLoads;
     for (const auto& candidate : candidates) {
@@ -816,15 +925,31 @@ size_t refineEdge(CellRun& cell, EdgeRun& edge, int round, const Options& option
             newLoads.push_back(candidate.load);
     }
 
-    // Grow the axes and simulate the new rows and columns
+    // Grow the axes and keep the midpoints that now lie on the grid
     for (double slew : newSlews) insertBreakpoint(edge.slews, slew);
     for (double load : newLoads) insertBreakpoint(edge.loads, load);
     for (const auto& [point, result] : simulated)
         if (std::find(edge.slews.begin(), edge.slews.end(), point.first) != edge.slews.end() &&
             std::find(edge.loads.begin(), edge.loads.end(), point.second) != edge.loads.end())
             edge.points[point] = result;
-    count += fillEdge(cell, edge, "char_extend" + std::to_string(round));
-    return count;
+}
+
+// Estimated seconds of one core to simulate points of a cell's deck
+double deckSeconds(const CellRun& cell, const std::vector<DeckPoint>& points, bool fineInput, bool windowsOnly) {
+    double steps = 0.0;
+    for (const auto& point : points) {
+        Window window =
+            deckWindow(cell.bench, point, cell.model.maxCapacitance, cell.model.maxTransition, fineInput, windowsOnly);
+        steps += window.stop / window.maxStep;
+    }
+    return steps * stepSeconds(cell.transistors);
+}
+
+// Labels of the edges a process runs, for its log line
+std::string edgeLabels(const std::vector<const EdgeRun*>& edges) {
+    std::string text;
+    for (const EdgeRun* edge : edges) text += (text.empty() ? "" : ", ") + edge->label;
+    return text;
 }
 
 // Assemble the tables of an edge
@@ -942,6 +1067,7 @@ Result characteriseCells(const Options& options, Progress& progress) {
         run.model.name = options.cells[c];
         run.model.area = kit::readCellSize(kit::cellLefPath(), options.cells[c]).area();
         run.folder = runFolder + "/" + options.cells[c];
+        run.transistors = transistorCount(run.bench.subcircuit.text);
     }
     std::ostringstream opening;
     opening << "char: " << cells.size() << (cells.size() == 1 ? " cell" : " cells") << " at corner " << corner.name
@@ -952,16 +1078,17 @@ Result characteriseCells(const Options& options, Progress& progress) {
     // Find leakage and load limits
     size_t limitPoints = cells.size() * 8;
     progress.begin("char: limits and leakage", limitPoints, "bisection runs");
-    std::vector<std::function<void()>> jobs;
+    std::vector<std::function<void()>> limitJobs;
     for (auto& cell : cells)
-        jobs.push_back([&cell, &options, &progress]() {
+        limitJobs.push_back([&cell, &options, &progress]() {
             std::string log = watchDeck(progress, cell.folder + "/cell", "char_cell", "LIMIT", false);
             runCellDeck(cell, options, progress);
             progress.unwatch(log);
             progress.add(8);
         });
-    spice::runAll(jobs, options.jobs);
-    progress.end();
+    spice::runAll(limitJobs, options.jobs);
+    progress.end("in " + std::to_string(cells.size()) +
+                 (cells.size() == 1 ? " ngspice process" : " ngspice processes"));
 
     // Simulate the base grid of every arc and edge
     std::vector<double> slews = powerAxis(options.slewFirst, options.slewLast, options.slewCount, options.slewPower);
@@ -979,24 +1106,86 @@ Result characteriseCells(const Options& options, Progress& progress) {
                 cell.edges.push_back(edge);
             }
     }
-    jobs.clear();
-    size_t gridPoints = 0;
-    for (const auto& cell : cells)
-        for (const auto& edge : cell.edges) gridPoints += edge.slews.size() * edge.loads.size();
-    progress.begin("char: grids", gridPoints, "points");
-    for (auto& cell : cells)
-        for (auto& edge : cell.edges) {
-            jobs.push_back([&cell, &edge, &progress]() {
-                auto begun = std::chrono::steady_clock::now();
-                std::string log = watchDeck(progress, cell.folder + "/" + edge.label, "char_grid", "POINT", true);
-                size_t count = fillEdge(cell, edge, "char_grid");
-                progress.unwatch(log);
-                progress.add(count);
-                progress.note("char: " + cell.model.name + " " + edge.label + " grid, " + std::to_string(count) +
-                              " points, " + fixed(seconds(begun), 1) + " s");
-            });
+    // Run one step's points, each cell's arcs and edges split over as many processes as keep the slots busy, and
+    // hand each edge its results in its points' order
+    struct StepRun {
+        std::vector<std::vector<EdgeRun*>> edges;                  // [group][unit]
+        std::vector<std::vector<std::vector<DeckPoint>>> points;   // [group][unit][point]
+        std::vector<std::vector<double>> costs;                    // [group][unit]
+        std::vector<CellRun*> cells;                               // [group]
+        std::vector<std::string> folders;                          // [group]
+        size_t count = 0;
+    };
+    auto addUnit = [](StepRun& step, size_t group, EdgeRun& edge, std::vector<DeckPoint> points, double cost) {
+        if (points.empty()) return;
+        step.count += points.size();
+        step.edges[group].push_back(&edge);
+        step.points[group].push_back(std::move(points));
+        step.costs[group].push_back(cost);
+    };
+    auto cellStep = [&]() {
+        StepRun run;
+        for (auto& cell : cells) {
+            run.cells.push_back(&cell);
+            run.folders.push_back(cell.folder);
         }
-    spice::runAll(jobs, options.jobs);
+        run.edges.resize(cells.size());
+        run.points.resize(cells.size());
+        run.costs.resize(cells.size());
+        return run;
+    };
+    size_t processCount = 0;
+    auto runStep = [&](StepRun& step, const std::string& folderName, const std::string& deckName, bool fineInput,
+                       bool windowsOnly,
+                       const std::function<void(EdgeRun&, const DeckPoint&, const PointResult&)>& keep) {
+        auto processes = planProcesses(step.costs, modelLoadSeconds, options.jobs);
+        std::vector<std::string> groupFolders;
+        for (const auto& folder : step.folders) groupFolders.push_back(folder + "/" + folderName);
+        auto folders = processFolders(processes, groupFolders);
+        processCount = processes.size();
+        std::vector<std::function<void()>> jobs;
+        for (size_t k = 0; k < processes.size(); ++k)
+            jobs.push_back([&, k]() {
+                const Process& process = processes[k];
+                CellRun& cell = *step.cells[process.group];
+                std::vector<DeckPoint> points;
+                std::vector<const EdgeRun*> edges;
+                for (size_t unit : process.units) {
+                    const auto& own = step.points[process.group][unit];
+                    points.insert(points.end(), own.begin(), own.end());
+                    edges.push_back(step.edges[process.group][unit]);
+                }
+                auto begun = std::chrono::steady_clock::now();
+                std::string log = watchDeck(progress, folders[k], deckName, "POINT", true);
+                auto results = simulateCell(cell.bench, points, cell.model.maxCapacitance, cell.model.maxTransition,
+                                            folders[k], deckName, fineInput, windowsOnly);
+                progress.unwatch(log);
+                size_t index = 0;
+                for (size_t unit : process.units) {
+                    EdgeRun& edge = *step.edges[process.group][unit];
+                    for (const auto& point : step.points[process.group][unit]) keep(edge, point, results[index++]);
+                }
+                progress.add(points.size());
+                progress.note("char: " + cell.model.name + " " + deckName + " of " + edgeLabels(edges) + ", " +
+                              std::to_string(points.size()) + " points, " + fixed(seconds(begun), 1) + " s");
+            });
+        spice::runAll(jobs, options.jobs);
+    };
+    auto processText = [&]() {
+        return "in " + std::to_string(processCount) + (processCount == 1 ? " ngspice process" : " ngspice processes");
+    };
+
+    StepRun grid = cellStep();
+    for (size_t c = 0; c < cells.size(); ++c)
+        for (auto& edge : cells[c].edges) {
+            auto points = missingPoints(edge);
+            addUnit(grid, c, edge, points, deckSeconds(cells[c], points, false, false));
+        }
+    size_t gridPoints = grid.count;
+    progress.begin("char: grids", gridPoints, "points");
+    runStep(grid, "grid", "char_grid", false, false, [](EdgeRun& edge, const DeckPoint& point, const PointResult& result) {
+        edge.points[{point.slew, point.load}] = result;
+    });
 
     // Confirm each load limit on the grid's slowest corner
     for (auto& cell : cells) {
@@ -1008,135 +1197,198 @@ Result characteriseCells(const Options& options, Progress& progress) {
         progress.note("char: " + cell.model.name + " output slew at max_capacitance and the slowest input is " +
                       fixed(worst * 1e12, 1) + " ps");
     }
-    progress.end();
+    progress.end(processText());
 
-    // Refine the tables
+    // Refine the tables: each process confirms its edges' midpoints in one deck, then simulates the rows and
+    // columns they add in another
     size_t refinePoints = 0;
     for (int round = 1; round <= options.rounds; ++round) {
-        jobs.clear();
-        std::vector<std::ostringstream> logs;
-        size_t edgeCount = 0;
-        for (auto& cell : cells) edgeCount += cell.edges.size();
-        std::vector<size_t> counts(edgeCount, 0);
-        logs.resize(edgeCount);
-        progress.begin("char: refinement round " + std::to_string(round), 0, "points");
-        size_t index = 0;
-        for (auto& cell : cells)
-            for (auto& edge : cell.edges) {
-                jobs.push_back([&cell, &edge, &counts, &logs, index, round, &options, &progress]() {
-                    std::string folder = cell.folder + "/" + edge.label;
-                    std::string confirm =
-                        watchDeck(progress, folder, "char_confirm" + std::to_string(round), "POINT", true);
-                    std::string extend =
-                        watchDeck(progress, folder, "char_extend" + std::to_string(round), "POINT", true);
-                    counts[index] = refineEdge(cell, edge, round, options, logs[index]);
-                    progress.unwatch(confirm);
-                    progress.unwatch(extend);
-                    progress.add(counts[index]);
-                });
-                ++index;
+        std::vector<std::vector<EdgeRun*>> edges(cells.size());
+        std::vector<std::vector<std::vector<Candidate>>> candidates(cells.size());
+        std::vector<std::vector<double>> costs(cells.size());
+        for (size_t c = 0; c < cells.size(); ++c)
+            for (auto& edge : cells[c].edges) {
+                auto found = roundCandidates(cells[c], edge, options);
+                if (found.empty()) continue;
+                edges[c].push_back(&edge);
+                costs[c].push_back(deckSeconds(cells[c], midpointsOf(edge, found), false, false));
+                candidates[c].push_back(std::move(found));
             }
+        auto processes = planProcesses(costs, 2.0 * modelLoadSeconds, options.jobs);
+        std::vector<std::string> roundFolders;
+        for (const auto& cell : cells) roundFolders.push_back(cell.folder + "/round" + std::to_string(round));
+        auto folders = processFolders(processes, roundFolders);
+        std::vector<std::vector<std::ostringstream>> logs(cells.size());
+        for (size_t c = 0; c < cells.size(); ++c) logs[c].resize(edges[c].size());
+        std::vector<size_t> counts(processes.size(), 0);
+        std::string confirmDeck = "char_confirm" + std::to_string(round);
+        std::string extendDeck = "char_extend" + std::to_string(round);
+        progress.begin("char: refinement round " + std::to_string(round), 0, "points");
+        std::vector<std::function<void()>> jobs;
+        for (size_t k = 0; k < processes.size(); ++k)
+            jobs.push_back([&, k, round]() {
+                const Process& process = processes[k];
+                CellRun& cell = cells[process.group];
+                std::string confirm = watchDeck(progress, folders[k], confirmDeck, "POINT", true);
+                std::string extend = watchDeck(progress, folders[k], extendDeck, "POINT", true);
+
+                // Simulate the midpoints of every edge
+                std::vector<DeckPoint> points;
+                for (size_t unit : process.units) {
+                    auto own = midpointsOf(*edges[process.group][unit], candidates[process.group][unit]);
+                    points.insert(points.end(), own.begin(), own.end());
+                }
+                auto results = simulateCell(cell.bench, points, cell.model.maxCapacitance, cell.model.maxTransition,
+                                            folders[k], confirmDeck);
+                counts[k] += points.size();
+
+                // Confirm each edge's candidates and grow its axes
+                size_t index = 0;
+                for (size_t unit : process.units) {
+                    EdgeRun& edge = *edges[process.group][unit];
+                    std::map<std::pair<double, double>, PointResult> simulated;
+                    for (const auto& point : midpointsOf(edge, candidates[process.group][unit]))
+                        simulated[{point.slew, point.load}] = results[index++];
+                    confirmCandidates(cell, edge, candidates[process.group][unit], simulated, round, options,
+                                      logs[process.group][unit]);
+                }
+
+                // Simulate the new rows and columns
+                std::vector<DeckPoint> missing;
+                std::vector<EdgeRun*> owners;
+                for (size_t unit : process.units) {
+                    auto own = missingPoints(*edges[process.group][unit]);
+                    missing.insert(missing.end(), own.begin(), own.end());
+                    owners.insert(owners.end(), own.size(), edges[process.group][unit]);
+                }
+                if (!missing.empty()) {
+                    auto added = simulateCell(cell.bench, missing, cell.model.maxCapacitance, cell.model.maxTransition,
+                                              folders[k], extendDeck);
+                    for (size_t i = 0; i < missing.size(); ++i)
+                        owners[i]->points[{missing[i].slew, missing[i].load}] = added[i];
+                    counts[k] += missing.size();
+                }
+                progress.unwatch(confirm);
+                progress.unwatch(extend);
+                progress.add(counts[k]);
+            });
         spice::runAll(jobs, options.jobs);
         size_t roundPoints = 0;
-        for (size_t i = 0; i < edgeCount; ++i) {
-            progress.note(logs[i].str());
-            roundPoints += counts[i];
-        }
+        for (size_t c = 0; c < cells.size(); ++c)
+            for (auto& log : logs[c]) progress.note(log.str());
+        for (size_t count : counts) roundPoints += count;
         refinePoints += roundPoints;
-        progress.end();
+        processCount = processes.size();
+        progress.end(processText());
         if (roundPoints == 0) break;
     }
 
     // Simulate the final grid again under the shaped input, for path stages fed by the far end of a wire
     size_t shapedPoints = 0;
     if (options.shapeRamp > 0.0) {
-        jobs.clear();
-        for (auto& cell : cells)
-            for (auto& edge : cell.edges) {
+        StepRun shaped = cellStep();
+        for (size_t c = 0; c < cells.size(); ++c)
+            for (auto& edge : cells[c].edges) {
                 double lower = (edge.inputRising ? header.slewLowerRise : header.slewLowerFall) / 100.0;
                 double upper = (edge.inputRising ? header.slewUpperRise : header.slewUpperFall) / 100.0;
                 edge.shape = lineShape(options.shapeRamp, lower, upper);
                 edge.shapedSlews = everyOther(edge.slews);
                 edge.shapedLoads = everyOther(edge.loads);
-                shapedPoints += edge.shapedSlews.size() * edge.shapedLoads.size();
+                std::vector<DeckPoint> points;
+                for (double slew : edge.shapedSlews)
+                    for (double load : edge.shapedLoads)
+                        points.push_back({edge.arc, edge.inputRising, slew, load, &edge.shape});
+                addUnit(shaped, c, edge, points, deckSeconds(cells[c], points, false, false));
             }
+        shapedPoints = shaped.count;
         progress.begin("char: shaped inputs", shapedPoints, "points");
-        for (auto& cell : cells)
-            for (auto& edge : cell.edges) {
-                jobs.push_back([&cell, &edge, &progress]() {
-                    std::vector<std::pair<double, double>> points;
-                    for (double slew : edge.shapedSlews)
-                        for (double load : edge.shapedLoads) points.push_back({slew, load});
-                    std::string folder = cell.folder + "/" + edge.label;
-                    std::string log = watchDeck(progress, folder, "char_shaped", "POINT", true);
-                    auto results = simulateEdge(cell.bench, *edge.arc, edge.inputRising, points,
-                                                cell.model.maxCapacitance, cell.model.maxTransition, folder,
-                                                "char_shaped", false, &edge.shape);
-                    progress.unwatch(log);
-                    progress.add(points.size());
-                    for (size_t k = 0; k < points.size(); ++k) edge.shapedPoints[points[k]] = results[k];
+        runStep(shaped, "shaped", "char_shaped", false, false,
+                [](EdgeRun& edge, const DeckPoint& point, const PointResult& result) {
+                    edge.shapedPoints[{point.slew, point.load}] = result;
                 });
-            }
-        spice::runAll(jobs, options.jobs);
-        progress.end();
+        progress.end(processText());
     }
 
     // Simulate a start short of the rail on every other point of the final grid, for ring stages whose far end has
-    // not settled, sampling the output where the same point's rail waveform crosses each kept level
+    // not settled, sampling the output where the same point's rail waveform crosses each kept level. The output is
+    // held by .ic, which no alter changes, so each output edge of a cell runs apart.
     size_t heldPoints = 0;
     if (options.startShare > 0.0) {
-        jobs.clear();
+        StepRun held;
         for (auto& cell : cells)
-            for (auto& edge : cell.edges) {
+            for (bool outputRising : {true, false}) {
+                held.cells.push_back(&cell);
+                held.folders.push_back(cell.folder + "/held_" + cell.bench.cell->output + "_" + edgeWord(outputRising));
+            }
+        held.edges.resize(held.cells.size());
+        held.points.resize(held.cells.size());
+        held.costs.resize(held.cells.size());
+        for (size_t c = 0; c < cells.size(); ++c)
+            for (auto& edge : cells[c].edges) {
                 edge.startSlews = everyOther(edge.slews);
                 edge.startLoads = everyOther(edge.loads);
                 edge.startShare = options.startShare;
-                heldPoints += edge.startSlews.size() * edge.startLoads.size();
+                std::vector<DeckPoint> points;
+                for (double slew : edge.startSlews)
+                    for (double load : edge.startLoads) points.push_back({edge.arc, edge.inputRising, slew, load, nullptr});
+                addUnit(held, 2 * c + (edge.outputRising ? 0 : 1), edge, points,
+                        deckSeconds(cells[c], points, false, false));
             }
+        heldPoints = held.count;
         progress.begin("char: held starts", heldPoints, "points");
-        for (auto& cell : cells)
-            for (auto& edge : cell.edges) {
-                jobs.push_back([&cell, &edge, &progress, &options]() {
-                    std::vector<std::pair<double, double>> points;
-                    HeldStart held;
-                    held.share = options.startShare;
-                    auto levels = measuredLevels(cell.bench.header, edge.outputRising);
-                    for (double slew : edge.startSlews)
-                        for (double load : edge.startLoads) {
-                            points.push_back({slew, load});
-                            // Shift the rail run's crossings by the time its input takes to its first slew
-                            // threshold, where the held run's input starts
-                            const PointResult& rail = edge.points.at({slew, load});
-                            double share = rampShare(cell.bench.header, edge.inputRising);
-                            double lead = startTime +
-                                          slew / share * receiverWindows(cell.bench.header, edge.inputRising).start;
-                            held.times.emplace_back();
-                            for (double level : waveformLevels())
-                                held.times.back().push_back(rail.crossings[levelIndex(levels, level)] - lead);
-                        }
-                    std::string folder = cell.folder + "/" + edge.label;
-                    std::string log = watchDeck(progress, folder, "char_held", "POINT", true);
-                    auto results = simulateHeld(cell.bench, *edge.arc, edge.inputRising, points,
-                                                cell.model.maxCapacitance, cell.model.maxTransition, held, folder,
-                                                "char_held");
-                    progress.unwatch(log);
-                    progress.add(points.size());
-                    for (size_t k = 0; k < points.size(); ++k) edge.heldPoints[points[k]] = results[k];
-                });
-            }
+        auto processes = planProcesses(held.costs, modelLoadSeconds, options.jobs);
+        auto folders = processFolders(processes, held.folders);
+        std::vector<std::function<void()>> jobs;
+        for (size_t k = 0; k < processes.size(); ++k)
+            jobs.push_back([&, k]() {
+                const Process& process = processes[k];
+                CellRun& cell = *held.cells[process.group];
+                auto levels = [&](const EdgeRun& edge) { return measuredLevels(cell.bench.header, edge.outputRising); };
+                std::vector<DeckPoint> points;
+                HeldStart start;
+                start.share = options.startShare;
+                for (size_t unit : process.units) {
+                    const EdgeRun& edge = *held.edges[process.group][unit];
+                    auto edgeLevels = levels(edge);
+                    for (const auto& point : held.points[process.group][unit]) {
+                        points.push_back(point);
+
+                        // Shift the rail run's crossings by the time its input takes to its first slew threshold,
+                        // where the held run's input starts
+                        const PointResult& rail = edge.points.at({point.slew, point.load});
+                        double share = rampShare(cell.bench.header, edge.inputRising);
+                        double lead = startTime +
+                                      point.slew / share * receiverWindows(cell.bench.header, edge.inputRising).start;
+                        start.times.emplace_back();
+                        for (double level : waveformLevels())
+                            start.times.back().push_back(rail.crossings[levelIndex(edgeLevels, level)] - lead);
+                    }
+                }
+                std::string log = watchDeck(progress, folders[k], "char_held", "POINT", true);
+                auto results = simulateHeld(cell.bench, points, cell.model.maxCapacitance, cell.model.maxTransition,
+                                            start, folders[k], "char_held");
+                progress.unwatch(log);
+                size_t index = 0;
+                for (size_t unit : process.units) {
+                    EdgeRun& edge = *held.edges[process.group][unit];
+                    for (const auto& point : held.points[process.group][unit])
+                        edge.heldPoints[{point.slew, point.load}] = results[index++];
+                }
+                progress.add(points.size());
+            });
         spice::runAll(jobs, options.jobs);
-        progress.end();
+        processCount = processes.size();
+        progress.end(processText());
     }
 
     // Simulate the receiver's own slews and its open output on the first edge of each pin and direction, and again
     // every grid point of a receiver load whose step was too coarse for the input ramp, because a heavy output
     // lengthens the grid's step past the receiver windows of a fast input. The shaped input takes the same points
-    // on the shaped grid's slews and loads.
-    jobs.clear();
-    std::vector<std::pair<CellRun*, const EdgeRun*>> receiverEdges;
+    // on the shaped grid's slews and loads, in the same process.
+    std::vector<std::pair<CellRun*, EdgeRun*>> receiverEdges;
     for (auto& cell : cells) {
         std::set<std::pair<std::string, bool>> seen;
-        for (const auto& edge : cell.edges)
+        for (auto& edge : cell.edges)
             if (seen.insert({edge.arc->relatedPin, edge.inputRising}).second) receiverEdges.push_back({&cell, &edge});
     }
     struct ReceiverRuns {
@@ -1145,9 +1397,11 @@ Result characteriseCells(const Options& options, Progress& progress) {
     };
     std::vector<ReceiverRuns> rampRuns(receiverEdges.size());
     std::vector<ReceiverRuns> shapedRuns(receiverEdges.size());
-    size_t receiverPoints = 0;
+    StepRun receivers = cellStep();
+    std::map<const EdgeRun*, size_t> receiverIndex;
     for (size_t k = 0; k < receiverEdges.size(); ++k) {
         auto [cell, edge] = receiverEdges[k];
+        receiverIndex[edge] = k;
         double share = rampShare(cell->bench.header, edge->inputRising);
         // Run a point whose grid step is too coarse, and every open output, which no grid holds
         auto coarse = [&](double slew, double load) {
@@ -1162,38 +1416,23 @@ Result characteriseCells(const Options& options, Progress& progress) {
                 if (!(slew > edge->slews.back())) throw Error("char: receiver slews must lie past the grid's");
                 for (double load : loads) runs.points.push_back({slew, load});
             }
-            receiverPoints += runs.points.size();
         };
         collect(edge->slews, receiverLoads(edge->loads, options.receiverLoadCount), rampRuns[k]);
         if (!edge->shapedSlews.empty()) collect(edge->shapedSlews, openFirst(edge->shapedLoads), shapedRuns[k]);
+        std::vector<DeckPoint> points = edgePoints(*edge->arc, edge->inputRising, rampRuns[k].points);
+        auto shapedPoints = edgePoints(*edge->arc, edge->inputRising, shapedRuns[k].points, &edge->shape);
+        points.insert(points.end(), shapedPoints.begin(), shapedPoints.end());
+        addUnit(receivers, static_cast<size_t>(cell - cells.data()), *edge, points,
+                deckSeconds(*cell, points, true, true));
     }
+    size_t receiverPoints = receivers.count;
     progress.begin("char: receiver points", receiverPoints, "points");
-    for (size_t k = 0; k < receiverEdges.size(); ++k) {
-        jobs.push_back([&, k]() {
-            auto [cell, edge] = receiverEdges[k];
-
-            // Run the ramp's points and the shaped input's in one process, because loading the models costs more
-            // than most of the points
-            std::vector<std::pair<double, double>> points = rampRuns[k].points;
-            points.insert(points.end(), shapedRuns[k].points.begin(), shapedRuns[k].points.end());
-            if (points.empty()) return;
-            std::vector<const InputShape*> shapes(rampRuns[k].points.size(), nullptr);
-            shapes.resize(points.size(), &edge->shape);
-            std::string folder = cell->folder + "/" + edge->label;
-            std::string log = watchDeck(progress, folder, "char_receiver", "POINT", true);
-            auto results = simulateEdge(cell->bench, *edge->arc, edge->inputRising, points,
-                                        cell->model.maxCapacitance, cell->model.maxTransition, folder, "char_receiver",
-                                        true, nullptr, &shapes, true);
-            progress.unwatch(log);
-            progress.add(points.size());
-            for (size_t i = 0; i < points.size(); ++i) {
-                ReceiverRuns& runs = shapes[i] ? shapedRuns[k] : rampRuns[k];
-                runs.results[points[i]] = results[i];
-            }
-        });
-    }
-    spice::runAll(jobs, options.jobs);
-    progress.end();
+    runStep(receivers, "receiver", "char_receiver", true, true,
+            [&](EdgeRun& edge, const DeckPoint& point, const PointResult& result) {
+                size_t k = receiverIndex.at(&edge);
+                (point.shape ? shapedRuns[k] : rampRuns[k]).results[{point.slew, point.load}] = result;
+            });
+    progress.end(processText());
 
     // Assemble tables, pin capacitance and the remaining misses
     Result result;

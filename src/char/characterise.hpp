@@ -103,7 +103,7 @@ struct PointResult {
     double inputTime = 0.0;            // input threshold crossing, s
     std::vector<double> crossings;     // at measuredLevels(), s, absolute
     double supplyCharge = 0.0;         // integral of i(Vsupply), C (negative when drawn)
-    double inputCharge = 0.0;          // integral of i(Vswitch), C
+    double inputCharge = 0.0;          // integral of the switching input's source current, C
     double firstCharge = 0.0;          // the same from the slew threshold crossed first to the delay threshold
     double secondCharge = 0.0;         // from the delay threshold to the slew threshold crossed last
     double stop = 0.0;
@@ -156,22 +156,58 @@ double shapeCrossing(const InputShape& shape, double level);
 // Times and levels of the switching input's PWL at one slew, alternating from time zero, in volts
 std::vector<double> switchWave(double slew, double rampShare, double vdd, bool inputRising, const InputShape* shape);
 
-// Deck of points of one arc and edge, with each point's stop time and the output levels it measures. The first
-// point's load and input are written into the circuit, and every point sets its own by alter before its run.
-struct EdgeDeck {
+// One point of a cell's deck: an arc and input edge at one slew and output load, under a straight ramp or, with a
+// shape, under that shape stretched to the slew
+struct DeckPoint {
+    const kit::Arc* arc = nullptr;
+    bool inputRising = true;
+    double slew = 0.0;
+    double load = 0.0;
+    const InputShape* shape = nullptr;
+};
+
+// Every point of one arc and edge at the given (slew, load) pairs, all under the same input
+std::vector<DeckPoint> edgePoints(const kit::Arc& arc, bool inputRising,
+                                  const std::vector<std::pair<double, double>>& points,
+                                  const InputShape* shape = nullptr);
+
+// Run window of one point as its deck sets it. `fineInput` holds the step to inputStep as well, and `windowsOnly`
+// stops the run just past the receiver windows.
+Window deckWindow(const Bench& bench, const DeckPoint& point, double maxCapacitance, double slewLimit, bool fineInput,
+                  bool windowsOnly);
+
+// Deck of points of one cell, any arcs and edges in any order. Every input pin has its own PWL source (Vin_PIN), a
+// ramp or shape on the switching pin of a point and a constant level on each side pin. The first point's sources
+// and load are written into the circuit, and every point sets all of them by alter before its run. Each point
+// echoes its index, pin and edge, its stop time is kept, and so are the output levels it measures.
+struct CellDeck {
     std::string text;
     std::vector<double> stops;
-    std::vector<double> levels;
+    std::vector<std::vector<double>> levels;   // [point][level], shares of the swing
+    std::vector<std::string> labels;           // "A rise", as the point echoes it
+    std::vector<bool> outputRising;
 };
-EdgeDeck edgeDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
-                  const std::vector<std::pair<double, double>>& points, double maxCapacitance, double slewLimit,
-                  bool fineInput = false, const InputShape* shape = nullptr,
-                  const std::vector<const InputShape*>* pointShapes = nullptr, bool windowsOnly = false);
+CellDeck cellDeck(const Bench& bench, const std::vector<DeckPoint>& points, double maxCapacitance, double slewLimit,
+                  bool fineInput = false, bool windowsOnly = false);
 
-// Simulate points of one arc and edge in one ngspice process; `fineInput` holds the step to inputStep as well. With
-// a shape, the input takes it in place of the straight ramp, stretched to each point's slew. `pointShapes`, one per
-// point (null for a ramp), sets each point's own input in place of `shape`. `windowsOnly` runs each point just past
-// the receiver windows and measures their charges alone, leaving the other figures of its result at zero.
+// Results of a cell deck's run from its log, in the deck's order. A point that is missing, echoes another pin or
+// edge than the deck gave it, or lacks a figure is an error naming the deck and the point. `windowsOnly` reads the
+// window charges alone, leaving the other figures at zero.
+std::vector<PointResult> readCellDeck(const CellDeck& deck, const std::string& log, const std::string& deckPath,
+                                      bool windowsOnly = false);
+
+// Simulate the points of one cell in one ngspice process
+std::vector<PointResult> simulateCell(const Bench& bench, const std::vector<DeckPoint>& points, double maxCapacitance,
+                                      double slewLimit, const std::string& folder, const std::string& deckName,
+                                      bool fineInput = false, bool windowsOnly = false);
+
+// Simulate points of one arc and edge in one ngspice process, all under the same input
+std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, bool inputRising,
+                                      const std::vector<std::pair<double, double>>& points, double maxCapacitance,
+                                      double slewLimit, const std::string& folder, const std::string& deckName,
+                                      bool fineInput = false, const InputShape* shape = nullptr,
+                                      bool windowsOnly = false);
+
 // A start short of the rail: the output is held `share` of the swing short of the rail it leaves until time zero,
 // when the input ramp passes its first slew threshold, then released, and each point samples the output at its own
 // times
@@ -187,19 +223,19 @@ struct HeldResult {
     std::vector<double> values;
 };
 
-EdgeDeck heldDeck(const Bench& bench, const kit::Arc& arc, bool inputRising,
-                  const std::vector<std::pair<double, double>>& points, double maxCapacitance, double slewLimit,
+// Deck of held-start points of one cell, with its inputs as cellDeck gives them. The output is held by one .ic,
+// which no alter can change, so every point must leave the output in the same direction; points of both directions
+// are an error.
+CellDeck heldDeck(const Bench& bench, const std::vector<DeckPoint>& points, double maxCapacitance, double slewLimit,
                   const HeldStart& held);
-std::vector<HeldResult> simulateHeld(const Bench& bench, const kit::Arc& arc, bool inputRising,
-                                     const std::vector<std::pair<double, double>>& points, double maxCapacitance,
+std::vector<HeldResult> readHeldDeck(const Bench& bench, const CellDeck& deck, const HeldStart& held,
+                                     const std::string& log, const std::string& deckPath);
+std::vector<HeldResult> simulateHeld(const Bench& bench, const std::vector<DeckPoint>& points, double maxCapacitance,
                                      double slewLimit, const HeldStart& held, const std::string& folder,
                                      const std::string& deckName);
 
-std::vector<PointResult> simulateEdge(const Bench& bench, const kit::Arc& arc, bool inputRising,
-                                      const std::vector<std::pair<double, double>>& points, double maxCapacitance,
-                                      double slewLimit, const std::string& folder, const std::string& deckName,
-                                      bool fineInput = false, const InputShape* shape = nullptr,
-                                      const std::vector<const InputShape*>* pointShapes = nullptr,
-                                      bool windowsOnly = false);
+// Whether an arc and input edge gives a rising output; an arc whose side state does not let the input switch the
+// output is an error
+bool outputRises(const kit::Cell& cell, const kit::Arc& arc, bool inputRising);
 
 }  // namespace dewl::characterise

@@ -11,6 +11,7 @@
 #include <nlohmann/json.hpp>
 #include <sstream>
 
+#include "char/processes.hpp"
 #include "kit/cells.hpp"
 #include "kit/corner.hpp"
 #include "kit/libheader.hpp"
@@ -45,17 +46,23 @@ bool edgeOf(const json& value, const std::string& what) {
     throw Error(what + ": edge '" + text + "' is neither rise nor fall");
 }
 
-// Node of each subcircuit port for one arc: switching input, side inputs, supplies and the output
-std::string instanceLine(const kit::Cell& cell, const kit::Arc& arc, const kit::Subcircuit& subcircuit) {
+// Node of an input pin in a fit-net deck, apart from the ladder's nodes
+std::string inputNode(const std::string& pin) {
+    std::string node = "in_";
+    for (char c : pin) node += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return node;
+}
+
+// Node of each subcircuit port: every input on its own node, the supplies and the output
+std::string instanceLine(const kit::Cell& cell, const kit::Subcircuit& subcircuit) {
     std::string line = "xdriver";
     for (const std::string& port : subcircuit.ports) {
         std::string node;
-        if (port == arc.relatedPin) node = "in";
+        if (std::find(cell.inputs.begin(), cell.inputs.end(), port) != cell.inputs.end()) node = inputNode(port);
         else if (port == cell.output) node = "drv";
-        else if (arc.sideState.count(port)) node = arc.sideState.at(port) ? "vdd" : "0";
         for (const kit::PowerPin& power : cell.powerPins)
             if (power.name == port) node = power.high ? "vdd" : "0";
-        if (node.empty()) throw Error(subcircuit.name + ": port " + port + " cannot be tied for arc " + arc.relatedPin);
+        if (node.empty()) throw Error(subcircuit.name + ": port " + port + " is neither a pin nor a supply of the cell");
         line += " " + node;
     }
     return line + " " + subcircuit.name;
@@ -445,7 +452,7 @@ EdgeThresholds edgeThresholds(const kit::LibertyHeader& header) {
     return result;
 }
 
-// PWL of the driver's input ramp at one slew
+// PWL of the switching input's ramp at one slew
 std::string fitInput(const model::DriverTable& arc, double slew, double vdd) {
     double from = arc.inputRising ? 0.0 : vdd;
     double to = arc.inputRising ? vdd : 0.0;
@@ -453,17 +460,39 @@ std::string fitInput(const model::DriverTable& arc, double slew, double vdd) {
            spice::exact(to);
 }
 
+// PWL of every input of the cell at one slew of an arc: the ramp on its pin and each side pin's level
+std::vector<std::pair<std::string, std::string>> fitInputs(const kit::Cell& cell, const model::DriverTable& arc,
+                                                           double slew, double vdd) {
+    const kit::Arc& own = catalogueArc(cell, arc.relatedPin);
+    std::vector<std::pair<std::string, std::string>> inputs;
+    for (const std::string& pin : cell.inputs) {
+        if (pin == arc.relatedPin) {
+            inputs.push_back({pin, fitInput(arc, slew, vdd)});
+            continue;
+        }
+        auto side = own.sideState.find(pin);
+        if (side == own.sideState.end())
+            throw Error(cell.name + ": arc " + arc.relatedPin + " has no side state for " + pin);
+        inputs.push_back({pin, "0 " + spice::exact(side->second ? vdd : 0.0)});
+    }
+    return inputs;
+}
+
+std::string sourceName(const std::string& pin) { return "v" + inputNode(pin); }
+
 // Resistance and half capacitance of one ladder section of a fit net
 std::pair<double, double> ladderSection(const timing::Wire& wire) {
     return {wire.resistance / ladderStages, wire.capacitance / ladderStages / 2};
 }
 
-// The .control lines of one transient per fit net and slew, for slews first to last (not included). Each net's ladder
-// and load and each slew's input are set by alter, since a reset would read the model library again.
-std::string fitRuns(const model::DriverTable& arc, const std::vector<FitReference>& references,
+// The .control lines of one transient per fit net and slew of one arc, for slews first to last (not included). Each
+// net's ladder and load and each slew's inputs are set by alter, since a reset would read the model library again,
+// and each run's plot is destroyed once measured, because every plot kept makes the later runs slower.
+std::string fitRuns(const kit::Cell& cell, const model::DriverTable& arc, const std::vector<FitReference>& references,
                     const timing::Thresholds& thresholds, double inputLevel, double vdd, size_t first, size_t last) {
     auto volts = [&](double share) { return spice::number(arc.outputRising ? share * vdd : (1 - share) * vdd); };
     std::string sense = arc.outputRising ? " rise=1\n" : " fall=1\n";
+    std::string label = arc.relatedPin + " " + edgeName(arc.inputRising);
     std::ostringstream runs;
     for (size_t n = 0; n < references.size(); ++n) {
         const timing::Wire& wire = references[n].wire;
@@ -484,50 +513,85 @@ std::string fitRuns(const model::DriverTable& arc, const std::vector<FitReferenc
             double stop = 100e-12 + arc.slews[i] / 1.2 + 1.5 * settle +
                           5.0 * wire.resistance * (wire.capacitance / 2 + wire.load);
 
-            runs << "alter @vinput[pwl] = [ " << fitInput(arc, arc.slews[i], vdd) << " ]\n"
-                 << "tran " << spice::number(stop / 5000) << " " << spice::number(stop) << "\n"
-                 << "meas tran tin when v(in)=" << spice::number(inputLevel)
+            for (const auto& [pin, wave] : fitInputs(cell, arc, arc.slews[i], vdd))
+                runs << "alter @" << sourceName(pin) << "[pwl] = [ " << wave << " ]\n";
+            runs << "tran " << spice::number(stop / 5000) << " " << spice::number(stop) << "\n"
+                 << "meas tran tin when v(" << inputNode(arc.relatedPin) << ")=" << spice::number(inputLevel)
                  << (arc.inputRising ? " rise=1\n" : " fall=1\n")
                  << "meas tran tnear when v(drv)=" << volts(thresholds.delay) << sense
                  << "meas tran tlow when v(far)=" << volts(thresholds.slewLower) << sense
                  << "meas tran tmid when v(far)=" << volts(thresholds.delay) << sense
                  << "meas tran thigh when v(far)=" << volts(thresholds.slewUpper) << sense
-                 << "echo \"fitnet " << i << " " << n << " $&tin $&tnear $&tlow $&tmid $&thigh\"\n";
+                 << "echo \"fitnet " << label << " " << i << " " << n << " $&tin $&tnear $&tlow $&tmid $&thigh\"\n"
+                 << "destroy all\n";
         }
     }
     return runs.str();
 }
 
-// Far-end delay and slew of every net at slews first to last (not included) from the run's fitnet lines, into
-// `measured`; a missing or stray one is an error
-void readFitRuns(const spice::RunOutput& output, const model::DriverTable& arc,
-                 const std::vector<FitReference>& references, size_t first, size_t last,
-                 std::vector<std::vector<FitReference>>& measured) {
-    std::vector<std::vector<bool>> seen(arc.slews.size(), std::vector<bool>(references.size(), false));
-    for (const auto& row : spice::records(output, "fitnet")) {
-        if (row.size() != 7)
-            throw Error(output.deckPath + ": a fitnet line has " + std::to_string(row.size()) + " fields");
-        try {
-            size_t i = std::stoul(row[0]);
-            size_t n = std::stoul(row[1]);
-            if (i < first || i >= last || n >= references.size())
-                throw Error(output.deckPath + ": fitnet index out of range");
-            double input = std::stod(row[2]);
-            measured[i][n].delay = std::stod(row[5]) - input;
-            measured[i][n].slew = std::stod(row[6]) - std::stod(row[4]);
-            seen[i][n] = true;
-        } catch (const std::logic_error&) {
-            throw Error(output.deckPath + ": a fitnet line cannot be read");
-        }
-    }
-    for (size_t i = first; i < last; ++i)
-        for (size_t n = 0; n < references.size(); ++n)
-            if (!seen[i][n])
-                throw Error(output.deckPath + ": no result for slew " + std::to_string(i) + " net " +
-                            std::to_string(n));
-}
+// One arc's part of a fit-net process: the arc and its slews first to last (not included)
+struct FitUnit {
+    size_t arc = 0;
+    size_t first = 0;
+    size_t last = 0;
+};
 
 }  // namespace
+
+std::vector<std::vector<std::vector<FitTiming>>> readFitLog(const std::string& log, const std::string& deckPath,
+                                                            const std::vector<FitShare>& shares) {
+    std::vector<std::vector<std::vector<FitTiming>>> timings(shares.size());
+    std::vector<std::vector<std::vector<bool>>> seen(shares.size());
+    for (size_t s = 0; s < shares.size(); ++s) {
+        if (shares[s].last < shares[s].first) throw Error(deckPath + ": a fit share ends before it starts");
+        timings[s].assign(shares[s].last - shares[s].first, std::vector<FitTiming>(shares[s].nets));
+        seen[s].assign(shares[s].last - shares[s].first, std::vector<bool>(shares[s].nets, false));
+    }
+    auto number = [&](const std::string& text, const std::string& line) {
+        size_t used = 0;
+        double value = 0.0;
+        try {
+            value = std::stod(text, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != text.size() || !std::isfinite(value))
+            throw Error(deckPath + ": a fitnet line cannot be read: '" + line + "'");
+        return value;
+    };
+    spice::RunOutput output{deckPath, log};
+    for (const auto& row : spice::records(output, "fitnet")) {
+        std::string line = "fitnet";
+        for (const auto& word : row) line += " " + word;
+        if (row.size() != 9) throw Error(deckPath + ": a fitnet line has " + std::to_string(row.size()) + " fields: '" + line + "'");
+        if (row[1] != "rise" && row[1] != "fall") throw Error(deckPath + ": a fitnet line cannot be read: '" + line + "'");
+        double slewIndex = number(row[2], line);
+        double netIndex = number(row[3], line);
+        if (slewIndex < 0 || netIndex < 0 || slewIndex != std::floor(slewIndex) || netIndex != std::floor(netIndex))
+            throw Error(deckPath + ": a fitnet line cannot be read: '" + line + "'");
+        size_t i = static_cast<size_t>(slewIndex);
+        size_t n = static_cast<size_t>(netIndex);
+        bool rising = row[1] == "rise";
+        size_t s = 0;
+        while (s < shares.size() && !(shares[s].relatedPin == row[0] && shares[s].inputRising == rising &&
+                                      i >= shares[s].first && i < shares[s].last && n < shares[s].nets))
+            ++s;
+        if (s == shares.size()) throw Error(deckPath + ": a fitnet line of no arc, slew and net of the deck: '" + line + "'");
+        double input = number(row[4], line);
+        timings[s][i - shares[s].first][n].delay = number(row[7], line) - input;
+        timings[s][i - shares[s].first][n].slew = number(row[8], line) - number(row[6], line);
+        number(row[5], line);
+        seen[s][i - shares[s].first][n] = true;
+    }
+    for (size_t s = 0; s < shares.size(); ++s)
+        for (size_t i = shares[s].first; i < shares[s].last; ++i)
+            for (size_t n = 0; n < shares[s].nets; ++n)
+                if (!seen[s][i - shares[s].first][n])
+                    throw Error(deckPath + ": no result for " + shares[s].relatedPin + " " +
+                                edgeName(shares[s].inputRising) + " slew " + std::to_string(i) + " net " +
+                                std::to_string(n));
+    return timings;
+}
 
 views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::string& libertyPath,
                              const std::string& netlistDir, const std::string& outDir, const std::string& cornerName,
@@ -573,46 +637,97 @@ views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::strin
         arcMeasured[a].assign(arc.slews.size(), arcReferences[a]);
     }
 
-    // Run the fit nets, each arc's slews split over two ngspice processes so that -j keeps every slot busy
-    std::vector<std::function<void()>> runs;
+    // Group each arc's fast and slow halves by cell, and estimate each half's cost from its transients, each at
+    // least 5000 steps long
+    std::vector<std::string> cellNames;
+    std::vector<kit::Subcircuit> subcircuits;
+    std::vector<std::vector<FitUnit>> units;
+    std::vector<std::vector<double>> costs;
     size_t netRuns = 0;
     for (size_t a = 0; a < file.entries.size(); ++a) {
         const model::DriverTable& arc = file.entries[a].table;
+        size_t group = std::find(cellNames.begin(), cellNames.end(), arc.cell) - cellNames.begin();
+        if (group == cellNames.size()) {
+            cellNames.push_back(arc.cell);
+            subcircuits.push_back(kit::readSubcircuit(netlistDir + "/" + arc.cell + ".spice", arc.cell));
+            units.emplace_back();
+            costs.emplace_back();
+        }
         netRuns += arc.slews.size() * arcReferences[a].size();
         size_t half = (arc.slews.size() + 1) / 2;
         for (auto [first, last] : {std::pair{size_t(0), half}, std::pair{half, arc.slews.size()}}) {
             if (first >= last) continue;
-            runs.push_back([&, a, first = first, last = last]() {
-                const kit::Cell& cell = kit::cell(arc.cell);
-                const timing::Thresholds& edge = arc.outputRising ? thresholds.rising : thresholds.falling;
-                kit::Subcircuit subcircuit = kit::readSubcircuit(netlistDir + "/" + arc.cell + ".spice", arc.cell);
-                double inputLevel = (arc.inputRising ? thresholds.inputRise : thresholds.inputFall) * corner.vdd;
-                std::string deck = spice::fillTemplate(
-                    deckTemplate,
-                    {{"cell", arc.cell},
-                     {"related_pin", arc.relatedPin},
-                     {"input_edge", edgeName(arc.inputRising)},
-                     {"header", kit::modelHeader(corner)},
-                     {"subckt", subcircuit.text},
-                     {"input", fitInput(arc, arc.slews[first], corner.vdd)},
-                     {"rseg", spice::exact(ladderSection(arcReferences[a].front().wire).first)},
-                     {"chalf", spice::exact(ladderSection(arcReferences[a].front().wire).second)},
-                     {"cload", spice::exact(arcReferences[a].front().wire.load)},
-                     {"instance", instanceLine(cell, catalogueArc(cell, arc.relatedPin), subcircuit)},
-                     {"runs", fitRuns(arc, arcReferences[a], edge, inputLevel, corner.vdd, first, last)}},
-                    "fit_net");
-                std::string folder = outDir + "/runs/fit/" + arc.cell + "_" + arc.relatedPin + "_" +
-                                     edgeName(arc.inputRising) + (first == 0 ? "_fast" : "_slow");
-                std::string log = folder + "/fit_net.log";
-                std::error_code code;
-                std::filesystem::remove(log, code);
-                progress.watch(log, "fitnet", false);
-                readFitRuns(spice::run(folder, "fit_net", deck), arc, arcReferences[a], first, last, arcMeasured[a]);
-                progress.unwatch(log);
-                progress.add((last - first) * arcReferences[a].size());
-            });
+            units[group].push_back({a, first, last});
+            costs[group].push_back(static_cast<double>((last - first) * arcReferences[a].size()) * 5000.0 *
+                                   stepSeconds(transistorCount(subcircuits[group].text)));
         }
     }
+
+    // Run each cell's fit nets in as few ngspice processes as keep every slot busy
+    auto processes = planProcesses(costs, modelLoadSeconds, parallel);
+    std::vector<std::string> cellFolders;
+    for (const auto& name : cellNames) cellFolders.push_back(outDir + "/runs/fit/" + name);
+    auto folders = processFolders(processes, cellFolders);
+    std::vector<std::function<void()>> runs;
+    for (size_t k = 0; k < processes.size(); ++k)
+        runs.push_back([&, k]() {
+            const Process& process = processes[k];
+            const kit::Cell& cell = kit::cell(cellNames[process.group]);
+            const kit::Subcircuit& subcircuit = subcircuits[process.group];
+            std::vector<FitShare> shares;
+            std::vector<std::string> labels;
+            std::string points;
+            size_t count = 0;
+            for (size_t u : process.units) {
+                const FitUnit& unit = units[process.group][u];
+                const model::DriverTable& arc = file.entries[unit.arc].table;
+                const timing::Thresholds& edge = arc.outputRising ? thresholds.rising : thresholds.falling;
+                double inputLevel = (arc.inputRising ? thresholds.inputRise : thresholds.inputFall) * corner.vdd;
+                shares.push_back({arc.relatedPin, arc.inputRising, unit.first, unit.last, arcReferences[unit.arc].size()});
+                std::string label = arc.relatedPin + " " + edgeName(arc.inputRising);
+                if (std::find(labels.begin(), labels.end(), label) == labels.end()) labels.push_back(label);
+                points += fitRuns(cell, arc, arcReferences[unit.arc], edge, inputLevel, corner.vdd, unit.first, unit.last);
+                count += (unit.last - unit.first) * arcReferences[unit.arc].size();
+            }
+
+            // Write the first run's inputs, ladder and load into the circuit
+            const FitUnit& opening = units[process.group][process.units.front()];
+            const model::DriverTable& first = file.entries[opening.arc].table;
+            const timing::Wire& wire = arcReferences[opening.arc].front().wire;
+            std::string sources;
+            for (const auto& [pin, wave] : fitInputs(cell, first, first.slews[opening.first], corner.vdd))
+                sources += (sources.empty() ? "" : "\n") + sourceName(pin) + " " + inputNode(pin) + " 0 pwl(" + wave + ")";
+            std::string arcs;
+            for (const auto& label : labels) arcs += (arcs.empty() ? "" : ", ") + label;
+            std::string deck = spice::fillTemplate(deckTemplate,
+                                                   {{"cell", cell.name},
+                                                    {"arcs", arcs},
+                                                    {"header", kit::modelHeader(corner)},
+                                                    {"subckt", subcircuit.text},
+                                                    {"sources", sources},
+                                                    {"rseg", spice::exact(ladderSection(wire).first)},
+                                                    {"chalf", spice::exact(ladderSection(wire).second)},
+                                                    {"cload", spice::exact(wire.load)},
+                                                    {"instance", instanceLine(cell, subcircuit)},
+                                                    {"runs", points}},
+                                                   "fit_net");
+            std::string log = folders[k] + "/fit_net.log";
+            std::error_code code;
+            std::filesystem::remove(log, code);
+            progress.watch(log, "fitnet", false);
+            spice::RunOutput output = spice::run(folders[k], "fit_net", deck);
+            auto timings = readFitLog(output.log, output.deckPath, shares);
+            for (size_t s = 0; s < shares.size(); ++s) {
+                size_t a = units[process.group][process.units[s]].arc;
+                for (size_t i = shares[s].first; i < shares[s].last; ++i)
+                    for (size_t n = 0; n < shares[s].nets; ++n) {
+                        arcMeasured[a][i][n].delay = timings[s][i - shares[s].first][n].delay;
+                        arcMeasured[a][i][n].slew = timings[s][i - shares[s].first][n].slew;
+                    }
+            }
+            progress.unwatch(log);
+            progress.add(count);
+        });
     auto started = std::chrono::steady_clock::now();
     auto seconds = [&]() {
         return fixed(std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count(), 1);

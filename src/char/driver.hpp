@@ -86,10 +86,33 @@ struct KnotFit {
 KnotFit fitKnot(const model::DriverTable& arc, size_t slewIndex, const std::vector<FitReference>& references,
                 const timing::Thresholds& thresholds, const KnotFit& start, const KnotFit* anchor = nullptr);
 
+// One arc's share of a fit-net deck: its related pin and input edge, its slews first to last (not included) and its
+// count of fit nets
+struct FitShare {
+    std::string relatedPin;
+    bool inputRising = true;
+    size_t first = 0;
+    size_t last = 0;
+    size_t nets = 0;
+};
+
+// Far-end delay and 20-80 % slew of one fit net at one slew, the delay from the input's threshold crossing (s)
+struct FitTiming {
+    double delay = 0.0;
+    double slew = 0.0;
+};
+
+// Every share's timings, [share][slew - first][net], from the fitnet lines of a fit-net deck's log, each line naming
+// its pin, edge, slew and net. A garbled line, a line that no share holds, or a slew and net of a share without a
+// line is an error naming the deck.
+std::vector<std::vector<std::vector<FitTiming>>> readFitLog(const std::string& log, const std::string& deckPath,
+                                                            const std::vector<FitShare>& shares);
+
 // Run the fit nets of every arc in ngspice and fit R_T and the Ceff match level per slew at every wire knot, with the
-// ngspice runs under outDir/runs/fit. Each arc's lines per slew go to the progress log. Nets of a driver past its
-// max_capacitance are left out and named. A fit that leaves a fit net past 3 % (or 1.2 ps) of its transistor-level
-// delay or slew is an error naming the arc, slew and net. An empty fitNetsPath takes the source tree's tests/cases/fit_nets.csv.
+// ngspice runs under outDir/runs/fit, each cell's arcs in as few processes as keep `parallel` slots busy. Each
+// arc's lines per slew go to the progress log. Nets of a driver past its max_capacitance are left out and named. A
+// fit that leaves a fit net past 3 % (or 1.2 ps) of its transistor-level delay or slew is an error naming the arc,
+// slew and net. An empty fitNetsPath takes the source tree's tests/cases/fit_nets.csv.
 views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::string& libertyPath,
                              const std::string& netlistDir, const std::string& outDir, const std::string& corner,
                              int parallel, Progress& progress, const std::string& fitNetsPath = "");

@@ -374,7 +374,7 @@ void compareWithIntegrator(double slew, double load, bool fineInput, const std::
     bench.header = dewl::kit::readLibertyHeader(dewl::kit::kitLibertyPath(corner));
     bench.vdd = corner.vdd;
     auto points = ch::simulateEdge(bench, bench.cell->arcs.front(), true, {{slew, load}}, 400e-15, 1.5e-9,
-                                   "build-test/" + folder + "/char", "char_receiver", fineInput, shape, nullptr, true);
+                                   "build-test/" + folder + "/char", "char_receiver", fineInput, shape, true);
 
     // A run for the windows alone stops early, so check it against the whole run of the same point
     if (againstWhole) {

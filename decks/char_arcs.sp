@@ -1,4 +1,4 @@
-* dewl characterisation of {{cell}}, {{related}} {{edge}} to {{pin}}
+* dewl characterisation of {{cell}}: {{arcs}}
 {{header}}
 {{subckt}}
 Vsupply vdd 0 {vdd}
