@@ -60,7 +60,7 @@ First review
    * - R8
      - One transient holding every grid point ran 15 to 30 times longer than planned.
      - high
-     - One small transient per point inside one ngspice process per arc and edge.
+     - One small transient per point inside one ngspice process per cell and step (row M2).
      - ``scripts/test.sh`` prints each step's time
    * - R9
      - The driver-netlist fault changed nothing if its build only recompiled.
@@ -355,8 +355,8 @@ case that showed the fault and the test or run that now covers it.
        library again. On the isobufsrc_4 A-rising grid deck loading took 8.8 s, ten points with ``reset`` 5.0 s more,
        and the same ten points 0.19 s more with the load changed by ``alter``.
      - medium
-     - Grid, refinement, shaped-input and receiver decks change the load with ``alter cload`` and the input with
-       ``alter @vswitch[pwl]``, the source's breakpoints computed in C++ and written as the shortest text that reads
+     - Grid, refinement, shaped-input and receiver decks change the load with ``alter cload`` and the inputs with
+       ``alter`` of their PWL sources, the breakpoints computed in C++ and written as the shortest text that reads
        back as the same double. The cell decks set leakage states and the load-limit pulse the same way, and the fit
        nets alter their 30 ladder sections and load once per net and the input once per slew. No deck of ``dewl
        char`` resets. On the isobufsrc_4 A-rising grid deck every crossing is identical to the deck with ``reset``;
@@ -669,7 +669,7 @@ characterises the library's cells beside the CI sample and signs them off with t
      - R_T is bounded per arc and slew by the cell itself, between a tenth and ten times the resistance its lumped
        waveform shows at the load limit, and a fit that ends within a thousandth of a bound fails by name. The fit
        nets of drives 8 and 16 reach 6.3 and 12.7 kohm of wire inside their load limits. isobufsrc_16 has not joined
-       the CI sample: fewer model loads, which would make room for it, are not built yet.
+       the CI sample yet. Fewer model loads (rows M1 to M4) make some room for it.
      - ``test_driver_files.cpp`` (the bounds of a linear cell against its lag's closed form; a fit just inside and
        on either bound); the library run, where every drive of isobufsrc was fitted
    * - V5
@@ -699,3 +699,53 @@ characterises the library's cells beside the CI sample and signs them off with t
      - The new drives' fit nets and held-out nets were moved until none is within those bounds, the CI sample's nets
        unchanged; the bench's own check of the rules confirms it on every run.
      - the nets bench of the library run (breaches are printed and stop it)
+
+Fewer model loads
+-----------------
+
+Every ngspice process loads the kit's models, about 9 s of one core, and the three sample cells took 93 processes
+at tt. Each step of a cell now runs in one process where the cores allow it (guide, *Characterisation*, Processes).
+Working that change through gave the rows below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - A deck of a whole cell's grid ran far longer than its decks of one arc and edge together. ngspice keeps the
+       plot of every transient, and each plot kept slows the runs after it: the 121 grid points of inputiso1p_1 A
+       rise took 19 s of CPU in one process, and run four times in one process 80 s, against 38 s with each plot
+       destroyed.
+     - high
+     - Every point of a characterisation or fit-net deck ends with ``destroy all`` once it is measured. The figures
+       are identical to those of a deck that keeps its plots.
+     - the two-core runs of the guide's Processes table
+   * - M2
+     - On two cores, one process per cell and step leaves a core idle while the largest cell runs: the grids of
+       isobufsrc_4 alone take about as long as those of the two other cells together.
+     - high
+     - A step's processes are planned per cell from each point's run over its maximum step and the model load, and
+       the costliest is split while that shortens the step's estimated time, never below one arc and input edge.
+     - ``test_char_processes.cpp`` (a split that pays and one that does not, a cell split in either order, a
+       plateau that needs two splits, never more processes than units, bad input); the two-core runs
+   * - M3
+     - The held starts hold the output short of its rail by ``.ic``, which ``alter`` cannot change, so one deck
+       cannot hold a cell's rising and falling outputs.
+     - low
+     - The held starts run once per cell and output edge, and a held-start deck given both edges is refused.
+     - ``test_char_grid.cpp`` (a held-start deck of one output edge, and one of two refused)
+   * - M4
+     - A fit-net deck of two arcs must drive each side input from a source of its own, where a deck of one arc tied
+       it to a supply. The far-end times moved by up to 3.1e-4, and R_T at a knot by up to 0.96 %.
+     - low
+     - Kept: the old decks with the side input on its own source give the new times exactly, and tightening
+       ``reltol`` from 1e-3 to 1e-4 moves the old decks' times by as much, so this is ngspice's integration error,
+       which the fit enlarges. The characterisation decks already drove every side input from its own source and
+       give identical tables.
+     - the comparison of the guide's Processes section; ``test_char_processes.cpp`` (a fit-net log of two arcs read
+       back to each arc, and a missing, stray or garbled line)

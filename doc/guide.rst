@@ -138,8 +138,8 @@ Characterisation
 
 The netlists are the kit's layouts extracted with wiring capacitance by ``signoff extract``, the very files that
 signoff simulates. ``scripts/characterise.sh`` runs both steps, with one ngspice process per core, or as many as
-``DEWL_JOBS`` gives when you set it. One ngspice process runs one arc and input edge of one cell, with one small
-transient per grid point in a ``.control`` loop, and ``-j`` sets how many processes run at once. The input is a
+``DEWL_JOBS`` gives when you set it, and ``-j`` sets how many processes run at once. One ngspice process runs a whole
+step of a cell (see Processes below), with one small transient per point in a ``.control`` loop. The input is a
 straight ramp whose 20-80 % time is the table's slew, and the thresholds are read from the kit's Liberty header of
 the corner.
 
@@ -175,8 +175,8 @@ While it runs, ``dewl char`` prints one line per step (limits and leakage, grids
 inputs, held starts, receiver points, fit nets, and the fit of R_T and match levels) with the points or runs done, their total
 where it is known beforehand, and the time so far. On a terminal the line is refreshed in place. Where the output is
 not a terminal, as in a CI log, a line is printed every 10 s at most, and a last line gives each step's count and
-time. A failure ends the open line and prints the error, which names the deck or the arc, below it. The lines per
-cell, per arc and per candidate go to the output folder:
+time, and how many ngspice processes the step took. A failure ends the open line and prints the error, which names
+the deck or the arc, below it. The lines per cell, per arc and per candidate go to the output folder:
 
 .. list-table::
    :header-rows: 1
@@ -196,11 +196,104 @@ cell, per arc and per candidate go to the output folder:
    * - ``misses.txt``
      - the table intervals still predicted to miss after refinement, worst first
    * - ``char.log``
-     - each run's lines, appended: the command, each cell's load limit and leakage, the time of each grid, every
-       refinement candidate, the receiver capacitance ranges, the fit nets left out and the driver fit per arc and
-       slew, and the error that stopped a failed run
+     - each run's lines, appended: the command, each cell's load limit and leakage, the points and time of each
+       process of the grids, shaped inputs and receiver points, every refinement candidate, the receiver capacitance
+       ranges, the fit nets left out and the driver fit per arc and slew, and the error that stopped a failed run
    * - ``runs/``
      - the ngspice decks and logs of every run
+
+Processes
+~~~~~~~~~
+
+Loading the kit's models takes about 9 s of one core in every ngspice process, more than many steps spend on the
+points of one arc, so one deck holds every arc and input edge of a cell. Every input pin has a PWL source of its own
+(``Vin_a`` and ``Vin_sleep`` on isobufsrc_4), and before each point ``alter`` sets the load and every source: a ramp
+or the shaped input on the switching pin, and a constant level on each side pin. Each point echoes its index, pin and
+edge (``POINT 3 SLEEP fall``) ahead of its measures. A point that is missing from the log or echoes another pin or
+edge, and a figure that is missing or garbled, stop the command with the deck and the point. A cell's fit nets share
+one deck the same way, and each of their result lines names its pin, edge, slew and net. Each point's plot is
+destroyed once it is measured, because every plot that ngspice keeps slows the runs after it (design review M1).
+
+A step starts as one process per cell. Where that would leave some of the ``-j`` slots idle, the costliest process is
+split in two, again and again, down to one arc and input edge a process (half of an arc's slews for the fit nets).
+dewl estimates the step's time at every count of processes, each process started costliest first on the slot that
+frees first, and keeps the quickest count, the smaller of two equally quick ones. A process is estimated at 8.5 s for
+its model load and, for each point, its run divided by its maximum step times a time per step that grows with the
+cell's transistors. The estimate only chooses the split: the three sample cells give the same files at ``-j 2`` as at
+``-j 3``. The held starts run once per cell and output edge, because the output is held short of its rail by one
+``.ic``, which ``alter`` cannot change. A refinement round runs the midpoints of its candidates and then the rows and
+columns they add, as two decks of each process.
+
+The table compares commit 702c69d, which ran one process per arc and input edge, with commit ed69029. The two ran
+at the same time on one 8-core machine in the session of 2026-12-21, 702c69d pinned to cores 2 and 3 and ed69029 to
+cores 4 and 5, while other work kept the remaining cores busy:
+
+    taskset -c 2,3 build/dewl char --cells sky130_fd_sc_hd__lpflow_isobufsrc_4,sky130_fd_sc_hd__lpflow_inputiso1p_1,\
+    sky130_fd_sc_hd__lpflow_clkinvkapwr_2 --corner tt --netlist-dir build/extracted --out OUT -j 2
+
+Each step gives its time and its ngspice processes, and the CPU time is user and system time from ``/usr/bin/time
+-v``.
+
+.. list-table:: Two cores, three sample cells at tt
+   :header-rows: 1
+
+   * - step
+     - 702c69d
+     - ed69029
+   * - limits and leakage
+     - 18.6 s, 3 processes
+     - 17.5 s, 3
+   * - grids
+     - 104.8 s, 10
+     - 66.5 s, 3
+   * - refinement round 1
+     - 53.2 s, 16
+     - 30.5 s, 6
+   * - refinement round 2
+     - 50.7 s, 14
+     - 27.4 s, 6
+   * - shaped inputs
+     - 63.2 s, 10
+     - 42.9 s, 3
+   * - held starts
+     - 45.2 s, 10
+     - 40.9 s, 6
+   * - receiver points
+     - 55.8 s, 10
+     - 34.3 s, 3
+   * - fit nets
+     - 315.5 s, 20
+     - 258.8 s, 8
+   * - R_T and match levels
+     - 15.0 s
+     - 13.8 s
+   * - whole run
+     - 722.6 s, 93 processes
+     - 533.0 s, 38 processes
+   * - CPU time
+     - 1401.9 s
+     - 967.7 s
+
+With the cores swapped (702c69d on 4 and 5, ed69029 on 2 and 3) and the machine more loaded, the runs took 1032.0 s
+and 813.7 s, and 1949.2 and 1417.7 s of CPU. With three slots and no pinning, ``DEWL_JOBS=3 bash
+scripts/characterise.sh`` took 675.0 s and 1814.9 s of CPU in 93 processes on 702c69d, and 468.4 s and 1235.4 s
+of CPU in 43 processes on ed69029. Those two ran an hour and a half apart, each beside other work, so their times
+compare less closely than the pinned pairs.
+
+The Liberty file, the cell and receiver model files and ``misses.txt`` came out identical to 702c69d's, every
+number, and so did the driver model of clkinvkapwr_2. The fit nets of isobufsrc_4 and inputiso1p_1 now drive their
+side input from a source of its own, where a deck of one arc tied it to a supply. That moved their far-end times by
+up to 3.1e-4 of the delay (isobufsrc_4 SLEEP fall), which is ngspice's own integration error: the old decks with the
+side input on a source of its own give the new times exactly, and tightening ngspice's ``reltol`` from 1e-3 to 1e-4
+moves the old decks' times by 3.3e-4, while at that ``reltol`` the two kinds of deck differ by 3.3e-5. The fit of
+R_T passes the difference on and enlarges it. R_T moved by up to 0.11 % (inputiso1p_1 SLEEP fall), its share at a
+knot by up to 0.96 % (isobufsrc_4 A fall), the match levels by up to 0.47 % (inputiso1p_1 A fall), the sources
+built from them by up to 0.10 % and the lumped waveforms that the driver model file works out from the sources by up
+to 0.15 %. The worst error over the fit nets of any arc and slew moved by 0.12 percentage points at most, and the
+worst of them all stayed at 0.63 % in delay and 1.62 % in slew.
+
+The library run of the seven cells was not repeated for this change. Its step times on 0e02810, with 6 ngspice runs
+at once, are in the library report (*Library*, Time of each step).
 
 Adding a cell
 ~~~~~~~~~~~~~
@@ -796,7 +889,9 @@ under the patch, but twelve stage delays miss, the worst stage 6 of ``iso4_x6_cl
 the row).
 
 The ``driver_nmos_length`` fault's build rebuilds dewl and adds isobufsrc_4 again to the copy's ``build/lib/tt``,
-which keeps the other cells as the clean build wrote them, and it prints the time of each step.
+which keeps the other cells as the clean build wrote them, and it prints the time of each step. It characterises
+every arc of isobufsrc_4 again, because the cell's held-out nets in ``tests/cases/nets.csv`` use both its pins, each
+timed for a rising and a falling input.
 
 Besides the sign-off, ``scripts/test.sh`` maps a small design (``synth/small.v``) onto every Liberty written with
 Yosys, through ABC's ``map`` script because the library has no buffer cell, and fails when a generic cell is left.
