@@ -1032,10 +1032,12 @@ ring of drives 1, 2, 8 and 16 closed by clkinvkapwr_2. It holds no planted fault
 The new drives are fitted on fit nets of their own, isobufsrc_4's lengths scaled by each drive's load limit at tt,
 so that drives 8 and 16 reach 6.3 and 12.7 kohm of wire while their R_T are a few hundred ohms. R_T is searched
 between a tenth and ten times the resistance the arc's lumped waveform shows at the load limit, and a fit that ends
-on either bound fails by name. A cell whose model misses is left out of the written library and listed in
-``signoff/pending`` as ``dewl-library:liberty:CELL/tt/present`` with its measured error; the nets bench then leaves
-out every net that names it, and every driver that the remaining nets no longer cover with four nets on all three
-layers from each of its pins, and prints both.
+on either bound fails by name. A cell whose model misses is left out of the written library: you list it in
+``signoff/pending`` as ``dewl-library:liberty:CELL/tt/present`` with its measured error, and ``scripts/library.sh``
+then characterises every other cell and says which it left out. The nets bench leaves out every net that names the
+cell, and every driver that the remaining nets no longer cover with four nets on all three layers from each of its
+pins, and the paths and ring benches leave out each path or ring through it. Each bench prints what it left out,
+and the report lists the cells and cases left out with their reasons.
 
 Cost of characterisation and of one net
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
