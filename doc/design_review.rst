@@ -60,7 +60,7 @@ First review
    * - R8
      - One transient holding every grid point ran 15 to 30 times longer than planned.
      - high
-     - One small transient per point inside one ngspice process per arc and edge.
+     - One small transient per point inside one ngspice process per cell and step (row M2).
      - ``scripts/test.sh`` prints each step's time
    * - R9
      - The driver-netlist fault changed nothing if its build only recompiled.
@@ -355,8 +355,8 @@ case that showed the fault and the test or run that now covers it.
        library again. On the isobufsrc_4 A-rising grid deck loading took 8.8 s, ten points with ``reset`` 5.0 s more,
        and the same ten points 0.19 s more with the load changed by ``alter``.
      - medium
-     - Grid, refinement, shaped-input and receiver decks change the load with ``alter cload`` and the input with
-       ``alter @vswitch[pwl]``, the source's breakpoints computed in C++ and written as the shortest text that reads
+     - Grid, refinement, shaped-input and receiver decks change the load with ``alter cload`` and the inputs with
+       ``alter`` of their PWL sources, the breakpoints computed in C++ and written as the shortest text that reads
        back as the same double. The cell decks set leakage states and the load-limit pulse the same way, and the fit
        nets alter their 30 ladder sections and load once per net and the input once per slew. No deck of ``dewl
        char`` resets. On the isobufsrc_4 A-rising grid deck every crossing is identical to the deck with ``reset``;
@@ -639,3 +639,145 @@ edge (so the line starts at the rail). These decks and the lumped ones below wer
        bench's period error 1.970 % against 1.916 % before, and the ladder ring of ``test_start.cpp`` 0.07 % against
        0.13 %. The settling tail of B6 is not this: its figure stayed at 33.4 %.
      - ``test_start.cpp`` (the ladder ring); ``test_driver_model.cpp`` (a lumped exponential's source past 99 %)
+
+The library and its strong drives
+---------------------------------
+
+Findings V1, V3 and V5 of the plan's review (*Design review of the architecture*) concern the library run, which
+characterises the library's cells beside the CI sample and signs them off with their own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The library's configuration reaches only the locked limits, so spec rows still standing in
+       ``signoff/dewl.toml`` (the ring stage rows among them) would judge the CI sample and never the library.
+     - high
+     - ``signoff/dewl-library.toml`` holds every spec row of ``signoff/dewl.toml`` that is not locked, as written.
+     - ``test_configurations.cpp`` (the two files' unlocked rows compared; a row that differs in one value, stands
+       in one file alone, has no name or is given twice is found); the library run printing every row
+   * - V3
+     - CI exercises no strong drive: a fixed 250 ohm floor on R_T refused isobufsrc_8 while CI passed, because the
+       sample's R_T are kilohms.
+     - high
+     - R_T is bounded per arc and slew by the cell itself, between a tenth and ten times the resistance its lumped
+       waveform shows at the load limit, and a fit that ends within a thousandth of a bound fails by name. The fit
+       nets of drives 8 and 16 reach 6.3 and 12.7 kohm of wire inside their load limits. isobufsrc_16 has not joined
+       the CI sample yet. Fewer model loads (rows M1 to M4) make some room for it.
+     - ``test_driver_files.cpp`` (the bounds of a linear cell against its lag's closed form; a fit just inside and
+       on either bound); the library run, where every drive of isobufsrc was fitted
+   * - V5
+     - A load cell left out at a corner takes its nets with it, so a driver kept in the library can fall below four
+       held-out nets, three layers or both pins with nothing checking it again.
+     - medium
+     - The nets bench leaves out by name every net that names a cell the library lacks, then every driver whose
+       remaining nets fall short of four, of all three layers or of a net from each pin it has an arc from, with its
+       nets, and prints both; the library report lists them.
+     - ``test_heldout.cpp`` (a load left out takes a driver below four nets; a driver short of a layer or a pin; a
+       missing driver)
+   * - L1
+     - The first fit of the four new drives refused isobufsrc_16 SLEEP rise to X fall: at every slew its short met1
+       fit net (1205 um, 1076 ohm) missed by -4.0 to -4.5 % in slew. That net and met3 8020 um (1256 ohm, but 689 fF
+       against 104 fF) fell within the fit's 1.25 grouping of wires, so one R_T and match level had to serve both.
+     - medium
+     - The short met1 fit net of isobufsrc_16 lies at 980 um (875 ohm), a knot of its own, and the fit passes. The
+       same grouping then refused isobufsrc_8 SLEEP rise to X fall (met1 640 um with met3 3960 um, -3.08 % and
+       -3.27 % in slew at two slews), so its short met1 fit net lies at 420 um (375 ohm), apart from met3 3960 um
+       (620 ohm).
+     - the library run (``fit:`` lines of ``char.log``)
+   * - L2
+     - The library's first sign-off stopped the nets bench before any simulation: 14 held-out nets, five of the CI
+       sample's among them, shared a length or a total load within 1 % with a fit net of a new drive, or lay within
+       10 % of a knot of their own driver.
+     - medium
+     - The new drives' fit nets and held-out nets were moved until none is within those bounds, the CI sample's nets
+       unchanged; the bench's own check of the rules confirms it on every run. A faults run on 5f04604 then found
+       the driver_nmos_length fault stopping the nets bench instead of failing its delays: the fault raises
+       isobufsrc_4's A pin from 2.51 to about 3.1 fF, which took iso1_a_m1_900 (81.29 fF) to 82.48 fF, within 1 %
+       of isobufsrc_2's met2 1040 um fit net (83.01 fF). That fit net lies at 1150 um (91.57 fF), at least 4.5 %
+       from every held-out total of both sets, clean or with the isobufsrc pins 30 % larger.
+     - the nets bench of the library run (breaches are printed and stop it)
+   * - L3
+     - The third library run (0e02810) signed off every arc and held-out net but failed the paths bench on
+       isobufsrc_8 SLEEP rise to X fall driving met3 3500 um (548 ohm, 300 fF) into isobufsrc_16: far-end slew
+       237.9 ps against 214.6 ps (+10.89 %, 2.18 of the bound). R_T was read between the knots of met1 420 um
+       (375 ohm, 36 fF, 0.68 kohm at a 195 ps input) and met3 3960 um (620 ohm, 339 fF, 0.26 kohm), so a long
+       met3 wire took a third of its R_T from a short met1 wire's small load. With R_T set by hand, the same stage
+       reads 212.3 ps at 0.26 kohm and 224.3 ps at 0.32 kohm.
+     - high
+     - Knots are kept and read per layer family (ohms per farad within a quarter), in the log of the wire
+       resistance inside a family and of the ohms per farad between families. The fits themselves did not change
+       (isobufsrc_8 keeps its six knots and values); the stage now reads 218.2 ps (+1.7 %).
+     - ``test_driver_wire.cpp`` (a thick wire between its own knots past a thin knot, a thin wire on its one knot,
+       a wire between families in the last slew interval, families listed in either order, families of fit nets just
+       inside and past a quarter); the library run of doc/library.rst
+   * - L4
+     - The library's per-cell median against the kit's own tables grows with the drive: 2 to 6 % for drives 1 to 4,
+       10.32 % for isobufsrc_8 and 24.96 % for isobufsrc_16, dewl being faster (transitions about 47 % below the
+       kit's on drive 16). A second simulation at the kit's index (2,2) shows dewl's decks agree with hand-written
+       ones on the C-only extraction within 0.4 ps, the kit's plain netlist is faster still, and a resistive
+       extraction of the layout (not a project netlist) comes within 2 to 14 % of the kit on drive 16. The gap is
+       the output stage's wiring resistance, which the C-only netlist that dewl characterises and signoff
+       re-simulates leaves out.
+     - medium
+     - Not mended: signoff re-simulates the C-only extraction, so characterising another netlist would break the
+       arcs check's agreement. The whole library's median (7.55 % in the third run) stays inside its 10 % bound, and
+       the wider drives of clkbufkapwr and clkinvkapwr will add to it.
+     - a scratch comparison of one point on the plain, C-only and resistive netlists (not committed); the library
+       report's per-cell medians
+
+Fewer model loads
+-----------------
+
+Every ngspice process loads the kit's models, about 9 s of one core, and the three sample cells took 93 processes
+at tt. Each step of a cell now runs in one process where the cores allow it (guide, *Characterisation*, Processes).
+Working that change through gave the rows below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - A deck of a whole cell's grid ran far longer than its decks of one arc and edge together. ngspice keeps the
+       plot of every transient, and each plot kept slows the runs after it: the 121 grid points of inputiso1p_1 A
+       rise took 19 s of CPU in one process, and run four times in one process 80 s, against 38 s with each plot
+       destroyed.
+     - high
+     - Every point of a characterisation or fit-net deck ends with ``destroy all`` once it is measured. The figures
+       are identical to those of a deck that keeps its plots.
+     - the two-core runs of the guide's Processes table
+   * - M2
+     - On two cores, one process per cell and step leaves a core idle while the largest cell runs: the grids of
+       isobufsrc_4 alone take about as long as those of the two other cells together.
+     - high
+     - A step's processes are planned per cell from each point's run over its maximum step and the model load, and
+       the costliest is split while that shortens the step's estimated time, never below one arc and input edge.
+     - ``test_char_processes.cpp`` (a split that pays and one that does not, a cell split in either order, a
+       plateau that needs two splits, never more processes than units, bad input); the two-core runs
+   * - M3
+     - The held starts hold the output short of its rail by ``.ic``, which ``alter`` cannot change, so one deck
+       cannot hold a cell's rising and falling outputs.
+     - low
+     - The held starts run once per cell and output edge, and a held-start deck given both edges is refused.
+     - ``test_char_grid.cpp`` (a held-start deck of one output edge, and one of two refused)
+   * - M4
+     - A fit-net deck of two arcs must drive each side input from a source of its own, where a deck of one arc tied
+       it to a supply. The far-end times moved by up to 3.1e-4, and R_T at a knot by up to 0.96 %.
+     - low
+     - Kept: the old decks with the side input on its own source give the new times exactly, and tightening
+       ``reltol`` from 1e-3 to 1e-4 moves the old decks' times by as much, so this is ngspice's integration error,
+       which the fit enlarges. The characterisation decks already drove every side input from its own source and
+       give identical tables.
+     - the comparison of the guide's Processes section; ``test_char_processes.cpp`` (a fit-net log of two arcs read
+       back to each arc, and a missing, stray or garbled line)

@@ -138,8 +138,8 @@ Characterisation
 
 The netlists are the kit's layouts extracted with wiring capacitance by ``signoff extract``, the very files that
 signoff simulates. ``scripts/characterise.sh`` runs both steps, with one ngspice process per core, or as many as
-``DEWL_JOBS`` gives when you set it. One ngspice process runs one arc and input edge of one cell, with one small
-transient per grid point in a ``.control`` loop, and ``-j`` sets how many processes run at once. The input is a
+``DEWL_JOBS`` gives when you set it, and ``-j`` sets how many processes run at once. One ngspice process runs a whole
+step of a cell (see Processes below), with one small transient per point in a ``.control`` loop. The input is a
 straight ramp whose 20-80 % time is the table's slew, and the thresholds are read from the kit's Liberty header of
 the corner.
 
@@ -175,8 +175,8 @@ While it runs, ``dewl char`` prints one line per step (limits and leakage, grids
 inputs, held starts, receiver points, fit nets, and the fit of R_T and match levels) with the points or runs done, their total
 where it is known beforehand, and the time so far. On a terminal the line is refreshed in place. Where the output is
 not a terminal, as in a CI log, a line is printed every 10 s at most, and a last line gives each step's count and
-time. A failure ends the open line and prints the error, which names the deck or the arc, below it. The lines per
-cell, per arc and per candidate go to the output folder:
+time, and how many ngspice processes the step took. A failure ends the open line and prints the error, which names
+the deck or the arc, below it. The lines per cell, per arc and per candidate go to the output folder:
 
 .. list-table::
    :header-rows: 1
@@ -196,18 +196,111 @@ cell, per arc and per candidate go to the output folder:
    * - ``misses.txt``
      - the table intervals still predicted to miss after refinement, worst first
    * - ``char.log``
-     - each run's lines, appended: the command, each cell's load limit and leakage, the time of each grid, every
-       refinement candidate, the receiver capacitance ranges, the fit nets left out and the driver fit per arc and
-       slew, and the error that stopped a failed run
+     - each run's lines, appended: the command, each cell's load limit and leakage, the points and time of each
+       process of the grids, shaped inputs and receiver points, every refinement candidate, the receiver capacitance
+       ranges, the fit nets left out and the driver fit per arc and slew, and the error that stopped a failed run
    * - ``runs/``
      - the ngspice decks and logs of every run
+
+Processes
+~~~~~~~~~
+
+Loading the kit's models takes about 9 s of one core in every ngspice process, more than many steps spend on the
+points of one arc, so one deck holds every arc and input edge of a cell. Every input pin has a PWL source of its own
+(``Vin_a`` and ``Vin_sleep`` on isobufsrc_4), and before each point ``alter`` sets the load and every source: a ramp
+or the shaped input on the switching pin, and a constant level on each side pin. Each point echoes its index, pin and
+edge (``POINT 3 SLEEP fall``) ahead of its measures. A point that is missing from the log or echoes another pin or
+edge, and a figure that is missing or garbled, stop the command with the deck and the point. A cell's fit nets share
+one deck the same way, and each of their result lines names its pin, edge, slew and net. Each point's plot is
+destroyed once it is measured, because every plot that ngspice keeps slows the runs after it (design review M1).
+
+A step starts as one process per cell. Where that would leave some of the ``-j`` slots idle, the costliest process is
+split in two, again and again, down to one arc and input edge a process (half of an arc's slews for the fit nets).
+dewl estimates the step's time at every count of processes, each process started costliest first on the slot that
+frees first, and keeps the quickest count, the smaller of two equally quick ones. A process is estimated at 8.5 s for
+its model load and, for each point, its run divided by its maximum step times a time per step that grows with the
+cell's transistors. The estimate only chooses the split: the three sample cells give the same files at ``-j 2`` as at
+``-j 3``. The held starts run once per cell and output edge, because the output is held short of its rail by one
+``.ic``, which ``alter`` cannot change. A refinement round runs the midpoints of its candidates and then the rows and
+columns they add, as two decks of each process.
+
+The table compares commit 702c69d, which ran one process per arc and input edge, with commit ed69029. The two ran
+at the same time on one 8-core machine in the session of 2026-12-21, 702c69d pinned to cores 2 and 3 and ed69029 to
+cores 4 and 5, while other work kept the remaining cores busy:
+
+    taskset -c 2,3 build/dewl char --cells sky130_fd_sc_hd__lpflow_isobufsrc_4,sky130_fd_sc_hd__lpflow_inputiso1p_1,\
+    sky130_fd_sc_hd__lpflow_clkinvkapwr_2 --corner tt --netlist-dir build/extracted --out OUT -j 2
+
+Each step gives its time and its ngspice processes, and the CPU time is user and system time from ``/usr/bin/time
+-v``.
+
+.. list-table:: Two cores, three sample cells at tt
+   :header-rows: 1
+
+   * - step
+     - 702c69d
+     - ed69029
+   * - limits and leakage
+     - 18.6 s, 3 processes
+     - 17.5 s, 3
+   * - grids
+     - 104.8 s, 10
+     - 66.5 s, 3
+   * - refinement round 1
+     - 53.2 s, 16
+     - 30.5 s, 6
+   * - refinement round 2
+     - 50.7 s, 14
+     - 27.4 s, 6
+   * - shaped inputs
+     - 63.2 s, 10
+     - 42.9 s, 3
+   * - held starts
+     - 45.2 s, 10
+     - 40.9 s, 6
+   * - receiver points
+     - 55.8 s, 10
+     - 34.3 s, 3
+   * - fit nets
+     - 315.5 s, 20
+     - 258.8 s, 8
+   * - R_T and match levels
+     - 15.0 s
+     - 13.8 s
+   * - whole run
+     - 722.6 s, 93 processes
+     - 533.0 s, 38 processes
+   * - CPU time
+     - 1401.9 s
+     - 967.7 s
+
+With the cores swapped (702c69d on 4 and 5, ed69029 on 2 and 3) and the machine more loaded, the runs took 1032.0 s
+and 813.7 s, and 1949.2 and 1417.7 s of CPU. With three slots and no pinning, ``DEWL_JOBS=3 bash
+scripts/characterise.sh`` took 675.0 s and 1814.9 s of CPU in 93 processes on 702c69d, and 468.4 s and 1235.4 s
+of CPU in 43 processes on ed69029. Those two ran an hour and a half apart, each beside other work, so their times
+compare less closely than the pinned pairs.
+
+The Liberty file, the cell and receiver model files and ``misses.txt`` came out identical to 702c69d's, every
+number, and so did the driver model of clkinvkapwr_2. The fit nets of isobufsrc_4 and inputiso1p_1 now drive their
+side input from a source of its own, where a deck of one arc tied it to a supply. That moved their far-end times by
+up to 3.1e-4 of the delay (isobufsrc_4 SLEEP fall), which is ngspice's own integration error: the old decks with the
+side input on a source of its own give the new times exactly, and tightening ngspice's ``reltol`` from 1e-3 to 1e-4
+moves the old decks' times by 3.3e-4, while at that ``reltol`` the two kinds of deck differ by 3.3e-5. The fit of
+R_T passes the difference on and enlarges it. R_T moved by up to 0.11 % (inputiso1p_1 SLEEP fall), its share at a
+knot by up to 0.96 % (isobufsrc_4 A fall), the match levels by up to 0.47 % (inputiso1p_1 A fall), the sources
+built from them by up to 0.10 % and the lumped waveforms that the driver model file works out from the sources by up
+to 0.15 %. The worst error over the fit nets of any arc and slew moved by 0.12 percentage points at most, and the
+worst of them all stayed at 0.63 % in delay and 1.62 % in slew.
+
+The library run of the seven cells was not repeated for this change. Its step times on 0e02810, with 6 ngspice runs
+at once, are in the library report (*Library*, Time of each step).
 
 Adding a cell
 ~~~~~~~~~~~~~
 
 ``dewl char`` adds to the library already in its output folder. The cells you name are characterised and their
 driver models fitted, and every other cell of the folder is kept exactly as its model file in ``cells/`` holds it.
-The Liberty file is then written anew for all cells, in the order of dewl's cell catalogue, through a temporary
+The Liberty file is then written anew for all cells, in the catalogue's order (see below), through a temporary
 file, and the named cells' model and driver model files are written beside the kept cells' files, which are left as
 they are.
 The Liberty file's first comment names the cells that were carried over. For example, the second command below
@@ -223,12 +316,47 @@ be characterised afresh, by naming all its cells. Because each cell is character
 load limit, a library built by adding a cell equals one written from all cells at once, apart from the first
 comment.
 
-dewl can characterise the cells of its own catalogue (``sky130_fd_sc_hd__lpflow_isobufsrc_4``,
-``sky130_fd_sc_hd__lpflow_inputiso1p_1`` and ``sky130_fd_sc_hd__lpflow_clkinvkapwr_2``), each of which has its fit
-nets in ``tests/cases/fit_nets.csv``. When ``dewl net`` or ``dewl path`` is given a catalogue cell that the library
-folder lacks, the message names the ``dewl char`` command that adds it, after the ``signoff extract`` command when
-its extracted netlist is missing. Any other cell of the kit, such as ``sky130_fd_sc_hd__lpflow_isobufsrc_8``, is
-named as a kit cell that dewl cannot characterise yet, and a name the kit does not have is an unknown cell.
+dewl's cell catalogue is read from the kit's own Liberty of the corner (its ``cell``, ``pin`` and ``pg_pin``
+groups, never its tables). The pins and functions are the same in every corner's file, so the tt file serves every
+corner. The file is indexed once per process, in about 50 ms, and a cell's group is read the first time the cell is
+named. The catalogue holds every cell of these lpflow families:
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - cells in the kit
+     - related power pin
+   * - isobufsrc
+     - drives 1, 2, 4, 8 and 16
+     - VPWR
+   * - isobufsrckapwr
+     - drive 16
+     - VPWR on A, KAPWR on SLEEP and X
+   * - inputiso
+     - 0n, 0p, 1n and 1p, drive 1
+     - VPWR
+   * - clkbufkapwr and clkinvkapwr
+     - drives 1, 2, 4, 8 and 16
+     - KAPWR
+
+Each cell gets one arc from every input to its single output. The timing sense follows from the function, and a
+cell with an input that is not unate in it is refused. The other inputs are held at the lowest-numbered state that lets the output
+follow the input, where a state is numbered bit by bit in the kit's pin order with the first pin as the lowest bit (as
+the leakage states are). On isobufsrc this holds SLEEP low for the A arc and A high for the SLEEP arc. On inputiso1p
+it holds SLEEP low for A and A low for SLEEP. KAPWR is a ``backup_power`` pin and is tied to the supply with VPWR and
+VPB, and VGND and VNB are tied to ground. The Liberty file lists its cells by family in the order of the table,
+and by drive within a family.
+
+The other lpflow cells (the bleeder, the decaps, the input isolation latch and the level shifters) and every cell
+outside lpflow are refused by name with the reason. The driver fit also needs the cell's fit nets in
+``tests/cases/fit_nets.csv``. Only isobufsrc_4, inputiso1p_1 and clkinvkapwr_2 have them so far, so for any other
+cell ``dewl char`` stops at the fit, after its grid has been characterised.
+
+When ``dewl net`` or ``dewl path`` is given a catalogue cell that the library folder lacks, the message names the
+``dewl char`` command that adds it, after the ``signoff extract`` command when its extracted netlist is missing. A
+kit cell that the catalogue refuses, such as ``sky130_fd_sc_hd__lpflow_inputisolatch_1``, is named as a kit cell that
+dewl cannot characterise, with the reason, and a name the kit does not have is an unknown cell.
 
 The driver model
 ----------------
@@ -243,17 +371,22 @@ swing up to which Ceff takes the line's charge) are fitted per arc, edge and inp
 
 The fit nets of ``tests/cases/fit_nets.csv`` (the driver's transistors on a 30-stage pi ladder, into a lumped load)
 reach from short met3 up to the driver's load limit; met2 carries the most resistance for its capacitance, so a
-met2 fit net at 99.5 % of the load limit sets the most resistive knot. Fit nets whose wire resistances lie within a
-quarter of each other form one knot, and each knot is fitted on its own nets by least squares of the far-end 50 %
-delay and 20-80 % slew errors, from the most resistive knot down. A small pull toward the next knot keeps a knot
-on which R_T hardly matters (short met3) from wandering. A net is timed at R_T and match level interpolated linearly
-in its wire resistance. A wire shorter than the first knot takes the first knot's values, where R_T hardly
-matters, and a wire more resistive than the most resistive fit net is an error, because the model is never
-extrapolated. A fit that leaves any fit net past 3 % (or 1.2 ps) stops the command and names the arc, slew and
+met2 fit net at 99.5 % of the load limit sets the most resistive knot. The fit nets fall into layer families by
+their ohms per farad (met1 and met2 in one, met3 in another, each family holding the wires within a quarter above
+its least ratio). Inside a family, fit nets whose wire resistances lie within a quarter of each other form one knot,
+and each knot is fitted on its own nets by least squares of the far-end 50 % delay and 20-80 % slew errors, from
+the most resistive knot down. A small pull toward the next knot keeps a knot on which R_T hardly matters (short
+met3) from wandering. The families are kept apart because a strong drive under a slow input switches a small load
+while its input is still rising, so its R_T follows the load as much as the wire: isobufsrc_8 fits 0.68 kohm on
+met1 420 um (375 ohm, 36 fF) and 0.26 kohm on met3 3960 um (620 ohm, 339 fF) at a 195 ps input. A net is timed at
+R_T and match level interpolated in the log of its wire resistance between the knots of its own family, and in the
+log of its ohms per farad between families. A wire shorter than a family's first knot takes that knot's values,
+where R_T hardly matters, and a wire more resistive than the most resistive fit net is an error, because the model
+is never extrapolated. A fit that leaves any fit net past 3 % (or 1.2 ps) stops the command and names the arc, slew and
 net. Each fit net's error per slew is written to ``char.log``.
 
 The driver model file ``drivers/CELL.bin`` keeps R_T per slew in kilohms, as Liberty's ``pulling_resistance_unit``,
-R_T at each knot as a share of it, times in ns and loads in pF, all as the machine's own doubles so that they read
+R_T at each knot as a share of it with the knot's family in ohms per femtofarad, times in ns and loads in pF, all as the machine's own doubles so that they read
 back exactly. It also keeps the lumped waveform each source gives on its grid load, worked out when the file is
 written, so a command that times a net reads the stored numbers and computes nothing before it starts. The file
 begins with a title line and ends with a checksum, and a file that is cut short, altered or written by another
@@ -761,7 +894,9 @@ under the patch, but twelve stage delays miss, the worst stage 6 of ``iso4_x6_cl
 the row).
 
 The ``driver_nmos_length`` fault's build rebuilds dewl and adds isobufsrc_4 again to the copy's ``build/lib/tt``,
-which keeps the other cells as the clean build wrote them, and it prints the time of each step.
+which keeps the other cells as the clean build wrote them, and it prints the time of each step. It characterises
+every arc of isobufsrc_4 again, because the cell's held-out nets in ``tests/cases/nets.csv`` use both its pins, each
+timed for a rising and a falling input.
 
 Besides the sign-off, ``scripts/test.sh`` maps a small design (``synth/small.v``) onto every Liberty written with
 Yosys, through ABC's ``map`` script because the library has no buffer cell, and fails when a generic cell is left.
@@ -876,6 +1011,33 @@ the same two cores: its characterisation took 141 s less and its spec benches, w
 A two-core run of commit f3bf670, the same model before each receiver point stopped past its windows and before the
 ramp's and the shaped input's receiver points shared one ngspice process, took 64 min 16 s while other runs used the
 machine's other six cores: its receiver step took 322 s of the characterisation's 1200 s (design review B7).
+
+The library run
+~~~~~~~~~~~~~~~
+
+CI characterises and signs off the three cells of its sample. ``scripts/library.sh`` does the same for the whole
+library, today drives 1, 2, 4, 8 and 16 of isobufsrc, inputiso1p_1 and clkinvkapwr_2 at tt. It builds dewl,
+extracts the cells, characterises them into ``build/library/tt`` with ``DEWL_JOBS`` ngspice runs at once, runs
+``signoff run signoff/dewl-library.toml`` whole, and writes ``doc/library.rst`` through ``scripts/library_report.py``
+from that run: for each cell the arcs signoff judged, the median of its tables against the kit's, and the worst
+held-out net, path stage and ring stage it drives, then the time of each step and the commit, command and core
+count. The script returns the sign-off's exit status.
+
+``signoff/dewl-library.toml`` includes the same locked limits as ``signoff/dewl.toml`` and holds every spec row of it
+that is not locked yet, which a unit test compares (design review V1). Its benches read the held-out cases of
+``tests/cases/library/``: the CI sample's nets, paths and rings, four nets of each other drive of isobufsrc (all three
+layers, both pins, both edges and one short wire into four or more loads), two paths through drives 8 and 16, and a
+ring of drives 1, 2, 8 and 16 closed by clkinvkapwr_2. It holds no planted fault, since the faults run in CI.
+
+The new drives are fitted on fit nets of their own, isobufsrc_4's lengths scaled by each drive's load limit at tt,
+so that drives 8 and 16 reach 6.3 and 12.7 kohm of wire while their R_T are a few hundred ohms. R_T is searched
+between a tenth and ten times the resistance the arc's lumped waveform shows at the load limit, and a fit that ends
+on either bound fails by name. A cell whose model misses is left out of the written library: you list it in
+``signoff/pending`` as ``dewl-library:liberty:CELL/tt/present`` with its measured error, and ``scripts/library.sh``
+then characterises every other cell and says which it left out. The nets bench leaves out every net that names the
+cell, and every driver that the remaining nets no longer cover with four nets on all three layers from each of its
+pins, and the paths and ring benches leave out each path or ring through it. Each bench prints what it left out,
+and the report lists the cells and cases left out with their reasons.
 
 Cost of characterisation and of one net
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -55,6 +55,13 @@ struct SlewFit {
     double cost = 0.0;
 };
 
+// Bounds of R_T at one slew (ohm): a tenth and ten times the resistance the arc's lumped waveform at its largest
+// load shows over the 50 to 80 % part of the swing, (t80 - t50) / (C ln 2.5)
+std::pair<double, double> resistanceBounds(const model::DriverTable& arc, size_t slewIndex);
+
+// A fitted R_T within a thousandth (in log) of either bound is a failed fit, an error naming the arc, slew and bound
+void refuseBound(const model::DriverTable& arc, size_t slewIndex, double resistance, double lowest, double highest);
+
 // R_T at one slew (index into the arc's axis) that best fits the references, by least squares of the error ratios
 SlewFit fitResistance(const model::DriverTable& arc, size_t slewIndex, const std::vector<FitReference>& references,
                       const timing::Thresholds& thresholds, double matchLevel = 0.5);
@@ -62,9 +69,13 @@ SlewFit fitResistance(const model::DriverTable& arc, size_t slewIndex, const std
 // Index of the least value, the first of equal ones; an empty list is an error
 size_t leastIndex(const std::vector<double>& values);
 
-// Fit nets grouped by wire resistance, least first: each group holds the indices of nets whose wire resistance lies
-// within a quarter of the group's least one. A reference without a positive wire resistance is an error.
+// Fit nets grouped by wire resistance inside each layer family (timing::layerFamilies), in ascending least
+// resistance: each group holds the indices of one family's nets whose wire resistance lies within a quarter of the
+// group's least one. A reference without a positive wire resistance and capacitance is an error.
 std::vector<std::vector<size_t>> wireGroups(const std::vector<FitReference>& references);
+
+// Ohms per farad of the layer family that holds a group's nets, its least ratio
+double familyRatio(const std::vector<FitReference>& references, const std::vector<size_t>& group);
 
 // R_T and Ceff match level at one slew and one wire knot, and the cost they leave
 struct KnotFit {
@@ -79,10 +90,33 @@ struct KnotFit {
 KnotFit fitKnot(const model::DriverTable& arc, size_t slewIndex, const std::vector<FitReference>& references,
                 const timing::Thresholds& thresholds, const KnotFit& start, const KnotFit* anchor = nullptr);
 
+// One arc's share of a fit-net deck: its related pin and input edge, its slews first to last (not included) and its
+// count of fit nets
+struct FitShare {
+    std::string relatedPin;
+    bool inputRising = true;
+    size_t first = 0;
+    size_t last = 0;
+    size_t nets = 0;
+};
+
+// Far-end delay and 20-80 % slew of one fit net at one slew, the delay from the input's threshold crossing (s)
+struct FitTiming {
+    double delay = 0.0;
+    double slew = 0.0;
+};
+
+// Every share's timings, [share][slew - first][net], from the fitnet lines of a fit-net deck's log, each line naming
+// its pin, edge, slew and net. A garbled line, a line that no share holds, or a slew and net of a share without a
+// line is an error naming the deck.
+std::vector<std::vector<std::vector<FitTiming>>> readFitLog(const std::string& log, const std::string& deckPath,
+                                                            const std::vector<FitShare>& shares);
+
 // Run the fit nets of every arc in ngspice and fit R_T and the Ceff match level per slew at every wire knot, with the
-// ngspice runs under outDir/runs/fit. Each arc's lines per slew go to the progress log. Nets of a driver past its
-// max_capacitance are left out and named. A fit that leaves a fit net past 3 % (or 1.2 ps) of its transistor-level
-// delay or slew is an error naming the arc, slew and net. An empty fitNetsPath takes the source tree's tests/cases/fit_nets.csv.
+// ngspice runs under outDir/runs/fit, each cell's arcs in as few processes as keep `parallel` slots busy. Each
+// arc's lines per slew go to the progress log. Nets of a driver past its max_capacitance are left out and named. A
+// fit that leaves a fit net past 3 % (or 1.2 ps) of its transistor-level delay or slew is an error naming the arc,
+// slew and net. An empty fitNetsPath takes the source tree's tests/cases/fit_nets.csv.
 views::DriverFile fitDrivers(const std::string& lumpedJsonPath, const std::string& libertyPath,
                              const std::string& netlistDir, const std::string& outDir, const std::string& corner,
                              int parallel, Progress& progress, const std::string& fitNetsPath = "");

@@ -7,11 +7,13 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <map>
 #include <mutex>
 #include <set>
 #include <sstream>
 #include <tuple>
 
+#include "kit/cells.hpp"
 #include "model/driver.hpp"
 #include "timing/models.hpp"
 #include "util/error.hpp"
@@ -230,6 +232,48 @@ KnotDistance nearestKnot(const HeldOutNet& net, const std::vector<FitNet>& fitNe
     return *nearest;
 }
 
+RunnableNets runnableNets(const std::vector<HeldOutNet>& nets, const std::function<bool(const std::string&)>& present,
+                          const std::function<std::vector<std::string>(const std::string&)>& driverPins) {
+    RunnableNets result;
+
+    // Leave out each net that names a cell the library lacks
+    std::vector<HeldOutNet> kept;
+    for (const HeldOutNet& net : nets) {
+        std::string missing = present(net.driver) ? "" : net.driver;
+        for (const timing::Load& load : net.loads)
+            if (missing.empty() && !present(load.cell)) missing = load.cell;
+        if (missing.empty()) kept.push_back(net);
+        else result.leftOut.push_back("net " + net.name + ": " + missing + " is not in the library");
+    }
+
+    // Leave out each driver that its remaining nets no longer cover
+    std::map<std::string, std::vector<const HeldOutNet*>> byDriver;
+    for (const HeldOutNet& net : kept) byDriver[net.driver].push_back(&net);
+    std::set<std::string> short_;
+    for (const auto& [driver, list] : byDriver) {
+        std::set<std::string> layers, pins;
+        for (const HeldOutNet* net : list) {
+            layers.insert(net->layer);
+            pins.insert(net->pin);
+        }
+        std::vector<std::string> reasons;
+        if (list.size() < kDriverNets)
+            reasons.push_back(std::to_string(list.size()) + " nets of the " + std::to_string(kDriverNets) + " needed");
+        for (const char* layer : {"met1", "met2", "met3"})
+            if (!layers.count(layer)) reasons.push_back("no net on " + std::string(layer));
+        for (const std::string& pin : driverPins(driver))
+            if (!pins.count(pin)) reasons.push_back("no net from pin " + pin);
+        if (reasons.empty()) continue;
+        std::string text = "driver " + driver + ":";
+        for (size_t k = 0; k < reasons.size(); ++k) text += (k ? ", " : " ") + reasons[k];
+        result.leftOut.push_back(text + ", so it is left out with its nets");
+        short_.insert(driver);
+    }
+    for (const HeldOutNet& net : kept)
+        if (!short_.count(net.driver)) result.nets.push_back(net);
+    return result;
+}
+
 std::vector<std::string> heldOutBreaches(const std::vector<HeldOutNet>& nets, const std::vector<FitNet>& fitNets,
                                          const timing::Models& models) {
     std::vector<std::string> breaches;
@@ -390,6 +434,7 @@ void printNetsReport(const NetsReport& report, std::ostream& out, bool withFigur
     Worst worstDelay;
     Worst worstSlew;
     Worst worstCell;
+    std::map<std::string, std::pair<Worst, Worst>> byDriver;
     std::vector<std::string> misses;
     for (const NetComparison& row : report.rows) {
         std::snprintf(line, sizeof line, "%-22s %-4s %9.1f %9.1f %9.1f %6.2f %9.1f %9.1f %9.1f %6.2f\n",
@@ -405,6 +450,9 @@ void printNetsReport(const NetsReport& report, std::ostream& out, bool withFigur
         worstDelay.consider(row.delayRatio(), what);
         worstSlew.consider(row.slewRatio(), what);
         worstCell.consider(errorRatio(row.predictedCellDelay, row.referenceCellDelay), what);
+        auto& driver = byDriver[shortCellName(row.driver)];
+        driver.first.consider(row.delayRatio(), what);
+        driver.second.consider(row.slewRatio(), what);
 
         // Name each miss by cell, arc, net and corner
         std::string name = row.driver + " " + row.arc + ", input " + edgeName(row.inputRising) + ", net " + row.net +
@@ -480,6 +528,12 @@ void printNetsReport(const NetsReport& report, std::ostream& out, bool withFigur
     out << "cell_delay_error_ratio = " << format("%.4f", worstCell.value()) << "\n";
     out << "delay_error_ratio = " << format("%.4f", worstDelay.value()) << "\n";
     out << "slew_error_ratio = " << format("%.4f", worstSlew.value()) << "\n";
+
+    // Each driver's own worst, for the library's table by cell
+    for (const auto& [driver, worst] : byDriver) {
+        out << driver << "_delay_error_ratio = " << format("%.4f", worst.first.value()) << "\n";
+        out << driver << "_slew_error_ratio = " << format("%.4f", worst.second.value()) << "\n";
+    }
 }
 
 void runNetsBench(const NetsOptions& options, std::ostream& out) {
@@ -491,6 +545,18 @@ void runNetsBench(const NetsOptions& options, std::ostream& out) {
     size_t marked = std::count_if(nets.begin(), nets.end(), [](const HeldOutNet& net) { return net.nearKnot; });
     std::cerr << "nets: " << nets.size() << " held-out nets (" << marked << " marked near a knot) at corner "
               << inputs.corner << ", models from " << modelsDir << "\n";
+
+    // Leave out nets of cells the library lacks, and drivers that the rest no longer cover, each by name
+    RunnableNets runnable = runnableNets(
+        nets, [&](const std::string& cell) { return models.hasCell(cell); },
+        [](const std::string& cell) {
+            std::vector<std::string> pins;
+            for (const kit::Arc& arc : kit::cell(cell).arcs) pins.push_back(arc.relatedPin);
+            return pins;
+        });
+    for (const std::string& line : runnable.leftOut) out << "left out: " << line << "\n";
+    if (runnable.nets.empty()) throw Error("nets: no held-out net of " + options.cases + " can run on " + modelsDir);
+    nets = runnable.nets;
 
     // Refuse a set that breaks its own rules
     std::vector<std::string> breaches = heldOutBreaches(nets, fitNets, models);

@@ -9,6 +9,7 @@
 #include <functional>
 #include <iostream>
 #include <limits>
+#include <map>
 #include <mutex>
 #include <set>
 #include <sstream>
@@ -27,22 +28,24 @@ constexpr double kRingStep = 1e-12;
 // Occurrences of each crossing measured from half a cycle before the window
 constexpr int kOccurrences = 3;
 
-// Capacitance allowed for every load pin in the stop bound, above the largest input pin of the reference cells
-// (isobufsrc_4 SLEEP, 9.36 fF)
-constexpr double kPinBound = 10e-15;
-
-// Generous delay figures of each reference cell at any of its pins, for the stop time only: a fixed delay and a
-// drive resistance. With them the period bound of each ring in tests/cases/rings.csv lies 1.6 to 2.0 times above the
-// period ngspice gives it at tt.
+// Generous delay figures of each reference cell at any of its pins, for the stop time only: a fixed delay, a drive
+// resistance and a capacitance for each of its input pins as a load, above the largest it has (isobufsrc_4 SLEEP,
+// 9.36 fF, under 10 fF). With them the period bound of each ring in tests/cases/rings.csv lies 1.6 to 2.0 times
+// above the period ngspice gives it at tt.
 struct DriveBound {
     const char* cell;
     double intrinsic;   // s
     double resistance;  // ohm
+    double pin;         // F
 };
 const DriveBound kDriveBounds[] = {
-    {"sky130_fd_sc_hd__lpflow_isobufsrc_4", 250e-12, 2.5e3},
-    {"sky130_fd_sc_hd__lpflow_inputiso1p_1", 300e-12, 5e3},
-    {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", 50e-12, 3e3},
+    {"sky130_fd_sc_hd__lpflow_isobufsrc_1", 300e-12, 10e3, 10e-15},
+    {"sky130_fd_sc_hd__lpflow_isobufsrc_2", 280e-12, 5e3, 10e-15},
+    {"sky130_fd_sc_hd__lpflow_isobufsrc_4", 250e-12, 2.5e3, 10e-15},
+    {"sky130_fd_sc_hd__lpflow_isobufsrc_8", 250e-12, 1.25e3, 20e-15},
+    {"sky130_fd_sc_hd__lpflow_isobufsrc_16", 250e-12, 0.65e3, 40e-15},
+    {"sky130_fd_sc_hd__lpflow_inputiso1p_1", 300e-12, 5e3, 10e-15},
+    {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", 50e-12, 3e3, 10e-15},
 };
 
 const DriveBound& driveBound(const std::string& cell) {
@@ -187,8 +190,8 @@ double stageDelayBound(const RingCase& ring, size_t stage, const std::string& rc
     const ReferenceStage& driver = ring.stages[stage];
     const DriveBound& bound = driveBound(driver.cell);
     WirePerUm wire = referenceWire(driver.layer, rcCorner);
-    int pins = 1 + (!ring.tapCell.empty() && ring.tapStage == stage ? 1 : 0);
-    double load = wire.capacitance * driver.lengthUm + pins * kPinBound;
+    double load = wire.capacitance * driver.lengthUm + driveBound(ring.stages[(stage + 1) % ring.stages.size()].cell).pin;
+    if (!ring.tapCell.empty() && ring.tapStage == stage) load += driveBound(ring.tapCell).pin;
     return bound.intrinsic + 2.0 * bound.resistance * load + wire.resistance * driver.lengthUm * load;
 }
 
@@ -424,6 +427,7 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
     Worst worstDelayRatio;
     Worst worstSlew;
     Worst worstStart;
+    std::map<std::string, Worst> byDriver, slewByDriver;
     std::vector<std::string> delayMisses;
     std::vector<std::string> slewMisses;
     for (const RingComparison& row : rows) {
@@ -480,6 +484,8 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
                 worstDelayRatio.consider(delayRatio, what);
                 worstSlew.consider(slewRatio, what);
                 worstStart.consider(ngStart, what);
+                byDriver[row.stages[k].substr(0, row.stages[k].find(' '))].consider(delayRatio, what);
+                slewByDriver[row.stages[k].substr(0, row.stages[k].find(' '))].consider(slewRatio, what);
                 if (delayRatio > 1.0) {
                     std::snprintf(line, sizeof line, ": delay %.1f ps against %.1f ps (%+.2f %%, %.2f of the bound)",
                                   dewlDelay * 1e12, ngDelay * 1e12, delayPct, delayRatio);
@@ -565,6 +571,16 @@ void printRingReport(const std::string& corner, const std::vector<RingComparison
     out << line;
     std::snprintf(line, sizeof line, "start_miss_pct = %.3f\n", worstStart.value());
     out << line;
+
+    // Each driver's worst stage delay and slew, for the library's table by cell
+    for (const auto& [driver, worst] : byDriver) {
+        std::snprintf(line, sizeof line, "%s_stage_delay_error_ratio = %.4f\n", driver.c_str(), worst.value());
+        out << line;
+    }
+    for (const auto& [driver, worst] : slewByDriver) {
+        std::snprintf(line, sizeof line, "%s_stage_slew_error_ratio = %.4f\n", driver.c_str(), worst.value());
+        out << line;
+    }
 }
 
 void runRingBench(const RingOptions& options, std::ostream& out) {
@@ -575,6 +591,19 @@ void runRingBench(const RingOptions& options, std::ostream& out) {
     RingWindow window;
     std::cerr << "ring: " << rings.size() << " rings at corner " << inputs.corner << ", models from " << modelsDir
               << "\n";
+
+    // Leave out each ring holding a cell the library lacks, by name
+    std::vector<RingCase> kept;
+    for (const RingCase& ring : rings) {
+        std::vector<std::string> taps;
+        if (!ring.tapCell.empty()) taps.push_back(ring.tapCell);
+        std::string absent =
+            absentCell(ring.stages, taps, [&](const std::string& cell) { return models.hasCell(cell); });
+        if (absent.empty()) kept.push_back(ring);
+        else out << "left out: ring " << ring.name << ": " << absent << " is not in the library\n";
+    }
+    if (kept.empty()) throw Error("ring: no ring of " + options.cases + " can run on " + modelsDir);
+    rings = kept;
 
     // Time every ring
     std::vector<timing::RingResult> predictions(rings.size());
