@@ -708,8 +708,8 @@ characterises the library's cells beside the CI sample and signs them off with t
        isobufsrc_8 SLEEP rise to X fall driving met3 3500 um (548 ohm, 300 fF) into isobufsrc_16: far-end slew
        237.9 ps against 214.6 ps (+10.89 %, 2.18 of the bound). R_T was read between the knots of met1 420 um
        (375 ohm, 36 fF, 0.68 kohm at a 195 ps input) and met3 3960 um (620 ohm, 339 fF, 0.26 kohm), so a long
-       met3 wire took a third of its R_T from a short met1 wire's small load. With R_T set by hand, the same stage
-       reads 212.3 ps at 0.26 kohm and 224.3 ps at 0.32 kohm.
+       met3 wire took a third of its R_T from a short met1 wire's small load. With R_T forced in a scratch build (not
+       committed), the same stage reads 212.3 ps at 0.26 kohm and 224.3 ps at 0.32 kohm.
      - high
      - Knots are kept and read per layer family (ohms per farad within a quarter), in the log of the wire
        resistance inside a family and of the ohms per farad between families. The fits themselves did not change
