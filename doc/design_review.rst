@@ -669,7 +669,9 @@ characterises the library's cells beside the CI sample and signs them off with t
      - R_T is bounded per arc and slew by the cell itself, between a tenth and ten times the resistance its lumped
        waveform shows at the load limit, and a fit that ends within a thousandth of a bound fails by name. The fit
        nets of drives 8 and 16 reach 6.3 and 12.7 kohm of wire inside their load limits. isobufsrc_16 has not joined
-       the CI sample yet. Fewer model loads (rows M1 to M4) make some room for it.
+       the CI sample: with it and four held-out nets of its own (branch ci16, 4f7d2f4), a two-core CI run spent
+       2617 s characterising, 1480 s of them on the fit nets, and was stopped at 52 min before its sign-off, so it
+       cannot end within 60 minutes. The row ``review:ci_strong_drive`` stays open.
      - ``test_driver_files.cpp`` (the bounds of a linear cell against its lag's closed form; a fit just inside and
        on either bound); the library run, where every drive of isobufsrc was fitted
    * - V5

@@ -292,8 +292,45 @@ built from them by up to 0.10 % and the lumped waveforms that the driver model f
 to 0.15 %. The worst error over the fit nets of any arc and slew moved by 0.12 percentage points at most, and the
 worst of them all stayed at 0.63 % in delay and 1.62 % in slew.
 
-The library run of the seven cells was not repeated for this change. Its step times on 0e02810, with 6 ngspice runs
-at once, are in the library report (*Library*, Time of each step).
+The library run of the seven cells was run before and after this change, neither time on a quiet 8-core machine.
+On c9d0a41 (before) it ran with 5 ngspice runs at once, unpinned, beside two other characterisations. On 4e8e54b
+(after, the run of the library report) it ran pinned to cores 4 to 7 with 4 at once, beside two CI runs on cores 0
+to 3. The points are the same 9454 in both runs, and the fit nets the same 2624.
+
+.. list-table:: The library run's characterisation, seven cells at tt
+   :header-rows: 1
+
+   * - step
+     - c9d0a41, 5 at once
+     - 4e8e54b, 4 cores
+   * - limits and leakage
+     - 33.0 s
+     - 28.9 s, 7 processes
+   * - grids
+     - 207.4 s
+     - 136.9 s, 8
+   * - refinement rounds 1 and 2
+     - 209.0 s
+     - 109.7 s, 14
+   * - shaped inputs
+     - 185.8 s
+     - 122.5 s, 8
+   * - held starts
+     - 152.7 s
+     - 87.0 s, 14
+   * - receiver points
+     - 220.4 s
+     - 102.3 s, 8
+   * - fit nets
+     - 778.7 s, 52 processes
+     - 876.9 s, 20
+   * - whole step, as the report gives it
+     - 1816 s
+     - 1497 s
+
+The simulation steps take 40 % less time on fewer cores. The fit nets now take more than half of the step, and
+isobufsrc_16 and isobufsrc_8, whose ladders reach 12.7 and 6.3 kohm, hold 8 and 5 of their 20 processes. At 214 s a
+cell on 4 cores, the aim of 40 s a cell on 8 cores is not met.
 
 Adding a cell
 ~~~~~~~~~~~~~
@@ -911,10 +948,10 @@ CI if one does.
 Results
 -------
 
-The figures below come from one ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 19b5ec8, with an empty
-HOME, pinned to two cores of an 8-core machine while builds and short runs used some of its other cores; the spec
-figures are those that ``signoff run signoff/dewl.toml`` took from the benches. It ended with ``SIGNOFF PASS`` after
-53 min 10 s, against CI's 60 min.
+The figures below come from one ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit b7e5dbb, with an empty
+HOME, pinned to two cores of an 8-core machine while the library run used four of its other cores for its first 37
+minutes and a second CI run the last two for its first 47; the spec figures are those that ``signoff run
+signoff/dewl.toml`` took from the benches. It ended with ``SIGNOFF PASS`` after 57 min 47 s, against CI's 60 min.
 
 .. list-table::
    :header-rows: 1
@@ -941,34 +978,34 @@ figures are those that ``signoff run signoff/dewl.toml`` took from the benches. 
      - 0.00013
      - 0.01
    * - ``nets.delay_error_ratio``
-     - 0.374
+     - 0.372
      - 1
    * - ``nets.slew_error_ratio``
-     - 0.548
+     - 0.557
      - 1
    * - ``paths.delay_error_pct``
-     - 0.764 %
+     - 0.751 %
      - 10 %
    * - ``paths.stage_delay_error_ratio``
-     - 0.439
+     - 0.435
      - 1
    * - ``paths.slew_error_ratio``
-     - 0.587
+     - 0.594
      - 1
    * - ``ring.period_error_pct``
-     - 1.97 %
+     - 1.98 %
      - 10 %
    * - ``ring.stage_delay_error_ratio``
-     - 0.747
+     - 0.746
      - 1
    * - ``ring.stage_slew_error_ratio``
-     - 0.872
+     - 0.897
      - 1
    * - ``sta.spef_delay_error_pct``
      - 4.63 %
      - 10 %
    * - ``sta.sdf_delay_error_pct``
-     - 0.042 %
+     - 0.028 %
      - 0.5 %
    * - ``sta.spef_rc_error_pct``
      - 1.3e-5 %
@@ -977,11 +1014,11 @@ figures are those that ``signoff run signoff/dewl.toml`` took from the benches. 
      - 0 %
      - 0.1 %
    * - ``dewl net`` on your example against one ngspice run (``bench/net_time.sh``, medians of five pairs)
-     - 0.0373 s against 12.27 s, a ratio of 329
+     - 0.102 s against 12.03 s, a ratio of 117
      - none
    * - ``dewl ring`` on your ring against one transistor-level run of the whole ring (``bench/ring_time.sh``, one
        pair)
-     - 0.625 s against 113.5 s, a ratio of 182; 7854.61 ps against 7918.72 ps
+     - 0.567 s against 120.1 s, a ratio of 212; 7853.03 ps against 7918.72 ps
      - none
 
 .. list-table:: Step times of the same run on two cores
@@ -990,23 +1027,27 @@ figures are those that ``signoff run signoff/dewl.toml`` took from the benches. 
    * - step
      - time
    * - packages and build
-     - 372 s
+     - 333 s
    * - extraction and characterisation of the three cells, shaped inputs, held starts, receivers and driver fit
-     - 1101 s
-   * - unit tests (252 ctest cases)
-     - 50 s
+     - 895 s
+   * - unit tests (281 ctest cases)
+     - 73 s
    * - Yosys mapping, both benchmarks and pending list
-     - 177 s
-   * - ``signoff run`` whole (its checks partly at once: the spec benches 567 s, the ``arcs`` check 534 s and the
-       five planted faults 917 s, the ``driver_nmos_length`` build rebuilding dewl in 40 s and characterising
-       isobufsrc_4 alone in 486 s)
-     - 1486 s
+     - 180 s
+   * - ``signoff run`` whole (its checks partly at once: the spec benches 687 s, the ``arcs`` check 631 s and the
+       five planted faults 1293 s, the ``driver_nmos_length`` build rebuilding dewl in 54 s and characterising
+       isobufsrc_4 alone in 739 s)
+     - 1982 s
 
 Every planted fault was caught: ``eq1_cos_sin`` (``spec:line_delay_error``, 100 %), ``ladder_pi_to_l``
-(``spec:ladder_delay_error``, 82.7 %), ``rt_kohm_as_ohm`` (``spec:path_stage_delay_error``, 1.49 of the bound),
+(``spec:ladder_delay_error``, 82.7 %), ``rt_kohm_as_ohm`` (``spec:path_stage_delay_error``, 1.43 of the bound),
 ``rt_kohm_as_ohm_ring`` (``spec:ring_stage_delay_error``, 2.14 of the bound) and ``driver_nmos_length``
-(``spec:net_delay_error``, 6.83 of the bound). The run of commit 4337637, before the held starts, took 50 min 5 s on
-the same two cores: its characterisation took 141 s less and its spec benches, with three rings fewer, 36 s less.
+(``spec:net_delay_error``, 6.85 of the bound). The run of commit 19b5ec8, one process per arc and input edge at
+every step, took 53 min 10 s on the same two cores with less beside it: 1101 s characterising, 534 s in ``arcs``,
+567 s in the spec benches, 917 s in the faults (486 s of them characterising isobufsrc_4 again), and 0.0373 s
+against 12.27 s in ``bench/net_time.sh``. The checks of signoff and the benchmarks ran slower here, with the
+library run and the second CI run beside them. ``dewl net`` itself is slower too: it now indexes the kit's Liberty
+for its cell catalogue, about 50 ms a process, and the same command takes 0.09 s on a quiet core.
 
 A two-core run of commit f3bf670, the same model before each receiver point stopped past its windows and before the
 ramp's and the shaped input's receiver points shared one ngspice process, took 64 min 16 s while other runs used the
