@@ -319,14 +319,21 @@ case that showed the fault and the test or run that now covers it.
        at 90 % rather than 95 % (dewl's far end of stage 1 reached 95 % 53 ps late on the rising edge, but 90 % only
        14 ps late), and the axis has the two end shapes alone. Two held-out paths were then added and run once,
        unseen: their worst stage reads 445.8 ps against 425.6 ps (+4.7 %, 0.95 of the bound), on
-       ``clkinv2_m2_iso4sleep_m1_clkinv2_m3_iso1`` rising, stage 2, whose input tail (0.52) lies past the shaped
-       input's and is held there. With the shaped grid then thinned to every other slew and load, the two-core CI run
-       of 4d2f4ca reads 417.2 ps on the stage above, ``slew_error_ratio`` 0.948 over the four paths at tt and the
-       whole-path delay within 3.19 %. The row ``path_slew_error`` now bounds it.
+       ``clkinv2_m2_iso4sleep_m1_clkinv2_m3_iso1`` rising, stage 2, whose input tail as dewl handed it on (0.52,
+       dewl's own figure for the far end of stage 1) lay past the shaped input's and was held there. With the shaped
+       grid then thinned to every other slew and load, the two-core CI run of 4d2f4ca reads 417.2 ps on the stage
+       above, ``slew_error_ratio`` 0.948 over the four paths at tt and the whole-path delay within 3.19 %. The row
+       ``path_slew_error`` now bounds it.
      - the ``paths`` bench and its spec row ``path_slew_error``; unit tests of the interpolation in slew, load and
        tail ratio (off the grid on all three axes, both shape intervals, held ends), of the tail ratio against hand
        values (ramp, exponential, the line's step response), of the shaped input, of a net that moves only through
        its tail, and of the stage slew figure (both orders, just inside and past the bound, a missing stage)
+   * - P2
+     - The guide's *Shaped inputs* gave 0.50 to 0.52 as a weak driver's far-end tail ratio on a long wire: dewl's own
+       figure. ngspice runs reported with issue 26, not run here, give at most 0.489.
+     - low
+     - Withdrawn.
+     - none (documents)
    * - F8
      - One ``dewl net`` on the example net took 0.46 s against 9.7 s for one transistor-level ngspice run of the same
        net, a ratio of 21. About two thirds of it went to parsing ``drivers.json`` (6.1 MB) and ``lumped.json``

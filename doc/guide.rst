@@ -443,8 +443,8 @@ its tail ratio (t90 - t80) / (t80 - t20), which is 1/6 for a straight ramp, 1/2 
 shaped input. The lumped waveforms of the ramp and of the shaped input are interpolated linearly in the tail ratio,
 as in slew and load, and the source is built from the result. The tail ratio is held inside that axis. At or below
 the ramp's it is taken as the ramp, which is what a single net's input is, and past the shaped input's it is taken
-as the shaped input, because no input with a longer tail is characterised (a weak driver on a long wire gives 0.50
-to 0.52). The tail is measured at 90 % rather than closer to the rail, where the far end of a long wire moves slowly.
+as the shaped input, because no input with a longer tail is characterised. The tail is measured at 90 % rather than
+closer to the rail, where the far end of a long wire moves slowly.
 
 The tail ratio that a stage hands to the next is its far end's, and the part of it past the upper slew threshold is
 not taken from R_T. R_T is fitted on the 50 % point and the 20-80 % slew, where the cell's output transistors are
